@@ -1,0 +1,86 @@
+Design review
+=============
+
+We keep this table for the findings of the design review of the architecture (R1 to R12) and of a second review of the plan (S1 and S2), which was made by reading the plan with nothing simulated. Each row gives a case that fails, its severity, the fix adopted in the plan and the test or run that covers it. Where that test does not exist yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - R1
+     - The inverting checker replaced an output inverter even where the plain gate had none, so every DD gate added an inversion. In rodup_ddpchb_1 the validity NORs become non-inverting and the enable loop has an even count. After reset Lea and Leb are both low with the stage empty, and the first handshake deadlocks.
+     - high
+     - A DD gate keeps the polarity of its plain gate. The checker is an inverting stack where it replaces an output inverter, and a full C-element after a single inverting stage. The PRS checker also searches for deadlock.
+     - Logic of rodup_ddpchb_1 at four corners, the handshake count of its strike bench and a deadlock case for prs/check.tcl in tests/cases. Not built yet, listed in signoff/pending.
+   * - R2
+     - A middle tap column contacted along its length leaves room for 7 to 12 Metal1 wires. rodup_ddpchb_1 needs 16 nets across it, and the merge and split about 28.
+     - high
+     - Columns are contacted at their rail ends only. DD cells may cross the middle column on horizontal Metal2 under OBS. Each DD cell's crossing plan is drawn before its layout, and a change to the template goes through the design review.
+     - DRC and LEF checks of each DD cell and the crossing count table in the template document. Not built yet, listed in signoff/pending.
+   * - R3
+     - The template as first planned broke the kit's rules in every cell. Both device bands sat 0.30 um from the rail tap strips where pSD.j (or pSD.i) plus the implant overhang needs 0.33 um, and NWell covered the VDD n+ strip by 0.16 um where NW.e needs 0.24 um.
+     - high
+     - The device bands were moved clear of the tap strips and NWell was extended past the top and side edges. The final values are given in the template document.
+     - signoff drc and abutment on rodup_c2_1 and rodup_wc2_1.
+   * - R4
+     - With a 1.00 um p stack (two in series) against the three series 0.15 um nMOS of a keeper, the current ratio is 2.20 and the node settles 13.5 % below VDD at fs (1.08 V, -40 C). At tt the figures are 2.77 and 11.8 %. The plan asks for a ratio of 3 and at most 10 %.
+     - high
+     - Plain p stacks are 1.50 um wide, giving a ratio of about 3.3 and 8.6 % below VDD at fs. rodup_c2_1 uses this size.
+     - Spec rows keeper_current_ratio and keeper_contention_pct at tt, ss, sf and fs. The keeper bench is not built yet, listed in signoff/pending.
+   * - R5
+     - The paper's 25 and 52 nodes compare an e1of4 PCHB carrying two bits with a duplicated dual-rail DDPCHB carrying one. A dual-rail rodup_pchb_1 has about 12 nodes, so a ratio against it would look far worse than the paper's 2.08 for reasons that have nothing to do with DD.
+     - medium
+     - rodup_pchb4 (e1of4, schematic and PRS) is the baseline against the paper, and rodup_pchb_1 gives the overhead per bit. Every ratio names its baseline.
+     - Tests of prs/nodes.tcl and a line-by-line count of the rodup_pchb4 netlist. Not built yet, listed in signoff/pending.
+   * - R6
+     - With RNa and RNb on one net, a strike on its buffer (0.43 pC keeps it below VDD/2 for 0.28 ns at tt and 0.50 ns at ss) resets both halves of every DD cell. The ring reloads a token and ends with two tokens or deadlocks.
+     - high
+     - Each half has its own reset net and buffer. Every reset device is a series pair gated by both copies, so a reset acts only while both copies are asserted.
+     - Every DD strike bench strikes each reset copy in every phase, and the demonstrator netlist has two reset nets. Not built yet, listed in signoff/pending.
+   * - R7
+     - A checker staticized from a checked-in node flips za when _za' is struck in the hold state. The keepers then disagree and never restore _za', so a clean cell behaves like the one-copy fault.
+     - medium
+     - Each checker is staticized from its own output through an inverter.
+     - seu_ddc2 strikes _za' and _zb' in the hold phases. Not built yet, listed in signoff/pending.
+   * - R8
+     - A PRS checker with no notion of weak rules sees interference and instability between every plain gate and its keeper, and a one-gate cycle through the keeper. It would reject every DD cell, and the two-gate ring fault could not pass on a clean copy.
+     - medium
+     - Keepers are declared as weak rules and left out of the interference, stability and cycle tests. The keeper bench judges them instead.
+     - Cases in tests/cases where a cell whose only short cycle is a keeper passes and the two-DD-gate ring fails. Not built yet, listed in signoff/pending.
+   * - R9
+     - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
+     - medium
+     - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
+     - seu_ddc2_pair at tt and ss. Not built yet, listed in signoff/pending.
+   * - R10
+     - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
+     - high
+     - CI runs a fixed, counted list (checked-in and checked-out nodes and reset copies, in their holding phases, at 1 pC with a 10 ps step). The full list and the bisection move to ``make seu-study``, and the pair test has its own bench.
+     - CI prints the time of every stage now. The strike benches and their run counts are not built yet, listed in signoff/pending.
+   * - R11
+     - Characterising every arc on 7 by 7 points takes about 11,200 transients, about 6,000 core-seconds for the central cells alone at a 10 ps step. That is more than the 12 minutes on eight cores set aside for it.
+     - high
+     - Tables are 5 by 5 with a 10 ps maximum step, small cells share one deck across several loads, counts are written per cell and the budget is in core-minutes.
+     - CI prints the time and run count of the characterisation stage. The characteriser is not built yet, listed in signoff/pending.
+   * - R12
+     - The budget table added up to 58 minutes on eight cores and about 172 on two. OMP_NUM_THREADS=1 also makes ``nproc`` print 1, while this ngspice ignores the variable and runs two threads.
+     - high
+     - The budget is in core-minutes against two cores. Every ngspice deck contains ``set num_threads=1``, and the worker count comes from ``nproc --all`` or JOBS.
+     - CI prints wall time and core count for every stage (.ci/run). No deck sets ``num_threads`` yet, because the characteriser and benches are not built.
+   * - S1
+     - rodup_ddtinv_1 has no checkers and no reset, so its CI strike list is empty and seu_ddtinv_misses would pass for any circuit. A 1 pC strike on the nMOS drain at Z, with the driver off and an outside bus keeper holding Z high, would latch the wrong value.
+     - high
+     - The cell gets its own list: ENa, ENb, both enable-inverter outputs and Z, with the driver on and off, both values of A and a bus keeper attached. Every strike bench fails when its run count differs from the expected one.
+     - seu_ddtinv_misses on that list, with its run count. Not built yet, listed in signoff/pending.
+   * - S2
+     - Every stage of a ring of three plain rodup_pchb_1 cells resets alike, so the ring holds no token (all empty) or deadlocks (all full). The plain comparison ring of the demonstrator never runs, and Table 1 cannot be measured.
+     - high
+     - rodup_pchbt_1, a plain buffer that resets holding a token of value 0, is added at build step 5. One is placed in the plain ring, and the rodup_pchb4 schematic ring is closed the same way.
+     - The plain ring's cycle rate in the Table 1 run at tt and ss. Not built yet, listed in signoff/pending.
+
+No requirement of the specification was eased in answer to a finding.

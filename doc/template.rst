@@ -1,0 +1,129 @@
+Row template
+============
+
+Every rodup cell sits on one row template. It is taller than the kit's
+sg13g2_stdcell rows because each cell carries its own well and substrate taps,
+and because a DD cell needs a tap column between its two halves. The numbers
+below are the ones that layout/template.tcl draws and that the kit's DRC passes
+on every cell, alone and abutted in every flip. This page is the only place they
+are given.
+
+Site and rows
+-------------
+
+=============================  =========================================
+item                           value
+=============================  =========================================
+height                         14 tracks of 0.42 um, 5.88 um
+site                           rodup_core, 0.48 um by 5.88 um, SYMMETRY Y
+cell width                     a whole number of sites
+rows                           flipped in turn, sharing rails and NWell
+=============================  =========================================
+
+The site is defined in lef/rodup_site.lef. Cells are CLASS CORE with SYMMETRY X Y.
+
+Rails and tracks
+----------------
+
+=============================  =========================================
+item                           value
+=============================  =========================================
+Metal1 rails                   0.44 um wide, centred on the bottom (VSS)
+                               and top (VDD) cell edges
+Metal1 tracks                  horizontal, pitch 0.42 um, offset 0;
+                               tracks 0 and 14 are the rails
+Metal2 tracks                  vertical, pitch 0.48 um, offset 0.24 um
+pins                           Metal1 bars at least 0.26 um tall, each
+                               crossed by two Metal2 tracks with 0.145 um
+                               of Metal1 on either side of the track centre
+                               for a Via1 landing
+Metal1 clearance at the sides  at least 0.09 um from the cell edge
+=============================  =========================================
+
+Pins are drawn as horizontal bars. A vertical wire in Metal1 is crossed by at
+most one Metal2 track, so every input and output has a bar, in the middle region
+between the two gate-contact rows or over a device band, where a router can drop
+Via1 on two tracks.
+
+Taps, strips and wells
+----------------------
+
+=============================  =========================================
+item                           value (y from the bottom edge)
+=============================  =========================================
+VSS tap strip                  p+ active, 0.30 um, centred on y = 0,
+                               one contact a site
+VDD tap strip                  n+ active, 0.30 um, centred on y = 5.88,
+                               one contact a site
+middle p+ strip                y = 2.16 to 2.46 um
+middle n+ strip                y = 2.94 to 3.24 um
+tap column                     x = 0.19 to 0.44 um, p+ from the VSS strip
+                               to the middle p+ strip, n+ from the middle
+                               n+ strip to the VDD strip; no contacts of
+                               its own
+NWell                          y = 2.70 um to 0.39 um above the top edge,
+                               0.24 um past each side edge
+pSD                            as Magic writes it: 0.03 um around p+ taps,
+                               0.18 um around p+ source and drain, 0.30 um
+                               around pMOS gates, held 0.03 um off n+ taps
+=============================  =========================================
+
+The strips run the full width of every cell, so they join along a row. Each cell
+has a tap column at its left edge. A DD cell adds one between its halves and one
+at its right edge, so that the nMOS of each half sit in a closed p+ ring and its
+pMOS in a closed n+ ring. In a plain cell the ring closes on the column of the
+next cell in the row. No separate tap cells are needed, and rodup_tap_1 serves
+OpenROAD's tap and row-end placement.
+
+The column is set 0.19 um in from the edge, not at the edge, because two cells
+placed with their left edges together (one flipped) must keep their columns
+0.21 um apart in Activ (Act.b) and their pSD 0.31 um apart (pSD.b).
+
+Device bands and gate contacts
+------------------------------
+
+=============================  =========================================
+item                           value
+=============================  =========================================
+nMOS band                      y = 0.48 to 1.68 um, devices drawn upward
+                               from 0.48 um
+pMOS band                      y = 3.72 to 5.40 um, devices drawn downward
+                               from 5.40 um
+nMOS gate contact row          contact centred on y = 1.90 um
+pMOS gate contact row          contact centred on y = 3.48 um
+poly                           never crosses a strip; n and p gates are
+                               joined in Metal1
+devices                        sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um
+=============================  =========================================
+
+The bands sit 0.33 um from the rail strips. That is the pSD space to an nMOS gate
+(pSD.j, 0.30 um) or the pSD enclosure of a pMOS gate (pSD.i, 0.30 um), plus the
+0.03 um that pSD overhangs a p+ tap or stays off an n+ tap.
+
+Edge rules
+----------
+
+Cells abut in every flip, so what lies near each side edge must suit any
+neighbour:
+
+- On the left, nothing but the tap column comes closer than 0.65 um to the edge
+  in Activ, and no gate closer than 0.77 um.
+- On the right, n+ active stays at least 0.105 um from the edge.
+- On the right, p+ source and drain stay at least 0.335 um from the edge and
+  pMOS gates at least 0.455 um, so that the pSD of two cells placed right edge
+  to right edge is 0.31 um apart.
+
+Crossings between halves
+------------------------
+
+No DD cell is drawn yet. The count of Metal1 and Metal2 crossings that the
+middle column offers, and the count that each DD cell uses, are entered here
+with the first DD cell.
+
+Departures from the architecture
+--------------------------------
+
+- The tap column lies at x = 0.19 to 0.44 um rather than filling the first site,
+  for the Act.b and pSD.b spacing given above.
+- NWell reaches 0.39 um above the top edge and 0.24 um past the sides, and the
+  device bands are as corrected by the design review (finding R3).

@@ -1,0 +1,194 @@
+# TEMPLATE NUMBERS (um)
+namespace eval rodup {
+    variable track      0.42
+    variable tracks     14
+    variable height     5.88
+    variable site       0.48
+    variable rail       0.44   ;# Metal1 rail width, centred on the cell edge
+    variable strip      0.30   ;# rail and middle tap strips
+    variable pstrip     {2.16 2.46}
+    variable nstrip     {2.94 3.24}
+    variable column     {0.19 0.44}   ;# tap column active; its pSD stays 0.155 inside the edge
+    variable nwell_bottom 2.70
+    variable nwell_top  0.39   ;# past the top edge (NW.e over the VDD n+ strip)
+    variable nwell_side 0.24
+    variable nband      {0.48 1.68}
+    variable pband      {3.72 5.40}
+    variable npad       1.90   ;# centre of the nMOS gate contact row
+    variable ppad       3.48   ;# centre of the pMOS gate contact row
+    variable cut        0.16
+    variable cut_space  0.18
+    variable endcap     0.18   ;# poly past active
+    variable poly_pad   0.30
+    variable metal2_offset 0.24
+    variable metal2_pitch  0.48
+}
+
+# PRIMITIVES
+proc rodup::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc rodup::erase_rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase $layer
+}
+
+proc rodup::cut {type x y} {
+    variable cut
+    rect $type $x $y [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# Cuts stacked upward from y, left edge at x
+proc rodup::cuts {type x y count} {
+    variable cut
+    variable cut_space
+    for {set i 0} {$i < $count} {incr i} {
+        cut $type $x [expr {$y + $i * ($cut + $cut_space)}]
+    }
+}
+
+proc rodup::metal1 {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Vertical Metal1 wire of contact width, left edge at x
+proc rodup::wire {x y1 y2} {
+    variable cut
+    metal1 $x $y1 [expr {$x + $cut}] $y2
+}
+
+# RAILS, STRIPS, COLUMNS AND WELL
+proc rodup::frame {sites} {
+    variable height
+    variable site
+    variable rail
+    variable strip
+    variable pstrip
+    variable nstrip
+    variable column
+    variable nwell_bottom
+    variable nwell_top
+    variable nwell_side
+    variable cut
+
+    set width [expr {$sites * $site}]
+    set half [expr {$strip / 2.0}]
+
+    rect nwell -$nwell_side $nwell_bottom [expr {$width + $nwell_side}] [expr {$height + $nwell_top}]
+
+    # rail tap strips, one cut a site
+    rect psd 0 -$half $width $half
+    rect nsd 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    for {set i 0} {$i < $sites} {incr i} {
+        set x [expr {$i * $site + ($site - $cut) / 2.0}]
+        cut psc $x [expr {-$cut / 2.0}]
+        cut nsc $x [expr {$height - $cut / 2.0}]
+    }
+
+    # middle strips
+    rect psd 0 [lindex $pstrip 0] $width [lindex $pstrip 1]
+    rect nsd 0 [lindex $nstrip 0] $width [lindex $nstrip 1]
+
+    # left tap column, contacted only in the rail strips
+    rect psd [lindex $column 0] $half [lindex $column 1] [lindex $pstrip 0]
+    rect nsd [lindex $column 0] [lindex $nstrip 1] [lindex $column 1] [expr {$height - $half}]
+
+    # rails
+    metal1 0 [expr {-$rail / 2.0}] $width [expr {$rail / 2.0}]
+    metal1 0 [expr {$height - $rail / 2.0}] $width [expr {$height + $rail / 2.0}]
+    return $width
+}
+
+# Extra tap column, for the middle and right of a DD cell
+proc rodup::tap_column {x} {
+    variable height
+    variable strip
+    variable pstrip
+    variable nstrip
+    variable column
+    set half [expr {$strip / 2.0}]
+    set x1 [expr {$x + [lindex $column 0]}]
+    set x2 [expr {$x + [lindex $column 1]}]
+    rect psd $x1 $half $x2 [lindex $pstrip 0]
+    rect nsd $x1 [lindex $nstrip 1] $x2 [expr {$height - $half}]
+}
+
+# GATE CONTACTS
+# Poly pad with one contact, left edge of the contact at x. The pad reaches
+# from px1 to px2 so that it can be shifted off-centre of the gate.
+proc rodup::gate_pad {row x {px1 ""} {px2 ""}} {
+    variable npad
+    variable ppad
+    variable cut
+    variable poly_pad
+    set yc [expr {$row eq "n" ? $npad : $ppad}]
+    set enclosure [expr {($poly_pad - $cut) / 2.0}]
+    if {$px1 eq ""} {set px1 [expr {$x - $enclosure}]}
+    if {$px2 eq ""} {set px2 [expr {$x + $cut + $enclosure}]}
+    rect poly $px1 [expr {$yc - $poly_pad / 2.0}] $px2 [expr {$yc + $poly_pad / 2.0}]
+    cut pc $x [expr {$yc - $cut / 2.0}]
+}
+
+# Gate poly from its end cap to the contact row
+proc rodup::gate {row x1 x2 active_y1 active_y2} {
+    variable npad
+    variable ppad
+    variable endcap
+    variable poly_pad
+    if {$row eq "n"} {
+        rect poly $x1 [expr {$active_y1 - $endcap}] $x2 [expr {$npad + $poly_pad / 2.0}]
+    } else {
+        rect poly $x1 [expr {$ppad - $poly_pad / 2.0}] $x2 [expr {$active_y2 + $endcap}]
+    }
+}
+
+# PINS
+proc rodup::pin {name class use x1 y1 x2 y2} {
+    variable pin_index
+    if {![info exists pin_index]} {set pin_index 0}
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c metal1
+    port make [incr pin_index]
+    port class $class
+    port use $use
+}
+
+# Metal2 track centre nearest x
+proc rodup::metal2_track {x} {
+    variable metal2_offset
+    variable metal2_pitch
+    return [expr {$metal2_offset + round(($x - $metal2_offset) / $metal2_pitch) * $metal2_pitch}]
+}
+
+# CELL START AND END
+proc rodup::start {name} {
+    variable pin_index
+    set pin_index 0
+    drc off
+    load $name -force
+}
+
+proc rodup::finish {name sites outdir} {
+    variable height
+    variable site
+    variable rail
+    set width [expr {$sites * $site}]
+
+    # supply pins come last, after the signal pins, as in the schematics
+    pin VDD inout power 0 [expr {$height - $rail / 2.0}] $width [expr {$height + $rail / 2.0}]
+    pin VSS inout ground 0 [expr {-$rail / 2.0}] $width [expr {$rail / 2.0}]
+
+    box 0 0 ${width}um ${height}um
+    property FIXED_BBOX [box values]
+    property LEFclass "CORE"
+    property LEFsite "rodup_core"
+    property LEFsymmetry "X Y"
+    box 0 0 0 0
+    foreach kind {mag gds lef} {file mkdir [file join $outdir $kind]}
+    cd [file join $outdir mag]
+    save $name
+    gds write [file join $outdir gds $name.gds]
+    lef write [file join $outdir lef $name.lef] -toplayer
+}

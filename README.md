@@ -1,0 +1,45 @@
+# rodup
+
+rodup is a cell library for IHP SG13G2 that lets quasi-delay-insensitive (QDI) handshake logic tolerate single-event upsets. It follows the duplicated double-checking (DD) scheme of the soft-error-tolerant QDI paper. Every gate is duplicated, two checker C-elements each see both copies, and weak C-element keepers restore a struck checked-in node while the checkers hold their outputs. The cells sit on the library's own row template, with tap strips and columns that keep the two halves of a DD cell apart.
+
+Each cell is written first as a production-rule set. Its schematic netlist is written from those rules rather than extracted from the layout, and its layout comes from a Tcl script that drives Magic with the kit's tech file.
+
+## Set-up and commands
+
+Two commands do all the work on a fresh machine:
+
+    make
+    make check
+
+`make` builds every view of every cell into build/ (GDS, .mag and LEF). `make views` copies the rebuilt LEF into lef/ for committing, and signoff compares the committed files with the rebuilt ones. `make check` runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"), rebuilds everything and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
+
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
+
+## Tools and kit
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layout, and extraction through signoff |
+| ngspice | simulation |
+| KLayout | the kit's DRC and LVS decks, run by signoff |
+| netgen | LVS, run by signoff |
+| OpenROAD | place and route of the demonstrator (later) |
+| tclsh 8.6 with tcllib | build scripts and unit tests |
+
+The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v |
+| layout/ | template.tcl, build.tcl |
+| lef/ | LEF written by Magic |
+| lib/ | Liberty files (later) |
+| verilog/ | Verilog models with specify blocks (later) |
+| signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
+| doc/ | template.rst, design_review.rst |
+| tests/ | run.tcl, cases/, fixtures/, faults/ |
+| build/ | all output, ignored by git |
+
+GDS, .mag files, extraction output and logs stay in build/ and are never committed.

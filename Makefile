@@ -6,11 +6,12 @@ STAGE := scripts/stage
 CELLS := rodup_c2_1 rodup_wc2_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
+CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
-.PHONY: all layouts views test check clean
+.PHONY: all layouts characterise views test check clean
 .DELETE_ON_ERROR:
 
-all: layouts
+all: layouts characterise
 
 layouts: $(GDS)
 
@@ -20,16 +21,26 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 	cd build/work/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
 
-# Copy rebuilt LEF into lef/ for committing; signoff compares the two
-views: layouts
+# Liberty at every corner that names one, and the Verilog specify blocks
+characterise: build/char/done
+
+build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice cells/$(cell)/$(cell).v)
+	tclsh char/char.tcl $(CELLS)
+	@touch $@
+
+# Copy rebuilt views into the committed folders; signoff compares the two
+views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp build/lib/*.lib lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 test:
 	tclsh tests/run.tcl
 
 check:
 	$(STAGE) "unit tests" $(MAKE) --no-print-directory test
-	$(STAGE) "layouts" sh -c 'rm -rf build && $(MAKE) --no-print-directory all'
+	$(STAGE) "layouts" sh -c 'rm -rf build && $(MAKE) --no-print-directory layouts'
+	$(STAGE) "characterisation" $(MAKE) --no-print-directory characterise
 	$(STAGE) "signoff" signoff run signoff/rodup.toml
 
 clean:

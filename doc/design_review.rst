@@ -31,7 +31,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - With a 1.00 um p stack (two in series) against the three series 0.15 um nMOS of a keeper, the current ratio is 2.20 and the node settles 13.5 % below VDD at fs (1.08 V, -40 C). At tt the figures are 2.77 and 11.8 %. The plan asks for a ratio of 3 and at most 10 %.
      - high
      - Plain p stacks are 1.50 um wide, giving a ratio of about 3.3 and 8.6 % below VDD at fs. rodup_c2_1 uses this size.
-     - Spec rows keeper_current_ratio and keeper_contention_pct at tt, ss, sf and fs. The keeper bench is not built yet, listed in signoff/pending.
+     - Spec rows keeper_current_ratio and keeper_contention_pct at tt, ss, sf and fs, judged by signoff on the keeper bench (seu/keeper.tcl) over rodup_c2_1 and rodup_wc2_1. The least ratio is 3.28 and the largest distance 8.6 % of VDD, both at fs, in the keeper bench run of this release.
    * - R5
      - The paper's 25 and 52 nodes compare an e1of4 PCHB carrying two bits with a duplicated dual-rail DDPCHB carrying one. A dual-rail rodup_pchb_1 has about 12 nodes, so a ratio against it would look far worse than the paper's 2.08 for reasons that have nothing to do with DD.
      - medium
@@ -56,7 +56,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium
      - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
-     - seu_ddc2_pair at tt and ss. Not built yet, listed in signoff/pending.
+     - The keeper bench prints the restore time (restore_ns). On rodup_wc2_1 with a plain C-element stack drawn beside it, it is 1.6 to 2.3 ns over the four corners, with only drain capacitance on the node. In a DD gate the checked-in node also carries the checkers' gates, so the pair test (seu_ddc2_pair at tt and ss) stays the judge. That bench is not built yet, listed in signoff/pending.
    * - R10
      - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
      - high
@@ -66,12 +66,12 @@ We keep this table for the findings of the design review of the architecture (R1
      - Characterising every arc on 7 by 7 points takes about 11,200 transients, about 6,000 core-seconds for the central cells alone at a 10 ps step. That is more than the 12 minutes on eight cores set aside for it.
      - high
      - Tables are 5 by 5 with a 10 ps maximum step, small cells share one deck across several loads, counts are written per cell and the budget is in core-minutes.
-     - CI prints the time and run count of the characterisation stage. The characteriser is not built yet, listed in signoff/pending.
+     - Each cells/NAME/arcs.tcl states its run count, and char/char.tcl stops when its plan differs. CI prints the characterisation stage's wall time and core-minutes, and the characteriser prints its run count (654 runs for the two cells built so far).
    * - R12
      - The budget table added up to 58 minutes on eight cores and about 172 on two. OMP_NUM_THREADS=1 also makes ``nproc`` print 1, while this ngspice ignores the variable and runs two threads.
      - high
      - The budget is in core-minutes against two cores. Every ngspice deck contains ``set num_threads=1``, and the worker count comes from ``nproc --all`` or JOBS.
-     - CI prints wall time and core count for every stage (.ci/run). No deck sets ``num_threads`` yet, because the characteriser and benches are not built.
+     - CI prints wall time, core-minutes and core count for every stage (.ci/run and scripts/stage). Every deck of the characteriser and the keeper bench sets ``num_threads=1``.
    * - S1
      - rodup_ddtinv_1 has no checkers and no reset, so its CI strike list is empty and seu_ddtinv_misses would pass for any circuit. A 1 pC strike on the nMOS drain at Z, with the driver off and an outside bus keeper holding Z high, would latch the wrong value.
      - high

@@ -1,0 +1,219 @@
+namespace eval char {}
+
+# ARCS FILE READER
+# cells/NAME/arcs.tcl is read in a safe interpreter that knows only the
+# commands below, so a garbled file stops with an error.
+proc char::read_arcs {path} {
+    if {![file exists $path]} {
+        error "no arcs file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    variable spec
+    set spec [dict create path $path arcs {} pins {} leakage {} liberty {} \
+        slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
+        settle 2.0 window 4.0 pull 100e3]
+
+    set child [interp create -safe]
+    foreach command [$child eval {info commands}] {
+        $child hide $command
+    }
+    foreach command {cell inputs output settle window slews loads runs pull
+                     statetable function three_state arc pin leakage off_state} {
+        $child alias $command char::arcs_$command
+    }
+    set status [catch {$child invokehidden eval $text} message]
+    interp delete $child
+    if {$status} {
+        error "$path: $message"
+    }
+    foreach key {cell inputs output runs} {
+        if {![dict exists $spec $key]} {
+            error "$path: no $key given"
+        }
+    }
+    if {[llength [dict get $spec arcs]] == 0} {
+        error "$path: no arc given"
+    }
+    return $spec
+}
+
+proc char::arcs_number {name value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$name must be a positive number, not \"$value\""
+    }
+}
+
+proc char::arcs_cell {name} {
+    variable spec
+    if {[dict exists $spec cell]} {
+        error "cell given twice"
+    }
+    dict set spec cell $name
+}
+
+proc char::arcs_inputs {args} {
+    variable spec
+    dict set spec inputs $args
+}
+
+proc char::arcs_output {name} {
+    variable spec
+    dict set spec output $name
+}
+
+foreach key {settle window pull} {
+    proc char::arcs_$key {value} [string map [list KEY $key] {
+        variable spec
+        arcs_number KEY $value
+        dict set spec KEY $value
+    }]
+}
+
+proc char::arcs_slews {values} {
+    variable spec
+    foreach value $values {
+        arcs_number slew $value
+    }
+    dict set spec slews $values
+}
+
+proc char::arcs_loads {values} {
+    variable spec
+    foreach value $values {
+        arcs_number load $value
+    }
+    dict set spec loads $values
+}
+
+proc char::arcs_runs {count} {
+    variable spec
+    if {![string is integer -strict $count] || $count <= 0} {
+        error "runs must be a positive whole number, not \"$count\""
+    }
+    dict set spec runs $count
+}
+
+proc char::arcs_statetable {inputs node rows} {
+    variable spec
+    dict set spec liberty statetable [list $inputs $node $rows]
+}
+
+proc char::arcs_function {pin expression} {
+    variable spec
+    dict set spec liberty function $expression
+}
+
+proc char::arcs_three_state {pin expression} {
+    variable spec
+    dict set spec liberty three_state $expression
+}
+
+# Vectors are written as NAME=0 or NAME=1 words. Each later vector repeats
+# only what changes.
+proc char::arcs_vectors {vectors} {
+    variable spec
+    set inputs [dict get $spec inputs]
+    set state [dict create]
+    set result {}
+    foreach vector $vectors {
+        foreach word $vector {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([01])$} $word -> name value]} {
+                error "\"$word\" is not an input setting such as A=1"
+            }
+            if {$name ni $inputs} {
+                error "$name is not an input"
+            }
+            dict set state $name $value
+        }
+        lappend result $state
+    }
+    foreach name $inputs {
+        if {![dict exists [lindex $result 0] $name]} {
+            error "the first vector does not set $name"
+        }
+    }
+    return $result
+}
+
+# The related pin must be the only input that moves in the last vector
+proc char::arcs_edge_pin {sequence} {
+    if {[llength $sequence] < 2} {
+        error "a sequence needs a start vector and the measured edge"
+    }
+    set before [lindex $sequence end-1]
+    set after [lindex $sequence end]
+    set moved {}
+    dict for {name value} $after {
+        if {[dict get $before $name] != $value} {
+            lappend moved $name
+        }
+    }
+    if {[llength $moved] != 1} {
+        error "the last vector must move exactly one input, not \"$moved\""
+    }
+    return [lindex $moved 0]
+}
+
+proc char::arcs_arc {related pin type sense args} {
+    variable spec
+    if {$type ni {combinational three_state_enable three_state_disable}} {
+        error "unknown timing type $type"
+    }
+    if {$sense ni {positive_unate negative_unate non_unate}} {
+        error "unknown timing sense $sense"
+    }
+    set window [dict get $spec window]
+    if {[lindex $args 0] eq "-window"} {
+        arcs_number window [lindex $args 1]
+        set window [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    if {[llength $args] != 1} {
+        error "arc $related $pin: expected one body of edges"
+    }
+    set body [lindex $args 0]
+    set edges {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set edge [lindex $line 0]
+        if {$edge ni {rise fall}} {
+            error "arc $related $pin: output edge must be rise or fall, not \"$edge\""
+        }
+        set sequence [arcs_vectors [lrange $line 1 end]]
+        if {[arcs_edge_pin $sequence] ne $related} {
+            error "arc $related $pin: the measured edge does not move $related"
+        }
+        lappend edges [list $edge $sequence]
+    }
+    if {[llength $edges] == 0} {
+        error "arc $related $pin: no edges"
+    }
+    dict lappend spec arcs [dict create related $related pin $pin type $type \
+        sense $sense window $window edges $edges]
+}
+
+proc char::arcs_pin {name args} {
+    variable spec
+    set sequence [arcs_vectors $args]
+    if {[dict get [lindex $sequence end] $name] != 0} {
+        error "pin $name must start low"
+    }
+    dict lappend spec pins [dict create pin $name sequence $sequence]
+}
+
+proc char::arcs_leakage {when args} {
+    variable spec
+    dict lappend spec leakage [dict create when $when sequence [arcs_vectors $args]]
+}
+
+# Inputs that turn a three-state output off, for its capacitance
+proc char::arcs_off_state {args} {
+    variable spec
+    dict set spec off_state [arcs_vectors $args]
+}

@@ -1,0 +1,435 @@
+# Usage: tclsh char/char.tcl ?-jobs N? ?-noextract? ?CELL ...?
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root char measure.tcl]
+source [file join $root char arcs.tcl]
+source [file join $root char deck.tcl]
+source [file join $root char liberty.tcl]
+
+namespace eval char {
+    variable out build/char
+    variable config signoff/rodup.toml
+    variable limits signoff/rodup.limits.toml
+}
+
+# PLAN
+# Jobs of one cell at one corner: one deck for each measured edge of each
+# arc (every table point in it), one for the input pins and one for the
+# leakage states.
+proc char::plan {spec corner netlist} {
+    variable out
+    set cell [dict get $spec cell]
+    set settle [expr {[dict get $spec settle] * 1e-9}]
+    set base [file join $out $cell [dict get $corner name]]
+    set jobs {}
+    set runs 0
+
+    set index 0
+    foreach arc [dict get $spec arcs] {
+        set window [expr {[dict get $arc window] * 1e-9}]
+        foreach entry [dict get $arc edges] {
+            lassign $entry edge sequence
+            incr index
+            set dir [file join $base arc$index]
+            file mkdir $dir
+            set start [expr {([llength $sequence] - 1) * $settle}]
+            set points {}
+            set deck_runs {}
+            foreach slew [dict get $spec slews] {
+                foreach load [dict get $spec loads] {
+                    set ramp [expr {$slew * 1e-9 / 0.6}]
+                    set file p[llength $points].txt
+                    lappend points [list $slew $load $file]
+                    lappend deck_runs [dict create sequence $sequence settle $settle ramp $ramp \
+                        stop [expr {$start + $ramp + $window}] load [expr {$load * 1e-12}] file $file]
+                }
+            }
+            set options {}
+            switch [dict get $arc type] {
+                three_state_disable {
+                    dict set options pull [list [dict get $spec pull] [expr {$edge eq "rise"}]]
+                }
+                three_state_enable {
+                    dict set options hold [list [expr {$edge eq "fall"}] $start]
+                }
+            }
+            set title "$cell [dict get $arc related] to [dict get $arc pin] $edge, [dict get $arc type], at [dict get $corner name]"
+            write_deck [file join $dir deck.sp] $title $corner $netlist $cell $spec $deck_runs $options
+            lappend jobs [dict create dir $dir deck deck.sp kind arc arc $arc edge $edge \
+                sequence $sequence start $start points $points]
+            incr runs [llength $deck_runs]
+        }
+    }
+
+    set dir [file join $base pins]
+    file mkdir $dir
+    set deck_runs {}
+    set points {}
+    foreach pin [dict get $spec pins] {
+        set sequence [dict get $pin sequence]
+        set name [dict get $pin pin]
+        set rise [dict merge [lindex $sequence end] [list $name 1]]
+        set fall [dict merge $rise [list $name 0]]
+        set toggled [concat $sequence [list $rise $fall]]
+        set first [expr {[llength $sequence] * $settle}]
+        foreach slew [dict get $spec slews] {
+            set file p[llength $points].txt
+            set ramp [expr {$slew * 1e-9 / 0.6}]
+            lappend points [list $name $slew $first [expr {$first + $settle}] $file]
+            lappend deck_runs [dict create sequence $toggled settle $settle ramp $ramp \
+                ramp_from [llength $sequence] stop [expr {$first + 2 * $settle}] load 1e-15 file $file]
+        }
+    }
+    write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
+    lappend jobs [dict create dir $dir deck deck.sp kind pins points $points]
+    incr runs [llength $deck_runs]
+
+    if {[dict exists $spec off_state]} {
+        set dir [file join $base output]
+        file mkdir $dir
+        set sequence [dict get $spec off_state]
+        set rise [expr {[llength $sequence] * $settle}]
+        set fall [expr {$rise + $settle}]
+        set file p0.txt
+        set deck_runs [list [dict create sequence [concat $sequence [list [lindex $sequence end]]] \
+            settle $settle ramp 50e-12 stop [expr {$fall + $settle}] load 1e-15 file $file]]
+        write_deck [file join $dir deck.sp] "$cell output with the driver off at [dict get $corner name]" \
+            $corner $netlist $cell $spec $deck_runs [dict create drive [list $rise $fall]]
+        lappend jobs [dict create dir $dir deck deck.sp kind output points [list [list $rise $fall $file]]]
+        incr runs
+    }
+
+    set dir [file join $base leakage]
+    file mkdir $dir
+    set deck_runs {}
+    set points {}
+    foreach state [dict get $spec leakage] {
+        set sequence [dict get $state sequence]
+        set file p[llength $points].txt
+        set stop [expr {[llength $sequence] * $settle + 2e-9}]
+        lappend points [list [dict get $state when] [expr {$stop - 1e-9}] [expr {$stop - 10e-12}] $file]
+        lappend deck_runs [dict create sequence [concat $sequence [list [lindex $sequence end]]] \
+            settle $settle ramp 50e-12 stop $stop load 1e-15 file $file]
+    }
+    write_deck [file join $dir deck.sp] "$cell leakage at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
+    lappend jobs [dict create dir $dir deck deck.sp kind leakage points $points]
+    incr runs [llength $deck_runs]
+
+    if {$runs != [dict get $spec runs]} {
+        error "$cell plans $runs runs a corner, but its arcs file states [dict get $spec runs]"
+    }
+    return $jobs
+}
+
+# MEASURE
+proc char::input_vector {name} {
+    return v([string tolower $name])
+}
+
+proc char::supply_energy {waves vdd from to} {
+    set times [column $waves time]
+    set current [column $waves i(vvdd)]
+    set power {}
+    foreach value $current {
+        lappend power [expr {-$vdd * $value}]
+    }
+    return [integrate $times $power $from $to]
+}
+
+# Mean power drawn from every source, supply and inputs alike
+proc char::source_power {waves spec vdd from to} {
+    set times [column $waves time]
+    set total [lmap value [column $waves i(vvdd)] {expr {-$vdd * $value}}]
+    foreach name [dict get $spec inputs] {
+        set lower [string tolower $name]
+        set voltage [column $waves v($lower)]
+        set current [column $waves i(v$lower)]
+        set total [lmap sum $total v $voltage i $current {expr {$sum - $v * $i}}]
+    }
+    return [mean $times $total $from $to]
+}
+
+proc char::measure_arc {job spec corner} {
+    set vdd [dict get $corner vdd]
+    set arc [dict get $job arc]
+    set edge [dict get $job edge]
+    set related [dict get $arc related]
+    set sequence [dict get $job sequence]
+    set input_sense [expr {[dict get [lindex $sequence end] $related] ? "rise" : "fall"}]
+    set output v([string tolower [dict get $arc pin]])
+    set start [dict get $job start]
+    set results {}
+    foreach point [dict get $job points] {
+        lassign $point slew load file
+        if {[catch {measure_arc_point $job $arc $edge $related $input_sense $output $start $vdd $slew $load $file} row]} {
+            error "$file (slew $slew ns, load $load pF): $row"
+        }
+        lappend results $row
+    }
+    return $results
+}
+
+proc char::measure_arc_point {job arc edge related input_sense output start vdd slew load file} {
+    set waves [read_waves [file join [dict get $job dir] $file]]
+    set times [column $waves time]
+    set in [column $waves [input_vector $related]]
+    set out [column $waves $output]
+    set stop [lindex $times end]
+    if {[dict get $arc type] eq "three_state_disable"} {
+        set t50 [cross $times $in [expr {0.5 * $vdd}] $input_sense $start]
+        set level [interpolate $times $out $start]
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set swing [expr {$rail - $level}]
+        set moved [cross $times $out [expr {$level + 0.1 * $swing}] $edge $start]
+        set low [cross $times $out [expr {$level + 0.2 * $swing}] $edge $start]
+        set high [cross $times $out [expr {$level + 0.8 * $swing}] $edge $low]
+        set delay [expr {$moved - $t50}]
+        set transition [expr {$high - $low}]
+        set energy ""
+    } else {
+        set delay [char::delay $times $in $input_sense $out $edge $vdd $start]
+        set transition [slew $times $out $edge $vdd $start]
+        set quiet [expr {[supply_energy $waves $vdd [expr {$start - 0.5e-9}] [expr {$start - 0.05e-9}]] / 0.45e-9}]
+        set energy [expr {[supply_energy $waves $vdd $start $stop] - $quiet * ($stop - $start)}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        set energy [expr {$energy * 1e12}]
+    }
+    return [list $slew $load [expr {$delay * 1e9}] [expr {$transition * 1e9}] $energy]
+}
+
+proc char::interpolate {times values time} {
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "time $time lies past the waveform"
+}
+
+proc char::measure_pins {job corner} {
+    set vdd [dict get $corner vdd]
+    set results [dict create]
+    foreach point [dict get $job points] {
+        lassign $point name slew rise fall file
+        set waves [read_waves [file join [dict get $job dir] $file]]
+        set times [column $waves time]
+        set current [column $waves i(v[string tolower $name])]
+        set stop [lindex $times end]
+        set quiet [expr {[supply_energy $waves $vdd [expr {$rise - 0.5e-9}] [expr {$rise - 0.05e-9}]] / 0.45e-9}]
+        set charge_rise [expr {-[integrate $times $current $rise $fall]}]
+        set charge_fall [integrate $times $current $fall $stop]
+        set energy_rise [expr {([supply_energy $waves $vdd $rise $fall] - $quiet * ($fall - $rise)) * 1e12}]
+        set energy_fall [expr {([supply_energy $waves $vdd $fall $stop] - $quiet * ($stop - $fall)) * 1e12}]
+        dict lappend results $name [list $slew [expr {$charge_rise / $vdd * 1e12}] \
+            [expr {$charge_fall / $vdd * 1e12}] $energy_rise $energy_fall]
+    }
+    return $results
+}
+
+proc char::measure_leakage {job spec corner} {
+    set vdd [dict get $corner vdd]
+    set results {}
+    foreach point [dict get $job points] {
+        lassign $point when from to file
+        set waves [read_waves [file join [dict get $job dir] $file]]
+        lappend results [list $when [expr {[source_power $waves $spec $vdd $from $to] * 1e9}]]
+    }
+    return $results
+}
+
+# Worst over the side states of one edge, point by point
+proc char::worst_tables {tables} {
+    set result {}
+    set count [llength [lindex $tables 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set rows [lmap table $tables {lindex $table $i}]
+        lassign [lindex $rows 0] slew load
+        set delay [greatest [lmap row $rows {lindex $row 2}]]
+        set transition [greatest [lmap row $rows {lindex $row 3}]]
+        set energies [lmap row $rows {lindex $row 4}]
+        set energy [expr {[lindex $energies 0] eq "" ? "" : [greatest $energies]}]
+        lappend result [list $slew $load $delay $transition $energy]
+    }
+    return $result
+}
+
+proc char::collect {spec corner jobs} {
+    set arcs {}
+    set pins {}
+    set leakage {}
+    set tables [dict create]
+    foreach job $jobs {
+        if {[catch {collect_job $job $spec $corner} found]} {
+            error "[dict get $job dir]: $found"
+        }
+        lassign $found kind value
+        switch $kind {
+            arc { dict lappend tables [lindex $value 0] [lindex $value 1] }
+            pins { set pins $value }
+            leakage { set leakage $value }
+            output { set output $value }
+        }
+    }
+    dict for {key list} $tables {
+        lappend arcs [list {*}$key [worst_tables $list]]
+    }
+    set result [dict create arcs $arcs pins $pins leakage $leakage]
+    if {[info exists output]} {
+        dict set result output $output
+    }
+    return $result
+}
+
+proc char::collect_job {job spec corner} {
+    switch [dict get $job kind] {
+        arc {
+            set arc [dict get $job arc]
+            set key [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense] [dict get $job edge]]
+            return [list arc [list $key [measure_arc $job $spec $corner]]]
+        }
+        pins {
+            return [list pins [measure_pins $job $corner]]
+        }
+        leakage {
+            return [list leakage [measure_leakage $job $spec $corner]]
+        }
+        output {
+            return [list output [measure_output $job $corner]]
+        }
+    }
+}
+
+# Output capacitance with the driver off: charge from the source that drives it
+proc char::measure_output {job corner} {
+    set vdd [dict get $corner vdd]
+    lassign [lindex [dict get $job points] 0] rise fall file
+    set waves [read_waves [file join [dict get $job dir] $file]]
+    set times [column $waves time]
+    set current [column $waves i(vout)]
+    set stop [lindex $times end]
+    set charge_rise [expr {-[integrate $times $current $rise $fall]}]
+    set charge_fall [integrate $times $current $fall $stop]
+    return [list [expr {$charge_rise / $vdd * 1e12}] [expr {$charge_fall / $vdd * 1e12}]]
+}
+
+# MAIN
+proc char::cell_area {cell} {
+    set path lef/$cell.lef
+    if {[file exists build/lef/$cell.lef]} {
+        set path build/lef/$cell.lef
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "$path has no SIZE"
+    }
+    return [format %.4f [expr {$width * $height}]]
+}
+
+proc char::main {argv} {
+    variable out
+    variable config
+    variable limits
+    global env
+
+    set workers ""
+    set extract 1
+    set cells {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        switch -- $word {
+            -jobs { set workers [lindex $argv [incr i]] }
+            -noextract { set extract 0 }
+            default { lappend cells $word }
+        }
+    }
+    if {$workers eq ""} {
+        set workers [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc --all]}]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "worker count \"$workers\" is not a positive whole number"
+    }
+    if {[llength $cells] == 0} {
+        foreach path [lsort [glob cells/*/arcs.tcl]] {
+            lappend cells [file tail [file dirname $path]]
+        }
+    }
+
+    if {$extract} {
+        exec signoff extract $config {*}$cells >@ stdout 2>@ stderr
+    }
+    set corners {}
+    foreach corner [read_corners $limits] {
+        if {[dict exists $corner lib]} {
+            lappend corners $corner
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "$limits names no corner with a Liberty file"
+    }
+
+    set started [clock milliseconds]
+    set specs [dict create]
+    set all {}
+    set runs 0
+    foreach cell $cells {
+        set spec [read_arcs cells/$cell/arcs.tcl]
+        if {[dict get $spec cell] ne $cell} {
+            error "cells/$cell/arcs.tcl describes [dict get $spec cell]"
+        }
+        dict set specs $cell $spec
+        set netlist [file normalize build/extracted/$cell.spice]
+        if {![file exists $netlist]} {
+            error "no extracted netlist $netlist; run signoff extract first"
+        }
+        foreach corner $corners {
+            file delete -force [file join $out $cell [dict get $corner name]]
+            set jobs [plan $spec $corner $netlist]
+            lappend all [list $cell $corner $jobs]
+            incr runs [dict get $spec runs]
+        }
+    }
+    set count 0
+    foreach entry $all {
+        incr count [llength [lindex $entry 2]]
+    }
+    puts "characterising [llength $cells] cells at [llength $corners] corners: $count ngspice processes, $runs transient runs, $workers workers"
+    run_jobs [concat {*}[lmap entry $all {lindex $entry 2}]] $workers
+
+    set results [dict create]
+    foreach entry $all {
+        lassign $entry cell corner jobs
+        dict set results [dict get $corner name] $cell [collect [dict get $specs $cell] $corner $jobs]
+    }
+    file mkdir build/lib build/verilog
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set path build/lib/[file tail [lindex [dict get $corner lib] 0]]
+        write_liberty $path $corner $specs [dict get $results $name]
+        puts "wrote $path"
+    }
+    set typical [lindex $corners 0]
+    foreach cell $cells {
+        set path build/verilog/$cell.v
+        write_specify $path cells/$cell/$cell.v [dict get $specs $cell] \
+            [dict get $results [dict get $typical name] $cell] [file tail [lindex [dict get $typical lib] 0]]
+        puts "wrote $path"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "characterisation: %d runs in %.1f s wall with %d workers" $runs $seconds $workers]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

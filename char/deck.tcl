@@ -1,0 +1,288 @@
+namespace eval char {
+    variable fast_edge 50e-12   ;# full ramp of the vectors that lead up to the measured edge
+}
+
+# CORNERS
+# Reads the [[corner]] tables of a signoff limits file. Only the keys that a
+# corner needs are read; any other line inside a corner table is an error.
+proc char::read_corners {path} {
+    if {![file exists $path]} {
+        error "no limits file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: cannot read \"$line\""
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+            set value {}
+            foreach item [split $items ,] {
+                set item [string trim $item]
+                if {![regexp {^"([^"]*)"$} $item -> text]} {
+                    error "$path:$number: cannot read list item \"$item\""
+                }
+                lappend value $text
+            }
+        } elseif {![string is double -strict $value]} {
+            error "$path:$number: cannot read value \"$value\""
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp res cap hbt} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc char::model_header {corner} {
+    global env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $corner process]
+    set diode [expr {$process in {tt ss ff} ? $process : "tt"}]
+    set lines [list "* models at [dict get $corner name]"]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
+    lappend lines ".lib $models/cornerRES.lib res_[dict get $corner res]"
+    lappend lines ".lib $models/cornerCAP.lib cap_[dict get $corner cap]"
+    lappend lines ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]"
+    lappend lines ".lib $models/cornerDIO.lib dio_$diode"
+    lappend lines ".include $models/sg13g2_bondpad.lib"
+    lappend lines ".option seed=1"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# SOURCES
+# Times of a sequence: vector k (k >= 1) starts moving at k * settle. Vectors
+# from ramp_from on (by default the last, the measured edge) move with a full
+# ramp of ramp seconds, the others with the fast edge.
+proc char::pwl_points {sequence name vdd settle ramp {ramp_from ""}} {
+    variable fast_edge
+    set value [dict get [lindex $sequence 0] $name]
+    set points [list 0 [expr {$value * $vdd}]]
+    set last [expr {[llength $sequence] - 1}]
+    if {$ramp_from eq ""} {
+        set ramp_from $last
+    }
+    for {set k 1} {$k <= $last} {incr k} {
+        set next [dict get [lindex $sequence $k] $name]
+        if {$next != $value} {
+            set start [expr {$k * $settle}]
+            set edge [expr {$k >= $ramp_from ? $ramp : $fast_edge}]
+            lappend points $start [expr {$value * $vdd}] [expr {$start + $edge}] [expr {$next * $vdd}]
+            set value $next
+        }
+    }
+    return $points
+}
+
+proc char::format_points {points} {
+    set words {}
+    foreach value $points {
+        lappend words [format %.9g $value]
+    }
+    return [join $words " "]
+}
+
+proc char::subckt_ports {netlist cell} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$netlist holds no subcircuit $cell"
+    }
+    return [string tolower [string trim $ports]]
+}
+
+proc char::run_ramp_from {run} {
+    return [expr {[dict exists $run ramp_from] ? [dict get $run ramp_from] : ""}]
+}
+
+# ngspice reads .spiceinit from the run folder before the deck, which is the
+# only place where the kit's OSDI modules load in time for the netlist.
+proc char::write_spiceinit {dir} {
+    global env
+    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck"]
+    foreach module {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $module.osdi]
+        if {![file exists $path]} {
+            error "no OSDI module $path"
+        }
+        lappend lines "osdi $path"
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# One deck, many runs. Each run is a dict of: sequence, settle, ramp, stop,
+# load, file (and ramp_from). The sources are set for every run with alter.
+# Options: pull {ohms rail} puts a resistor from the output to a rail; hold
+# {rail release} holds the output at a rail through 1 mS until release;
+# drive {rise fall} drives the output from a source instead of a load.
+proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
+    set vdd [dict get $corner vdd]
+    set ports [subckt_ports $netlist $cell]
+    set output [string tolower [dict get $spec output]]
+    set inputs [dict get $spec inputs]
+    set probes [list v($output)]
+    foreach name $inputs {
+        lappend probes v([string tolower $name])
+    }
+    lappend probes i(vvdd)
+    foreach name $inputs {
+        lappend probes i(v[string tolower $name])
+    }
+
+    set lines [list "* $title" [model_header $corner] ".include $netlist"]
+    lappend lines "xdut $ports $cell"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    set first [lindex $runs 0]
+    foreach name $inputs {
+        set points [pwl_points [dict get $first sequence] $name $vdd [dict get $first settle] [dict get $first ramp] [run_ramp_from $first]]
+        lappend lines "v[string tolower $name] [string tolower $name] 0 pwl([format_points $points])"
+    }
+    if {[dict exists $options drive]} {
+        lassign [dict get $options drive] rise fall
+        set edge 50e-12
+        set points [list 0 0 $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0]
+        lappend lines "vout $output 0 pwl([format_points $points])"
+        lappend probes i(vout)
+    } else {
+        lappend lines "cload $output 0 [dict get $first load]"
+    }
+    if {[dict exists $options pull]} {
+        lassign [dict get $options pull] resistance rail
+        lappend lines "rpull $output [expr {$rail ? "vdd" : "0"}] $resistance"
+    }
+    if {[dict exists $options hold]} {
+        lassign [dict get $options hold] rail release
+        set points [list 0 1e-3 [expr {$release - 50e-12}] 1e-3 $release 0]
+        lappend lines "vhold hold 0 pwl([format_points $points])"
+        lappend lines "bhold $output 0 i=v(hold)*(v($output)-[expr {$rail * $vdd}])"
+    }
+    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    foreach run $runs {
+        foreach name $inputs {
+            set points [pwl_points [dict get $run sequence] $name $vdd [dict get $run settle] [dict get $run ramp] [run_ramp_from $run]]
+            lappend lines "alter @v[string tolower $name]\[pwl\] = \[ [format_points $points] \]"
+        }
+        if {![dict exists $options drive]} {
+            lappend lines "alter cload = [dict get $run load]"
+        }
+        lappend lines "tran 10p [format %.9g [dict get $run stop]] 0 10p"
+        lappend lines "wrdata [dict get $run file] [join $probes " "]"
+        lappend lines "destroy all"
+    }
+    lappend lines "quit" ".endc" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    write_spiceinit [file dirname $path]
+}
+
+# RUNNER
+# Runs ngspice on every job with at most `workers` at once. A job is a dict of
+# dir and deck. Any job whose ngspice fails or reports an error fails the lot.
+proc char::run_jobs {jobs workers} {
+    variable queue $jobs
+    variable running 0
+    variable failures {}
+    variable done 0
+    if {$workers < 1} {
+        error "worker count must be at least 1"
+    }
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            launch $job
+        }
+        vwait char::done
+    }
+    if {[llength $failures] > 0} {
+        error "ngspice failed in [llength $failures] of [llength $jobs] jobs:\n[join $failures \n]"
+    }
+}
+
+proc char::launch {job} {
+    variable running
+    set dir [dict get $job dir]
+    set here [pwd]
+    cd $dir
+    set pipe [open "|ngspice -b [dict get $job deck] 2>@1" r]
+    cd $here
+    set log [open [file join $dir ngspice.log] w]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list char::finished $pipe $log $dir]
+    incr running
+}
+
+proc char::finished {pipe log dir} {
+    variable running
+    variable failures
+    variable done
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    close $log
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend failures "$dir: $message"
+    } elseif {[set problem [log_problem [file join $dir ngspice.log]]] ne ""} {
+        lappend failures "$dir: $problem"
+    }
+    incr running -1
+    incr done
+}
+
+# An ngspice log that reports an error, or a run that stopped early
+proc char::log_problem {path} {
+    if {![file exists $path]} {
+        return "no ngspice log"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|no such vector} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

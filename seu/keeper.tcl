@@ -1,0 +1,29 @@
+source [file join [file dirname [file normalize [info script]]] keeper_lib.tcl]
+
+proc setting {name {default {}}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "$name is not set"
+    }
+    return $default
+}
+
+if {[catch {
+    set rows [keeper::read_table seu/keeper_nodes.txt]
+    keeper::check_table $rows [lsort [glob -nocomplain cells/*/*.prs]]
+    set setup [dict create \
+        header [setting SIGNOFF_HEADER] \
+        netlist [setting SIGNOFF_NETLIST] \
+        dir [setting SIGNOFF_DIR] \
+        seed [setting SIGNOFF_SEED 1]]
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        dict set setup vdd $::env(SIGNOFF_VDD)
+    }
+    set lines [keeper::run $rows $setup]
+} message]} {
+    puts stderr "keeper: $message"
+    exit 1
+}
+puts [join $lines \n]

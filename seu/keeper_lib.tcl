@@ -1,0 +1,905 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] prs read.tcl]
+
+namespace eval keeper {
+    variable charge 1e-12            ;# strike charge (C)
+    variable rise 10e-12
+    variable fall 250e-12
+    variable start 100e-12           ;# strike start
+    variable window 20e-9            ;# simulated time after the strike start
+    variable step 10e-12             ;# largest transient step
+    variable band 0.10               ;# restore band, fraction of VDD
+    variable leak_limit 0.01         ;# off-stack leakage over keeper current
+    variable method_limit 0.01       ;# superposition ratio against the direct one
+    variable stack_inputs {A' B'}
+
+    # Same devices as the stack of rodup_c2_1
+    variable stack {
+.subckt keeper_stack drain in1 in2 high low
+XP1 drain in1 sp high sg13_lv_pmos w=1.50u l=0.13u ng=1
+XP2 sp in2 high high sg13_lv_pmos w=1.50u l=0.13u ng=1
+XN1 drain in1 sn low sg13_lv_nmos w=0.60u l=0.13u ng=1
+XN2 sn in2 low low sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ends keeper_stack
+}
+}
+
+# TABLE OF HELD NODES
+proc keeper::read_table {path} {
+    variable stack_inputs
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where $path:$number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 6} {
+            error "$where: expected cell, node, kind, sense, assert and release"
+        }
+        lassign $line cell node kind sense assert release
+        if {$kind ni {staticizer keeper}} {
+            error "$where: unknown kind \"$kind\""
+        }
+        if {$sense ni {up down}} {
+            error "$where: unknown sense \"$sense\""
+        }
+        foreach levels [list $assert $release] {
+            if {[catch {dict size $levels}]} {
+                error "$where: levels \"$levels\" are not pairs of port and level"
+            }
+            dict for {port level} $levels {
+                if {$level ni {0 1}} {
+                    error "$where: level of $port must be 0 or 1"
+                }
+            }
+        }
+
+        # The drawn stack fights a keeper cell and only probes leakage otherwise.
+        foreach input $stack_inputs {
+            if {![dict exists $release $input]} {
+                error "$where: no release level for the drawn stack input $input"
+            }
+            set asserted [dict exists $assert $input]
+            if {$kind eq "keeper" && !$asserted} {
+                error "$where: no assert level for the drawn stack input $input"
+            }
+            if {$kind eq "staticizer" && $asserted} {
+                error "$where: a staticizer row drives no drawn stack while asserted"
+            }
+        }
+        foreach row $rows {
+            if {[list [dict get $row cell] [dict get $row node] [dict get $row sense]]
+                    eq [list $cell $node $sense]} {
+                error "$where: $cell $node $sense is already given at [dict get $row where]"
+            }
+        }
+        lappend rows [dict create cell $cell node $node kind $kind sense $sense \
+            assert $assert release $release where $where]
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
+# PRODUCTION RULES
+# Every weak rule must be fought by a row of the opposite sense, and every
+# row must fight a weak rule.
+proc keeper::coverage {rows paths} {
+    set wanted {}
+    foreach path $paths {
+        set cell [prs::read $path]
+        foreach rule [dict get $cell rules] {
+            if {[dict get $rule weak]} {
+                set sense [expr {[dict get $rule sense] eq "-" ? "up" : "down"}]
+                lappend wanted [list [dict get $cell cell] [dict get $rule node] $sense]
+            }
+        }
+    }
+    set wanted [lsort -unique $wanted]
+
+    set listed {}
+    foreach row $rows {
+        lappend listed [list [dict get $row cell] [dict get $row node] [dict get $row sense]]
+    }
+    set missing {}
+    foreach item $wanted {
+        if {$item ni $listed} {
+            lappend missing $item
+        }
+    }
+    set stale {}
+    foreach item $listed {
+        if {$item ni $wanted} {
+            lappend stale $item
+        }
+    }
+    return [dict create missing $missing stale $stale]
+}
+
+proc keeper::check_coverage {rows paths} {
+    set coverage [keeper::coverage $rows $paths]
+    foreach item [dict get $coverage missing] {
+        lassign $item cell node sense
+        lappend problems "weak rule on $cell $node has no $sense row"
+    }
+    foreach item [dict get $coverage stale] {
+        lassign $item cell node sense
+        lappend problems "row $cell $node $sense fights no weak rule"
+    }
+    if {[info exists problems]} {
+        error [join $problems \n]
+    }
+}
+
+# A guard evaluated at fixed levels, every name in it given
+proc keeper::guard_holds {guard levels where} {
+    set expression {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*'?|\S} $guard] {
+        switch -- $token {
+            ~ {append expression !}
+            & {append expression &&}
+            | {append expression ||}
+            ( - ) {append expression $token}
+            default {
+                if {![dict exists $levels $token]} {
+                    error "$where: no level for $token in guard \"$guard\""
+                }
+                append expression [dict get $levels $token]
+            }
+        }
+    }
+    return [expr $expression]
+}
+
+# Each row must be a real fight by the cell's own rules. The keeper opposes
+# the stack in both states, the release leaves the keeper's gates alone, and
+# every stack on the node is off in the release state.
+proc keeper::check_rules {rows paths} {
+    set cells [dict create]
+    foreach path $paths {
+        set cell [prs::read $path]
+        dict set cells [dict get $cell cell] [dict get $cell rules]
+    }
+
+    foreach row $rows {
+        dict with row {}
+        if {![dict exists $cells $cell]} {
+            error "$where: no production rules for $cell"
+        }
+        set pull [expr {$sense eq "up" ? "+" : "-"}]
+        set opposed 0
+        foreach rule [dict get $cells $cell] {
+            if {[dict get $rule node] ne $node} {
+                continue
+            }
+            set guard [dict get $rule guard]
+            set text "$guard -> $node[dict get $rule sense]"
+            set asserted [keeper::guard_holds $guard $assert $where]
+            set released [keeper::guard_holds $guard $release $where]
+            if {[dict get $rule weak]} {
+                foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*'?} $guard] {
+                    if {[dict get $release $name] != [dict get $assert $name]} {
+                        error "$where: the release changes keeper gate $name"
+                    }
+                }
+                set opposing [expr {[dict get $rule sense] ne $pull}]
+                if {$asserted != $opposing} {
+                    error "$where: weak rule \"$text\" must [expr {$opposing ? {} : {not }}]hold\
+                        while asserted"
+                }
+                incr opposed $opposing
+            } else {
+                if {$asserted != ([dict get $rule sense] eq $pull)} {
+                    error "$where: rule \"$text\" [expr {$asserted ? {fires} : {does not fire}}] while asserted"
+                }
+                if {$released} {
+                    error "$where: rule \"$text\" still fires in the release state"
+                }
+            }
+        }
+        if {$opposed == 0} {
+            error "$where: no weak rule opposes the stack"
+        }
+
+        set level [expr {$sense eq "up" ? 0 : 1}]
+        if {$kind eq "keeper" && ([dict get $assert A'] != $level || [dict get $assert B'] != $level)} {
+            error "$where: the drawn stack does not pull $sense while asserted"
+        }
+        if {[dict get $release A'] == [dict get $release B']} {
+            error "$where: the drawn stack is not off in the release state"
+        }
+    }
+}
+
+proc keeper::check_table {rows paths} {
+    keeper::check_coverage $rows $paths
+    keeper::check_rules $rows $paths
+}
+
+# NETLIST AND HEADER
+proc keeper::read_netlist {path} {
+    if {![file isfile $path]} {
+        error "$path: no such netlist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\s*\+} $text { } text
+
+    set cells [dict create]
+    set current {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {[;$].*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$current ne ""} {
+                    error "$path: .subckt inside $current"
+                }
+                set current [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        lappend ports $word
+                    }
+                }
+                dict set cells $current [dict create ports $ports devices {}]
+            }
+            .ends {
+                if {$current eq ""} {
+                    error "$path: .ends without .subckt"
+                }
+                set current {}
+            }
+            default {
+                if {$current ne ""} {
+                    dict with cells $current {
+                        lappend devices $words
+                    }
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "$path: .subckt $current has no .ends"
+    }
+    if {[dict size $cells] == 0} {
+        error "$path: no subcircuits"
+    }
+    return $cells
+}
+
+proc keeper::terminals {words} {
+    set values {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] < 0} {
+            lappend values $word
+        }
+    }
+    switch -- [string tolower [string index [lindex $words 0] 0]] {
+        x {return [lrange $values 0 end-1]}
+        m {return [lrange $values 0 3]}
+        default {return [lrange $values 0 1]}
+    }
+}
+
+proc keeper::nets {cells cell} {
+    if {![dict exists $cells $cell]} {
+        error "netlist has no subcircuit $cell"
+    }
+    set nets [dict get $cells $cell ports]
+    foreach device [dict get $cells $cell devices] {
+        lappend nets {*}[keeper::terminals $device]
+    }
+    return [lsort -unique $nets]
+}
+
+# ngspice ignores case. Extraction moves a leading underscore to the end of
+# the name (_Y comes back as y_), so that form is tried second.
+proc keeper::net_name {cells cell node} {
+    set nets [keeper::nets $cells $cell]
+    set forms [list [string tolower $node]]
+    if {[regexp {^(_+)(.+)$} $node -> lead rest]} {
+        lappend forms [string tolower $rest$lead]
+    }
+    foreach form $forms {
+        foreach net $nets {
+            if {[string tolower $net] eq $form} {
+                return $net
+            }
+        }
+    }
+    error "$cell has no net $node"
+}
+
+proc keeper::read_header {path} {
+    if {![file isfile $path]} {
+        error "$path: no such header"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    if {![regexp -nocase -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> vdd]
+            || ![keeper::is_number $vdd] || $vdd <= 0} {
+        error "$path: no .param vdd"
+    }
+    if {![regexp -nocase -line {^\s*\.lib\s+(\S+)/models/cornerMOSlv\.lib\s} $text -> models]} {
+        error "$path: no cornerMOSlv.lib section"
+    }
+    set seed {}
+    regexp -nocase -line {^\s*\.option.*\mseed\s*=\s*(\S+)} $text -> seed
+    set osdi [file join $models osdi]
+    foreach module {psp103 psp103_nqs} {
+        if {![file isfile [file join $osdi $module.osdi]]} {
+            error "$path: no $module.osdi under $osdi"
+        }
+    }
+    return [dict create vdd $vdd osdi $osdi seed $seed]
+}
+
+# Rows that the netlist cannot serve are errors, never skipped.
+proc keeper::check_row {row cells} {
+    variable stack_inputs
+    dict with row {}
+    if {![dict exists $cells $cell]} {
+        error "$where: netlist has no subcircuit $cell"
+    }
+    set ports [dict get $cells $cell ports]
+    set upper [string toupper $ports]
+    if {"VDD" ni $upper || "VSS" ni $upper} {
+        error "$where: $cell has no VDD or VSS port"
+    }
+    if {$kind eq "keeper" && $node ni $ports} {
+        error "$where: keeper node $node is not a port of $cell"
+    }
+    keeper::net_name $cells $cell $node
+
+    foreach levels [list $assert $release] {
+        foreach port [dict keys $levels] {
+            if {$port ni $ports && $port ni $stack_inputs} {
+                error "$where: $cell has no port $port"
+            }
+            if {$port eq $node} {
+                error "$where: the held node $node is given a level"
+            }
+        }
+        foreach port $ports {
+            if {[string toupper $port] ni {VDD VSS} && $port ne $node
+                    && ![dict exists $levels $port]} {
+                error "$where: no level for port $port"
+            }
+        }
+    }
+}
+
+# DECKS
+proc keeper::level_net {level} {
+    return [expr {$level ? "vdd" : "0"}]
+}
+
+# Connects every port of an instance, the held node to $net when it is a port.
+proc keeper::connect {ports levels node net} {
+    set nets {}
+    foreach port $ports {
+        switch -- [string toupper $port] {
+            VDD {lappend nets vdd}
+            VSS {lappend nets 0}
+            default {
+                if {$port eq $node} {
+                    lappend nets $net
+                } else {
+                    lappend nets [keeper::level_net [dict get $levels $port]]
+                }
+            }
+        }
+    }
+    return [join $nets]
+}
+
+proc keeper::drawn_stack {name net levels} {
+    variable stack_inputs
+    set inputs {}
+    foreach input $stack_inputs {
+        lappend inputs [keeper::level_net [dict get $levels $input]]
+    }
+    return "$name $net [join $inputs] vdd 0 keeper_stack"
+}
+
+# The held node of instance $instance, as a deck net. An inner net is reached
+# by its flattened name.
+proc keeper::held_net {cells row instance} {
+    set cell [dict get $row cell]
+    set node [dict get $row node]
+    if {$node in [dict get $cells $cell ports]} {
+        return n$instance
+    }
+    return $instance.[string tolower [keeper::net_name $cells $cell $node]]
+}
+
+proc keeper::deck_head {title setup} {
+    variable stack
+    set lines [list $title]
+    lappend lines ".include [dict get $setup header]"
+    lappend lines ".include [dict get $setup netlist]"
+    if {[dict get $setup header_seed] eq ""} {
+        lappend lines ".option seed=[dict get $setup seed]"
+    }
+    lappend lines "Vsupply vdd 0 {vdd}"
+    lappend lines [string trim $stack]
+    return $lines
+}
+
+proc keeper::control_head {setup} {
+    set lines [list .control]
+    foreach module {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join [dict get $setup osdi] $module.osdi]
+        if {[file isfile $path]} {
+            lappend lines "pre_osdi $path"
+        }
+    }
+    lappend lines "set num_threads=1"
+    return $lines
+}
+
+# Three copies of each row in one operating point: node forced to VDD/2 with
+# the stack asserted, the same with the stack released, and the node free.
+proc keeper::static_deck {rows cells setup results} {
+    set lines [keeper::deck_head "keeper bench static fights" $setup]
+    set measures {}
+    set index 0
+    foreach row $rows {
+        incr index
+        dict with row {}
+        set ports [dict get $cells $cell ports]
+        lappend lines "" "* $cell $node $sense"
+
+        foreach copy {a r f} levels [list $assert $release $assert] {
+            set instance x$copy$index
+            set net [keeper::held_net $cells $row $instance]
+            set attach $net
+            if {$kind eq "keeper"} {
+                set attach k$copy$index
+            }
+            lappend lines "$instance [keeper::connect $ports $levels $node $attach] $cell"
+
+            if {$kind eq "keeper"} {
+                lappend lines "vk$copy$index k$copy$index $net 0"
+                lappend lines [keeper::drawn_stack xs$copy$index s$copy$index $levels]
+                lappend lines "vs$copy$index s$copy$index $net 0"
+            } elseif {$copy eq "r"} {
+                lappend lines [keeper::drawn_stack xs$copy$index s$copy$index $levels]
+                lappend lines "vs$copy$index s$copy$index 0 {vdd/2}"
+            }
+            if {$copy ne "f"} {
+                lappend lines "vf$copy$index $net 0 {vdd/2}"
+            }
+        }
+
+        dict set measures i_assert_$index vfa$index#branch
+        dict set measures i_release_$index vfr$index#branch
+        dict set measures i_leak_$index vsr$index#branch
+        dict set measures v_free_$index v([keeper::held_net $cells $row xf$index])
+        if {$kind eq "keeper"} {
+            dict set measures i_stack_$index vsa$index#branch
+            dict set measures i_keeper_$index vka$index#branch
+        }
+    }
+
+    lappend lines "" {*}[keeper::control_head $setup] op
+    dict for {name expression} $measures {
+        lappend lines "let $name = $expression" "print $name >> $results"
+    }
+    lappend lines "echo end >> $results" quit .endc .end
+    return [dict create text [join $lines \n]\n keys [dict keys $measures]]
+}
+
+# Keeper rows only: the stack released, the keeper holding, and a strike
+# towards the other rail.
+proc keeper::strike_deck {rows cells setup wave} {
+    variable charge
+    variable rise
+    variable fall
+    variable start
+    variable window
+    variable step
+
+    set peak [expr {$charge / ($fall - $rise)}]
+    set lines [keeper::deck_head "keeper bench strikes" $setup]
+    set probes {}
+    set index 0
+    foreach row $rows {
+        incr index
+        dict with row {}
+        if {$kind ne "keeper"} {
+            continue
+        }
+        set ports [dict get $cells $cell ports]
+        set net t$index
+        lappend lines "" "* $cell $node $sense"
+        lappend lines "xt$index [keeper::connect $ports $release $node $net] $cell"
+        lappend lines [keeper::drawn_stack xu$index $net $release]
+        set terminals [expr {$sense eq "up" ? "0 $net" : "$net 0"}]
+        lappend lines [format "it%d %s EXP(0 %.6g %.6g %.6g %.6g %.6g)" \
+            $index $terminals $peak $start $rise $start $fall]
+        lappend probes v($net)
+    }
+
+    set stop [expr {$start + $window}]
+    lappend lines "" {*}[keeper::control_head $setup]
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines [format "tran %.6g %.6g 0 %.6g" $step $stop $step]
+    lappend lines "wrdata $wave [join $probes]" quit .endc .end
+    return [dict create text [join $lines \n]\n probes $probes stop $stop]
+}
+
+# RUNNING NGSPICE
+proc keeper::simulate {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log [file rootname $path].log
+    set here [pwd]
+    cd [file dirname $path]
+    try {
+        set failed [catch {exec ngspice -b [file tail $path] >& $log} message]
+    } finally {
+        cd $here
+    }
+    if {$failed} {
+        if {![file isfile $log]} {
+            error "ngspice did not run on $path: $message"
+        }
+        error "ngspice failed on $path: [keeper::first_error $log $message]"
+    }
+    set problem [keeper::first_error $log {}]
+    if {$problem ne ""} {
+        error "ngspice reported on $path: $problem"
+    }
+}
+
+proc keeper::first_error {log fallback} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set pattern {(?i)^\s*error|fatal|checkvalid|timestep too small|aborted|interrupted}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return $fallback
+}
+
+# RESULTS
+proc keeper::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc keeper::read_results {path keys} {
+    if {![file isfile $path]} {
+        error "$path: no results written"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "$path: empty results"
+    }
+    set lines [split $text \n]
+    if {[string trim [lindex $lines end]] ne "end"} {
+        error "$path: results truncated"
+    }
+
+    set values [dict create]
+    set number 0
+    foreach line [lrange $lines 0 end-1] {
+        incr number
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path:$number: cannot read \"$line\""
+        }
+        if {![keeper::is_number $value]} {
+            error "$path:$number: $name is not a number ($value)"
+        }
+        if {[dict exists $values $name]} {
+            error "$path:$number: $name given twice"
+        }
+        dict set values $name $value
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$path: no value for $key, so its measure failed"
+        }
+    }
+    return $values
+}
+
+# A wrdata file with one scale column and a header of vector names. Returns
+# the times and a dict of value lists by probe.
+proc keeper::read_wave {path probes stop} {
+    if {![file isfile $path]} {
+        error "$path: no waveform written"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set lines [split $text \n]
+    if {[llength $lines] < 3} {
+        error "$path: waveform empty or truncated"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] != [llength $probes] + 1} {
+        error "$path: expected columns time $probes, found $names"
+    }
+    set times {}
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path:$number: expected [llength $names] columns"
+        }
+        foreach field $fields {
+            if {![keeper::is_number $field]} {
+                error "$path:$number: \"$field\" is not a number"
+            }
+        }
+        lappend times [lindex $fields 0]
+        foreach probe $probes field [lrange $fields 1 end] {
+            dict lappend values $probe $field
+        }
+    }
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        error "$path: waveform ends at [lindex $times end] s, before $stop s"
+    }
+    return [list $times $values]
+}
+
+# Time from $start until the node stays within $limit of $rail, from the last
+# sample outside that band. A node that ends outside is not restored.
+proc keeper::restore_time {times values start rail limit} {
+    set last -1
+    set index 0
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $rail) > $limit} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        error "the strike never moved the node out of the restore band"
+    }
+    if {$last == [llength $times] - 1} {
+        return [dict create restored 0]
+    }
+
+    set time [lindex $times $last]
+    set next [lindex $times $last+1]
+    set before [expr {abs([lindex $values $last] - $rail)}]
+    set after [expr {abs([lindex $values $last+1] - $rail)}]
+    set crossing [expr {$time + ($next - $time) * ($before - $limit) / ($before - $after)}]
+    return [dict create restored 1 time [expr {$crossing - $start}]]
+}
+
+# FIGURES
+proc keeper::least {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc keeper::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc keeper::percent {level rail vdd} {
+    return [expr {100.0 * abs($rail - $level) / $vdd}]
+}
+
+# Currents are signed so that a stack that pulls the node towards its own
+# rail and a keeper that pulls it back are both positive.
+proc keeper::fight {row index values vdd} {
+    variable leak_limit
+    variable method_limit
+    dict with row {}
+
+    set sign [expr {$sense eq "up" ? 1.0 : -1.0}]
+    set assert_current [dict get $values i_assert_$index]
+    set release_current [dict get $values i_release_$index]
+    set superposed [expr {$sign * ($assert_current - $release_current)}]
+    set keeper [expr {-$sign * $release_current}]
+    set leak [expr {abs([dict get $values i_leak_$index])}]
+
+    set fight [dict create method superposition superposed $superposed]
+    if {$kind eq "keeper"} {
+        set stack [expr {$sign * [dict get $values i_stack_$index]}]
+        set direct_keeper [expr {-$sign * [dict get $values i_keeper_$index]}]
+        dict set fight method direct
+        if {$stack > 0 && $keeper > 0 && $direct_keeper > 0} {
+            set direct [expr {$stack / $direct_keeper}]
+            set sum [expr {$superposed / $keeper}]
+            dict set fight superposed_ratio $sum
+            if {abs($sum - $direct) > $method_limit * $direct} {
+                error "$cell $node $sense: ratio [format %.4g $sum] by superposition\
+                    against [format %.4g $direct] measured directly"
+            }
+        }
+        set keeper $direct_keeper
+    } else {
+        set stack $superposed
+    }
+    if {$stack <= 0} {
+        error "$cell $node $sense: the stack does not pull the node $sense"
+    }
+    if {$keeper <= 0} {
+        error "$cell $node $sense: the keeper does not oppose the stack"
+    }
+    if {$leak > $leak_limit * $keeper} {
+        error "$cell $node $sense: off-stack leakage [keeper::microamps $leak] uA is over\
+            [expr {100 * $leak_limit}] % of the keeper current"
+    }
+
+    set rail [expr {$sense eq "up" ? $vdd : 0.0}]
+    set level [dict get $values v_free_$index]
+    dict set fight stack $stack
+    dict set fight keeper $keeper
+    dict set fight leak $leak
+    dict set fight ratio [expr {$stack / $keeper}]
+    dict set fight level $level
+    dict set fight contention [keeper::percent $level $rail $vdd]
+    return $fight
+}
+
+proc keeper::microamps {current} {
+    return [format %.4g [expr {$current * 1e6}]]
+}
+
+proc keeper::figure {value} {
+    return [format %.6g $value]
+}
+
+proc keeper::describe {row fight} {
+    dict with row {}
+    set rail [expr {$sense eq "up" ? "VDD" : "VSS"}]
+    set text "# $cell $node $sense ($kind):\
+        stack [keeper::microamps [dict get $fight stack]] uA,\
+        $kind [keeper::microamps [dict get $fight keeper]] uA,\
+        ratio [format %.4g [dict get $fight ratio]]"
+    if {[dict get $fight method] eq "direct"} {
+        append text " measured directly\
+            ([format %.4g [dict get $fight superposed_ratio]] by superposition)"
+    } else {
+        append text " by superposition"
+    }
+    append text ", off-stack leakage [format %.3g [expr {[dict get $fight leak] * 1e9}]] nA,\
+        node [format %.3g [dict get $fight contention]] % of VDD from $rail"
+    if {[dict exists $fight restored]} {
+        if {[dict get $fight restored]} {
+            append text ", restored in [format %.4g [dict get $fight restore_ns]] ns"
+        } else {
+            append text ", not restored within [format %.4g [dict get $fight restore_ns]] ns"
+        }
+    }
+    return $text
+}
+
+# BENCH
+# setup holds header, netlist, dir and seed, and vdd to check the header by.
+# Returns the fights, one for each row, and the number of ngspice runs.
+proc keeper::measure {rows setup} {
+    variable window
+    variable start
+    variable band
+
+    # ngspice runs in the run folder, so every path in a deck is absolute.
+    foreach key {header netlist dir} {
+        dict set setup $key [file normalize [dict get $setup $key]]
+    }
+    set header [keeper::read_header [dict get $setup header]]
+    set vdd [dict get $header vdd]
+    if {[dict exists $setup vdd] && abs([dict get $setup vdd] - $vdd) > 1e-9} {
+        error "the header sets vdd=$vdd, the corner [dict get $setup vdd]"
+    }
+    dict set setup osdi [dict get $header osdi]
+
+    # A seed set by the header stands, because ngspice warns about a second one.
+    dict set setup header_seed [dict get $header seed]
+
+    set cells [keeper::read_netlist [dict get $setup netlist]]
+    foreach row $rows {
+        keeper::check_row $row $cells
+    }
+    set dir [dict get $setup dir]
+    file mkdir $dir
+    set runs 0
+
+    # Static fights
+    set results [file join $dir static.txt]
+    file delete $results
+    set deck [keeper::static_deck $rows $cells $setup $results]
+    keeper::simulate [file join $dir static.cir] [dict get $deck text]
+    incr runs
+    set values [keeper::read_results $results [dict get $deck keys]]
+    set fights {}
+    set index 0
+    foreach row $rows {
+        incr index
+        lappend fights [keeper::fight $row $index $values $vdd]
+    }
+    if {"keeper" ni [lmap row $rows {dict get $row kind}]} {
+        return [dict create fights $fights runs $runs vdd $vdd]
+    }
+
+    # Strikes on keeper nodes
+    set wave [file join $dir strike.txt]
+    file delete $wave
+    set deck [keeper::strike_deck $rows $cells $setup $wave]
+    keeper::simulate [file join $dir strike.cir] [dict get $deck text]
+    incr runs
+    lassign [keeper::read_wave $wave [dict get $deck probes] [dict get $deck stop]] times waves
+
+    set struck {}
+    set index 0
+    foreach row $rows fight $fights {
+        incr index
+        if {[dict get $row kind] eq "keeper"} {
+            set rail [expr {[dict get $row sense] eq "up" ? 0.0 : $vdd}]
+            set restore [keeper::restore_time $times [dict get $waves v(t$index)] \
+                $start $rail [expr {$band * $vdd}]]
+            dict set fight restored [dict get $restore restored]
+            if {[dict get $restore restored]} {
+                dict set fight restore_ns [expr {[dict get $restore time] * 1e9}]
+            } else {
+                dict set fight restore_ns [expr {$window * 1e9}]
+            }
+        }
+        lappend struck $fight
+    }
+    return [dict create fights $struck runs $runs vdd $vdd]
+}
+
+proc keeper::report {rows measured} {
+    set fights [dict get $measured fights]
+    set lines {}
+    set restores {}
+    foreach row $rows fight $fights {
+        lappend lines [keeper::describe $row $fight]
+        if {[dict exists $fight restore_ns]} {
+            lappend restores [dict get $fight restore_ns]
+        }
+    }
+    set ratio [keeper::least [lmap fight $fights {dict get $fight ratio}]]
+    set contention [keeper::largest [lmap fight $fights {dict get $fight contention}]]
+    lappend lines "current_ratio = [keeper::figure $ratio]"
+    lappend lines "contention_pct = [keeper::figure $contention]"
+    if {[llength $restores] > 0} {
+        lappend lines "restore_ns = [keeper::figure [keeper::largest $restores]]"
+    }
+    lappend lines "runs = [dict get $measured runs]"
+    return $lines
+}
+
+proc keeper::run {rows setup} {
+    return [keeper::report $rows [keeper::measure $rows $setup]]
+}

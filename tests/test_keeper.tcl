@@ -1,0 +1,416 @@
+source seu/keeper_lib.tcl
+
+set cases tests/cases/keeper
+set work [file normalize build/tests/keeper]
+file delete -force $work
+file mkdir $work
+
+proc assert_equal {actual expected} {
+    if {$actual ne $expected} {
+        error "expected \"$expected\", got \"$actual\""
+    }
+}
+
+proc assert_near {actual expected tolerance} {
+    if {abs($actual - $expected) > $tolerance * abs($expected)} {
+        error "expected $expected within [expr {100 * $tolerance}] %, got $actual"
+    }
+}
+
+proc figure_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no $name in \"[join $lines \n]\""
+}
+
+# Typical corner, written as signoff writes its header
+proc tt_header {path} {
+    set pdk /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set channel [open $path w]
+    puts $channel "* tt"
+    puts $channel ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+    puts $channel ".temp 25"
+    puts $channel ".param vdd=1.2"
+    close $channel
+    return $path
+}
+
+proc schematics {path} {
+    set channel [open $path w]
+    foreach netlist [lsort [glob cells/*/*.spice]] {
+        set source [open $netlist r]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    return $path
+}
+
+proc setup {name netlist} {
+    global work
+    return [dict create header [tt_header $work/tt.spice] netlist $netlist \
+        dir $work/$name seed 1]
+}
+
+set rows [keeper::read_table seu/keeper_nodes.txt]
+
+# Synthetic fights for the figure picks
+proc fight {ratio contention {restore {}}} {
+    set fight [dict create method superposition stack 1e-4 keeper [expr {1e-4 / $ratio}] \
+        superposed 1e-4 leak 1e-12 ratio $ratio level 0.1 contention $contention]
+    if {$restore ne ""} {
+        dict set fight restored [expr {$restore ne "never"}]
+        dict set fight restore_ns [expr {$restore eq "never" ? 20.0 : $restore}]
+    }
+    return $fight
+}
+
+set pick_rows [lrange $rows 0 1]
+
+# FIGURE PICKS
+test keeper_least_ratio {
+    set first [keeper::report $pick_rows [dict create runs 1 fights [list [fight 3.5 4] [fight 5 8]]]]
+    set second [keeper::report $pick_rows [dict create runs 1 fights [list [fight 5 8] [fight 3.5 4]]]]
+    assert_equal [figure_value $first current_ratio] 3.5
+    assert_equal [figure_value $second current_ratio] 3.5
+}
+
+test keeper_largest_contention {
+    set first [keeper::report $pick_rows [dict create runs 1 fights [list [fight 3.5 4] [fight 5 8]]]]
+    set second [keeper::report $pick_rows [dict create runs 1 fights [list [fight 5 8] [fight 3.5 4]]]]
+    assert_equal [figure_value $first contention_pct] 8
+    assert_equal [figure_value $second contention_pct] 8
+}
+
+test keeper_largest_restore {
+    set keeper_rows [lrange $rows 2 3]
+    set first [keeper::report $keeper_rows [dict create runs 2 fights [list [fight 4 5 1.5] [fight 4 5 2.5]]]]
+    set second [keeper::report $keeper_rows [dict create runs 2 fights [list [fight 4 5 2.5] [fight 4 5 1.5]]]]
+    assert_equal [figure_value $first restore_ns] 2.5
+    assert_equal [figure_value $second restore_ns] 2.5
+    assert_equal [figure_value $first runs] 2
+}
+
+test keeper_percent {
+    assert_near [keeper::percent 1.08 1.2 1.2] 10.0 1e-9
+    assert_near [keeper::percent 0.12 0.0 1.2] 10.0 1e-9
+    assert_near [keeper::percent 1.2 1.2 1.2] 0.0 1e-9
+}
+
+# RESTORE TIME
+test keeper_restore_crossing {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    set values {0 1.0 0.5 0.0 0.0}
+    set restore [keeper::restore_time $times $values 0.5e-9 0.0 0.25]
+    assert_equal [dict get $restore restored] 1
+    assert_near [dict get $restore time] 2.0e-9 1e-9
+}
+
+test keeper_not_restored {
+    set restore [keeper::restore_time {0 1e-9 2e-9} {0 1.0 0.8} 0.5e-9 0.0 0.12]
+    assert_equal [dict get $restore restored] 0
+
+    set lines [keeper::report [lrange $rows 2 3] \
+        [dict create runs 2 fights [list [fight 4 5 1.5] [fight 4 5 never]]]]
+    assert_equal [figure_value $lines restore_ns] 20
+    if {![string match "*not restored within 20 ns*" [lindex $lines 1]]} {
+        error "no comment on the missed restore: [lindex $lines 1]"
+    }
+}
+
+expect_error keeper_never_disturbed {
+    keeper::restore_time {0 1e-9 2e-9} {0 0.05 0.0} 0.5e-9 0.0 0.12
+} {*never moved*}
+
+# TABLE AND RULES
+test keeper_covers_weak_rules {
+    set coverage [keeper::coverage $rows [glob cells/*/*.prs]]
+    assert_equal [dict get $coverage missing] {}
+    assert_equal [dict get $coverage stale] {}
+    keeper::check_coverage $rows [glob cells/*/*.prs]
+}
+
+test keeper_uncovered_rule {
+    set paths [concat [glob cells/*/*.prs] $cases/uncovered.prs]
+    set coverage [keeper::coverage $rows $paths]
+    assert_equal [dict get $coverage missing] {{keeper_case _Z down} {keeper_case _Z up}}
+}
+
+expect_error keeper_uncovered_fails {
+    keeper::check_coverage $rows [concat [glob cells/*/*.prs] $cases/uncovered.prs]
+} {*keeper_case _Z has no*}
+
+expect_error keeper_stale_row {
+    keeper::check_coverage $rows cells/rodup_c2_1/rodup_c2_1.prs
+} {*row rodup_wc2_1 Y up fights no weak rule*}
+
+expect_error keeper_bad_table {
+    keeper::read_table $cases/bad_table.txt
+} {*bad_table.txt:3: level of B*}
+
+test keeper_fights_follow_rules {
+    keeper::check_rules $rows [glob cells/*/*.prs]
+}
+
+expect_error keeper_release_changes_gate {
+    keeper::check_rules [keeper::read_table $cases/gate_changed.txt] [glob cells/*/*.prs]
+} {*gate_changed.txt:3: the release changes keeper gate Y*}
+
+expect_error keeper_stack_left_on {
+    keeper::check_rules [keeper::read_table $cases/stack_left_on.txt] [glob cells/*/*.prs]
+} {*stack_left_on.txt:2:*still fires in the release state*}
+
+expect_error keeper_helps_stack {
+    keeper::check_rules [keeper::read_table $cases/keeper_helps.txt] [glob cells/*/*.prs]
+} {*keeper_helps.txt:2: weak rule "A & B & A -> Y-" must hold while asserted*}
+
+proc stack_devices {} {
+    global work
+    set path $work/stack.spice
+    set channel [open $path w]
+    puts $channel $keeper::stack
+    close $channel
+    return [dict get [keeper::read_netlist $path] keeper_stack devices]
+}
+
+test keeper_stack_sizes {
+    set drawn [stack_devices]
+    set cell [dict get [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
+    foreach device $drawn {
+        set name [lindex $device 0]
+        set match [lsearch -inline -index 0 $cell $name]
+        assert_equal [lrange $device 5 end] [lrange $match 5 end]
+    }
+    assert_equal [llength $drawn] 4
+}
+
+test keeper_extracted_name {
+    set cells [keeper::read_netlist $cases/extracted.spice]
+    assert_equal [keeper::net_name $cells rodup_c2_1 _Y] y_
+    set cells [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice]
+    assert_equal [keeper::net_name $cells rodup_c2_1 _Y] _Y
+}
+
+# FAILURES
+expect_error keeper_missing_netlist {
+    keeper::run $rows [setup missing $cases/absent.spice]
+} {*absent.spice: no such netlist*}
+
+expect_error keeper_garbled_netlist {
+    keeper::run $rows [setup garbled $cases/garbled.spice]
+} {*ngspice failed*}
+
+expect_error keeper_failed_measure_deck {
+    set channel [open $cases/failed_measure.cir r]
+    set text [read $channel]
+    close $channel
+    file mkdir $work/failed
+    keeper::simulate $work/failed/failed_measure.cir $text
+} {*ngspice reported*}
+
+expect_error keeper_measure_failed {
+    keeper::read_results $cases/measure_failed.txt {i_assert_1 i_release_1 i_leak_1 v_free_1}
+} {*no value for i_leak_1*}
+
+expect_error keeper_not_a_number {
+    keeper::read_results $cases/not_a_number.txt {i_assert_1 i_release_1 i_leak_1 v_free_1}
+} {*i_leak_1 is not a number*}
+
+expect_error keeper_empty_results {
+    keeper::read_results $cases/empty.txt {i_assert_1}
+} {*empty results*}
+
+expect_error keeper_truncated_results {
+    keeper::read_results $cases/truncated.txt {i_assert_1}
+} {*truncated*}
+
+expect_error keeper_truncated_wave {
+    keeper::read_wave $cases/truncated_wave.txt {v(t3) v(t4)} 20.1e-9
+} {*waveform ends at*before*}
+
+# The bench must print no figure when it fails.
+test keeper_exit_status {
+    set failed [catch {
+        exec env SIGNOFF_HEADER=[tt_header $work/tt.spice] \
+            SIGNOFF_NETLIST=$cases/absent.spice SIGNOFF_DIR=$work/exit \
+            tclsh seu/keeper.tcl 2>@1
+    } output]
+    assert_equal $failed 1
+    if {[string match "*=*" $output]} {
+        error "figures printed on failure: $output"
+    }
+}
+
+# SCHEMATIC RUN AT TT
+test keeper_tt_schematic {
+    set tt [keeper::measure $rows [setup tt [schematics $work/schematics.spice]]]
+    assert_equal [dict get $tt runs] 2
+    assert_equal [llength [dict get $tt fights]] [llength $rows]
+    set lines [keeper::report $rows $tt]
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} {
+            if {[string match "* = *" $line]} {
+                error "comment reads as a figure: $line"
+            }
+        } elseif {![regexp {^[a-z_]+ = [-+0-9.e]+$} $line]} {
+            error "unexpected line: $line"
+        }
+    }
+    foreach name {current_ratio contention_pct restore_ns runs} {
+        figure_value $lines $name
+    }
+}
+
+test keeper_direct_and_superposed {
+    foreach row $rows fight [dict get $tt fights] {
+        if {[dict get $row kind] eq "keeper"} {
+            assert_near [dict get $fight superposed] [dict get $fight stack] 0.01
+            assert_near [dict get $fight superposed_ratio] [dict get $fight ratio] 0.01
+        }
+    }
+}
+
+# Split-branch copy of the schematic: every drain or source on _Y gets its
+# own port, joined to the node through a 0 V source.
+proc split_deck {header results} {
+    set devices [dict get [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
+    set body {}
+    set branches {}
+    foreach device $devices {
+        set name [string tolower [lindex $device 0]]
+        set split 0
+        foreach position {1 3} {
+            if {[lindex $device $position] eq "_Y"} {
+                lset device $position y_$name
+                set split 1
+            }
+        }
+        if {$split} {
+            dict set branches $name [expr {[lindex $device 2] in {A B} ? "stack" : "keeper"}]
+        }
+        lappend body [join $device]
+    }
+    set ports [lmap name [dict keys $branches] {string cat y_ $name}]
+
+    set lines [list "split branches of rodup_c2_1" ".include $header"]
+    lappend lines ".subckt c2_split A B Y VDD VSS _Y [join $ports]" {*}$body .ends
+    lappend lines "Vsupply vdd 0 {vdd}"
+    foreach copy {a r} inputs {{0 0} {vdd 0}} {
+        set joins [lmap name [dict keys $branches] {string cat b$copy _ $name}]
+        lappend lines "x$copy [join $inputs] vdd vdd 0 n$copy [join $joins] c2_split"
+        lappend lines "vf$copy n$copy 0 {vdd/2}"
+        foreach name [dict keys $branches] {
+            lappend lines "v${copy}_$name b${copy}_$name n$copy 0"
+        }
+    }
+    lappend lines {*}[keeper::control_head [dict create osdi [dict get [keeper::read_header $header] osdi]]] op
+    foreach copy {a r} {
+        foreach part {stack keeper} {
+            set sum [lmap name [dict keys $branches] {
+                if {[dict get $branches $name] ne $part} continue
+                string cat v${copy}_$name#branch
+            }]
+            lappend lines "let ${part}_$copy = [join $sum { + }]" "print ${part}_$copy >> $results"
+        }
+    }
+    lappend lines "echo end >> $results" quit .endc .end
+    return [join $lines \n]\n
+}
+
+test keeper_split_branch {
+    file mkdir $work/split
+    set results $work/split/split.txt
+    file delete $results
+    keeper::simulate $work/split/split.cir [split_deck [tt_header $work/tt.spice] $results]
+    set values [keeper::read_results $results {stack_a keeper_a stack_r keeper_r}]
+    set stack [dict get $values stack_a]
+    set keeper [expr {-[dict get $values keeper_a]}]
+    if {abs([dict get $values stack_r]) > 0.01 * $keeper} {
+        error "off-stack leakage [dict get $values stack_r] A against keeper $keeper A"
+    }
+
+    set row [lindex $rows 0]
+    assert_equal [list [dict get $row cell] [dict get $row node] [dict get $row sense]] {rodup_c2_1 _Y up}
+    assert_near [dict get [lindex [dict get $tt fights] 0] ratio] [expr {$stack / $keeper}] 0.05
+}
+
+# Hand estimate of the restore time. The node stays about one junction drop
+# beyond the far rail until the strike current has fallen to the keeper
+# current, at fall * ln(peak / keeper). The keeper must then still carry the
+# rest of the strike charge (keeper * fall) and swing the node charge.
+proc junction_capacitance {device} {
+    # Zero-bias values of the kit's lv devices in sg13g2_moslv_parm.lib
+    set kit {
+        sg13_lv_nmos {bottom 0.97636e-3 sti 2.5279e-11 gate 3e-11 lov 2.9423e-8 toxovo 2.2404e-9}
+        sg13_lv_pmos {bottom 0.86306e-3 sti 3.1915e-11 gate 2.7474e-11 lov 2.5254e-8 toxovo 1.9704e-9}
+    }
+    set model [lindex $device 5]
+    set width [spice_number [device_parameter $device w]]
+
+    # The kit's subcircuit default for one finger
+    set area [expr {$width * 0.34e-6}]
+    set perimeter [expr {2 * ($width + 0.34e-6)}]
+
+    dict with kit $model {}
+    set overlap [expr {3.9 * 8.854e-12 * $lov / $toxovo}]
+    return [expr {$area * $bottom + $perimeter * $sti + $width * ($gate + $overlap)}]
+}
+
+proc device_parameter {device name} {
+    foreach word $device {
+        if {[regexp "^$name=(\\S+)\$" $word -> value]} {
+            return $value
+        }
+    }
+    error "no $name in $device"
+}
+
+proc spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> value unit]} {
+        return [expr {$value * ($unit eq "" ? 1 : [dict get $scales $unit])}]
+    }
+    error "cannot read $text"
+}
+
+proc node_capacitance {devices node} {
+    set total 0.0
+    foreach device $devices {
+        if {[lindex $device 1] eq $node || [lindex $device 3] eq $node} {
+            set total [expr {$total + [junction_capacitance $device]}]
+        }
+    }
+    return $total
+}
+
+test keeper_restore_hand {
+    set cells [keeper::read_netlist $work/schematics.spice]
+    set stack [stack_devices]
+    set capacitance [expr {[node_capacitance [dict get $cells rodup_wc2_1 devices] Y]
+        + [node_capacitance $stack drain]}]
+    set vdd 1.2
+    set peak [expr {$keeper::charge / ($keeper::fall - $keeper::rise)}]
+    set swing [expr {0.7 + (1 - $keeper::band) * $vdd}]
+
+    foreach row $rows fight [dict get $tt fights] {
+        if {[dict get $row kind] ne "keeper"} {
+            continue
+        }
+        assert_equal [dict get $fight restored] 1
+        set current [dict get $fight keeper]
+        set estimate [expr {1e9 * ($keeper::fall * (log($peak / $current) + 1)
+            + $capacitance * $swing / $current)}]
+        set simulated [dict get $fight restore_ns]
+        set factor [expr {max($estimate / $simulated, $simulated / $estimate)}]
+        if {$factor > 1.5} {
+            error "[dict get $row sense]: simulated $simulated ns, estimate $estimate ns\
+                from [expr {$capacitance * 1e15}] fF"
+        }
+    }
+}

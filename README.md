@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine:
     make
     make check
 
-`make` builds every view of every cell into build/ (GDS, .mag and LEF). `make views` copies the rebuilt LEF into lef/ for committing, and signoff compares the committed files with the rebuilt ones. `make check` runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"), rebuilds everything and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
+`make` builds every view of every cell into build/: GDS, .mag and LEF from the layout scripts, then Liberty and the Verilog models from our own characterisation (doc/characterisation.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing, and signoff compares the committed files with the rebuilt ones. `make check` runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"), rebuilds everything and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
 
 `signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
 
@@ -32,11 +32,13 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v |
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise) |
 | layout/ | template.tcl, build.tcl |
 | lef/ | LEF written by Magic |
-| lib/ | Liberty files (later) |
-| verilog/ | Verilog models with specify blocks (later) |
+| lib/ | Liberty at tt and ss, written by char/ |
+| verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
+| char/ | the characteriser |
+| seu/ | the keeper bench (strike benches later) |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
 | doc/ | template.rst, design_review.rst |
 | tests/ | run.tcl, cases/, fixtures/, faults/ |

@@ -3,7 +3,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAGE := scripts/stage
 
-CELLS := rodup_c2_1 rodup_wc2_1
+CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
@@ -37,10 +37,12 @@ views: all
 test:
 	tclsh tests/run.tcl
 
+# Some unit tests check figures against the extracted netlists, so the build
+# comes first.
 check:
-	$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	$(STAGE) "layouts" sh -c 'rm -rf build && $(MAKE) --no-print-directory layouts'
 	$(STAGE) "characterisation" $(MAKE) --no-print-directory characterise
+	$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	$(STAGE) "signoff" signoff run signoff/rodup.toml
 
 clean:

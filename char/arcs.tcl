@@ -20,8 +20,8 @@ proc char::read_arcs {path} {
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
-    foreach command {cell inputs output settle window slews loads runs pull
-                     statetable function three_state arc pin leakage off_state} {
+    foreach command {cell inputs output outputs pairs settle window slews loads runs
+                     pull statetable function three_state arc pin leakage off_state} {
         $child alias $command char::arcs_$command
     }
     set status [catch {$child invokehidden eval $text} message]
@@ -29,7 +29,7 @@ proc char::read_arcs {path} {
     if {$status} {
         error "$path: $message"
     }
-    foreach key {cell inputs output runs} {
+    foreach key {cell inputs outputs runs} {
         if {![dict exists $spec $key]} {
             error "$path: no $key given"
         }
@@ -60,8 +60,28 @@ proc char::arcs_inputs {args} {
 }
 
 proc char::arcs_output {name} {
+    arcs_outputs $name
+}
+
+proc char::arcs_outputs {args} {
     variable spec
-    dict set spec output $name
+    dict set spec outputs $args
+}
+
+# Duplicated inputs that switch together, as signoff's legal pairs do
+proc char::arcs_pairs {args} {
+    variable spec
+    foreach pair $args {
+        if {[llength $pair] != 2} {
+            error "a pair names two inputs, not \"$pair\""
+        }
+        foreach name $pair {
+            if {$name ni [dict get $spec inputs]} {
+                error "$name is not an input"
+            }
+        }
+    }
+    dict set spec pairs $args
 }
 
 foreach key {settle window pull} {
@@ -101,14 +121,23 @@ proc char::arcs_statetable {inputs node rows} {
     dict set spec liberty statetable [list $inputs $node $rows]
 }
 
+proc char::arcs_output_pin {pin} {
+    variable spec
+    if {![dict exists $spec outputs] || $pin ni [dict get $spec outputs]} {
+        error "$pin is not an output"
+    }
+}
+
 proc char::arcs_function {pin expression} {
     variable spec
-    dict set spec liberty function $expression
+    arcs_output_pin $pin
+    dict set spec liberty function $pin $expression
 }
 
 proc char::arcs_three_state {pin expression} {
     variable spec
-    dict set spec liberty three_state $expression
+    arcs_output_pin $pin
+    dict set spec liberty three_state $pin $expression
 }
 
 # Vectors are written as NAME=0 or NAME=1 words. Each later vector repeats
@@ -138,8 +167,9 @@ proc char::arcs_vectors {vectors} {
     return $result
 }
 
-# The related pin must be the only input that moves in the last vector
-proc char::arcs_edge_pin {sequence} {
+# The related pin must be the only input that moves in the last vector, or
+# move together with its pair
+proc char::arcs_edge_pins {sequence} {
     if {[llength $sequence] < 2} {
         error "a sequence needs a start vector and the measured edge"
     }
@@ -151,14 +181,29 @@ proc char::arcs_edge_pin {sequence} {
             lappend moved $name
         }
     }
-    if {[llength $moved] != 1} {
-        error "the last vector must move exactly one input, not \"$moved\""
+    if {[llength $moved] == 0} {
+        error "the last vector moves no input"
     }
-    return [lindex $moved 0]
+    return $moved
+}
+
+proc char::arcs_moves_only {moved related} {
+    variable spec
+    if {$moved eq [list $related]} {
+        return 1
+    }
+    set pairs [expr {[dict exists $spec pairs] ? [dict get $spec pairs] : {}}]
+    foreach pair $pairs {
+        if {$related in $pair && [lsort $moved] eq [lsort $pair]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc char::arcs_arc {related pin type sense args} {
     variable spec
+    arcs_output_pin $pin
     if {$type ni {combinational three_state_enable three_state_disable}} {
         error "unknown timing type $type"
     }
@@ -186,8 +231,9 @@ proc char::arcs_arc {related pin type sense args} {
             error "arc $related $pin: output edge must be rise or fall, not \"$edge\""
         }
         set sequence [arcs_vectors [lrange $line 1 end]]
-        if {[arcs_edge_pin $sequence] ne $related} {
-            error "arc $related $pin: the measured edge does not move $related"
+        set moved [arcs_edge_pins $sequence]
+        if {![arcs_moves_only $moved $related]} {
+            error "arc $related $pin: the measured edge must move $related alone or with its pair, not \"$moved\""
         }
         lappend edges [list $edge $sequence]
     }

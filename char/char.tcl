@@ -24,11 +24,22 @@ proc char::plan {spec corner netlist} {
     set jobs {}
     set runs 0
 
+    # arcs that share type, output, edge and vectors (the two inputs of a
+    # legal pair) share one deck
     set index 0
+    set decks [dict create]
     foreach arc [dict get $spec arcs] {
         set window [expr {[dict get $arc window] * 1e-9}]
         foreach entry [dict get $arc edges] {
             lassign $entry edge sequence
+            set key [list [dict get $arc type] [dict get $arc pin] $edge $sequence [dict get $arc window]]
+            if {[dict exists $decks $key]} {
+                set position [dict get $decks $key]
+                set job [lindex $jobs $position]
+                dict lappend job served [list $arc $edge $sequence]
+                lset jobs $position $job
+                continue
+            }
             incr index
             set dir [file join $base arc$index]
             file mkdir $dir
@@ -44,7 +55,7 @@ proc char::plan {spec corner netlist} {
                         stop [expr {$start + $ramp + $window}] load [expr {$load * 1e-12}] file $file]
                 }
             }
-            set options {}
+            set options [dict create load [dict get $arc pin]]
             switch [dict get $arc type] {
                 three_state_disable {
                     dict set options pull [list [dict get $spec pull] [expr {$edge eq "rise"}]]
@@ -55,8 +66,9 @@ proc char::plan {spec corner netlist} {
             }
             set title "$cell [dict get $arc related] to [dict get $arc pin] $edge, [dict get $arc type], at [dict get $corner name]"
             write_deck [file join $dir deck.sp] $title $corner $netlist $cell $spec $deck_runs $options
-            lappend jobs [dict create dir $dir deck deck.sp kind arc arc $arc edge $edge \
-                sequence $sequence start $start points $points]
+            dict set decks $key [llength $jobs]
+            lappend jobs [dict create dir $dir deck deck.sp kind arc start $start points $points \
+                served [list [list $arc $edge $sequence]]]
             incr runs [llength $deck_runs]
         }
     }
@@ -149,12 +161,9 @@ proc char::source_power {waves spec vdd from to} {
     return [mean $times $total $from $to]
 }
 
-proc char::measure_arc {job spec corner} {
+proc char::measure_arc {job arc edge sequence corner} {
     set vdd [dict get $corner vdd]
-    set arc [dict get $job arc]
-    set edge [dict get $job edge]
     set related [dict get $arc related]
-    set sequence [dict get $job sequence]
     set input_sense [expr {[dict get [lindex $sequence end] $related] ? "rise" : "fall"}]
     set output v([string tolower [dict get $arc pin]])
     set start [dict get $job start]
@@ -200,6 +209,9 @@ proc char::measure_arc_point {job arc edge related input_sense output start vdd 
 }
 
 proc char::interpolate {times values time} {
+    if {$time < [lindex $times 0]} {
+        error "time $time lies before the waveform"
+    }
     set count [llength $times]
     for {set i 1} {$i < $count} {incr i} {
         set t1 [lindex $times $i]
@@ -246,8 +258,16 @@ proc char::measure_leakage {job spec corner} {
 
 # Worst over the side states of one edge, point by point
 proc char::worst_tables {tables} {
+    if {[llength $tables] == 0} {
+        error "no tables to pick the worst of"
+    }
     set result {}
     set count [llength [lindex $tables 0]]
+    foreach table $tables {
+        if {[llength $table] != $count} {
+            error "point count [llength $table] differs from the first table's $count"
+        }
+    }
     for {set i 0} {$i < $count} {incr i} {
         set rows [lmap table $tables {lindex $table $i}]
         lassign [lindex $rows 0] slew load
@@ -271,7 +291,11 @@ proc char::collect {spec corner jobs} {
         }
         lassign $found kind value
         switch $kind {
-            arc { dict lappend tables [lindex $value 0] [lindex $value 1] }
+            arc {
+                foreach measured $value {
+                    dict lappend tables [lindex $measured 0] [lindex $measured 1]
+                }
+            }
             pins { set pins $value }
             leakage { set leakage $value }
             output { set output $value }
@@ -290,9 +314,13 @@ proc char::collect {spec corner jobs} {
 proc char::collect_job {job spec corner} {
     switch [dict get $job kind] {
         arc {
-            set arc [dict get $job arc]
-            set key [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense] [dict get $job edge]]
-            return [list arc [list $key [measure_arc $job $spec $corner]]]
+            set measured {}
+            foreach served [dict get $job served] {
+                lassign $served arc edge sequence
+                set key [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense] $edge]
+                lappend measured [list $key [measure_arc $job $arc $edge $sequence $corner]]
+            }
+            return [list arc $measured]
         }
         pins {
             return [list pins [measure_pins $job $corner]]

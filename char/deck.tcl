@@ -152,13 +152,18 @@ proc char::write_spiceinit {dir} {
 # load, file (and ramp_from). The sources are set for every run with alter.
 # Options: pull {ohms rail} puts a resistor from the output to a rail; hold
 # {rail release} holds the output at a rail through 1 mS until release;
-# drive {rise fall} drives the output from a source instead of a load.
+# drive {rise fall} drives the output from a source instead of a load;
+# load names the output that these apply to (the first by default).
 proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
     set vdd [dict get $corner vdd]
     set ports [subckt_ports $netlist $cell]
-    set output [string tolower [dict get $spec output]]
+    set outputs [lmap name [dict get $spec outputs] {string tolower $name}]
+    set output [lindex $outputs 0]
+    if {[dict exists $options load]} {
+        set output [string tolower [dict get $options load]]
+    }
     set inputs [dict get $spec inputs]
-    set probes [list v($output)]
+    set probes [lmap name $outputs {string cat v( $name )}]
     foreach name $inputs {
         lappend probes v([string tolower $name])
     }

@@ -124,7 +124,6 @@ proc char::cell_text {cell spec result} {
     set slews [dict get $spec slews]
     set loads [dict get $spec loads]
     set liberty [dict get $spec liberty]
-    set output [dict get $spec output]
 
     set states [dict get $result leakage]
     if {[llength $states] < 3} {
@@ -170,17 +169,30 @@ proc char::cell_text {cell spec result} {
         append text "      }\n    }\n"
     }
 
-    append text "    pin ($output) {\n      direction : output;\n"
+    foreach output [dict get $spec outputs] {
+        append text [output_text $cell $output $spec $result]
+    }
+    append text "  }\n"
+    return $text
+}
+
+proc char::output_text {cell output spec result} {
+    set slews [dict get $spec slews]
+    set loads [dict get $spec loads]
+    set liberty [dict get $spec liberty]
+    set text "    pin ($output) {\n      direction : output;\n"
     append text "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
     append text "      max_capacitance : [number [lindex $loads end]];\n"
     if {[dict exists $liberty statetable]} {
         set node [lindex [dict get $liberty statetable] 1]
         append text "      function : \"$node\";\n      internal_node : \"$node\";\n"
+    } elseif {[dict exists $liberty function $output]} {
+        append text "      function : \"[dict get $liberty function $output]\";\n"
     } else {
-        append text "      function : \"[dict get $liberty function]\";\n"
+        error "$cell gives no function for $output"
     }
-    if {[dict exists $liberty three_state]} {
-        append text "      three_state : \"[dict get $liberty three_state]\";\n"
+    if {[dict exists $liberty three_state $output]} {
+        append text "      three_state : \"[dict get $liberty three_state $output]\";\n"
         if {![dict exists $result output]} {
             error "$cell has a three-state output but no measurement of it with the driver off"
         }
@@ -194,7 +206,12 @@ proc char::cell_text {cell spec result} {
     set groups [dict create]
     foreach arc [dict get $result arcs] {
         lassign $arc related pin type sense edge table
-        dict lappend groups [list $related $type $sense] [list $edge $table]
+        if {$pin eq $output} {
+            dict lappend groups [list $related $type $sense] [list $edge $table]
+        }
+    }
+    if {[dict size $groups] == 0} {
+        error "$cell has no arc to $output"
     }
     set energy [dict create]
     dict for {key edges} $groups {
@@ -218,7 +235,7 @@ proc char::cell_text {cell spec result} {
         }
         append text "      }\n"
     }
-    append text "    }\n  }\n"
+    append text "    }\n"
     return $text
 }
 
@@ -254,25 +271,26 @@ proc char::write_specify {path source spec result liberty_name} {
     foreach arc [dict get $result arcs] {
         lassign $arc related pin type sense edge table
         set value [lindex [nearest_point $table 0.05 0.005] 2]
-        dict set delays $related $type $edge [format %.4f $value]
+        dict set delays [list $related $pin] $type $edge [format %.4f $value]
     }
     set lines {}
-    foreach related [dict get $spec inputs] {
-        if {![dict exists $delays $related]} {
-            continue
-        }
-        set arcs [dict get $delays $related]
-        set pin [dict get $spec output]
-        if {[dict exists $arcs three_state_enable]} {
-            set rise [dict get $arcs three_state_enable rise]
-            set fall [dict get $arcs three_state_enable fall]
-            set off_low [dict get $arcs three_state_disable rise]
-            set off_high [dict get $arcs three_state_disable fall]
-            lappend lines "        ($related => $pin) = ($rise, $fall, $off_low, $rise, $off_high, $fall);"
-        } else {
-            set rise [dict get $arcs combinational rise]
-            set fall [dict get $arcs combinational fall]
-            lappend lines "        ($related => $pin) = ($rise, $fall);"
+    foreach pin [dict get $spec outputs] {
+        foreach related [dict get $spec inputs] {
+            if {![dict exists $delays [list $related $pin]]} {
+                continue
+            }
+            set arcs [dict get $delays [list $related $pin]]
+            if {[dict exists $arcs three_state_enable]} {
+                set rise [dict get $arcs three_state_enable rise]
+                set fall [dict get $arcs three_state_enable fall]
+                set off_low [dict get $arcs three_state_disable rise]
+                set off_high [dict get $arcs three_state_disable fall]
+                lappend lines "        ($related => $pin) = ($rise, $fall, $off_low, $rise, $off_high, $fall);"
+            } else {
+                set rise [dict get $arcs combinational rise]
+                set fall [dict get $arcs combinational fall]
+                lappend lines "        ($related => $pin) = ($rise, $fall);"
+            }
         }
     }
     set block "    specify\n[join $lines \n]\n    endspecify\n"

@@ -30,7 +30,9 @@ proc char::read_waves {path} {
             error "$path:$number: [llength $values] values where the header names [llength $names]"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            # Tcl takes nan and inf for doubles, and nan then compares false
+            # with everything, so a diverged run would pass unnoticed.
+            if {![string is double -strict $value] || !($value > -1e300 && $value < 1e300)} {
                 error "$path:$number: \"$value\" is not a number"
             }
             dict lappend columns $name $value

@@ -112,13 +112,30 @@ neighbour:
 - On the right, p+ source and drain stay at least 0.335 um from the edge and
   pMOS gates at least 0.455 um, so that the pSD of two cells placed right edge
   to right edge is 0.31 um apart.
+- A DD cell has a column at its right edge too, the mirror of the left one, so
+  its half b keeps the same distances from that edge as half a from the left.
 
 Crossings between halves
 ------------------------
 
-No DD cell is drawn yet. The count of Metal1 and Metal2 crossings that the
-middle column offers, and the count that each DD cell uses, are entered here
-with the first DD cell.
+The middle column of a DD cell is centred on the cell's middle, 0.25 um of
+active in each strip and no contact outside the rail strips, so wires can cross
+it anywhere between the rails. On the 0.42 um track grid it offers 13 Metal1
+crossings (tracks 1 to 13) and, at the same pitch, 13 horizontal Metal2 rows.
+Each Metal2 row is covered by OBS in the LEF, and no pin lies under one.
+
+=================  ================  ================  ======================
+cell               nets joining the  Metal1 crossings  Metal2 crossings
+                   halves            used              used
+=================  ================  ================  ======================
+rodup_ddc2_1       4                 0                 4 (y = 2.10, 2.52,
+                                                       2.94 and 3.36 um)
+=================  ================  ================  ======================
+
+rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
+both halves that span the middle region, where a Metal1 row would cut them.
+Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
+from above or below.
 
 Departures from the architecture
 --------------------------------

@@ -22,10 +22,22 @@ namespace eval rodup {
     variable poly_pad   0.30
     variable metal2_offset 0.24
     variable metal2_pitch  0.48
+    variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 }
 
 # PRIMITIVES
+# While mirror holds a width, x runs from the right edge, so half b of a DD
+# cell is drawn by the same lines as half a.
+proc rodup::mirrored {x1 x2} {
+    variable mirror
+    if {$mirror eq ""} {
+        return [list $x1 $x2]
+    }
+    return [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]]
+}
+
 proc rodup::rect {layer x1 y1 x2 y2} {
+    lassign [mirrored $x1 $x2] x1 x2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -144,10 +156,36 @@ proc rodup::gate {row x1 x2 active_y1 active_y2} {
     }
 }
 
+# Via1 centred on (x, y) on a vertical Metal1 wire, with the endcaps along
+# the wire in Metal1 and along the row in Metal2
+proc rodup::via1 {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+}
+
+proc rodup::metal2 {x1 y1 x2 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+# Tap column centred on x, for the middle and right of a DD cell
+proc rodup::tap_column_at {x} {
+    variable column
+    set half [expr {([lindex $column 1] - [lindex $column 0]) / 2.0}]
+    tap_column [expr {$x - $half - [lindex $column 0]}]
+}
+
+# Net name on Metal1, not a port, so benches can reach inner nets of a layout
+proc rodup::net_label {name x1 y1 x2 y2} {
+    lassign [mirrored $x1 $x2] x1 x2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c metal1
+}
+
 # PINS
 proc rodup::pin {name class use x1 y1 x2 y2} {
     variable pin_index
     if {![info exists pin_index]} {set pin_index 0}
+    lassign [mirrored $x1 $x2] x1 x2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c metal1
     port make [incr pin_index]
@@ -165,7 +203,9 @@ proc rodup::metal2_track {x} {
 # CELL START AND END
 proc rodup::start {name} {
     variable pin_index
+    variable mirror
     set pin_index 0
+    set mirror ""
     drc off
     load $name -force
 }
@@ -174,6 +214,8 @@ proc rodup::finish {name sites outdir} {
     variable height
     variable site
     variable rail
+    variable mirror
+    set mirror ""
     set width [expr {$sites * $site}]
 
     # supply pins come last, after the signal pins, as in the schematics

@@ -53,27 +53,27 @@ proc keeper::read_table {path} {
         }
         foreach levels [list $assert $release] {
             if {[catch {dict size $levels}]} {
-                error "$where: levels \"$levels\" are not pairs of port and level"
+                error "$where: levels \"$levels\" are not pairs of net and level"
             }
-            dict for {port level} $levels {
+            dict for {net level} $levels {
                 if {$level ni {0 1}} {
-                    error "$where: level of $port must be 0 or 1"
+                    error "$where: level of $net must be 0 or 1"
                 }
             }
         }
 
         # The drawn stack fights a keeper cell and only probes leakage otherwise.
+        set drawn [dict exists $assert [lindex $stack_inputs 0]]
         foreach input $stack_inputs {
             if {![dict exists $release $input]} {
                 error "$where: no release level for the drawn stack input $input"
             }
-            set asserted [dict exists $assert $input]
-            if {$kind eq "keeper" && !$asserted} {
-                error "$where: no assert level for the drawn stack input $input"
+            if {[dict exists $assert $input] != $drawn} {
+                error "$where: assert levels give only part of the drawn stack inputs"
             }
-            if {$kind eq "staticizer" && $asserted} {
-                error "$where: a staticizer row drives no drawn stack while asserted"
-            }
+        }
+        if {$kind eq "staticizer" && $drawn} {
+            error "$where: a staticizer row drives no drawn stack while asserted"
         }
         foreach row $rows {
             if {[list [dict get $row cell] [dict get $row node] [dict get $row sense]]
@@ -82,7 +82,7 @@ proc keeper::read_table {path} {
             }
         }
         lappend rows [dict create cell $cell node $node kind $kind sense $sense \
-            assert $assert release $release where $where]
+            drawn $drawn assert $assert release $release where $where]
     }
     if {[llength $rows] == 0} {
         error "$path: no rows"
@@ -140,6 +140,10 @@ proc keeper::check_coverage {rows paths} {
     }
 }
 
+proc keeper::guard_names {guard} {
+    return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*'?} $guard]]
+}
+
 # A guard evaluated at fixed levels, every name in it given
 proc keeper::guard_holds {guard levels where} {
     set expression {}
@@ -160,14 +164,49 @@ proc keeper::guard_holds {guard levels where} {
     return [expr $expression]
 }
 
+# Levels of the nodes that strong rules drive from the given levels. The
+# held node sits at VDD/2 in the bench, so nothing is derived from it.
+proc keeper::settle {rules levels node where} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach rule $rules {
+            set target [dict get $rule node]
+            if {[dict get $rule weak] || $target eq $node} {
+                continue
+            }
+            set known 1
+            foreach name [keeper::guard_names [dict get $rule guard]] {
+                if {![dict exists $levels $name]} {
+                    set known 0
+                }
+            }
+            if {!$known || ![keeper::guard_holds [dict get $rule guard] $levels $where]} {
+                continue
+            }
+            set level [expr {[dict get $rule sense] eq "+"}]
+            if {![dict exists $levels $target]} {
+                dict set levels $target $level
+                set changed 1
+            } elseif {[dict get $levels $target] != $level} {
+                error "$where: rule \"[dict get $rule guard] -> $target[dict get $rule sense]\"\
+                    fights the level given to $target"
+            }
+        }
+    }
+    return $levels
+}
+
 # Each row must be a real fight by the cell's own rules. The keeper opposes
 # the stack in both states, the release leaves the keeper's gates alone, and
-# every stack on the node is off in the release state.
+# every stack on the node is off in the release state. Inner nets that are
+# given a level must be nodes of the rules.
 proc keeper::check_rules {rows paths} {
+    variable stack_inputs
     set cells [dict create]
     foreach path $paths {
         set cell [prs::read $path]
-        dict set cells [dict get $cell cell] [dict get $cell rules]
+        dict set cells [dict get $cell cell] $cell
     }
 
     foreach row $rows {
@@ -175,9 +214,20 @@ proc keeper::check_rules {rows paths} {
         if {![dict exists $cells $cell]} {
             error "$where: no production rules for $cell"
         }
+        set rules [dict get $cells $cell rules]
+        set known [concat [dict get $cells $cell inputs] [dict get $cells $cell outputs] \
+            $stack_inputs [lmap rule $rules {dict get $rule node}]]
+        foreach name [dict keys [dict merge $assert $release]] {
+            if {$name ni $known} {
+                error "$where: $cell has no port or node $name"
+            }
+        }
+        set assert [keeper::settle $rules $assert $node $where]
+        set release [keeper::settle $rules $release $node $where]
+
         set pull [expr {$sense eq "up" ? "+" : "-"}]
         set opposed 0
-        foreach rule [dict get $cells $cell] {
+        foreach rule $rules {
             if {[dict get $rule node] ne $node} {
                 continue
             }
@@ -186,7 +236,7 @@ proc keeper::check_rules {rows paths} {
             set asserted [keeper::guard_holds $guard $assert $where]
             set released [keeper::guard_holds $guard $release $where]
             if {[dict get $rule weak]} {
-                foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*'?} $guard] {
+                foreach name [keeper::guard_names $guard] {
                     if {[dict get $release $name] != [dict get $assert $name]} {
                         error "$where: the release changes keeper gate $name"
                     }
@@ -211,7 +261,7 @@ proc keeper::check_rules {rows paths} {
         }
 
         set level [expr {$sense eq "up" ? 0 : 1}]
-        if {$kind eq "keeper" && ([dict get $assert A'] != $level || [dict get $assert B'] != $level)} {
+        if {$drawn && ([dict get $assert A'] != $level || [dict get $assert B'] != $level)} {
             error "$where: the drawn stack does not pull $sense while asserted"
         }
         if {[dict get $release A'] == [dict get $release B']} {
@@ -364,18 +414,26 @@ proc keeper::check_row {row cells} {
     if {"VDD" ni $upper || "VSS" ni $upper} {
         error "$where: $cell has no VDD or VSS port"
     }
-    if {$kind eq "keeper" && $node ni $ports} {
-        error "$where: keeper node $node is not a port of $cell"
+    if {$drawn && $node ni $ports} {
+        error "$where: node $node fought by the drawn stack is not a port of $cell"
     }
-    keeper::net_name $cells $cell $node
+    if {[catch {keeper::net_name $cells $cell $node} message]} {
+        error "$where: $message"
+    }
 
+    # Any other name is an inner net, and ngspice would quietly make a new
+    # node for one that the netlist lacks.
     foreach levels [list $assert $release] {
-        foreach port [dict keys $levels] {
-            if {$port ni $ports && $port ni $stack_inputs} {
-                error "$where: $cell has no port $port"
-            }
-            if {$port eq $node} {
+        foreach name [dict keys $levels] {
+            if {$name eq $node} {
                 error "$where: the held node $node is given a level"
+            }
+            if {[string toupper $name] in {VDD VSS}} {
+                error "$where: the supply $name is given a level"
+            }
+            if {$name ni $ports && $name ni $stack_inputs
+                    && [catch {keeper::net_name $cells $cell $name} message]} {
+                error "$where: $message, so it cannot be forced"
             }
         }
         foreach port $ports {
@@ -420,15 +478,36 @@ proc keeper::drawn_stack {name net levels} {
     return "$name $net [join $inputs] vdd 0 keeper_stack"
 }
 
-# The held node of instance $instance, as a deck net. An inner net is reached
-# by its flattened name.
+# An inner net of instance $instance, by its flattened name
+proc keeper::inner_net {cells cell instance name} {
+    return $instance.[string tolower [keeper::net_name $cells $cell $name]]
+}
+
 proc keeper::held_net {cells row instance} {
     set cell [dict get $row cell]
     set node [dict get $row node]
     if {$node in [dict get $cells $cell ports]} {
         return n$instance
     }
-    return $instance.[string tolower [keeper::net_name $cells $cell $node]]
+    return [keeper::inner_net $cells $cell $instance $node]
+}
+
+# One instance of the row's cell with its held node on $net when that is a
+# port. Every inner net given a level is forced by an ideal source.
+proc keeper::place {cells row instance levels net} {
+    variable stack_inputs
+    set cell [dict get $row cell]
+    set ports [dict get $cells $cell ports]
+    set lines [list "$instance [keeper::connect $ports $levels [dict get $row node] $net] $cell"]
+    set count 0
+    dict for {name level} $levels {
+        if {$name ni $ports && $name ni $stack_inputs} {
+            incr count
+            set inner [keeper::inner_net $cells $cell $instance $name]
+            lappend lines "v${instance}_$count $inner 0 [expr {$level ? "{vdd}" : 0}]"
+        }
+    }
+    return $lines
 }
 
 proc keeper::deck_head {title setup} {
@@ -465,19 +544,15 @@ proc keeper::static_deck {rows cells setup results} {
     foreach row $rows {
         incr index
         dict with row {}
-        set ports [dict get $cells $cell ports]
         lappend lines "" "* $cell $node $sense"
 
         foreach copy {a r f} levels [list $assert $release $assert] {
             set instance x$copy$index
             set net [keeper::held_net $cells $row $instance]
-            set attach $net
-            if {$kind eq "keeper"} {
-                set attach k$copy$index
-            }
-            lappend lines "$instance [keeper::connect $ports $levels $node $attach] $cell"
+            set attach [expr {$drawn ? "k$copy$index" : $net}]
+            lappend lines {*}[keeper::place $cells $row $instance $levels $attach]
 
-            if {$kind eq "keeper"} {
+            if {$drawn} {
                 lappend lines "vk$copy$index k$copy$index $net 0"
                 lappend lines [keeper::drawn_stack xs$copy$index s$copy$index $levels]
                 lappend lines "vs$copy$index s$copy$index $net 0"
@@ -494,7 +569,7 @@ proc keeper::static_deck {rows cells setup results} {
         dict set measures i_release_$index vfr$index#branch
         dict set measures i_leak_$index vsr$index#branch
         dict set measures v_free_$index v([keeper::held_net $cells $row xf$index])
-        if {$kind eq "keeper"} {
+        if {$drawn} {
             dict set measures i_stack_$index vsa$index#branch
             dict set measures i_keeper_$index vka$index#branch
         }
@@ -528,11 +603,12 @@ proc keeper::strike_deck {rows cells setup wave} {
         if {$kind ne "keeper"} {
             continue
         }
-        set ports [dict get $cells $cell ports]
-        set net t$index
+        set net [keeper::held_net $cells $row xt$index]
         lappend lines "" "* $cell $node $sense"
-        lappend lines "xt$index [keeper::connect $ports $release $node $net] $cell"
-        lappend lines [keeper::drawn_stack xu$index $net $release]
+        lappend lines {*}[keeper::place $cells $row xt$index $release $net]
+        if {$drawn} {
+            lappend lines [keeper::drawn_stack xu$index $net $release]
+        }
         set terminals [expr {$sense eq "up" ? "0 $net" : "$net 0"}]
         lappend lines [format "it%d %s EXP(0 %.6g %.6g %.6g %.6g %.6g)" \
             $index $terminals $peak $start $rise $start $fall]
@@ -732,7 +808,7 @@ proc keeper::fight {row index values vdd} {
     set leak [expr {abs([dict get $values i_leak_$index])}]
 
     set fight [dict create method superposition superposed $superposed]
-    if {$kind eq "keeper"} {
+    if {$drawn} {
         set stack [expr {$sign * [dict get $values i_stack_$index]}]
         set direct_keeper [expr {-$sign * [dict get $values i_keeper_$index]}]
         dict set fight method direct
@@ -865,7 +941,8 @@ proc keeper::measure {rows setup} {
         incr index
         if {[dict get $row kind] eq "keeper"} {
             set rail [expr {[dict get $row sense] eq "up" ? 0.0 : $vdd}]
-            set restore [keeper::restore_time $times [dict get $waves v(t$index)] \
+            set probe v([keeper::held_net $cells $row xt$index])
+            set restore [keeper::restore_time $times [dict get $waves $probe] \
                 $start $rail [expr {$band * $vdd}]]
             dict set fight restored [dict get $restore restored]
             if {[dict get $restore restored]} {

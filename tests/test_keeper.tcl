@@ -158,6 +158,50 @@ test keeper_fights_follow_rules {
     keeper::check_rules $rows [glob cells/*/*.prs]
 }
 
+proc cell_rows {rows cell} {
+    return [lmap row $rows {
+        if {[dict get $row cell] ne $cell} continue
+        set row
+    }]
+}
+
+test keeper_dd_rows {
+    set dd [cell_rows $rows rodup_ddc2_1]
+    assert_equal [lsort -unique [lmap row $dd {dict get $row node}]] {Ya Yb _Ya _Yb}
+    foreach row $dd {
+        assert_equal [dict get $row drawn] 0
+        set node [dict get $row node]
+        assert_equal [dict get $row kind] [expr {[string index $node 0] eq "_" ? "keeper" : "staticizer"}]
+    }
+    set row [lsearch -inline -index 3 $dd Ya]
+    assert_equal [dict get $row assert Yai] [dict get $row release Yai]
+}
+
+# Checker inputs follow the plain gates, and a gate holding its state gives no level.
+test keeper_settle_plain_gates {
+    set rules [dict get [prs::read cells/rodup_ddc2_1/rodup_ddc2_1.prs] rules]
+    set levels [keeper::settle $rules {Aa 1 Ba 1 Ab 0 Bb 1 Yb 1 Yai 1} Ya here]
+    assert_equal [dict get $levels _Ya] 0
+    assert_equal [dict exists $levels _Yb] 0
+    assert_equal [dict get $levels Ybi] 0
+}
+
+expect_error keeper_dd_gate_changed {
+    keeper::check_rules [keeper::read_table $cases/dd_gate_changed.txt] [glob cells/*/*.prs]
+} {*dd_gate_changed.txt:3: the release changes keeper gate Yb*}
+
+expect_error keeper_dd_inner_gate_changed {
+    keeper::check_rules [keeper::read_table $cases/dd_inner_changed.txt] [glob cells/*/*.prs]
+} {*dd_inner_changed.txt:2: the release changes keeper gate Yai*}
+
+expect_error keeper_dd_unknown_node {
+    keeper::check_rules [keeper::read_table $cases/dd_unknown_node.txt] [glob cells/*/*.prs]
+} {*dd_unknown_node.txt:2: rodup_ddc2_1 has no port or node Yci*}
+
+expect_error keeper_dd_level_fought {
+    keeper::check_rules [keeper::read_table $cases/dd_level_fought.txt] [glob cells/*/*.prs]
+} {*dd_level_fought.txt:2: rule "~_Ya & ~_Yb -> Yb+" fights the level given to Yb*}
+
 expect_error keeper_release_changes_gate {
     keeper::check_rules [keeper::read_table $cases/gate_changed.txt] [glob cells/*/*.prs]
 } {*gate_changed.txt:3: the release changes keeper gate Y*}
@@ -177,6 +221,26 @@ proc stack_devices {} {
     puts $channel $keeper::stack
     close $channel
     return [dict get [keeper::read_netlist $path] keeper_stack devices]
+}
+
+# The drawn stack stands in for the plain and checker stacks of
+# rodup_ddc2_1 in the leakage check, with in1 on the drain side.
+test keeper_stack_sizes_dd {
+    set drawn [stack_devices]
+    set cell [dict get [keeper::read_netlist cells/rodup_ddc2_1/rodup_ddc2_1.spice] rodup_ddc2_1 devices]
+    set stacks {
+        _Ya {XPa1 XPa2 XNa1 XNa2} Ya {XPa3 XPa4 XNa3 XNa4}
+        _Yb {XPb1 XPb2 XNb1 XNb2} Yb {XPb3 XPb4 XNb3 XNb4}
+    }
+    dict for {node names} $stacks {
+        foreach device $drawn name $names {
+            set match [lsearch -inline -index 0 $cell $name]
+            assert_equal [lrange $match 5 end] [lrange $device 5 end]
+            if {[lindex $device 1] eq "drain"} {
+                assert_equal [lindex $match 1] $node
+            }
+        }
+    }
 }
 
 test keeper_stack_sizes {
@@ -201,6 +265,25 @@ test keeper_extracted_name {
 expect_error keeper_missing_netlist {
     keeper::run $rows [setup missing $cases/absent.spice]
 } {*absent.spice: no such netlist*}
+
+# An unlabelled net comes out of extraction under a made-up name. Forcing
+# it by its schematic name must stop the bench before any deck runs.
+expect_error keeper_inner_net_missing {
+    set channel [open cells/rodup_ddc2_1/rodup_ddc2_1.spice r]
+    set text [string map {Yai a_186_120#} [read $channel]]
+    close $channel
+    set netlist $work/unlabelled.spice
+    set channel [open $netlist w]
+    puts $channel $text
+    close $channel
+    try {
+        keeper::run [cell_rows $rows rodup_ddc2_1] [setup unlabelled $netlist]
+    } finally {
+        if {[file exists $work/unlabelled/static.cir]} {
+            error "a deck was written"
+        }
+    }
+} {*keeper_nodes.txt:*: rodup_ddc2_1 has no net Yai, so it cannot be forced*}
 
 expect_error keeper_garbled_netlist {
     keeper::run $rows [setup garbled $cases/garbled.spice]
@@ -267,9 +350,43 @@ test keeper_tt_schematic {
     }
 }
 
+test keeper_restore_every_keeper {
+    set lines [keeper::report $rows $tt]
+    set restores {}
+    foreach row $rows fight [dict get $tt fights] line $lines {
+        if {[dict get $row kind] ne "keeper"} {
+            assert_equal [dict exists $fight restore_ns] 0
+            continue
+        }
+        assert_equal [dict get $fight restored] 1
+        if {![string match "*, restored in *" $line]} {
+            error "no restore time in \"$line\""
+        }
+        lappend restores [dict get $fight restore_ns]
+    }
+    assert_equal [llength $restores] 6
+    assert_near [figure_value $lines restore_ns] [keeper::largest $restores] 1e-5
+}
+
+# The checked-in node also carries the checker gates.
+test keeper_dd_restore_slower {
+    set bare [dict create]
+    foreach row $rows fight [dict get $tt fights] {
+        if {[dict get $row cell] eq "rodup_wc2_1"} {
+            dict set bare [dict get $row sense] [dict get $fight restore_ns]
+        }
+    }
+    foreach row $rows fight [dict get $tt fights] {
+        if {[dict get $row cell] eq "rodup_ddc2_1" && [dict get $row kind] eq "keeper"
+                && [dict get $fight restore_ns] <= [dict get $bare [dict get $row sense]]} {
+            error "[dict get $row node] [dict get $row sense] restores faster than rodup_wc2_1"
+        }
+    }
+}
+
 test keeper_direct_and_superposed {
     foreach row $rows fight [dict get $tt fights] {
-        if {[dict get $row kind] eq "keeper"} {
+        if {[dict get $row drawn]} {
             assert_near [dict get $fight superposed] [dict get $fight stack] 0.01
             assert_near [dict get $fight superposed_ratio] [dict get $fight ratio] 0.01
         }
@@ -399,7 +516,7 @@ test keeper_restore_hand {
     set swing [expr {0.7 + (1 - $keeper::band) * $vdd}]
 
     foreach row $rows fight [dict get $tt fights] {
-        if {[dict get $row kind] ne "keeper"} {
+        if {[dict get $row cell] ne "rodup_wc2_1"} {
             continue
         }
         assert_equal [dict get $fight restored] 1

@@ -1,0 +1,12 @@
+resistive divider with a garbled line
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+q9 what
+.control
+set num_threads=1
+op
+print v(b)
+quit
+.endc
+.end

@@ -1,0 +1,11 @@
+resistive divider
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+.control
+set num_threads=1
+op
+print v(b)
+quit
+.endc
+.end

@@ -1,0 +1,6 @@
+cell rodup_c2_1
+inputs A B
+output Y
+arc A Y combinational positive_unate {
+    rise {A=0 B=0} {B=1} {A=1}
+}

@@ -1,0 +1,7 @@
+cell rodup_c2_1
+inputs A B
+output Y
+runs 113
+arc A Y combinational positive_unate {
+    rise {A=0 B=0} {A=1 B=1}
+}

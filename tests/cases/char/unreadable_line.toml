@@ -1,0 +1,10 @@
+kind = "cells"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd 1.20
+temp = 25
+res = "typ"
+cap = "typ"
+hbt = "typ"

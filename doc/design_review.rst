@@ -56,7 +56,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium
      - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
-     - The keeper bench prints the restore time (restore_ns). On rodup_wc2_1 with a plain C-element stack drawn beside it, it is 1.6 to 2.3 ns over the four corners, with only drain capacitance on the node. In a DD gate the checked-in node also carries the checkers' gates, so the pair test (seu_ddc2_pair at tt and ss) stays the judge. That bench is not built yet, listed in signoff/pending.
+     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.47 ns at ss (_Yb, pulled down), so the 10 ns gap is 2.9 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers.
    * - R10
      - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
      - high

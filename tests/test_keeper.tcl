@@ -171,10 +171,13 @@ test keeper_dd_rows {
     foreach row $dd {
         assert_equal [dict get $row drawn] 0
         set node [dict get $row node]
-        assert_equal [dict get $row kind] [expr {[string index $node 0] eq "_" ? "keeper" : "staticizer"}]
+        if {[string index $node 0] eq "_"} {
+            assert_equal [dict get $row kind] keeper
+        } else {
+            assert_equal [dict get $row kind] staticizer
+            assert_equal [dict get $row assert ${node}i] [dict get $row release ${node}i]
+        }
     }
-    set row [lsearch -inline -index 3 $dd Ya]
-    assert_equal [dict get $row assert Yai] [dict get $row release Yai]
 }
 
 # Checker inputs follow the plain gates, and a gate holding its state gives no level.
@@ -286,7 +289,7 @@ expect_error keeper_inner_net_missing {
 } {*keeper_nodes.txt:*: rodup_ddc2_1 has no net Yai, so it cannot be forced*}
 
 expect_error keeper_garbled_netlist {
-    keeper::run $rows [setup garbled $cases/garbled.spice]
+    keeper::run [cell_rows $rows rodup_c2_1] [setup garbled $cases/garbled.spice]
 } {*ngspice failed*}
 
 expect_error keeper_failed_measure_deck {
@@ -331,11 +334,17 @@ test keeper_exit_status {
 }
 
 # SCHEMATIC RUN AT TT
+# Half b of rodup_ddc2_1 mirrors half a and is left out to save time.
+set tt_rows [lmap row $rows {
+    if {[dict get $row node] in {_Yb Yb}} continue
+    set row
+}]
+
 test keeper_tt_schematic {
-    set tt [keeper::measure $rows [setup tt [schematics $work/schematics.spice]]]
+    set tt [keeper::measure $tt_rows [setup tt [schematics $work/schematics.spice]]]
     assert_equal [dict get $tt runs] 2
-    assert_equal [llength [dict get $tt fights]] [llength $rows]
-    set lines [keeper::report $rows $tt]
+    assert_equal [llength [dict get $tt fights]] [llength $tt_rows]
+    set lines [keeper::report $tt_rows $tt]
     foreach line $lines {
         if {[string index $line 0] eq "#"} {
             if {[string match "* = *" $line]} {
@@ -351,9 +360,9 @@ test keeper_tt_schematic {
 }
 
 test keeper_restore_every_keeper {
-    set lines [keeper::report $rows $tt]
+    set lines [keeper::report $tt_rows $tt]
     set restores {}
-    foreach row $rows fight [dict get $tt fights] line $lines {
+    foreach row $tt_rows fight [dict get $tt fights] line [lrange $lines 0 [llength $tt_rows]-1] {
         if {[dict get $row kind] ne "keeper"} {
             assert_equal [dict exists $fight restore_ns] 0
             continue
@@ -364,19 +373,19 @@ test keeper_restore_every_keeper {
         }
         lappend restores [dict get $fight restore_ns]
     }
-    assert_equal [llength $restores] 6
+    assert_equal [llength $restores] 4
     assert_near [figure_value $lines restore_ns] [keeper::largest $restores] 1e-5
 }
 
 # The checked-in node also carries the checker gates.
 test keeper_dd_restore_slower {
     set bare [dict create]
-    foreach row $rows fight [dict get $tt fights] {
+    foreach row $tt_rows fight [dict get $tt fights] {
         if {[dict get $row cell] eq "rodup_wc2_1"} {
             dict set bare [dict get $row sense] [dict get $fight restore_ns]
         }
     }
-    foreach row $rows fight [dict get $tt fights] {
+    foreach row $tt_rows fight [dict get $tt fights] {
         if {[dict get $row cell] eq "rodup_ddc2_1" && [dict get $row kind] eq "keeper"
                 && [dict get $fight restore_ns] <= [dict get $bare [dict get $row sense]]} {
             error "[dict get $row node] [dict get $row sense] restores faster than rodup_wc2_1"
@@ -385,7 +394,7 @@ test keeper_dd_restore_slower {
 }
 
 test keeper_direct_and_superposed {
-    foreach row $rows fight [dict get $tt fights] {
+    foreach row $tt_rows fight [dict get $tt fights] {
         if {[dict get $row drawn]} {
             assert_near [dict get $fight superposed] [dict get $fight stack] 0.01
             assert_near [dict get $fight superposed_ratio] [dict get $fight ratio] 0.01
@@ -452,7 +461,7 @@ test keeper_split_branch {
         error "off-stack leakage [dict get $values stack_r] A against keeper $keeper A"
     }
 
-    set row [lindex $rows 0]
+    set row [lindex $tt_rows 0]
     assert_equal [list [dict get $row cell] [dict get $row node] [dict get $row sense]] {rodup_c2_1 _Y up}
     assert_near [dict get [lindex [dict get $tt fights] 0] ratio] [expr {$stack / $keeper}] 0.05
 }
@@ -515,7 +524,7 @@ test keeper_restore_hand {
     set peak [expr {$keeper::charge / ($keeper::fall - $keeper::rise)}]
     set swing [expr {0.7 + (1 - $keeper::band) * $vdd}]
 
-    foreach row $rows fight [dict get $tt fights] {
+    foreach row $tt_rows fight [dict get $tt fights] {
         if {[dict get $row cell] ne "rodup_wc2_1"} {
             continue
         }

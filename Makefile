@@ -8,7 +8,7 @@ CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
-.PHONY: all layouts characterise views test check clean
+.PHONY: all layouts characterise views test check seu-study clean
 .DELETE_ON_ERROR:
 
 all: layouts characterise
@@ -36,6 +36,11 @@ views: all
 
 test:
 	tclsh tests/run.tcl
+
+# Critical charge of the unhardened rodup_c2_1 by bisection, outside CI
+seu-study: $(GDS)
+	signoff extract signoff/rodup.toml rodup_c2_1
+	tclsh seu/strike.tcl study seu/lists/c2_study.txt doc/seu_study.rst
 
 # Some unit tests check figures against the extracted netlists, so the build
 # comes first.

@@ -46,7 +46,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - A checker staticized from a checked-in node flips za when _za' is struck in the hold state. The keepers then disagree and never restore _za', so a clean cell behaves like the one-copy fault.
      - medium
      - Each checker is staticized from its own output through an inverter.
-     - rodup_ddc2_1 staticizes each checker from its own output (Ya to Yai and back). seu_ddc2, which strikes _Ya and _Yb in the hold phases, is not built yet, listed in signoff/pending.
+     - rodup_ddc2_1 staticizes each checker from its own output (Ya to Yai and back). seu_ddc2 strikes _Ya and _Yb in the hold phases and passes at tt and ss; the planted fault checker_one_copy must fail it.
    * - R8
      - A PRS checker with no notion of weak rules sees interference and instability between every plain gate and its keeper, and a one-gate cycle through the keeper. It would reject every DD cell, and the two-gate ring fault could not pass on a clean copy.
      - medium
@@ -56,12 +56,12 @@ We keep this table for the findings of the design review of the architecture (R1
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium
      - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
-     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.47 ns at ss (_Yb, pulled down), so the 10 ns gap is 2.9 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers.
+     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.47 ns at ss (_Yb, pulled down), so the 10 ns gap is 2.9 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers, and passes; with the keepers removed (the planted fault keeper_removed) it must fail.
    * - R10
      - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
      - high
      - CI runs a fixed, counted list (checked-in and checked-out nodes and reset copies, in their holding phases, at 1 pC with a 10 ps step). The full list and the bisection move to ``make seu-study``, and the pair test has its own bench.
-     - CI prints the time of every stage now. The strike benches and their run counts are not built yet, listed in signoff/pending.
+     - seu/lists/ddc2.txt states its run count (34 a corner) and the bench stops when it differs or passes a ceiling of 200; the pair bench has its own list of 4 runs. Each bench prints misses and runs, and CI prints every stage's wall time and core-minutes. The full list and bisection for the DD cells in ``make seu-study`` are not built yet, listed in signoff/pending.
    * - R11
      - Characterising every arc on 7 by 7 points takes about 11,200 transients, about 6,000 core-seconds for the central cells alone at a 10 ps step. That is more than the 12 minutes on eight cores set aside for it.
      - high

@@ -128,12 +128,16 @@ Each Metal2 row is covered by OBS in the LEF, and no pin lies under one.
 cell               nets joining the  Metal1 crossings  Metal2 crossings
                    halves            used              used
 =================  ================  ================  ======================
-rodup_ddc2_1       4                 0                 4 (y = 2.10, 2.52,
-                                                       2.94 and 3.36 um)
+rodup_ddc2_1       4                 0                 4 (y = 1.92, 2.43,
+                                                       2.94 and 3.45 um)
 =================  ================  ================  ======================
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
 both halves that span the middle region, where a Metal1 row would cut them.
+The rows carry _Ya, Ya, _Yb and Yb from bottom to top, so the two copies of a
+pair never run side by side. With Ya and Yb in neighbouring rows, 1.9 fF
+between them let a 1 pC strike on Yb lift Ya past VDD/2 at ss while Ya was
+still settling, and the strike bench counted four misses.
 Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
 from above or below.
 

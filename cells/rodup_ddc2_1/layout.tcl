@@ -112,7 +112,8 @@ set rodup::mirror ""
 
 # CROSSINGS
 # Vias in the coordinates of each half; the rows run across the middle column
-# in Metal2, covered by OBS in the LEF.
+# in Metal2, covered by OBS in the LEF, at the widest pitch that the verticals
+# allow.
 proc crossing {net y xa xb} {
     global width
     set rodup::mirror ""
@@ -123,10 +124,12 @@ proc crossing {net y xa xb} {
     set right [expr {$width - $xb}]
     rodup::metal2 [expr {$xa - 0.145}] [expr {$y - 0.10}] [expr {$right + 0.145}] [expr {$y + 0.10}]
 }
-crossing _Ya 2.10 3.80 3.365
-crossing _Yb 2.52 3.365 3.80
-crossing Ya 2.94 4.22 2.885
-crossing Yb 3.36 2.885 4.22
+# The two copies of a pair never run in neighbouring rows, because their
+# coupling lets a strike on one copy move the other.
+crossing _Ya 1.92 3.80 3.365
+crossing Ya 2.43 4.22 2.885
+crossing _Yb 2.94 3.365 3.80
+crossing Yb 3.45 2.885 4.22
 
 # PINS
 foreach {pin class x1 y1 x2 y2} {

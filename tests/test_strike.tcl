@@ -1,0 +1,495 @@
+source seu/strike_lib.tcl
+
+set cases tests/cases/strike
+set work [file normalize build/tests/strike]
+file delete -force $work
+file mkdir $work
+
+proc assert_equal {actual expected} {
+    if {$actual ne $expected} {
+        error "expected \"$expected\", got \"$actual\""
+    }
+}
+
+proc assert_near {actual expected tolerance} {
+    if {abs($actual - $expected) > $tolerance * abs($expected)} {
+        error "expected $expected within [expr {100 * $tolerance}] %, got $actual"
+    }
+}
+
+proc figure_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no $name in \"[join $lines \n]\""
+}
+
+# Typical corner, written as signoff writes its header
+proc tt_header {path} {
+    set pdk /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set channel [open $path w]
+    puts $channel "* tt"
+    puts $channel ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+    puts $channel ".option seed=1"
+    puts $channel ".temp 25"
+    puts $channel ".param vdd=1.2"
+    close $channel
+    return $path
+}
+
+proc setup {name netlist} {
+    global work
+    return [dict create header [tt_header $work/tt.spice] netlist $netlist \
+        dir $work/$name seed 1 corner tt]
+}
+
+set schematic cells/rodup_ddc2_1/rodup_ddc2_1.spice
+
+# Made-up runs: handshakes of 1 ns from 0.1 ns, the leading input at the
+# start of each, the trailing one 0.3 ns later, outputs 0.2 ns after that,
+# inputs falling 0.1 ns and 0.4 ns after the outputs rise, outputs falling
+# 0.2 ns later. delay shifts every event from handshake $from on.
+proc made_up_events {count {delay 0} {from 99}} {
+    set events {}
+    for {set number 1} {$number <= $count} {incr number} {
+        set base [expr {0.1e-9 + ($number - 1) * 1e-9 + ($number >= $from ? $delay : 0)}]
+        lappend events v(in_a) [list $base rise] v(in_b) [list [expr {$base + 0.3e-9}] rise] \
+            v(token) [list [expr {$base + 0.5e-9}] rise] \
+            v(in_a) [list [expr {$base + 0.6e-9}] fall] v(in_b) [list [expr {$base + 0.9e-9}] fall] \
+            v(token) [list [expr {$base + 0.95e-9}] fall]
+    }
+    return $events
+}
+
+proc made_up_record {events} {
+    set crossings [dict create v(in_a) {} v(in_b) {} v(token) {}]
+    foreach {probe event} $events {
+        dict lappend crossings $probe $event
+    }
+    set input_events {}
+    foreach input {v(in_a) v(in_b)} {
+        foreach event [dict get $crossings $input] {
+            lappend input_events [list {*}$event $input]
+        }
+    }
+    set tokens [lmap event [dict get $crossings v(token)] {
+        list [lindex $event 0] [lindex $event 1] [expr {[lindex $event 1] eq "rise" ? {1 1} : {0 0}}]
+    }]
+    return [dict create inputs {v(in_a) v(in_b)} crossings $crossings start 0 stop 20e-9 \
+        boundaries [strike::boundaries $input_events [dict get $crossings v(token)] 0] \
+        tokens $tokens]
+}
+
+# Two-point waves: every net holds one value over the run.
+proc flat_record {levels} {
+    set values [dict create]
+    dict for {probe value} $levels {
+        dict set values $probe [list $value $value]
+    }
+    return [dict create times {0 10e-9} values $values half 0.6]
+}
+
+# LISTS
+test strike_ci_lists {
+    set list [strike::read_list seu/lists/ddc2.txt]
+    assert_equal [dict get $list kind] strike
+    assert_equal [llength [dict get $list rows]] 16
+    assert_equal [strike::count $list] 34
+    set pair [strike::read_list seu/lists/ddc2_pair.txt]
+    assert_equal [dict get $pair kind] pair
+    assert_equal [strike::count $pair] 4
+    assert_equal [strike::count [strike::read_list seu/lists/c2_study.txt]] 194
+}
+
+# Every checked-in and checked-out node in each phase where it holds, in
+# the direction that flips it
+test strike_ci_list_covers_holding_phases {
+    set list [strike::read_list seu/lists/ddc2.txt]
+    set rows [lmap row [dict get $list rows] {
+        list [dict get $row nodes] [dict get $row phase] [dict get $row direction]
+    }]
+    set expected {}
+    foreach node {_Ya _Yb Ya Yb} {
+        set inner [string match _* $node]
+        foreach phase {outputs_low inputs_rising outputs_high inputs_falling} {
+            set high [expr {$phase in {outputs_low inputs_rising} ? $inner : !$inner}]
+            lappend expected [list $node $phase [expr {$high ? "down" : "up"}]]
+        }
+    }
+    assert_equal [lsort $rows] [lsort $expected]
+}
+
+expect_error strike_list_past_ceiling {
+    strike::read_list $cases/ceiling.txt
+} {*202 runs exceed the ceiling of 200*}
+
+expect_error strike_list_count_differs {
+    strike::read_list $cases/wrong_count.txt
+} {*the rows make 34 runs, the list states 32*}
+
+expect_error strike_runs_made_differ {
+    strike::check_runs [strike::read_list seu/lists/ddc2.txt] [dict create runs 33]
+} {*made 33 runs, the list states 34*}
+
+expect_error strike_node_not_in_netlist {
+    set list [strike::read_list $cases/unknown_node.txt]
+    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    strike::check_list $list $view
+} {*rodup_ddc2_1 has no net _Yc*}
+
+# An unlabelled net comes out of extraction under a made-up name. The bench
+# must stop before any deck runs.
+expect_error strike_unlabelled_node {
+    set channel [open $schematic r]
+    set text [string map {_Ya a_186_120#} [read $channel]]
+    close $channel
+    set netlist $work/unlabelled.spice
+    set channel [open $netlist w]
+    puts $channel $text
+    close $channel
+    try {
+        strike::strike_list [strike::read_list seu/lists/ddc2.txt] [setup unlabelled $netlist]
+    } finally {
+        if {[llength [glob -nocomplain $work/unlabelled/*.cir]] > 0} {
+            error "a deck was written"
+        }
+    }
+} {*rodup_ddc2_1 has no net _Ya*}
+
+expect_error strike_input_has_no_junction {
+    set list [strike::read_list $cases/input_struck.txt]
+    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    strike::check_list $list $view
+} {*input_struck.txt:7: Aa has no nMOS drain or source*}
+
+expect_error strike_garbled_netlist {
+    strike::read_netlist $cases/garbled.spice
+} {*.subckt rodup_ddc2_1 has no .ends*}
+
+expect_error strike_garbled_device {
+    set path $work/device.spice
+    set channel [open $path w]
+    puts $channel ".subckt broken A Y VDD VSS\nXN1 Y\n.ends"
+    close $channel
+    strike::read_netlist $path
+} {*cannot read device "XN1 Y"*}
+
+# The deck ngspice rejects: the same cell on models that the kit lacks
+test strike_ngspice_failure_exit {
+    set failed [catch {
+        exec env SIGNOFF_HEADER=[tt_header $work/tt.spice] \
+            SIGNOFF_NETLIST=[file normalize $cases/rejected.spice] SIGNOFF_DIR=$work/rejected \
+            tclsh seu/strike.tcl seu/lists/ddc2.txt 2>@1
+    } output]
+    assert_equal $failed 1
+    if {![string match "*ngspice*" $output]} {
+        error "no ngspice failure reported: $output"
+    }
+    if {[regexp -line {^\S+ = } $output]} {
+        error "figures printed on failure: $output"
+    }
+}
+
+# PULSE
+test strike_peak_factor {
+    set factor [strike::peak_factor 10e-12 250e-12]
+    assert_near $factor 0.839507 1e-5
+    set time [expr {10e-12 * 250e-12 * log(25.0) / 240e-12}]
+    assert_near [expr {exp(-$time / 250e-12) - exp(-$time / 10e-12)}] $factor 1e-9
+    assert_near [strike::charge_of_amplitude [strike::amplitude_of_charge 1e-12]] 1e-12 1e-12
+}
+
+# Hand check: the bench's own source into a 0 V source, integrated and
+# searched for its peak
+test strike_pulse_hand_check {
+    set amplitude [strike::amplitude_of_charge 1e-12]
+    set start 0.2e-9
+    set stop [expr {$start + 12 * $strike::fall}]
+    set wave $work/pulse/pulse.txt
+    file mkdir $work/pulse
+    set lines [list "strike pulse hand check" \
+        [strike::source_line istrike node down $amplitude $start] \
+        "vmeter 0 node 0" "vfine fine 0 [strike::fine_pwl [list $start]]" \
+        .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        [format "tran %g %g 0 %g" $strike::step $stop $strike::step] \
+        "wrdata $wave i(vmeter)" quit .endc .end]
+    strike::simulate $work/pulse/pulse.cir [join $lines \n]\n
+    set record [strike::read_wave $wave {i(vmeter)} $stop]
+    set charge 0.0
+    set peak 0.0
+    set previous {}
+    foreach time [dict get $record times] current [dict get $record values i(vmeter)] {
+        if {$previous ne ""} {
+            lassign $previous before value
+            set charge [expr {$charge + 0.5 * ($time - $before) * ($current + $value)}]
+        }
+        set peak [expr {max($peak, abs($current))}]
+        set previous [list $time $current]
+    }
+    assert_near [expr {abs($charge)}] 1e-12 0.01
+    assert_near $peak [expr {0.839507 * $amplitude}] 0.01
+}
+
+# PICKS
+test strike_least_critical {
+    set low [dict create failing 1.2e-3]
+    set high [dict create failing 3.4e-3]
+    set none [dict create failing {}]
+    assert_equal [strike::least_critical [list $low $high]] 1.2e-3
+    assert_equal [strike::least_critical [list $high $low]] 1.2e-3
+    assert_equal [strike::least_critical [list $none $high]] 3.4e-3
+    assert_equal [strike::least_critical [list $high $none]] 3.4e-3
+    assert_equal [strike::least_critical [list $none $none]] {}
+}
+
+test strike_boundaries_any_order {
+    set inputs {{0.1e-9 rise A} {0.4e-9 rise B} {0.7e-9 fall A} {1.0e-9 fall B}
+        {1.2e-9 rise B} {1.5e-9 rise A} {1.8e-9 fall B} {2.1e-9 fall A}}
+    set tokens {{0.6e-9 rise} {1.1e-9 fall} {1.7e-9 rise} {2.2e-9 fall}}
+    assert_equal [strike::boundaries $inputs $tokens 0] {0.1e-9 1.2e-9}
+    assert_equal [strike::boundaries [lreverse $inputs] [lreverse $tokens] 0] {0.1e-9 1.2e-9}
+
+    # A run that starts with its outputs high begins its first handshake
+    # after they fall.
+    assert_equal [strike::boundaries [lrange $inputs 2 end] [lrange $tokens 1 end] 1] {1.2e-9}
+}
+
+# A delayed run is compared at the same handshake count, not at the same time.
+test strike_alignment_by_count {
+    set reference [made_up_record [made_up_events 10]]
+    set delayed [made_up_record [made_up_events 10 0.25e-9 3]]
+    assert_near [strike::sample_time $reference 3] 3.25e-9 1e-9
+    assert_near [strike::sample_time $delayed 3] 3.5e-9 1e-9
+    assert_equal [strike::handshake_at $reference 2.2e-9] 3
+    assert_equal [strike::handshake_at $delayed 2.2e-9] 2
+    assert_equal [strike::compare_tokens [dict get $reference tokens] [dict get $delayed tokens] 20] {}
+}
+
+test strike_phase_windows {
+    set windows [strike::phase_windows [made_up_record [made_up_events 4]] 2]
+    assert_equal [dict keys $windows] $strike::phases
+    assert_equal [lmap window [dict values $windows] {format %.2f [expr {[lindex $window 0] * 1e9}]}] \
+        {1.10 1.40 1.60 1.70 2.00 2.05}
+    assert_equal [format %.2f [expr {[lindex [dict get $windows outputs_low] 1] * 1e9}]] 2.10
+}
+
+expect_error strike_phase_out_of_order {
+    set events [made_up_events 4]
+    lappend events v(token) {1.35e-9 rise} v(token) {1.38e-9 fall}
+    strike::phase_windows [made_up_record $events] 2
+} {*handshake 2 of the reference moves as "input_rise, token_rise, token_fall"*}
+
+# TOKENS
+test strike_tokens_equal {
+    set tokens [dict get [made_up_record [made_up_events 8]] tokens]
+    assert_equal [strike::compare_tokens $tokens [lreverse $tokens] 16] {}
+}
+
+test strike_tokens_one_missing {
+    set tokens [dict get [made_up_record [made_up_events 8]] tokens]
+    assert_equal [strike::compare_tokens $tokens [lrange $tokens 0 end-1] 16] "received 15 tokens of 16"
+    assert_equal [strike::compare_tokens $tokens [lrange $tokens 0 end-1] 15] {}
+}
+
+test strike_tokens_one_extra {
+    set tokens [dict get [made_up_record [made_up_events 8]] tokens]
+    set extra [linsert $tokens end {2.9e-9 rise {1 0}}]
+    assert_equal [strike::compare_tokens $tokens $extra 16] \
+        "token 6 is rise with inputs 10, expected fall with inputs 00"
+}
+
+test strike_tokens_wrong_inputs {
+    set tokens [dict get [made_up_record [made_up_events 8]] tokens]
+    lset tokens 4 2 {1 0}
+    set expected [dict get [made_up_record [made_up_events 8]] tokens]
+    assert_equal [strike::compare_tokens $expected $tokens 16] \
+        "token 5 is rise with inputs 10, expected rise with inputs 11"
+}
+
+# TRAJECTORY
+test strike_levels_just_past_half {
+    set reference [flat_record {v(a) 0.61 v(b) 0.2}]
+    set run [flat_record {v(a) 0.59 v(b) 0.2}]
+    assert_equal [strike::compare_levels $reference 1e-9 $run 2e-9 {a v(a) b v(b)}] a
+    set run [flat_record {v(a) 0.61 v(b) 0.2}]
+    assert_equal [strike::compare_levels $reference 1e-9 $run 2e-9 {a v(a) b v(b)}] {}
+}
+
+# Waves from levels held between the given times, 1 ps edges
+proc stepped_record {changes} {
+    set times {0}
+    set values [dict create]
+    dict for {probe steps} $changes {
+        dict set values $probe [list [lindex $steps 0]]
+    }
+    set edges [lsort -real -unique [concat {*}[lmap {probe steps} $changes {
+        lmap {time level} [lrange $steps 1 end] {set time}
+    }]]]
+    foreach edge $edges {
+        foreach moment [list $edge [expr {$edge + 1e-12}]] {
+            lappend times $moment
+            dict for {probe steps} $changes {
+                set level [lindex $steps 0]
+                foreach {time next} [lrange $steps 1 end] {
+                    if {$time < $moment} {
+                        set level $next
+                    }
+                }
+                dict lappend values $probe $level
+            }
+        }
+    }
+    lappend times 5e-9
+    dict for {probe steps} $changes {
+        dict lappend values $probe [lindex [dict get $values $probe] end]
+    }
+    set record [dict create times $times values $values half 0.6 inputs {v(in_a) v(in_b)}]
+    set crossings [dict create]
+    dict for {probe list} $values {
+        dict set crossings $probe [strike::crossings $times $list 0.6]
+    }
+    dict set record crossings $crossings
+    return $record
+}
+
+# One handshake: A rises at 0.1 ns, B at 0.4 ns, the token at 0.7 ns, A
+# falls at 0.8 ns, B at 1.1 ns and the token at 1.4 ns.
+proc handshake_record {out1} {
+    return [stepped_record [dict create v(in_a) {0 0.1e-9 1.2 0.8e-9 0} \
+        v(in_b) {0 0.4e-9 1.2 1.1e-9 0} v(token) {0 0.7e-9 1.2 1.4e-9 0} v(out1) $out1]]
+}
+
+test strike_checked_out_same_transitions {
+    set reference [handshake_record {0 0.6e-9 1.2 1.3e-9 0}]
+    set late [handshake_record {0 0.65e-9 1.2 1.35e-9 0}]
+    assert_equal [strike::compare_crossings $reference {0.2e-9 2e-9} $late {0.2e-9 2e-9} v(out1)] {}
+}
+
+test strike_checked_out_glitch {
+    set reference [handshake_record {0 0.6e-9 1.2 1.3e-9 0}]
+    set glitch [handshake_record {0 0.25e-9 1.2 0.26e-9 0 0.6e-9 1.2 1.3e-9 0}]
+    assert_equal [strike::compare_crossings $reference {0.2e-9 2e-9} $glitch {0.2e-9 2e-9} v(out1)] \
+        {crosses VDD/2 as "rise with inputs 10 token 0, fall with inputs 10 token 0,\
+rise with inputs 11 token 0, fall with inputs 00 token 1", expected "rise with inputs 11 token 0,\
+fall with inputs 00 token 1"}
+}
+
+# A copy that flips while the inputs still disagree and stays there makes
+# the same crossings as the reference, but at the wrong state.
+test strike_checked_out_early_flip {
+    set reference [handshake_record {0 0.6e-9 1.2 1.3e-9 0}]
+    set early [handshake_record {0 0.25e-9 1.2 1.3e-9 0}]
+    assert_equal [strike::compare_crossings $reference {0.2e-9 2e-9} $early {0.2e-9 2e-9} v(out1)] \
+        {crosses VDD/2 as "rise with inputs 10 token 0, fall with inputs 00 token 1",\
+expected "rise with inputs 11 token 0, fall with inputs 00 token 1"}
+}
+
+test strike_judge_counts_handshakes {
+    set reference [made_up_record [made_up_events 12]]
+    dict set reference values [dict create v(n) {1.0 1.0}]
+    dict set reference times {0 20e-9}
+    dict set reference half 0.6
+    set short [made_up_record [made_up_events 8]]
+    dict set short values [dict create v(n) {1.0 1.0}]
+    dict set short times {0 20e-9}
+    dict set short half 0.6
+    set reasons [strike::judge $reference $short 2 1.7e-9 0 {n v(n)} {}]
+    if {![string match "the environment finished 5 of 6 handshakes*" [lindex $reasons 0]]} {
+        error "unexpected reasons: $reasons"
+    }
+    assert_equal [strike::judge $reference $reference 2 1.7e-9 0 {n v(n)} {}] {}
+}
+
+expect_error strike_node_at_wrong_level {
+    set record [flat_record {v(n) 0.1}]
+    dict set record crossings [dict create v(n) {}]
+    strike::check_holds $record v(n) 1e-9 2e-9 [dict create phase outputs_high direction down \
+        where list:3] _Ya
+} {*list:3: _Ya is low during outputs_high, so it cannot be struck down*}
+
+# DECKS
+test strike_deck_contents {
+    set list [strike::read_list seu/lists/ddc2.txt]
+    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    set setup [dict create header /h.spice header_seed 1 vdd 1.2 osdi /osdi]
+    set run [dict create title test order {A B} holds [strike::normal_holds {A B}] stop 5e-9 \
+        strikes [list [list _Ya down 1e-3 2e-9]]]
+    set deck [strike::deck $setup $list $view $run /w.txt]
+    set text [dict get $deck text]
+    foreach line [list ".subckt strike_rodup_ddc2_1 Aa Ab Ba Bb Ya Yb VDD VSS _Ya _Yb Yai Ybi" \
+            "set num_threads=1" "tran 1e-11 5e-09 0 1e-11" \
+            "istrike1 inner1 0 EXP(0 0.001 2e-09 1e-11 2e-09 2.5e-10)"] {
+        if {[string first $line $text] < 0} {
+            error "no \"$line\" in the deck"
+        }
+    }
+    assert_equal [lrange [dict get $deck probes] 0 2] {v(token) v(in_a) v(in_b)}
+}
+
+# STUDY DOCUMENT
+test strike_study_document {
+    set list [strike::read_list seu/lists/c2_study.txt]
+    set results [dict create]
+    foreach corner {tt ss} {
+        set index 0
+        foreach row [dict get $list rows] {
+            incr index
+            dict set results $corner $index [list [dict create failing 2e-3] [dict create failing 1e-3]]
+        }
+    }
+    dict set results ss 1 [list [dict create failing {}] [dict create failing {}]]
+    set text [strike::study_document $list {tt ss} $results "tclsh seu/strike.tcl study x y"]
+    set lines [split $text \n]
+    if {![string match ".. Generated by seu/strike.tcl*tclsh seu/strike.tcl study x y*" [lindex $lines 0]]} {
+        error "first line: [lindex $lines 0]"
+    }
+    set charge [format %.1f [expr {1e-3 / 0.839507 * 240e-12 * 1e15}]]
+    if {![regexp "\\\\_Y +outputs low +down +tt +$charge +1000.0" $text]} {
+        error "no tt row for _Y with $charge fC in\n$text"
+    }
+    if {![regexp {\\_Y +outputs low +down +ss +above 2858.8 +above 10000} $text]} {
+        error "no row above the sweep in\n$text"
+    }
+}
+
+test strike_bisection_steps {
+    set count 0
+    set result [strike::bisect peak {
+        incr count
+        expr {$peak > 1e-4}
+    }]
+    assert_equal $count 12
+    assert_near [dict get $result failing] 1e-4 0.003
+    if {[dict get $result low] > 1e-4 || [dict get $result high] < 1e-4} {
+        error "1e-4 A is outside [dict get $result low] to [dict get $result high]"
+    }
+    set result [strike::bisect peak {expr 0}]
+    assert_equal [dict get $result failing] {}
+}
+
+# SHORT RUN ON THE SCHEMATIC
+test strike_one_row_schematic {
+    set list [strike::read_list $cases/one_row.txt]
+    set lines [strike::strike_list $list [setup one_row $schematic]]
+    assert_equal [figure_value $lines misses] 0
+    assert_equal [figure_value $lines runs] 4
+    assert_equal [figure_value $lines strikes] 2
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} {
+            if {[string first = $line] >= 0} {
+                error "comment reads as a figure: $line"
+            }
+        } elseif {![regexp {^[a-z_]+ = [0-9]+$} $line]} {
+            error "unexpected line: $line"
+        }
+    }
+}
+
+expect_error strike_direction_against_level {
+    strike::strike_list [strike::read_list $cases/wrong_level.txt] [setup wrong_level $schematic]
+} {*wrong_level.txt:7: _Ya is low during outputs_high, so it cannot be struck down*}

@@ -38,7 +38,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | lib/ | Liberty at tt and ss, written by char/ |
 | verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
 | char/ | the characteriser |
-| seu/ | the keeper bench (strike benches later) |
+| seu/ | the keeper bench, the strike benches and their fixed strike lists |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
 | doc/ | template.rst, design_review.rst |
 | tests/ | run.tcl, cases/, fixtures/, faults/ |

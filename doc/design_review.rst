@@ -31,7 +31,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - With a 1.00 um p stack (two in series) against the three series 0.15 um nMOS of a keeper, the current ratio is 2.20 and the node settles 13.5 % below VDD at fs (1.08 V, -40 C). At tt the figures are 2.77 and 11.8 %. The plan asks for a ratio of 3 and at most 10 %.
      - high
      - Plain p stacks are 1.50 um wide, giving a ratio of about 3.3 and 8.6 % below VDD at fs. rodup_c2_1 uses this size.
-     - Spec rows keeper_current_ratio and keeper_contention_pct at tt, ss, sf and fs, judged by signoff on the keeper bench (seu/keeper.tcl) over rodup_c2_1 and rodup_wc2_1. The least ratio is 3.28 and the largest distance 8.6 % of VDD, both at fs, in the keeper bench run of the CI run of this release.
+     - Spec rows keeper_current_ratio and keeper_contention_pct at tt, ss, sf and fs, judged by signoff on the keeper bench (seu/keeper.tcl) over rodup_c2_1 and rodup_wc2_1. The least ratio is 3.28 and the largest distance 8.6 % of VDD, both at fs, in the keeper bench of this release's CI run.
    * - R5
      - The paper's 25 and 52 nodes compare an e1of4 PCHB carrying two bits with a duplicated dual-rail DDPCHB carrying one. A dual-rail rodup_pchb_1 has about 12 nodes, so a ratio against it would look far worse than the paper's 2.08 for reasons that have nothing to do with DD.
      - medium
@@ -56,7 +56,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium
      - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
-     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.36 ns at ss (_Yb, pulled down, in the CI run of this release), so the 10 ns gap is 2.98 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers, and passes; with the keepers removed (the planted fault keeper_removed) it must fail.
+     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.36 ns at ss (_Yb, pulled down, in this release's CI run), so the 10 ns gap is 2.98 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers, and passes; with the keepers removed (the planted fault keeper_removed) it must fail.
    * - R10
      - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
      - high

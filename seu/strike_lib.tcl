@@ -25,6 +25,12 @@ namespace eval strike {
     variable phases {inputs_rising outputs_rising outputs_high inputs_falling outputs_falling outputs_low}
 }
 
+# NETLISTS, DECKS AND WAVEFORMS
+source [file join [file dirname [file normalize [info script]]] spice_lib.tcl]
+foreach name {control_head first_error is_number read_header simulate terminals read_netlist read_wave} {
+    interp alias {} strike::$name {} seu::$name
+}
+
 # STRIKE LISTS
 # A list names the cell, how the environment drives it, the stated run count
 # and one row for each strike (or pair of strikes, or critical-charge sweep).
@@ -164,81 +170,6 @@ proc strike::orders {list} {
     return [list $names [lreverse $names]]
 }
 
-# NETLIST
-proc strike::read_netlist {path} {
-    if {![file isfile $path]} {
-        error "$path: no such netlist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\s*\+} $text { } text
-
-    set cells [dict create]
-    set current {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {[;$].*$} $line {}]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [string tolower [lindex $words 0]] {
-            .subckt {
-                if {$current ne ""} {
-                    error "$path:$number: .subckt inside $current"
-                }
-                set current [lindex $words 1]
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] < 0} {
-                        lappend ports $word
-                    }
-                }
-                dict set cells $current [dict create ports $ports devices {}]
-            }
-            .ends {
-                if {$current eq ""} {
-                    error "$path:$number: .ends without .subckt"
-                }
-                set current {}
-            }
-            default {
-                if {$current ne ""} {
-                    if {[string index $line 0] ne "." && [llength [strike::terminals $words]] < 2} {
-                        error "$path:$number: cannot read device \"$line\""
-                    }
-                    dict with cells $current {
-                        lappend devices $words
-                    }
-                }
-            }
-        }
-    }
-    if {$current ne ""} {
-        error "$path: .subckt $current has no .ends"
-    }
-    if {[dict size $cells] == 0} {
-        error "$path: no subcircuits"
-    }
-    return $cells
-}
-
-proc strike::terminals {words} {
-    set values {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] < 0} {
-            lappend values $word
-        }
-    }
-    switch -- [string tolower [string index [lindex $words 0] 0]] {
-        x {return [lrange $values 0 end-1]}
-        m {return [lrange $values 0 3]}
-        default {return [lrange $values 0 1]}
-    }
-}
-
 # Model name and channel type of a MOS device, or nothing for other devices
 proc strike::mos_type {words} {
     set values {}
@@ -373,37 +304,6 @@ proc strike::check_list {list view} {
     return [lsort -unique $struck]
 }
 
-# HEADER
-proc strike::read_header {path} {
-    if {![file isfile $path]} {
-        error "$path: no such header"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    if {![regexp -nocase -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> vdd]
-            || ![strike::is_number $vdd] || $vdd <= 0} {
-        error "$path: no .param vdd"
-    }
-    if {![regexp -nocase -line {^\s*\.lib\s+(\S+)/models/cornerMOSlv\.lib\s} $text -> models]} {
-        error "$path: no cornerMOSlv.lib section"
-    }
-    set seed {}
-    regexp -nocase -line {^\s*\.option.*\mseed\s*=\s*(\S+)} $text -> seed
-    set osdi [file join $models osdi]
-    foreach module {psp103 psp103_nqs} {
-        if {![file isfile [file join $osdi $module.osdi]]} {
-            error "$path: no $module.osdi under $osdi"
-        }
-    }
-    return [dict create vdd $vdd osdi $osdi seed $seed]
-}
-
-proc strike::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # PULSE
 # Peak of I0 (exp(-t/tf) - exp(-t/tr)) over I0, reached at
 # t = tr tf ln(tf/tr) / (tf - tr)
@@ -513,18 +413,6 @@ proc strike::fine_pwl {times} {
         }
     }
     return "PWL([join $points])"
-}
-
-proc strike::control_head {setup} {
-    set lines [list .control]
-    foreach module {mosvar psp103 psp103_nqs r3_cmc} {
-        set path [file join [dict get $setup osdi] $module.osdi]
-        if {[file isfile $path]} {
-            lappend lines "pre_osdi $path"
-        }
-    }
-    lappend lines "set num_threads=1"
-    return $lines
 }
 
 # One run: the order of the inputs (leading first), hold windows for each
@@ -648,87 +536,6 @@ proc strike::deck {setup list view run wave} {
     lappend lines [format "tran %.6g %.9g 0 %.6g" $step [dict get $run stop] $step]
     lappend lines "wrdata $wave [join $probes]" quit .endc .end
     return [dict create text [join $lines \n]\n probes $probes top $top]
-}
-
-# RUNNING NGSPICE
-proc strike::simulate {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set log [file rootname $path].log
-    set here [pwd]
-    cd [file dirname $path]
-    try {
-        set failed [catch {exec ngspice -b [file tail $path] >& $log} message]
-    } finally {
-        cd $here
-    }
-    if {$failed} {
-        if {![file isfile $log]} {
-            error "ngspice did not run on $path: $message"
-        }
-        error "ngspice failed on $path: [strike::first_error $log $message]"
-    }
-    set problem [strike::first_error $log {}]
-    if {$problem ne ""} {
-        error "ngspice reported on $path: $problem"
-    }
-}
-
-proc strike::first_error {log fallback} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set pattern {(?i)^\s*error|fatal|checkvalid|timestep too small|aborted|interrupted}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            return [string trim $line]
-        }
-    }
-    return $fallback
-}
-
-# A wrdata file with one scale column and a header of vector names
-proc strike::read_wave {path probes stop} {
-    if {![file isfile $path]} {
-        error "$path: no waveform written"
-    }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
-    set lines [split $text \n]
-    if {[llength $lines] < 3} {
-        error "$path: waveform empty or truncated"
-    }
-
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] != [llength $probes] + 1} {
-        error "$path: expected columns time $probes, found $names"
-    }
-    set times {}
-    set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: expected [llength $names] columns"
-        }
-        foreach field $fields {
-            if {![strike::is_number $field]} {
-                error "$path:$number: \"$field\" is not a number"
-            }
-        }
-        lappend times [lindex $fields 0]
-        foreach probe $probes field [lrange $fields 1 end] {
-            dict lappend values $probe $field
-        }
-    }
-    if {[lindex $times end] < $stop * (1 - 1e-6)} {
-        error "$path: waveform ends at [lindex $times end] s, before $stop s"
-    }
-    return [dict create times $times values $values]
 }
 
 # WAVEFORMS

@@ -22,6 +22,10 @@ namespace eval rodup {
     variable poly_pad   0.30
     variable metal2_offset 0.24
     variable metal2_pitch  0.48
+    variable metal2_width  0.20
+    variable via1       0.20
+    variable via1_side  0.005   ;# Metal1 past Via1 across a vertical wire
+    variable via1_end   0.045   ;# Metal1 and Metal2 past Via1 along a wire
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 }
 
@@ -40,11 +44,6 @@ proc rodup::rect {layer x1 y1 x2 y2} {
     lassign [mirrored $x1 $x2] x1 x2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
-}
-
-proc rodup::erase_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    erase $layer
 }
 
 proc rodup::cut {type x y} {
@@ -159,19 +158,44 @@ proc rodup::gate {row x1 x2 active_y1 active_y2} {
 # Via1 centred on (x, y) on a vertical Metal1 wire, with the endcaps along
 # the wire in Metal1 and along the row in Metal2
 proc rodup::via1 {x y} {
-    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    variable via1
+    variable via1_side
+    variable via1_end
+    set half [expr {$via1 / 2.0}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set across [expr {$half + $via1_side}]
+    set along [expr {$half + $via1_end}]
+    rect metal1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
 }
 
 proc rodup::metal2 {x1 y1 x2 y2} {
     rect metal2 $x1 $y1 $x2 $y2
 }
 
+# Horizontal Metal2 wire at y between the Via1 centres x1 and x2 (x1 < x2),
+# with the end caps past each via. Coordinates are taken as drawn, not mirrored.
+proc rodup::metal2_row {x1 x2 y} {
+    variable via1
+    variable via1_end
+    variable metal2_width
+    variable mirror
+    set saved $mirror
+    set mirror ""
+    set end [expr {$via1 / 2.0 + $via1_end}]
+    set half [expr {$metal2_width / 2.0}]
+    metal2 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
+    set mirror $saved
+}
+
+# Centre of the tap column at the left edge, from the edge
+proc rodup::column_centre {} {
+    variable column
+    return [expr {([lindex $column 0] + [lindex $column 1]) / 2.0}]
+}
+
 # Tap column centred on x, for the middle and right of a DD cell
 proc rodup::tap_column_at {x} {
-    variable column
-    set half [expr {([lindex $column 1] - [lindex $column 0]) / 2.0}]
-    tap_column [expr {$x - $half - [lindex $column 0]}]
+    tap_column [expr {$x - [column_centre]}]
 }
 
 # Net name on Metal1, not a port, so benches can reach inner nets of a layout
@@ -191,13 +215,6 @@ proc rodup::pin {name class use x1 y1 x2 y2} {
     port make [incr pin_index]
     port class $class
     port use $use
-}
-
-# Metal2 track centre nearest x
-proc rodup::metal2_track {x} {
-    variable metal2_offset
-    variable metal2_pitch
-    return [expr {$metal2_offset + round(($x - $metal2_offset) / $metal2_pitch) * $metal2_pitch}]
 }
 
 # CELL START AND END

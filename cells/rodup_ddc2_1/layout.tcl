@@ -4,7 +4,7 @@ rodup::start $name
 set width [rodup::frame $sites]
 set middle [expr {$width / 2.0}]
 rodup::tap_column_at $middle
-rodup::tap_column_at [expr {$width - 0.315}]
+rodup::tap_column_at [expr {$width - [rodup::column_centre]}]
 
 # One half, in the coordinates of half a. Half b is the same drawing with x
 # taken from the right edge.
@@ -121,8 +121,7 @@ proc crossing {net y xa xb} {
     set rodup::mirror $width
     rodup::via1 $xb $y
     set rodup::mirror ""
-    set right [expr {$width - $xb}]
-    rodup::metal2 [expr {$xa - 0.145}] [expr {$y - 0.10}] [expr {$right + 0.145}] [expr {$y + 0.10}]
+    rodup::metal2_row $xa [expr {$width - $xb}] $y
 }
 # The two copies of a pair never run in neighbouring rows, because their
 # coupling lets a strike on one copy move the other.

@@ -1,6 +1,10 @@
-# Run from build/work/NAME with CELL set; writes build/mag, build/gds and build/lef
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout template.tcl]
+if {![info exists env(CELL)] || $env(CELL) eq ""} {
+    puts stderr "usage: CELL=NAME magic -dnull -noconsole -rcfile MAGICRC layout/build.tcl, run from build/work/NAME;\
+        writes build/mag, build/gds and build/lef"
+    exit 1
+}
 set cell $env(CELL)
 set outdir [file join $root build]
 if {[catch {source [file join $root cells $cell layout.tcl]} message]} {

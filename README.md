@@ -24,7 +24,7 @@ Two commands do all the work on a fresh machine:
 | KLayout | the kit's DRC and LVS decks, run by signoff |
 | netgen | LVS, run by signoff |
 | OpenROAD | place and route of the demonstrator (later) |
-| tclsh 8.6 with tcllib | build scripts and unit tests |
+| tclsh 8.6 | build scripts and unit tests |
 
 The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
@@ -32,7 +32,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise) |
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise), datasheet.rst where one is drafted |
 | layout/ | template.tcl, build.tcl |
 | lef/ | LEF written by Magic |
 | lib/ | Liberty at tt and ss, written by char/ |
@@ -40,8 +40,8 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | char/ | the characteriser |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
-| doc/ | template.rst, design_review.rst |
-| tests/ | run.tcl, cases/, fixtures/, faults/ |
+| doc/ | template.rst, design_review.rst, characterisation.rst (method of char/), seu_study.rst (written by `make seu-study`) |
+| tests/ | run.tcl, the test files, cases/ (inputs that we write), faults/ (planted test bugs), misses (known misses: a test named there is printed as MISS and does not fail the run) |
 | build/ | all output, ignored by git |
 
 GDS, .mag files, extraction output and logs stay in build/ and are never committed.

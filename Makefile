@@ -6,7 +6,7 @@ STAGE := scripts/stage
 CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
-CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
+CHAR_SOURCES := $(wildcard char/*.tcl spice/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
 .PHONY: all layouts characterise views test check seu-study clean
 .DELETE_ON_ERROR:

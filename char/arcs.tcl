@@ -4,12 +4,7 @@ namespace eval char {}
 # cells/NAME/arcs.tcl is read in a safe interpreter that knows only the
 # commands below, so a garbled file stops with an error.
 proc char::read_arcs {path} {
-    if {![file exists $path]} {
-        error "no arcs file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_file $path "no arcs file $path"]
 
     variable spec
     set spec [dict create path $path arcs {} pins {} leakage {} liberty {} \
@@ -41,7 +36,7 @@ proc char::read_arcs {path} {
 }
 
 proc char::arcs_number {name value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![spice::is_number $value] || $value <= 0} {
         error "$name must be a positive number, not \"$value\""
     }
 }

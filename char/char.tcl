@@ -1,6 +1,7 @@
 # Usage: tclsh char/char.tcl ?-jobs N? ?-noextract? ?CELL ...?
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root spice ngspice.tcl]
 source [file join $root char measure.tcl]
 source [file join $root char arcs.tcl]
 source [file join $root char deck.tcl]
@@ -139,8 +140,8 @@ proc char::input_vector {name} {
 }
 
 proc char::supply_energy {waves vdd from to} {
-    set times [column $waves time]
-    set current [column $waves i(vvdd)]
+    set times [spice::column $waves time]
+    set current [spice::column $waves i(vvdd)]
     set power {}
     foreach value $current {
         lappend power [expr {-$vdd * $value}]
@@ -150,12 +151,12 @@ proc char::supply_energy {waves vdd from to} {
 
 # Mean power drawn from every source, supply and inputs alike
 proc char::source_power {waves spec vdd from to} {
-    set times [column $waves time]
-    set total [lmap value [column $waves i(vvdd)] {expr {-$vdd * $value}}]
+    set times [spice::column $waves time]
+    set total [lmap value [spice::column $waves i(vvdd)] {expr {-$vdd * $value}}]
     foreach name [dict get $spec inputs] {
         set lower [string tolower $name]
-        set voltage [column $waves v($lower)]
-        set current [column $waves i(v$lower)]
+        set voltage [spice::column $waves v($lower)]
+        set current [spice::column $waves i(v$lower)]
         set total [lmap sum $total v $voltage i $current {expr {$sum - $v * $i}}]
     }
     return [mean $times $total $from $to]
@@ -179,19 +180,19 @@ proc char::measure_arc {job arc edge sequence corner} {
 }
 
 proc char::measure_arc_point {job arc edge related input_sense output start vdd slew load file} {
-    set waves [read_waves [file join [dict get $job dir] $file]]
-    set times [column $waves time]
-    set in [column $waves [input_vector $related]]
-    set out [column $waves $output]
+    set waves [spice::read_waves [file join [dict get $job dir] $file]]
+    set times [spice::column $waves time]
+    set in [spice::column $waves [input_vector $related]]
+    set out [spice::column $waves $output]
     set stop [lindex $times end]
     if {[dict get $arc type] eq "three_state_disable"} {
-        set t50 [cross $times $in [expr {0.5 * $vdd}] $input_sense $start]
-        set level [interpolate $times $out $start]
+        set t50 [spice::cross $times $in [expr {0.5 * $vdd}] $input_sense $start]
+        set level [spice::value_at $times $out $start]
         set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
         set swing [expr {$rail - $level}]
-        set moved [cross $times $out [expr {$level + 0.1 * $swing}] $edge $start]
-        set low [cross $times $out [expr {$level + 0.2 * $swing}] $edge $start]
-        set high [cross $times $out [expr {$level + 0.8 * $swing}] $edge $low]
+        set moved [spice::cross $times $out [expr {$level + 0.1 * $swing}] $edge $start]
+        set low [spice::cross $times $out [expr {$level + 0.2 * $swing}] $edge $start]
+        set high [spice::cross $times $out [expr {$level + 0.8 * $swing}] $edge $low]
         set delay [expr {$moved - $t50}]
         set transition [expr {$high - $low}]
         set energy ""
@@ -208,31 +209,14 @@ proc char::measure_arc_point {job arc edge related input_sense output start vdd 
     return [list $slew $load [expr {$delay * 1e9}] [expr {$transition * 1e9}] $energy]
 }
 
-proc char::interpolate {times values time} {
-    if {$time < [lindex $times 0]} {
-        error "time $time lies before the waveform"
-    }
-    set count [llength $times]
-    for {set i 1} {$i < $count} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $time} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set v0 [lindex $values [expr {$i - 1}]]
-            set v1 [lindex $values $i]
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "time $time lies past the waveform"
-}
-
 proc char::measure_pins {job corner} {
     set vdd [dict get $corner vdd]
     set results [dict create]
     foreach point [dict get $job points] {
         lassign $point name slew rise fall file
-        set waves [read_waves [file join [dict get $job dir] $file]]
-        set times [column $waves time]
-        set current [column $waves i(v[string tolower $name])]
+        set waves [spice::read_waves [file join [dict get $job dir] $file]]
+        set times [spice::column $waves time]
+        set current [spice::column $waves i(v[string tolower $name])]
         set stop [lindex $times end]
         set quiet [expr {[supply_energy $waves $vdd [expr {$rise - 0.5e-9}] [expr {$rise - 0.05e-9}]] / 0.45e-9}]
         set charge_rise [expr {-[integrate $times $current $rise $fall]}]
@@ -250,7 +234,7 @@ proc char::measure_leakage {job spec corner} {
     set results {}
     foreach point [dict get $job points] {
         lassign $point when from to file
-        set waves [read_waves [file join [dict get $job dir] $file]]
+        set waves [spice::read_waves [file join [dict get $job dir] $file]]
         lappend results [list $when [expr {[source_power $waves $spec $vdd $from $to] * 1e9}]]
     }
     return $results
@@ -271,10 +255,10 @@ proc char::worst_tables {tables} {
     for {set i 0} {$i < $count} {incr i} {
         set rows [lmap table $tables {lindex $table $i}]
         lassign [lindex $rows 0] slew load
-        set delay [greatest [lmap row $rows {lindex $row 2}]]
-        set transition [greatest [lmap row $rows {lindex $row 3}]]
+        set delay [spice::greatest [lmap row $rows {lindex $row 2}]]
+        set transition [spice::greatest [lmap row $rows {lindex $row 3}]]
         set energies [lmap row $rows {lindex $row 4}]
-        set energy [expr {[lindex $energies 0] eq "" ? "" : [greatest $energies]}]
+        set energy [expr {[lindex $energies 0] eq "" ? "" : [spice::greatest $energies]}]
         lappend result [list $slew $load $delay $transition $energy]
     }
     return $result
@@ -338,9 +322,9 @@ proc char::collect_job {job spec corner} {
 proc char::measure_output {job corner} {
     set vdd [dict get $corner vdd]
     lassign [lindex [dict get $job points] 0] rise fall file
-    set waves [read_waves [file join [dict get $job dir] $file]]
-    set times [column $waves time]
-    set current [column $waves i(vout)]
+    set waves [spice::read_waves [file join [dict get $job dir] $file]]
+    set times [spice::column $waves time]
+    set current [spice::column $waves i(vout)]
     set stop [lindex $times end]
     set charge_rise [expr {-[integrate $times $current $rise $fall]}]
     set charge_fall [integrate $times $current $fall $stop]

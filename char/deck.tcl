@@ -6,12 +6,7 @@ namespace eval char {
 # Reads the [[corner]] tables of a signoff limits file. Only the keys that a
 # corner needs are read; any other line inside a corner table is an error.
 proc char::read_corners {path} {
-    if {![file exists $path]} {
-        error "no limits file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [spice::read_file $path "no limits file $path"] \n]
     set corners {}
     set current {}
     set inside 0
@@ -47,7 +42,7 @@ proc char::read_corners {path} {
                 }
                 lappend value $text
             }
-        } elseif {![string is double -strict $value]} {
+        } elseif {![spice::is_number $value]} {
             error "$path:$number: cannot read value \"$value\""
         }
         dict set current $key $value
@@ -65,9 +60,14 @@ proc char::read_corners {path} {
     return $corners
 }
 
-proc char::model_header {corner} {
+# The kit's ngspice folder, with models/ and osdi/
+proc char::kit_folder {} {
     global env
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+}
+
+proc char::model_header {corner} {
+    set models [file join [kit_folder] models]
     set process [dict get $corner process]
     set diode [expr {$process in {tt ss ff} ? $process : "tt"}]
     set lines [list "* models at [dict get $corner name]"]
@@ -117,35 +117,15 @@ proc char::format_points {points} {
 }
 
 proc char::subckt_ports {netlist cell} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+    set cells [spice::read_netlist $netlist]
+    if {![dict exists $cells $cell]} {
         error "$netlist holds no subcircuit $cell"
     }
-    return [string tolower [string trim $ports]]
+    return [string tolower [dict get $cells $cell ports]]
 }
 
 proc char::run_ramp_from {run} {
     return [expr {[dict exists $run ramp_from] ? [dict get $run ramp_from] : ""}]
-}
-
-# ngspice reads .spiceinit from the run folder before the deck, which is the
-# only place where the kit's OSDI modules load in time for the netlist.
-proc char::write_spiceinit {dir} {
-    global env
-    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [list "set num_threads=1" "set ng_nomodcheck"]
-    foreach module {mosvar psp103 psp103_nqs r3_cmc} {
-        set path [file join $osdi $module.osdi]
-        if {![file exists $path]} {
-            error "no OSDI module $path"
-        }
-        lappend lines "osdi $path"
-    }
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel [join $lines \n]
-    close $channel
 }
 
 # One deck, many runs. Each run is a dict of: sequence, settle, ramp, stop,
@@ -200,7 +180,7 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
         lappend lines "bhold $output 0 i=v(hold)*(v($output)-[expr {$rail * $vdd}])"
     }
     lappend lines ".option method=gear reltol=1e-4"
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[spice::control_head [spice::osdi_folder [kit_folder]]] "set wr_singlescale" "set wr_vecnames"
     foreach run $runs {
         foreach name $inputs {
             set points [pwl_points [dict get $run sequence] $name $vdd [dict get $run settle] [dict get $run ramp] [run_ramp_from $run]]
@@ -217,7 +197,6 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    write_spiceinit [file dirname $path]
 }
 
 # RUNNER
@@ -269,25 +248,9 @@ proc char::finished {pipe log dir} {
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} {
         lappend failures "$dir: $message"
-    } elseif {[set problem [log_problem [file join $dir ngspice.log]]] ne ""} {
+    } elseif {[set problem [spice::log_problem [file join $dir ngspice.log]]] ne ""} {
         lappend failures "$dir: $problem"
     }
     incr running -1
     incr done
-}
-
-# An ngspice log that reports an error, or a run that stopped early
-proc char::log_problem {path} {
-    if {![file exists $path]} {
-        return "no ngspice log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|no such vector} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
 }

@@ -4,7 +4,7 @@ namespace eval char {}
 # Units: ns, pF, pJ (internal energy), nW (leakage). Delays are taken at
 # 50 % and transitions from 20 % to 80 %, so slew_derate_from_library is 1.
 proc char::number {value} {
-    if {![string is double -strict $value]} {
+    if {![spice::is_number $value]} {
         error "\"$value\" is not a number"
     }
     return [format %.5g $value]
@@ -257,12 +257,7 @@ proc char::nearest_point {table slew load} {
 }
 
 proc char::write_specify {path source spec result liberty_name} {
-    if {![file exists $source]} {
-        error "no functional model $source"
-    }
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_file $source "no functional model $source"]
     if {[regexp -all {\mendmodule\M} $text] != 1} {
         error "$source must hold exactly one module"
     }

@@ -25,9 +25,9 @@ Method
   s is the 20 % to 80 % time. Delays are taken at 50 %, transitions from 20 % to
   80 %.
 - One ngspice process runs every table point of one arc edge at one corner,
-  setting the sources with ``alter``. Each deck has ``set num_threads=1`` and a
-  10 ps maximum step. The number of parallel processes is JOBS, or else
-  ``nproc --all``.
+  setting the sources with ``alter``. Each deck has ``set num_threads=1``, loads
+  the kit's OSDI modules itself with ``pre_osdi`` and has a 10 ps maximum
+  step. The number of parallel processes is JOBS, or else ``nproc --all``.
 - Where several starting states lead to the same edge, the slowest is kept,
   point by point.
 - The output of a three-state enable arc is held at the other rail through

@@ -23,21 +23,12 @@ XN2 sn in2 low low sg13_lv_nmos w=0.60u l=0.13u ng=1
 }
 }
 
-# NETLISTS, DECKS AND WAVEFORMS
-source [file join [file dirname [file normalize [info script]]] spice_lib.tcl]
-foreach name {control_head first_error is_number read_header simulate terminals read_netlist read_wave} {
-    interp alias {} keeper::$name {} seu::$name
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] spice ngspice.tcl]
 
 # TABLE OF HELD NODES
 proc keeper::read_table {path} {
     variable stack_inputs
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_file $path "$path: no such file"]
 
     set rows {}
     set number 0
@@ -287,27 +278,13 @@ proc keeper::nets {cells cell} {
     }
     set nets [dict get $cells $cell ports]
     foreach device [dict get $cells $cell devices] {
-        lappend nets {*}[keeper::terminals $device]
+        lappend nets {*}[spice::terminals $device]
     }
     return [lsort -unique $nets]
 }
 
-# ngspice ignores case. Extraction moves a leading underscore to the end of
-# the name (_Y comes back as y_), so that form is tried second.
 proc keeper::net_name {cells cell node} {
-    set nets [keeper::nets $cells $cell]
-    set forms [list [string tolower $node]]
-    if {[regexp {^(_+)(.+)$} $node -> lead rest]} {
-        lappend forms [string tolower $rest$lead]
-    }
-    foreach form $forms {
-        foreach net $nets {
-            if {[string tolower $net] eq $form} {
-                return $net
-            }
-        }
-    }
-    error "$cell has no net $node"
+    return [spice::net_name $cell [keeper::nets $cells $cell] $node]
 }
 
 # Rows that the netlist cannot serve are errors, never skipped.
@@ -471,7 +448,7 @@ proc keeper::static_deck {rows cells setup results} {
         }
     }
 
-    lappend lines "" {*}[keeper::control_head $setup] op
+    lappend lines "" {*}[spice::control_head [dict get $setup osdi]] op
     dict for {name expression} $measures {
         lappend lines "let $name = $expression" "print $name >> $results"
     }
@@ -512,7 +489,7 @@ proc keeper::strike_deck {rows cells setup wave} {
     }
 
     set stop [expr {$start + $window}]
-    lappend lines "" {*}[keeper::control_head $setup]
+    lappend lines "" {*}[spice::control_head [dict get $setup osdi]]
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines [format "tran %.6g %.6g 0 %.6g" $step $stop $step]
     lappend lines "wrdata $wave [join $probes]" quit .endc .end
@@ -520,12 +497,7 @@ proc keeper::strike_deck {rows cells setup wave} {
 }
 
 proc keeper::read_results {path keys} {
-    if {![file isfile $path]} {
-        error "$path: no results written"
-    }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
+    set text [string trim [spice::read_file $path "$path: no results written"]]
     if {$text eq ""} {
         error "$path: empty results"
     }
@@ -541,7 +513,7 @@ proc keeper::read_results {path keys} {
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             error "$path:$number: cannot read \"$line\""
         }
-        if {![keeper::is_number $value]} {
+        if {![spice::is_number $value]} {
             error "$path:$number: $name is not a number ($value)"
         }
         if {[dict exists $values $name]} {
@@ -584,20 +556,6 @@ proc keeper::restore_time {times values start rail limit} {
 }
 
 # FIGURES
-proc keeper::least {values} {
-    if {[llength $values] == 0} {
-        error "no values"
-    }
-    return [tcl::mathfunc::min {*}$values]
-}
-
-proc keeper::largest {values} {
-    if {[llength $values] == 0} {
-        error "no values"
-    }
-    return [tcl::mathfunc::max {*}$values]
-}
-
 proc keeper::percent {level rail vdd} {
     return [expr {100.0 * abs($rail - $level) / $vdd}]
 }
@@ -701,7 +659,7 @@ proc keeper::measure {rows setup} {
     foreach key {header netlist dir} {
         dict set setup $key [file normalize [dict get $setup $key]]
     }
-    set header [keeper::read_header [dict get $setup header]]
+    set header [spice::read_header [dict get $setup header]]
     set vdd [dict get $header vdd]
     if {[dict exists $setup vdd] && abs([dict get $setup vdd] - $vdd) > 1e-9} {
         error "the header sets vdd=$vdd, the corner [dict get $setup vdd]"
@@ -711,7 +669,7 @@ proc keeper::measure {rows setup} {
     # A seed set by the header stands, because ngspice warns about a second one.
     dict set setup header_seed [dict get $header seed]
 
-    set cells [keeper::read_netlist [dict get $setup netlist]]
+    set cells [spice::read_netlist [dict get $setup netlist]]
     foreach row $rows {
         keeper::check_row $row $cells
     }
@@ -723,7 +681,7 @@ proc keeper::measure {rows setup} {
     set results [file join $dir static.txt]
     file delete $results
     set deck [keeper::static_deck $rows $cells $setup $results]
-    keeper::simulate [file join $dir static.cir] [dict get $deck text]
+    spice::simulate [file join $dir static.cir] [dict get $deck text]
     incr runs
     set values [keeper::read_results $results [dict get $deck keys]]
     set fights {}
@@ -740,11 +698,10 @@ proc keeper::measure {rows setup} {
     set wave [file join $dir strike.txt]
     file delete $wave
     set deck [keeper::strike_deck $rows $cells $setup $wave]
-    keeper::simulate [file join $dir strike.cir] [dict get $deck text]
+    spice::simulate [file join $dir strike.cir] [dict get $deck text]
     incr runs
-    set record [keeper::read_wave $wave [dict get $deck probes] [dict get $deck stop]]
-    set times [dict get $record times]
-    set waves [dict get $record values]
+    set waves [spice::read_waves $wave [dict get $deck probes] [dict get $deck stop]]
+    set times [spice::column $waves time]
 
     set struck {}
     set index 0
@@ -753,7 +710,7 @@ proc keeper::measure {rows setup} {
         if {[dict get $row kind] eq "keeper"} {
             set rail [expr {[dict get $row sense] eq "up" ? 0.0 : $vdd}]
             set probe v([keeper::held_net $cells $row xt$index])
-            set restore [keeper::restore_time $times [dict get $waves $probe] \
+            set restore [keeper::restore_time $times [spice::column $waves $probe] \
                 $start $rail [expr {$band * $vdd}]]
             dict set fight restored [dict get $restore restored]
             if {[dict get $restore restored]} {
@@ -777,12 +734,12 @@ proc keeper::report {rows measured} {
             lappend restores [dict get $fight restore_ns]
         }
     }
-    set ratio [keeper::least [lmap fight $fights {dict get $fight ratio}]]
-    set contention [keeper::largest [lmap fight $fights {dict get $fight contention}]]
+    set ratio [spice::least [lmap fight $fights {dict get $fight ratio}]]
+    set contention [spice::greatest [lmap fight $fights {dict get $fight contention}]]
     lappend lines "current_ratio = [keeper::figure $ratio]"
     lappend lines "contention_pct = [keeper::figure $contention]"
     if {[llength $restores] > 0} {
-        lappend lines "restore_ns = [keeper::figure [keeper::largest $restores]]"
+        lappend lines "restore_ns = [keeper::figure [spice::greatest $restores]]"
     }
     lappend lines "runs = [dict get $measured runs]"
     return $lines

@@ -56,8 +56,9 @@ proc expect_error {child name body {pattern *}} {
 }
 
 # RUN EVERY TEST FILE
-# Each file gets its own interpreter, and exit is hidden there so that a
-# stray exit counts as a crash instead of ending the run.
+# Each file gets its own interpreter with the shared helpers, and exit is
+# hidden there so that a stray exit counts as a crash instead of ending the
+# run.
 set files [lsort [glob -nocomplain tests/test_*.tcl]]
 if {[llength $files] == 0} {
     report tests 0 "no test files under tests/"
@@ -67,7 +68,9 @@ foreach path $files {
     interp hide $child exit
     interp alias $child test {} test $child
     interp alias $child expect_error {} expect_error $child
-    if {[catch {interp eval $child [list source $path]} message]} {
+    if {[catch {interp eval $child [list source tests/helpers.tcl]} message]} {
+        report [file tail $path] 0 "crashed in the helpers: $message"
+    } elseif {[catch {interp eval $child [list source $path]} message]} {
         report [file tail $path] 0 "crashed: $message"
     }
     interp delete $child

@@ -9,19 +9,6 @@ set char::out $work/plan
 set corners [char::read_corners signoff/rodup.limits.toml]
 set tt [lindex $corners 0]
 
-proc assert_equal {actual expected} {
-    if {$actual ne $expected} {
-        error "expected \"$expected\", got \"$actual\""
-    }
-}
-
-# Relative tolerance, with an absolute floor for answers near zero
-proc assert_near {actual expected tolerance {floor 0}} {
-    if {abs($actual - $expected) > max($tolerance * abs($expected), $floor)} {
-        error "expected $expected within [expr {100 * $tolerance}] %, got $actual"
-    }
-}
-
 proc assert_rows {actual expected tolerance {floor 0}} {
     assert_equal [llength $actual] [llength $expected]
     foreach row $actual other $expected {
@@ -35,51 +22,6 @@ proc assert_rows {actual expected tolerance {floor 0}} {
         }
     }
 }
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# CROSSINGS
-test char_cross_rise_fall {
-    set times {0 1 2 3 4}
-    set values {0 1.2 1.2 0 0}
-    assert_near [char::cross $times $values 0.6 rise] 0.5 1e-12
-    assert_near [char::cross $times $values 0.3 fall] 2.75 1e-12
-}
-
-test char_cross_from {
-    set times {0 1 2 3 4}
-    set values {0 1.2 0 1.2 0}
-    assert_near [char::cross $times $values 0.6 rise 0.4] 0.5 1e-12
-    assert_near [char::cross $times $values 0.6 rise 0.6] 2.5 1e-12
-    assert_near [char::cross $times $values 0.6 fall 1.0] 1.5 1e-12
-}
-
-expect_error char_cross_peak_below {
-    char::cross {0 1 2} {0 0.5999 0} 0.6 rise
-} {*no rise crossing of 0.6*}
-
-test char_cross_peak_above {
-    assert_near [char::cross {0 1 2} {0 0.6001 0} 0.6 rise] [expr {0.6 / 0.6001}] 1e-12
-}
-
-expect_error char_cross_after_end {
-    char::cross {0 1 2} {0 1.2 1.2} 0.6 rise 2.5
-} {*no rise crossing*}
-
-expect_error char_cross_bad_sense {
-    char::cross {0 1 2} {0 1.2 1.2} 0.6 up
-} {*rise or fall*}
 
 # DELAY AND SLEW
 test char_delay {
@@ -159,23 +101,6 @@ test char_mean {
     assert_near [char::mean {0 1 2} {0 1 2} 0 2] 1.0 1e-12
     assert_near [char::mean {0 1 2} {0 1 2} 1 2] 1.5 1e-12
 }
-
-test char_interpolate {
-    set times {0 1 2}
-    set values {0 1.2 0}
-    assert_near [char::interpolate $times $values 0.5] 0.6 1e-12
-    assert_near [char::interpolate $times $values 1.5] 0.6 1e-12
-    assert_equal [char::interpolate $times $values 0] 0.0
-    assert_near [char::interpolate $times $values 2] 0.0 0 1e-15
-}
-
-expect_error char_interpolate_past_end {
-    char::interpolate {0 1 2} {0 1.2 0} 2.000001
-} {*past the waveform*}
-
-expect_error char_interpolate_before_start {
-    char::interpolate {0 1 2} {0 1.2 0} -1e-6
-} {*before the waveform*}
 
 test char_pwl_points {
     set sequence {{A 0 B 0} {A 0 B 1} {A 1 B 1}}
@@ -259,37 +184,7 @@ test char_leakage_power {
     assert_near [lindex $leakage 0 1] 0.0036 1e-9
 }
 
-# PICKS
-test char_greatest {
-    assert_equal [char::greatest {1.5 3.25}] 3.25
-    assert_equal [char::greatest {3.25 1.5}] 3.25
-    assert_equal [char::greatest {-2 -0.5 -1}] -0.5
-    assert_equal [char::greatest {-0.5 -1 -2}] -0.5
-}
-
-expect_error char_greatest_empty {
-    char::greatest {}
-} {*nothing to pick*}
-
-expect_error char_greatest_not_a_number {
-    char::greatest {1.5 x 3.25}
-} {*"x" is not a number*}
-
-test char_least {
-    assert_equal [char::least {1.5 3.25}] 1.5
-    assert_equal [char::least {3.25 1.5}] 1.5
-    assert_equal [char::least {-0.5 -2 -1}] -2
-    assert_equal [char::least {-2 -1 -0.5}] -2
-}
-
-expect_error char_least_empty {
-    char::least {}
-} {*nothing to pick*}
-
-expect_error char_least_not_a_number {
-    char::least {1.5 3.25 x}
-} {*"x" is not a number*}
-
+# WORST OF TABLES
 test char_worst_tables {
     set first {{0.01 0.001 0.2 0.1 0.003} {0.01 0.005 0.3 0.2 0.004}}
     set second {{0.01 0.001 0.25 0.08 0.005} {0.01 0.005 0.28 0.25 0.002}}
@@ -331,44 +226,15 @@ expect_error char_nearest_point_empty {
 
 # WAVEFORM FILES
 test char_waves_read {
-    set waves [char::read_waves $cases/arc_rise.txt]
+    set waves [spice::read_waves $cases/arc_rise.txt]
     assert_equal [dict keys $waves] {time v(y) v(a) v(b) i(vvdd) i(va) i(vb)}
-    assert_equal [llength [char::column $waves time]] 7
-    assert_equal [lindex [char::column $waves v(y)] 4] 6.00000000e-01
+    assert_equal [llength [spice::column $waves time]] 7
+    assert_equal [lindex [spice::column $waves v(y)] 4] 6.00000000e-01
 }
 
 expect_error char_waves_missing_vector {
-    char::column [char::read_waves $cases/arc_rise.txt] i(vout)
+    spice::column [spice::read_waves $cases/arc_rise.txt] i(vout)
 } {*no vector i(vout)*}
-
-expect_error char_waves_missing_file {
-    char::read_waves $cases/absent.txt
-} {*no waveform file*absent.txt*}
-
-expect_error char_waves_empty {
-    char::read_waves $cases/empty.txt
-} {*empty.txt holds 0 lines*}
-
-expect_error char_waves_header_only {
-    char::read_waves $cases/header_only.txt
-} {*header_only.txt holds 1 lines*}
-
-expect_error char_waves_truncated_row {
-    char::read_waves $cases/truncated_row.txt
-} {*truncated_row.txt:4: 2 values where the header names 3*}
-
-expect_error char_waves_not_a_number {
-    char::read_waves $cases/not_a_number.txt
-} {*not_a_number.txt:4: "1.2000000x+00" is not a number*}
-
-# Tcl takes nan for a double, and it then compares false with anything
-expect_error char_waves_nan {
-    char::read_waves $cases/nan_value.txt
-} {*nan_value.txt:3: "nan" is not a number*}
-
-expect_error char_waves_no_header {
-    char::read_waves $cases/no_header.txt
-} {*no_header.txt has no header line*}
 
 # ARCS FILES
 expect_error char_arcs_missing_file {
@@ -628,8 +494,10 @@ proc deck_runs {jobs} {
         if {![regexp {\n\.control\nset num_threads=1\n} $deck]} {
             error "[dict get $job dir]: no single-thread setting in the control block"
         }
-        if {![file exists [file join [dict get $job dir] .spiceinit]]} {
-            error "[dict get $job dir]: no .spiceinit"
+        foreach module $spice::osdi_modules {
+            if {![regexp -line "^pre_osdi \\S+/$module\\.osdi\$" $deck]} {
+                error "[dict get $job dir]: no pre_osdi line for $module"
+            }
         }
         incr count [regexp -all -line {^tran } $deck]
     }
@@ -733,10 +601,9 @@ proc off_capacitance {netlist} {
     set lines [list "* rodup_wc2_1 Y with the driver off" [char::model_header $tt] ".include $netlist"]
     lappend lines "xdut $ports rodup_wc2_1" "vvdd vdd 0 1.2" "vvss vss 0 0"
     lappend lines "va a 0 1.2" "vb b 0 0" "vy y 0 dc 0.6 ac 1"
-    lappend lines ".control" "set num_threads=1" "ac lin 1 1meg 1meg"
+    lappend lines {*}[spice::control_head [spice::osdi_folder [char::kit_folder]]] "ac lin 1 1meg 1meg"
     lappend lines "let cap = -imag(i(vy)) / (2 * pi * frequency)" "print cap" "quit" ".endc" ".end"
     write_text $dir/deck.sp [join $lines \n]\n
-    char::write_spiceinit $dir
     char::run_jobs [list [dict create dir $dir deck deck.sp]] 1
     if {![regexp {cap = ([-+0-9.eE]+)} [read_text $dir/ngspice.log] -> value]} {
         error "no capacitance in $dir/ngspice.log"

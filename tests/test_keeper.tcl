@@ -1,26 +1,9 @@
 source seu/keeper_lib.tcl
 
-source tests/bench_helpers.tcl
-
 set cases tests/cases/keeper
 set work [file normalize build/tests/keeper]
 file delete -force $work
 file mkdir $work
-
-# Typical corner, written as signoff writes its header
-proc tt_header {path} {
-    set pdk /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk $::env(PDK_ROOT)
-    }
-    set channel [open $path w]
-    puts $channel "* tt"
-    puts $channel ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
-    puts $channel ".temp 25"
-    puts $channel ".param vdd=1.2"
-    close $channel
-    return $path
-}
 
 proc schematics {path} {
     set channel [open $path w]
@@ -204,14 +187,14 @@ proc stack_devices {} {
     set channel [open $path w]
     puts $channel $keeper::stack
     close $channel
-    return [dict get [keeper::read_netlist $path] keeper_stack devices]
+    return [dict get [spice::read_netlist $path] keeper_stack devices]
 }
 
 # The drawn stack stands in for the plain and checker stacks of
 # rodup_ddc2_1 in the leakage check, with in1 on the drain side.
 test keeper_stack_sizes_dd {
     set drawn [stack_devices]
-    set cell [dict get [keeper::read_netlist cells/rodup_ddc2_1/rodup_ddc2_1.spice] rodup_ddc2_1 devices]
+    set cell [dict get [spice::read_netlist cells/rodup_ddc2_1/rodup_ddc2_1.spice] rodup_ddc2_1 devices]
     set stacks {
         _Ya {XPa1 XPa2 XNa1 XNa2} Ya {XPa3 XPa4 XNa3 XNa4}
         _Yb {XPb1 XPb2 XNb1 XNb2} Yb {XPb3 XPb4 XNb3 XNb4}
@@ -229,7 +212,7 @@ test keeper_stack_sizes_dd {
 
 test keeper_stack_sizes {
     set drawn [stack_devices]
-    set cell [dict get [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
+    set cell [dict get [spice::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
     foreach device $drawn {
         set name [lindex $device 0]
         set match [lsearch -inline -index 0 $cell $name]
@@ -239,9 +222,9 @@ test keeper_stack_sizes {
 }
 
 test keeper_extracted_name {
-    set cells [keeper::read_netlist $cases/extracted.spice]
+    set cells [spice::read_netlist $cases/extracted.spice]
     assert_equal [keeper::net_name $cells rodup_c2_1 _Y] y_
-    set cells [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice]
+    set cells [spice::read_netlist cells/rodup_c2_1/rodup_c2_1.spice]
     assert_equal [keeper::net_name $cells rodup_c2_1 _Y] _Y
 }
 
@@ -278,7 +261,7 @@ expect_error keeper_failed_measure_deck {
     set text [read $channel]
     close $channel
     file mkdir $work/failed
-    keeper::simulate $work/failed/failed_measure.cir $text
+    spice::simulate $work/failed/failed_measure.cir $text
 } {*ngspice reported*}
 
 expect_error keeper_measure_failed {
@@ -296,10 +279,6 @@ expect_error keeper_empty_results {
 expect_error keeper_truncated_results {
     keeper::read_results $cases/truncated.txt {i_assert_1}
 } {*truncated*}
-
-expect_error keeper_truncated_wave {
-    keeper::read_wave $cases/truncated_wave.txt {v(t3) v(t4)} 20.1e-9
-} {*waveform ends at*before*}
 
 # The bench must print no figure when it fails.
 test keeper_exit_status {
@@ -355,7 +334,7 @@ test keeper_restore_every_keeper {
         lappend restores [dict get $fight restore_ns]
     }
     assert_equal [llength $restores] 4
-    assert_near [figure_value $lines restore_ns] [keeper::largest $restores] 1e-5
+    assert_near [figure_value $lines restore_ns] [spice::greatest $restores] 1e-5
 }
 
 # The checked-in node also carries the checker gates.
@@ -386,7 +365,7 @@ test keeper_direct_and_superposed {
 # Split-branch copy of the schematic: every drain or source on _Y gets its
 # own port, joined to the node through a 0 V source.
 proc split_deck {header results} {
-    set devices [dict get [keeper::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
+    set devices [dict get [spice::read_netlist cells/rodup_c2_1/rodup_c2_1.spice] rodup_c2_1 devices]
     set body {}
     set branches {}
     foreach device $devices {
@@ -416,7 +395,7 @@ proc split_deck {header results} {
             lappend lines "v${copy}_$name b${copy}_$name n$copy 0"
         }
     }
-    lappend lines {*}[keeper::control_head [dict create osdi [dict get [keeper::read_header $header] osdi]]] op
+    lappend lines {*}[spice::control_head [dict get [spice::read_header $header] osdi]] op
     foreach copy {a r} {
         foreach part {stack keeper} {
             set sum [lmap name [dict keys $branches] {
@@ -434,7 +413,7 @@ test keeper_split_branch {
     file mkdir $work/split
     set results $work/split/split.txt
     file delete $results
-    keeper::simulate $work/split/split.cir [split_deck [tt_header $work/tt.spice] $results]
+    spice::simulate $work/split/split.cir [split_deck [tt_header $work/tt.spice] $results]
     set values [keeper::read_results $results {stack_a keeper_a stack_r keeper_r}]
     set stack [dict get $values stack_a]
     set keeper [expr {-[dict get $values keeper_a]}]
@@ -497,7 +476,7 @@ proc node_capacitance {devices node} {
 }
 
 test keeper_restore_hand {
-    set cells [keeper::read_netlist $work/schematics.spice]
+    set cells [spice::read_netlist $work/schematics.spice]
     set stack [stack_devices]
     set capacitance [expr {[node_capacitance [dict get $cells rodup_wc2_1 devices] Y]
         + [node_capacitance $stack drain]}]

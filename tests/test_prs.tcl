@@ -1,11 +1,5 @@
 source prs/read.tcl
 
-proc assert_equal {actual expected} {
-    if {$actual ne $expected} {
-        error "expected \"$expected\", got \"$actual\""
-    }
-}
-
 proc weak_count {cell} {
     set count 0
     foreach rule [dict get $cell rules] {

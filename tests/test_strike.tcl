@@ -1,31 +1,13 @@
 source seu/strike_lib.tcl
 
-source tests/bench_helpers.tcl
-
 set cases tests/cases/strike
 set work [file normalize build/tests/strike]
 file delete -force $work
 file mkdir $work
 
-# Typical corner, written as signoff writes its header
-proc tt_header {path} {
-    set pdk /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk $::env(PDK_ROOT)
-    }
-    set channel [open $path w]
-    puts $channel "* tt"
-    puts $channel ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
-    puts $channel ".option seed=1"
-    puts $channel ".temp 25"
-    puts $channel ".param vdd=1.2"
-    close $channel
-    return $path
-}
-
 proc setup {name netlist} {
     global work
-    return [dict create header [tt_header $work/tt.spice] netlist $netlist \
+    return [dict create header [tt_header $work/tt.spice 1] netlist $netlist \
         dir $work/$name seed 1 corner tt]
 }
 
@@ -119,7 +101,7 @@ expect_error strike_runs_made_differ {
 
 expect_error strike_node_not_in_netlist {
     set list [strike::read_list $cases/unknown_node.txt]
-    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    set view [strike::cell_view [spice::read_netlist $schematic] rodup_ddc2_1]
     strike::check_list $list $view
 } {*rodup_ddc2_1 has no net _Yc*}
 
@@ -144,12 +126,12 @@ expect_error strike_unlabelled_node {
 
 expect_error strike_input_has_no_junction {
     set list [strike::read_list $cases/input_struck.txt]
-    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    set view [strike::cell_view [spice::read_netlist $schematic] rodup_ddc2_1]
     strike::check_list $list $view
 } {*input_struck.txt:7: Aa has no nMOS drain or source*}
 
 expect_error strike_garbled_netlist {
-    strike::read_netlist $cases/garbled.spice
+    spice::read_netlist $cases/garbled.spice
 } {*.subckt rodup_ddc2_1 has no .ends*}
 
 expect_error strike_garbled_device {
@@ -157,13 +139,13 @@ expect_error strike_garbled_device {
     set channel [open $path w]
     puts $channel ".subckt broken A Y VDD VSS\nXN1 Y\n.ends"
     close $channel
-    strike::read_netlist $path
+    spice::read_netlist $path
 } {*cannot read device "XN1 Y"*}
 
 # The deck ngspice rejects: the same cell on models that the kit lacks
 test strike_ngspice_failure_exit {
     set failed [catch {
-        exec env SIGNOFF_HEADER=[tt_header $work/tt.spice] \
+        exec env SIGNOFF_HEADER=[tt_header $work/tt.spice 1] \
             SIGNOFF_NETLIST=[file normalize $cases/rejected.spice] SIGNOFF_DIR=$work/rejected \
             tclsh seu/strike.tcl seu/lists/ddc2.txt 2>@1
     } output]
@@ -199,12 +181,12 @@ test strike_pulse_hand_check {
         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         [format "tran %g %g 0 %g" $strike::step $stop $strike::step] \
         "wrdata $wave i(vmeter)" quit .endc .end]
-    strike::simulate $work/pulse/pulse.cir [join $lines \n]\n
-    set record [strike::read_wave $wave {i(vmeter)} $stop]
+    spice::simulate $work/pulse/pulse.cir [join $lines \n]\n
+    set waves [spice::read_waves $wave {i(vmeter)} $stop]
     set charge 0.0
     set peak 0.0
     set previous {}
-    foreach time [dict get $record times] current [dict get $record values i(vmeter)] {
+    foreach time [spice::column $waves time] current [spice::column $waves i(vmeter)] {
         if {$previous ne ""} {
             lassign $previous before value
             set charge [expr {$charge + 0.5 * ($time - $before) * ($current + $value)}]
@@ -332,7 +314,7 @@ proc stepped_record {changes} {
     set record [dict create times $times values $values half 0.6 inputs {v(in_a) v(in_b)}]
     set crossings [dict create]
     dict for {probe list} $values {
-        dict set crossings $probe [strike::crossings $times $list 0.6]
+        dict set crossings $probe [spice::crossings $times $list 0.6]
     }
     dict set record crossings $crossings
     return $record
@@ -396,7 +378,7 @@ expect_error strike_node_at_wrong_level {
 # DECKS
 test strike_deck_contents {
     set list [strike::read_list seu/lists/ddc2.txt]
-    set view [strike::cell_view [strike::read_netlist $schematic] rodup_ddc2_1]
+    set view [strike::cell_view [spice::read_netlist $schematic] rodup_ddc2_1]
     set setup [dict create header /h.spice header_seed 1 vdd 1.2 osdi /osdi]
     set run [dict create title test order {A B} holds [strike::normal_holds {A B}] stop 5e-9 \
         strikes [list [list _Ya down 1e-3 2e-9]]]

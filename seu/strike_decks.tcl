@@ -1,0 +1,235 @@
+namespace eval strike {}
+
+# PULSE
+# Peak of I0 (exp(-t/tf) - exp(-t/tr)) over I0, reached at
+# t = tr tf ln(tf/tr) / (tf - tr)
+proc strike::peak_factor {rise fall} {
+    set ratio [expr {double($rise) / $fall}]
+    return [expr {pow($ratio, $rise / ($fall - $rise)) - pow($ratio, $fall / ($fall - $rise))}]
+}
+
+proc strike::amplitude_of_charge {charge} {
+    variable rise
+    variable fall
+    return [expr {$charge / ($fall - $rise)}]
+}
+
+proc strike::amplitude_of_peak {peak} {
+    variable rise
+    variable fall
+    return [expr {$peak / [strike::peak_factor $rise $fall]}]
+}
+
+proc strike::charge_of_amplitude {amplitude} {
+    variable rise
+    variable fall
+    return [expr {$amplitude * ($fall - $rise)}]
+}
+
+proc strike::source_line {name net direction amplitude time} {
+    variable rise
+    variable fall
+    set terminals [expr {$direction eq "up" ? "0 $net" : "$net 0"}]
+    return [format "%s %s EXP(0 %.9g %.9g %.9g %.9g %.9g)" \
+        $name $terminals $amplitude $time $rise $time $fall]
+}
+
+# DECKS
+# A copy of the cell whose inner nets come out as extra ports, so that the
+# deck can strike and probe them.
+proc strike::probe_subckt {view name extras} {
+    set lines [list ".subckt $name [join [dict get $view ports]] [join $extras]"]
+    foreach words [dict get $view devices] {
+        lappend lines [join $words]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Top-level nets of the instance: inputs on their environment nets, outputs
+# on their own loaded nets and inner nets brought out.
+proc strike::wiring {list view} {
+    set ports [dict get $view ports]
+    set top [dict create]
+    dict for {input names} [dict get $list inputs] {
+        foreach port $names {
+            dict set top $port in_[string tolower $input]
+        }
+    }
+    set index 0
+    foreach port [dict get $list outputs] {
+        dict set top $port out[incr index]
+    }
+    foreach port $ports {
+        if {[strike::is_supply $port]} {
+            dict set top $port [expr {[string toupper $port] eq "VDD" ? "vdd" : "0"}]
+        }
+    }
+    set extras {}
+    set index 0
+    set inner [dict get $view nets]
+    if {[dict exists $view struck]} {
+        lappend inner {*}[dict get $view struck]
+    }
+    foreach net $inner {
+        if {$net ni $ports && $net ni $extras} {
+            lappend extras $net
+            dict set top $net inner[incr index]
+        }
+    }
+    return [dict create top $top extras $extras]
+}
+
+proc strike::pwl_windows {windows vdd} {
+    if {[llength $windows] == 0} {
+        return 0
+    }
+    set windows [lsort -real -index 0 $windows]
+    set points [list 0 [expr {[lindex $windows 0 0] <= 0 ? $vdd : 0}]]
+    foreach window $windows {
+        lassign $window from to
+        if {$from > 0} {
+            lappend points $from 0 [expr {$from + 1e-12}] $vdd
+        }
+        lappend points $to $vdd [expr {$to + 1e-12}] 0
+    }
+    return "PWL([join [lmap value $points {format %.9g $value}]])"
+}
+
+proc strike::fine_pwl {times} {
+    variable fine_step
+    variable fine_window
+    set points {0 0}
+    set count [expr {int(round($fine_window / $fine_step))}]
+    set level 0
+    foreach time [lsort -real $times] {
+        for {set index 0} {$index <= $count} {incr index} {
+            set level [expr {1 - $level}]
+            lappend points [format %.9g [expr {$time + $index * $fine_step}]] $level
+        }
+    }
+    return "PWL([join $points])"
+}
+
+# One run: the order of the inputs (leading first), hold windows for each
+# input ({input {low {windows} high {windows}}}), strikes ({net direction
+# amplitude time}) and the stop time.
+proc strike::deck {setup list view run wave} {
+    variable load
+    variable early
+    variable late
+    variable edge
+    variable step
+
+    set vdd [dict get $setup vdd]
+    set half [expr {$vdd / 2.0}]
+    set wiring [strike::wiring $list $view]
+    set top [dict get $wiring top]
+    set name strike_[dict get $list cell]
+    set inputs [dict get $run order]
+
+    set lines [list "strike bench [dict get $list cell] [dict get $run title]"]
+    lappend lines ".include [dict get $setup header]"
+    if {[dict get $setup header_seed] eq ""} {
+        lappend lines ".option seed=[dict get $setup seed]"
+    }
+    lappend lines [strike::probe_subckt $view $name [dict get $wiring extras]]
+    lappend lines "Vsupply vdd 0 {vdd}"
+    set nets [lmap port [concat [dict get $view ports] [dict get $wiring extras]] {dict get $top $port}]
+    lappend lines "xcell [join $nets] $name"
+    set index 0
+    foreach port [dict get $list outputs] {
+        lappend lines [format "cload%d %s 0 %.6g" [incr index] [dict get $top $port] $load]
+    }
+
+    # Strikes
+    set index 0
+    set fine {}
+    foreach strike [dict get $run strikes] {
+        lassign $strike net direction amplitude time
+        lappend lines [strike::source_line istrike[incr index] [dict get $top $net] \
+            $direction $amplitude $time]
+        lappend fine $time
+    }
+
+    # Each corner of this idle source is a breakpoint, which holds the step
+    # to fine_step over the steep start of every pulse. At the 10 ps step the
+    # coupled bump on the other output copy reads about 40 mV too high.
+    if {[llength $fine] > 0} {
+        lappend lines "vfine fine 0 [strike::fine_pwl $fine]"
+    }
+
+    # Holds
+    set analog {}
+    set digital {}
+    foreach input $inputs {
+        set lower [string tolower $input]
+        foreach kind {low high} {
+            set windows {}
+            if {[dict exists $run holds $input $kind]} {
+                set windows [dict get $run holds $input $kind]
+            }
+            lappend lines "vhold_${lower}_$kind hold_${lower}_$kind 0 [strike::pwl_windows $windows $vdd]"
+            lappend analog hold_${lower}_$kind
+            lappend digital d_hold_${lower}_$kind
+        }
+    }
+
+    # C-element over the output copies
+    set copies {}
+    set index 0
+    foreach port [dict get $list outputs] {
+        lappend analog [dict get $top $port]
+        lappend copies d_out[incr index]
+        lappend digital d_out$index
+    }
+    if {[llength $copies] == 1} {
+        lappend copies [lindex $copies 0]
+    }
+    lappend lines "aadc \[[join $analog]\] \[[join $digital]\] strike_adc"
+    lappend lines "aall \[[join $copies]\] d_all strike_and"
+    lappend lines "aany \[[join $copies]\] d_any strike_or"
+    lappend lines "akeep \[d_c d_any\] d_keep strike_and"
+    lappend lines "aset \[d_all d_keep\] d_c strike_or"
+
+    # Answers
+    set ramps {}
+    foreach input $inputs delay [list $early $late] {
+        set lower [string tolower $input]
+        lappend lines "afree_$lower \[d_c d_hold_${lower}_low\] d_free_$lower strike_nor"
+        lappend lines "aanswer_$lower \[d_free_$lower d_hold_${lower}_high\] d_in_$lower strike_answer_$lower"
+        lappend lines [format ".model strike_answer_%s d_or(rise_delay=%.6g fall_delay=%.6g)" \
+            $lower $delay $delay]
+        lappend ramps d_in_$lower in_$lower
+    }
+    lappend ramps d_c token
+    lappend lines "adac \[[join [lmap {from to} $ramps {set from}]]\] \[[join [lmap {from to} $ramps {set to}]]\] strike_dac"
+
+    # The adc bridge reads both thresholds at VDD/2. Its default 1 ns delay
+    # would add to every answer, so it is set to nearly nothing, like the
+    # gates inside the C-element.
+    lappend lines [format ".model strike_adc adc_bridge(in_low=%.6g in_high=%.6g rise_delay=1e-15 fall_delay=1e-15)" $half $half]
+    lappend lines ".model strike_and d_and(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines ".model strike_or d_or(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines ".model strike_nor d_nor(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines [format ".model strike_dac dac_bridge(out_low=0 out_high=%.6g t_rise=%.6g t_fall=%.6g)" \
+        $vdd $edge $edge]
+
+    # Probes
+    set probes [list v(token)]
+    foreach input $inputs {
+        lappend probes v(in_[string tolower $input])
+    }
+    foreach net [dict get $view nets] {
+        set probe v([dict get $top $net])
+        if {$probe ni $probes} {
+            lappend probes $probe
+        }
+    }
+
+    lappend lines {*}[spice::control_head [dict get $setup osdi]]
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines [format "tran %.6g %.9g 0 %.6g" $step [dict get $run stop] $step]
+    lappend lines "wrdata $wave [join $probes]" quit .endc .end
+    return [dict create text [join $lines \n]\n probes $probes top $top]
+}

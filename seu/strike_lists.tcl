@@ -1,0 +1,252 @@
+namespace eval strike {}
+
+# STRIKE LISTS
+# A list names the cell, how the environment drives it, the stated run count
+# and one row for each strike (or pair of strikes, or critical-charge sweep).
+proc strike::read_list {path} {
+    variable phases
+    variable ceiling
+    set text [spice::read_file $path "$path: no such list"]
+
+    set list [dict create path $path inputs {} outputs {} checked_in {} rows {}]
+    set kinds {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where $path:$number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        set values [lrange $words 1 end]
+        switch -- $key {
+            cell - runs {
+                if {[llength $values] != 1} {
+                    error "$where: $key takes one value"
+                }
+                if {[dict exists $list $key]} {
+                    error "$where: $key given twice"
+                }
+                if {$key eq "runs" && (![string is integer -strict $values] || $values < 1)} {
+                    error "$where: run count \"$values\" is not a positive whole number"
+                }
+                dict set list $key [lindex $values 0]
+            }
+            input {
+                if {[llength $values] < 2} {
+                    error "$where: input takes a name and the ports it drives"
+                }
+                dict set list inputs [lindex $values 0] [lrange $values 1 end]
+            }
+            output - checked_in {
+                if {[llength $values] < 1} {
+                    error "$where: $key takes at least one net"
+                }
+                dict set list [expr {$key eq "output" ? "outputs" : $key}] $values
+            }
+            strike - sweep - pair {
+                set fields [expr {$key eq "pair" ? 4 : 3}]
+                if {[llength $values] != $fields} {
+                    error "$where: $key takes [expr {$key eq "pair" ? "two nodes" : "a node"}],\
+                        a phase and a direction"
+                }
+                set phase [lindex $values end-1]
+                set direction [lindex $values end]
+                if {$phase ni $phases} {
+                    error "$where: unknown phase \"$phase\""
+                }
+                if {$direction ni {up down}} {
+                    error "$where: unknown direction \"$direction\""
+                }
+                if {$key eq "pair" && $phase ni {inputs_rising inputs_falling}} {
+                    error "$where: a pair is struck while the inputs disagree"
+                }
+                set nodes [lrange $values 0 end-2]
+                foreach row [dict get $list rows] {
+                    if {[dict get $row nodes] eq $nodes && [dict get $row phase] eq $phase
+                            && [dict get $row direction] eq $direction} {
+                        error "$where: row already given at [dict get $row where]"
+                    }
+                }
+                lappend kinds $key
+                dict lappend list rows [dict create nodes $nodes phase $phase \
+                    direction $direction where $where]
+            }
+            default {
+                error "$where: unknown keyword \"$key\""
+            }
+        }
+    }
+
+    foreach key {cell runs} {
+        if {![dict exists $list $key]} {
+            error "$path: no $key line"
+        }
+    }
+    if {[dict size [dict get $list inputs]] != 2} {
+        error "$path: the environment needs exactly two inputs"
+    }
+    if {[llength [dict get $list outputs]] == 0} {
+        error "$path: no output line"
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] != 1} {
+        error "$path: [expr {$kinds eq {} ? "no rows" : "rows of more than one kind ([join $kinds {, }])"}]"
+    }
+    dict set list kind $kinds
+    foreach row [dict get $list rows] {
+        if {$kinds eq "pair"} {
+            foreach node [dict get $row nodes] {
+                if {$node ni [dict get $list checked_in]} {
+                    error "[dict get $row where]: $node is not a checked-in node"
+                }
+            }
+        }
+    }
+
+    set runs [strike::count $list]
+    if {$runs > $ceiling} {
+        error "$path: $runs runs exceed the ceiling of $ceiling"
+    }
+    if {$runs != [dict get $list runs]} {
+        error "$path: the rows make $runs runs, the list states [dict get $list runs]"
+    }
+    return $list
+}
+
+# Runs at one corner. Strikes and sweeps run in both input orders, each order
+# with its own reference. A pair runs once against its own reference.
+proc strike::count {list} {
+    variable sweep_steps
+    set rows [llength [dict get $list rows]]
+    set orders [dict size [dict get $list inputs]]
+    switch -- [dict get $list kind] {
+        strike {return [expr {$rows * $orders + $orders}]}
+        sweep {return [expr {$rows * $orders * $sweep_steps + $orders}]}
+        pair {return [expr {2 * $rows}]}
+    }
+}
+
+proc strike::orders {list} {
+    set names [dict keys [dict get $list inputs]]
+    return [list $names [lreverse $names]]
+}
+
+# CELL VIEW
+# Model name and channel type of a MOS device, or nothing for other devices
+proc strike::mos_type {words} {
+    set values [spice::plain_words $words]
+    switch -- [string tolower [string index [lindex $words 0] 0]] {
+        x {set model [lindex $values end]}
+        m {set model [lindex $values 4]}
+        default {return {}}
+    }
+    if {[llength $values] < 5} {
+        return {}
+    }
+    if {[regexp -nocase {nmos|nfet} $model]} {
+        return n
+    }
+    if {[regexp -nocase {pmos|pfet} $model]} {
+        return p
+    }
+    return {}
+}
+
+proc strike::is_supply {net} {
+    return [expr {[string toupper $net] in {VDD VSS}}]
+}
+
+# Ports and gate nets of a cell, supplies excluded, and the channel types
+# whose drains or sources sit on each net
+proc strike::cell_view {cells cell} {
+    if {![dict exists $cells $cell]} {
+        error "netlist has no subcircuit $cell"
+    }
+    set ports [dict get $cells $cell ports]
+    foreach supply {VDD VSS} {
+        if {$supply ni [string toupper $ports]} {
+            error "$cell has no $supply port"
+        }
+    }
+    set nets [lmap port $ports {
+        if {[strike::is_supply $port]} continue
+        set port
+    }]
+    set junctions [dict create]
+    foreach words [dict get $cells $cell devices] {
+        set type [strike::mos_type $words]
+        if {$type eq ""} {
+            continue
+        }
+        lassign [spice::terminals $words] drain gate source
+        if {$gate ni $nets && ![strike::is_supply $gate]} {
+            lappend nets $gate
+        }
+        foreach net [list $drain $source] {
+            dict lappend junctions $net $type
+        }
+    }
+    return [dict create cell $cell ports $ports nets $nets junctions $junctions \
+        devices [dict get $cells $cell devices]]
+}
+
+proc strike::net_name {view node} {
+    set names [dict keys [dict get $view junctions]]
+    lappend names {*}[dict get $view nets]
+    return [spice::net_name [dict get $view cell] $names $node]
+}
+
+# A strike pulls a high node down through its nMOS junctions and a low node
+# up through its pMOS junctions.
+proc strike::check_junction {view node direction where} {
+    set net [strike::net_name $view $node]
+    set type [expr {$direction eq "down" ? "n" : "p"}]
+    set found {}
+    if {[dict exists $view junctions $net]} {
+        set found [dict get $view junctions $net]
+    }
+    if {$type ni $found} {
+        error "$where: $node has no ${type}MOS drain or source, so it cannot be struck $direction"
+    }
+    return $net
+}
+
+# Every name that the list uses must be in the netlist before any deck runs.
+# Returns the struck nets.
+proc strike::check_list {list view} {
+    set ports [dict get $view ports]
+    dict for {input names} [dict get $list inputs] {
+        foreach port $names {
+            if {$port ni $ports} {
+                error "[dict get $list path]: $port is not a port of [dict get $list cell]"
+            }
+        }
+    }
+    foreach port [dict get $list outputs] {
+        if {$port ni $ports} {
+            error "[dict get $list path]: $port is not a port of [dict get $list cell]"
+        }
+    }
+    set driven [concat {*}[dict values [dict get $list inputs]] [dict get $list outputs]]
+    foreach port $ports {
+        if {![strike::is_supply $port] && $port ni $driven} {
+            error "[dict get $list path]: port $port of [dict get $list cell] is left open"
+        }
+    }
+    foreach node [dict get $list checked_in] {
+        if {[catch {strike::net_name $view $node} message]} {
+            error "[dict get $list path]: $message"
+        }
+    }
+    set struck {}
+    foreach row [dict get $list rows] {
+        foreach node [dict get $row nodes] {
+            lappend struck [strike::check_junction $view $node [dict get $row direction] \
+                [dict get $row where]]
+        }
+    }
+    return [lsort -unique $struck]
+}

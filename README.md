@@ -38,6 +38,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | lib/ | Liberty at tt and ss, written by char/ |
 | verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
 | char/ | the characteriser |
+| spice/ | ngspice.tcl, the deck runner and the log, netlist and waveform readers that char/ and seu/ share |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
 | doc/ | template.rst, design_review.rst |

@@ -228,7 +228,11 @@ proc char::launch {job} {
     set dir [dict get $job dir]
     set here [pwd]
     cd $dir
-    set pipe [open "|ngspice -b [dict get $job deck] 2>@1" r]
+
+    # No .spiceinit is read (-n), neither the user's nor the one signoff names
+    # in SPICE_USERINIT_DIR, because a numdgt there changes the precision of
+    # the waveform files.
+    set pipe [open "|ngspice -n -b [dict get $job deck] 2>@1" r]
     cd $here
     set log [open [file join $dir ngspice.log] w]
     fconfigure $pipe -blocking 0

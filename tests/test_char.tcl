@@ -328,6 +328,28 @@ test char_run_good_deck {
     }
 }
 
+# A .spiceinit in the run folder or in SPICE_USERINIT_DIR must not reach the run
+test char_run_ignores_spiceinit {
+    set dir $work/spiceinit
+    file mkdir $dir/user
+    write_text $dir/.spiceinit "echo run folder init\n"
+    write_text $dir/user/.spiceinit "echo user init\n"
+    file copy -force $cases/good.sp $dir/deck.sp
+    set env(SPICE_USERINIT_DIR) $dir/user
+    try {
+        char::run_jobs [list [dict create dir $dir deck deck.sp]] 1
+    } finally {
+        unset env(SPICE_USERINIT_DIR)
+    }
+    set log [read_text $dir/ngspice.log]
+    if {[regexp {run folder init|user init} $log found]} {
+        error "ngspice read a .spiceinit: \"$found\""
+    }
+    if {![regexp {v\(b\) = 6\.0+e-01} $log]} {
+        error "no divider voltage in the log:\n$log"
+    }
+}
+
 expect_error char_run_garbled_deck {
     run_case garbled
 } {*ngspice failed in 1 of 1 jobs*}

@@ -62,7 +62,9 @@ Other figures
 Run count
 ---------
 
-A whole characterisation of rodup_c2_1 and rodup_wc2_1 at both corners is 654
-transient runs in 32 ngspice processes. On the machine that built this release
-it took 33.6 s wall with 8 workers; CI prints the stage's wall time and
-core-minutes on every run.
+Each cells/NAME/arcs.tcl states its runs a corner, and the characteriser prints
+the whole plan as it starts (cells, corners, ngspice processes, transient runs
+and workers). CI's log gives that line and the stage's wall time and
+core-minutes on every landing. In the CI run of this release the library was
+1100 transient runs in 54 ngspice processes, for rodup_c2_1, rodup_wc2_1 and
+rodup_ddc2_1 at tt and ss.

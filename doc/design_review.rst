@@ -55,8 +55,8 @@ We keep this table for the findings of the design review of the architecture (R1
    * - R9
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium
-     - The two strikes are 10 ns apart, and the keeper bench reports the restore time.
-     - The keeper bench prints the restore time (restore_ns), until the node is back within 10 % of VDD of its rail. On the checked-in nodes of rodup_ddc2_1 it reaches 3.36 ns at ss (_Yb, pulled down, in this release's CI run), so the 10 ns gap is 2.98 times the restore time, not more than three times; this stands in signoff/pending. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers, and passes; with the keepers removed (the planted fault keeper_removed) it must fail.
+     - The two strikes were set 10 ns apart, and the keeper bench reports the restore time. A keeper of rodup_ddc2_1 then needed up to 3.36 ns at ss, so 10 ns was only 2.98 times the restore time. The gap is now 15 ns, given once in the pair list, which leaves room for the slower keepers of the PCHB family.
+     - The keeper bench prints the restore time (restore_ns, until the node is back within 10 % of VDD of its rail) and pair_gap_ratio, the gap over the longest restore time of a keeper on the pair list's checked-in nodes. Our own spec row pair_gap_ratio holds it above 3 at every corner, and the bench stops when a gap is not more than three restore times. The pair test (seu_ddc2_pair at tt and ss) judges whether the cell recovers; with the keepers removed (the planted fault keeper_removed) it must fail.
    * - R10
      - A CI strike list of every node, phase and direction at three charges and two corners costs about 12,000 to 83,000 core-seconds for the central cells alone, 2.5 to 17 times its row in the budget table. Each strike fault would run the whole list again.
      - high
@@ -66,7 +66,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - Characterising every arc on 7 by 7 points takes about 11,200 transients, about 6,000 core-seconds for the central cells alone at a 10 ps step. That is more than the 12 minutes on eight cores set aside for it.
      - high
      - Tables are 5 by 5 with a 10 ps maximum step, small cells share one deck across several loads, counts are written per cell and the budget is in core-minutes.
-     - Each cells/NAME/arcs.tcl states its run count, and char/char.tcl stops when its plan differs. CI prints the characterisation stage's wall time and core-minutes, and the characteriser prints its run count (654 runs for the two cells built so far).
+     - Each cells/NAME/arcs.tcl states its run count, and char/char.tcl stops when its plan differs. CI prints the characterisation stage's wall time and core-minutes, and the characteriser prints its run count, whose figure for the library is given in the characterisation note.
    * - R12
      - The budget table added up to 58 minutes on eight cores and about 172 on two. OMP_NUM_THREADS=1 also makes ``nproc`` print 1, while this ngspice ignores the variable and runs two threads.
      - high

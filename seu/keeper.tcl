@@ -21,7 +21,14 @@ if {[catch {
     if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
         dict set setup vdd $::env(SIGNOFF_VDD)
     }
-    set lines [keeper::run $rows $setup]
+    set lists {}
+    foreach path [lsort [glob -nocomplain seu/lists/*.txt]] {
+        set list [strike::read_list $path]
+        if {[dict get $list kind] eq "pair"} {
+            lappend lists $list
+        }
+    }
+    set lines [keeper::run $rows $setup $lists]
 } message]} {
     puts stderr "keeper: $message"
     exit 1

@@ -24,6 +24,7 @@ XN2 sn in2 low low sg13_lv_nmos w=0.60u l=0.13u ng=1
 }
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] spice ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] strike_lib.tcl]
 
 # TABLE OF HELD NODES
 proc keeper::read_table {path} {
@@ -724,7 +725,32 @@ proc keeper::measure {rows setup} {
     return [dict create fights $struck runs $runs vdd $vdd]
 }
 
-proc keeper::report {rows measured} {
+# PAIR GAP
+# Least ratio, over the pair lists, of the gap to the longest restore time
+# of a keeper on the list's checked-in nodes
+proc keeper::pair_gap_ratio {rows fights lists} {
+    if {[llength $lists] == 0} {
+        error "no pair list to hold the restore times against"
+    }
+    set ratios {}
+    foreach list $lists {
+        set cell [dict get $list cell]
+        set restores {}
+        foreach row $rows fight $fights {
+            if {[dict get $row cell] eq $cell && [dict get $row node] in [dict get $list checked_in]
+                    && [dict exists $fight restore_ns]} {
+                lappend restores [expr {[dict get $fight restore_ns] * 1e-9}]
+            }
+        }
+        if {[llength $restores] == 0} {
+            error "[dict get $list path]: the keeper bench gives no restore time for the checked-in nodes of $cell"
+        }
+        lappend ratios [strike::check_gap [dict get $list gap] [spice::greatest $restores]]
+    }
+    return [spice::least $ratios]
+}
+
+proc keeper::report {rows measured {lists {}}} {
     set fights [dict get $measured fights]
     set lines {}
     set restores {}
@@ -741,10 +767,13 @@ proc keeper::report {rows measured} {
     if {[llength $restores] > 0} {
         lappend lines "restore_ns = [keeper::figure [spice::greatest $restores]]"
     }
+    if {[llength $lists] > 0} {
+        lappend lines "pair_gap_ratio = [keeper::figure [keeper::pair_gap_ratio $rows $fights $lists]]"
+    }
     lappend lines "runs = [dict get $measured runs]"
     return $lines
 }
 
-proc keeper::run {rows setup} {
-    return [keeper::report $rows [keeper::measure $rows $setup]]
+proc keeper::run {rows setup {lists {}}} {
+    return [keeper::report $rows [keeper::measure $rows $setup] $lists]
 }

@@ -26,6 +26,7 @@ proc bench {path} {
     switch -- [dict get $list kind] {
         strike {return [strike::strike_list $list $setup]}
         pair {return [strike::pair_list $list $setup]}
+        window {return [strike::window_list $list $setup]}
         default {error "$path: a [dict get $list kind] list runs as a study"}
     }
 }

@@ -8,9 +8,11 @@ proc strike::peak_factor {rise fall} {
     return [expr {pow($ratio, $rise / ($fall - $rise)) - pow($ratio, $fall / ($fall - $rise))}]
 }
 
-proc strike::amplitude_of_charge {charge} {
-    variable rise
-    variable fall
+proc strike::amplitude_of_charge {charge {rise ""} {fall ""}} {
+    if {$rise eq ""} {
+        set rise $strike::rise
+        set fall $strike::fall
+    }
     return [expr {$charge / ($fall - $rise)}]
 }
 
@@ -26,9 +28,11 @@ proc strike::charge_of_amplitude {amplitude} {
     return [expr {$amplitude * ($fall - $rise)}]
 }
 
-proc strike::source_line {name net direction amplitude time} {
-    variable rise
-    variable fall
+proc strike::source_line {name net direction amplitude time {rise ""} {fall ""}} {
+    if {$rise eq ""} {
+        set rise $strike::rise
+        set fall $strike::fall
+    }
     set terminals [expr {$direction eq "up" ? "0 $net" : "$net 0"}]
     return [format "%s %s EXP(0 %.9g %.9g %.9g %.9g %.9g)" \
         $name $terminals $amplitude $time $rise $time $fall]
@@ -146,9 +150,9 @@ proc strike::deck {setup list view run wave} {
     set index 0
     set fine {}
     foreach strike [dict get $run strikes] {
-        lassign $strike net direction amplitude time
+        lassign $strike net direction amplitude time rise fall
         lappend lines [strike::source_line istrike[incr index] [dict get $top $net] \
-            $direction $amplitude $time]
+            $direction $amplitude $time $rise $fall]
         lappend fine $time
     }
 

@@ -16,13 +16,13 @@ namespace eval strike {
     variable bound 2.5e-9            ;# simulated time per handshake in a reference run
     variable ceiling 200             ;# runs of one list at one corner
     variable pair_first 3e-9         ;# first pair strike, after the environment starts
-    variable pair_gap 10e-9
-    variable pair_hold 26e-9         ;# held input waits this long after the start
+    variable pair_settle 8e-9        ;# held input waits this long after the second strike
     variable pair_check 1e-9         ;# levels compared this long before the held input moves
     variable sweep_steps 12
     variable sweep_low 1e-6          ;# peak (A)
     variable sweep_high 10e-3
     variable phases {inputs_rising outputs_rising outputs_high inputs_falling outputs_falling outputs_low}
+    variable edges {leading_rise trailing_rise outputs_rise leading_fall trailing_fall outputs_fall}   ;# each starts the phase of the same place
 }
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] spice ngspice.tcl]
@@ -222,13 +222,13 @@ proc strike::check_runs {list setup} {
 }
 
 # Pairs: the leading input moves at the release and the trailing one is held
-# for pair_hold, while both checked-in copies are struck pair_gap apart.
+# until pair_settle after the second strike, while both checked-in copies are
+# struck the list's gap apart.
 proc strike::pair_list {list setup} {
     variable charge
     variable go
     variable pair_first
-    variable pair_gap
-    variable pair_hold
+    variable pair_settle
     variable pair_check
     variable after
     variable spare
@@ -237,7 +237,9 @@ proc strike::pair_list {list setup} {
     set amplitude [strike::amplitude_of_charge $charge]
     set order [lindex [strike::orders $list] 0]
     lassign $order leading trailing
-    set release [expr {$go + $pair_hold}]
+    set gap [dict get $list gap]
+    set hold [expr {$pair_first + $gap + $pair_settle}]
+    set release [expr {$go + $hold}]
     set lines {}
     set misses 0
 
@@ -251,9 +253,9 @@ proc strike::pair_list {list setup} {
         dict set holds $trailing $kind [list [list 0 $release]]
 
         set reference [strike::reference_run setup $list reference_$index $order \
-            [strike::reference_stop $pair_hold] $holds]
+            [strike::reference_stop $hold] $holds]
         set first [expr {$go + $pair_first}]
-        set times [list $first [expr {$first + $pair_gap}]]
+        set times [list $first [expr {$first + $gap}]]
         set number [strike::handshake_at $reference $first]
         strike::check_reference $reference $number "pair"
         lassign [strike::probes $setup $list $reference] probes copies
@@ -295,6 +297,85 @@ proc strike::pair_list {list setup} {
     strike::check_runs $list $setup
     lappend lines "misses = $misses" "runs = [dict get $setup runs]"
     return $lines
+}
+
+# WINDOWS
+# Each row strikes a checked-in node at its delays after one edge of the
+# handshake, with every pulse of the list, in both input orders. A node may
+# be in the middle of its own transition there, so the direction follows its
+# level in the reference at the strike time.
+proc strike::window_list {list setup} {
+    variable struck
+    variable after
+    variable spare
+    set setup [strike::prepare $list $setup]
+    set view [dict get $setup view]
+    set lines {}
+    set misses 0
+    set strikes 0
+
+    foreach order [strike::orders $list] {
+        set holds [strike::normal_holds $order]
+        set reference [strike::reference_run setup $list reference_[join $order {}] $order \
+            [strike::reference_stop 0] $holds]
+        strike::check_reference $reference [expr {$struck + 1}] [strike::order_text $order]
+        lassign [strike::probes $setup $list $reference] probes copies
+        set stop [strike::boundary $reference [expr {$struck + $after + $spare + 2}]]
+        set starts [strike::edge_times $reference $struck]
+
+        set index 0
+        foreach row [dict get $list rows] {
+            set node [lindex [dict get $row nodes] 0]
+            set net [strike::net_name $view $node]
+            set probe v([dict get $reference top $net])
+            foreach delay [dict get $row delays] {
+                set time [expr {[dict get $starts [dict get $row edge]] + $delay}]
+                set direction [expr {[strike::level_at $reference $probe $time] ? "down" : "up"}]
+                strike::check_junction $view $node $direction [dict get $row where]
+                set number [strike::handshake_at $reference $time]
+                foreach pulse [dict get $list pulses] {
+                    lassign $pulse charge rise fall
+                    set amplitude [strike::amplitude_of_charge $charge $rise $fall]
+                    set what "$node [dict get $row edge] +[strike::picoseconds $delay] ps $direction\
+                        [strike::pulse_text $pulse]"
+                    set run [dict create title "$what, [strike::order_text $order]" order $order \
+                        holds $holds stop $stop strikes [list [list $net $direction $amplitude $time $rise $fall]]]
+                    set record [strike::run setup $list window_[join $order {}]_[incr index] $run]
+                    incr strikes
+                    set reasons [strike::judge $reference $record $number $time 1 $probes $copies]
+                    set text "$what [dict get $setup corner] [strike::order_text $order]\
+                        at [format %.4g [expr {$time * 1e9}]] ns"
+                    if {[llength $reasons] > 0} {
+                        incr misses
+                        lappend lines "# miss $text: [join $reasons {; }]"
+                    } else {
+                        lappend lines "# pass $text"
+                    }
+                }
+            }
+        }
+    }
+    strike::check_runs $list $setup
+    lappend lines "misses = $misses" "runs = [dict get $setup runs]" "strikes = $strikes"
+    return $lines
+}
+
+# Times of the edges of handshake $number in a clean run, each the start of
+# a phase window
+proc strike::edge_times {record number} {
+    variable phases
+    variable edges
+    set windows [strike::phase_windows $record $number]
+    set times [dict create]
+    foreach edge $edges phase $phases {
+        dict set times $edge [lindex [dict get $windows $phase] 0]
+    }
+    return $times
+}
+
+proc strike::pulse_text {pulse} {
+    lassign $pulse charge rise fall
+    return "[strike::charge_text $charge] [format %.3g [expr {$rise * 1e12}]]/[format %.3g [expr {$fall * 1e12}]] ps"
 }
 
 # CRITICAL CHARGE

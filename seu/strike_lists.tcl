@@ -2,13 +2,15 @@ namespace eval strike {}
 
 # STRIKE LISTS
 # A list names the cell, how the environment drives it, the stated run count
-# and one row for each strike (or pair of strikes, or critical-charge sweep).
+# and one row for each strike (or pair of strikes, critical-charge sweep, or
+# strikes at delays after an edge of the handshake).
 proc strike::read_list {path} {
     variable phases
+    variable edges
     variable ceiling
     set text [spice::read_file $path "$path: no such list"]
 
-    set list [dict create path $path inputs {} outputs {} checked_in {} rows {}]
+    set list [dict create path $path inputs {} outputs {} checked_in {} rows {} pulses {}]
     set kinds {}
     set number 0
     foreach line [split $text \n] {
@@ -39,6 +41,55 @@ proc strike::read_list {path} {
                     error "$where: input takes a name and the ports it drives"
                 }
                 dict set list inputs [lindex $values 0] [lrange $values 1 end]
+            }
+            gap {
+                if {[llength $values] != 1 || ![spice::is_number $values] || $values <= 0} {
+                    error "$where: gap takes one time in ns above zero"
+                }
+                if {[dict exists $list gap]} {
+                    error "$where: gap given twice"
+                }
+                dict set list gap [expr {$values * 1e-9}]
+            }
+            pulse {
+                if {[llength $values] != 3} {
+                    error "$where: pulse takes a charge in fC and a rise and a fall time in ps"
+                }
+                foreach value $values {
+                    if {![spice::is_number $value] || $value <= 0} {
+                        error "$where: \"$value\" is not a number above zero"
+                    }
+                }
+                lassign $values charge rise fall
+                if {$rise >= $fall} {
+                    error "$where: the rise time must be shorter than the fall time"
+                }
+                dict lappend list pulses [list [expr {$charge * 1e-15}] [expr {$rise * 1e-12}] \
+                    [expr {$fall * 1e-12}]]
+            }
+            window {
+                if {[llength $values] < 3} {
+                    error "$where: window takes a node, an edge and at least one delay in ps"
+                }
+                lassign $values node edge
+                if {$edge ni $edges} {
+                    error "$where: unknown edge \"$edge\""
+                }
+                set delays {}
+                foreach value [lrange $values 2 end] {
+                    if {![spice::is_number $value] || $value <= 0} {
+                        error "$where: delay \"$value\" is not a number of ps above zero"
+                    }
+                    lappend delays [expr {$value * 1e-12}]
+                }
+                foreach row [dict get $list rows] {
+                    if {[dict get $row nodes] eq [list $node] && [dict get $row edge] eq $edge} {
+                        error "$where: row already given at [dict get $row where]"
+                    }
+                }
+                lappend kinds $key
+                dict lappend list rows [dict create nodes [list $node] edge $edge delays $delays \
+                    where $where]
             }
             output - checked_in {
                 if {[llength $values] < 1} {
@@ -96,8 +147,14 @@ proc strike::read_list {path} {
         error "$path: [expr {$kinds eq {} ? "no rows" : "rows of more than one kind ([join $kinds {, }])"}]"
     }
     dict set list kind $kinds
+    if {($kinds eq "pair") != [dict exists $list gap]} {
+        error "$path: [expr {$kinds eq "pair" ? "a pair list needs a gap line" : "only a pair list takes a gap"}]"
+    }
+    if {($kinds eq "window") != ([llength [dict get $list pulses]] > 0)} {
+        error "$path: [expr {$kinds eq "window" ? "a window list needs a pulse line" : "only a window list takes pulses"}]"
+    }
     foreach row [dict get $list rows] {
-        if {$kinds eq "pair"} {
+        if {$kinds in {pair window}} {
             foreach node [dict get $row nodes] {
                 if {$node ni [dict get $list checked_in]} {
                     error "[dict get $row where]: $node is not a checked-in node"
@@ -116,8 +173,9 @@ proc strike::read_list {path} {
     return $list
 }
 
-# Runs at one corner. Strikes and sweeps run in both input orders, each order
-# with its own reference. A pair runs once against its own reference.
+# Runs at one corner. Strikes, sweeps and windows run in both input orders,
+# each order with its own reference. A pair runs once against its own
+# reference.
 proc strike::count {list} {
     variable sweep_steps
     set rows [llength [dict get $list rows]]
@@ -126,7 +184,29 @@ proc strike::count {list} {
         strike {return [expr {$rows * $orders + $orders}]}
         sweep {return [expr {$rows * $orders * $sweep_steps + $orders}]}
         pair {return [expr {2 * $rows}]}
+        window {
+            set delays 0
+            foreach row [dict get $list rows] {
+                incr delays [llength [dict get $row delays]]
+            }
+            return [expr {$delays * [llength [dict get $list pulses]] * $orders + $orders}]
+        }
     }
+}
+
+# PAIR GAP
+# The second strike of a pair must come more than three restore times after
+# the first, so that a keeper has restored the first copy. Returns the ratio.
+proc strike::check_gap {gap restore} {
+    if {![spice::is_number $restore] || $restore <= 0} {
+        error "no restore time to hold the pair gap against (\"$restore\")"
+    }
+    set ratio [expr {double($gap) / $restore}]
+    if {!($ratio > 3)} {
+        error "the pair gap of [format %.4g [expr {$gap * 1e9}]] ns is [format %.4g $ratio] times the\
+            restore time of [format %.4g [expr {$restore * 1e9}]] ns, not more than three"
+    }
+    return $ratio
 }
 
 proc strike::orders {list} {
@@ -244,8 +324,13 @@ proc strike::check_list {list view} {
     set struck {}
     foreach row [dict get $list rows] {
         foreach node [dict get $row nodes] {
-            lappend struck [strike::check_junction $view $node [dict get $row direction] \
-                [dict get $row where]]
+            if {[dict exists $row direction]} {
+                lappend struck [strike::check_junction $view $node [dict get $row direction] \
+                    [dict get $row where]]
+            } else {
+                # a window row takes its direction from the level at the strike
+                lappend struck [strike::net_name $view $node]
+            }
         }
     }
     return [lsort -unique $struck]

@@ -92,6 +92,49 @@ expect_error keeper_never_disturbed {
     keeper::restore_time {0 1e-9 2e-9} {0 0.05 0.0} 0.5e-9 0.0 0.12
 } {*never moved*}
 
+# PAIR GAP
+set dd_rows [lmap row $rows {
+    if {[dict get $row cell] ne "rodup_ddc2_1" || [dict get $row kind] ne "keeper"} continue
+    set row
+}]
+
+proc pair_list {gap} {
+    return [dict create path pair_$gap cell rodup_ddc2_1 checked_in {_Ya _Yb} gap [expr {$gap * 1e-9}]]
+}
+
+proc dd_fights {restores} {
+    return [lmap restore $restores {fight 4 5 $restore}]
+}
+
+test keeper_pair_gap_least_list {
+    set fights [dd_fights {2.0 3.0 2.5 1.0}]
+    assert_near [keeper::pair_gap_ratio $dd_rows $fights [list [pair_list 15] [pair_list 12]]] 4.0 1e-9
+    assert_near [keeper::pair_gap_ratio $dd_rows $fights [list [pair_list 12] [pair_list 15]]] 4.0 1e-9
+}
+
+test keeper_pair_gap_longest_restore {
+    assert_near [keeper::pair_gap_ratio $dd_rows [dd_fights {3.0 2.0 1.0 1.5}] [list [pair_list 15]]] 5.0 1e-9
+    assert_near [keeper::pair_gap_ratio $dd_rows [dd_fights {1.0 1.5 2.0 3.0}] [list [pair_list 15]]] 5.0 1e-9
+}
+
+test keeper_pair_gap_printed {
+    set lines [keeper::report $dd_rows [dict create runs 2 fights [dd_fights {2.0 3.0 2.5 1.0}]] \
+        [list [pair_list 15]]]
+    assert_near [figure_value $lines pair_gap_ratio] 5.0 1e-6
+}
+
+expect_error keeper_pair_gap_just_under {
+    keeper::pair_gap_ratio $dd_rows [dd_fights {2.0 5.01 2.5 1.0}] [list [pair_list 15]]
+} {*not more than three*}
+
+expect_error keeper_pair_gap_no_restore {
+    keeper::pair_gap_ratio $dd_rows [lmap row $dd_rows {fight 4 5}] [list [pair_list 15]]
+} {*gives no restore time for the checked-in nodes of rodup_ddc2_1*}
+
+expect_error keeper_pair_gap_no_list {
+    keeper::pair_gap_ratio $dd_rows [dd_fights {2.0 3.0 2.5 1.0}] {}
+} {*no pair list*}
+
 # TABLE AND RULES
 test keeper_covers_weak_rules {
     set coverage [keeper::coverage $rows [glob cells/*/*.prs]]

@@ -87,6 +87,105 @@ test strike_ci_list_covers_holding_phases {
     assert_equal [lsort $rows] [lsort $expected]
 }
 
+test strike_window_list {
+    set list [strike::read_list seu/lists/ddc2_window.txt]
+    assert_equal [dict get $list kind] window
+    assert_equal [strike::count $list] 130
+    assert_equal [lmap pulse [dict get $list pulses] {lmap value $pulse {format %.3g $value}}] \
+        {{1e-12 1e-11 2.5e-10} {2.24e-13 4.9e-12 5.6e-11}}
+    set rows [lmap row [dict get $list rows] {
+        list [dict get $row nodes] [dict get $row edge] [lmap delay [dict get $row delays] {format %.0f [expr {$delay * 1e12}]}]
+    }]
+    set expected {}
+    foreach node {_Ya _Yb} {
+        foreach edge {trailing_rise outputs_rise trailing_fall outputs_fall} {
+            lappend expected [list $node $edge {50 100 200 400}]
+        }
+    }
+    assert_equal [lsort $rows] [lsort $expected]
+}
+
+test strike_pair_gap_read {
+    assert_near [dict get [strike::read_list seu/lists/ddc2_pair.txt] gap] 15e-9 1e-9
+}
+
+# Variants of the real lists, each with one line changed
+proc list_variant {source name from to} {
+    global work
+    set text [read_text $source]
+    if {[string first $from $text] < 0} {
+        error "\"$from\" is not in $source"
+    }
+    set path $work/$name.txt
+    write_text $path [string map [list $from $to] $text]
+    return $path
+}
+
+expect_error strike_window_without_pulse {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt no_pulse "pulse 1000 10  250\npulse 224  4.9 56" ""]
+} {*a window list needs a pulse line*}
+
+expect_error strike_pulse_in_strike_list {
+    strike::read_list [list_variant seu/lists/ddc2.txt pulse_in_strike "runs 34" "runs 34\npulse 224 4.9 56"]
+} {*only a window list takes pulses*}
+
+expect_error strike_pair_without_gap {
+    strike::read_list [list_variant seu/lists/ddc2_pair.txt no_gap "gap 15" ""]
+} {*a pair list needs a gap line*}
+
+expect_error strike_gap_in_strike_list {
+    strike::read_list [list_variant seu/lists/ddc2.txt gap_in_strike "runs 34" "runs 34\ngap 15"]
+} {*only a pair list takes a gap*}
+
+expect_error strike_gap_garbled {
+    strike::read_list [list_variant seu/lists/ddc2_pair.txt gap_garbled "gap 15" "gap 15ns"]
+} {*gap takes one time in ns above zero*}
+
+expect_error strike_window_unknown_edge {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt unknown_edge "_Yb outputs_fall" "_Yb outputs_drop"]
+} {*unknown edge "outputs_drop"*}
+
+expect_error strike_pulse_rise_past_fall {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt rise_past_fall "pulse 224  4.9 56" "pulse 224 56 4.9"]
+} {*rise time must be shorter than the fall time*}
+
+expect_error strike_pulse_not_a_number {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt pulse_garbled "pulse 224  4.9 56" "pulse 224fC 4.9 56"]
+} {*"224fC" is not a number above zero*}
+
+expect_error strike_window_delay_garbled {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt delay_garbled "_Ya trailing_rise  50" "_Ya trailing_rise  -50"]
+} {*delay "-50" is not a number of ps above zero*}
+
+expect_error strike_window_on_checked_out_node {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt checked_out "window _Yb outputs_fall" "window Yb outputs_fall"]
+} {*Yb is not a checked-in node*}
+
+expect_error strike_window_count_differs {
+    strike::read_list [list_variant seu/lists/ddc2_window.txt window_count "runs 130" "runs 128"]
+} {*the rows make 130 runs, the list states 128*}
+
+# PAIR GAP
+test strike_gap_just_over {
+    assert_near [strike::check_gap 15e-9 4.999e-9] 3.0006 1e-4
+}
+
+expect_error strike_gap_just_under {
+    strike::check_gap 15e-9 5.001e-9
+} {*not more than three*}
+
+expect_error strike_gap_exactly_three {
+    strike::check_gap 15e-9 5e-9
+} {*not more than three*}
+
+expect_error strike_gap_no_restore {
+    strike::check_gap 15e-9 {}
+} {*no restore time*}
+
+expect_error strike_gap_garbled_restore {
+    strike::check_gap 15e-9 3.4ns
+} {*no restore time*}
+
 expect_error strike_list_past_ceiling {
     strike::read_list $cases/ceiling.txt
 } {*202 runs exceed the ceiling of 200*}
@@ -168,34 +267,48 @@ test strike_peak_factor {
 }
 
 # Hand check: the bench's own source into a 0 V source, integrated and
-# searched for its peak
-test strike_pulse_hand_check {
-    set amplitude [strike::amplitude_of_charge 1e-12]
+# searched for its peak, for the CI pulse and the short window pulse
+proc pulse_hand_check {name charge rise fall} {
+    global work
+    set amplitude [strike::amplitude_of_charge $charge $rise $fall]
     set start 0.2e-9
-    set stop [expr {$start + 12 * $strike::fall}]
-    set wave $work/pulse/pulse.txt
-    file mkdir $work/pulse
+    set stop [expr {$start + 12 * $fall}]
+    set wave $work/$name/pulse.txt
+    file mkdir $work/$name
     set lines [list "strike pulse hand check" \
-        [strike::source_line istrike node down $amplitude $start] \
+        [strike::source_line istrike node down $amplitude $start $rise $fall] \
         "vmeter 0 node 0" "vfine fine 0 [strike::fine_pwl [list $start]]" \
         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         [format "tran %g %g 0 %g" $strike::step $stop $strike::step] \
         "wrdata $wave i(vmeter)" quit .endc .end]
-    spice::simulate $work/pulse/pulse.cir [join $lines \n]\n
+    spice::simulate $work/$name/pulse.cir [join $lines \n]\n
     set waves [spice::read_waves $wave {i(vmeter)} $stop]
-    set charge 0.0
+    set total 0.0
     set peak 0.0
     set previous {}
     foreach time [spice::column $waves time] current [spice::column $waves i(vmeter)] {
         if {$previous ne ""} {
             lassign $previous before value
-            set charge [expr {$charge + 0.5 * ($time - $before) * ($current + $value)}]
+            set total [expr {$total + 0.5 * ($time - $before) * ($current + $value)}]
         }
         set peak [expr {max($peak, abs($current))}]
         set previous [list $time $current]
     }
-    assert_near [expr {abs($charge)}] 1e-12 0.01
-    assert_near $peak [expr {0.839507 * $amplitude}] 0.01
+    assert_near [expr {abs($total)}] $charge 0.01
+    assert_near $peak [expr {[strike::peak_factor $rise $fall] * $amplitude}] 0.01
+}
+
+test strike_pulse_hand_check {
+    assert_near [strike::peak_factor $strike::rise $strike::fall] 0.839507 1e-5
+    pulse_hand_check pulse 1e-12 $strike::rise $strike::fall
+}
+
+# 224 fC over 4.9/56 ps: I0 = 224 fC / 51.1 ps = 4.384 mA, peak factor 0.7224
+# by the formula above, so a peak of 3.167 mA
+test strike_window_pulse_hand_check {
+    assert_near [strike::amplitude_of_charge 224e-15 4.9e-12 56e-12] 4.3836e-3 1e-3
+    assert_near [strike::peak_factor 4.9e-12 56e-12] 0.7224 1e-3
+    pulse_hand_check window_pulse 224e-15 4.9e-12 56e-12
 }
 
 # PICKS
@@ -239,6 +352,13 @@ test strike_phase_windows {
     assert_equal [lmap window [dict values $windows] {format %.2f [expr {[lindex $window 0] * 1e9}]}] \
         {1.10 1.40 1.60 1.70 2.00 2.05}
     assert_equal [format %.2f [expr {[lindex [dict get $windows outputs_low] 1] * 1e9}]] 2.10
+}
+
+test strike_edge_times {
+    set times [strike::edge_times [made_up_record [made_up_events 4]] 2]
+    assert_equal [dict keys $times] $strike::edges
+    assert_equal [lmap time [dict values $times] {format %.2f [expr {$time * 1e9}]}] \
+        {1.10 1.40 1.60 1.70 2.00 2.05}
 }
 
 expect_error strike_phase_out_of_order {

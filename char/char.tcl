@@ -1,4 +1,3 @@
-# Usage: tclsh char/char.tcl ?-jobs N? ?-noextract? ?CELL ...?
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root spice ngspice.tcl]
@@ -360,14 +359,19 @@ proc char::main {argv} {
         switch -- $word {
             -jobs { set workers [lindex $argv [incr i]] }
             -noextract { set extract 0 }
-            default { lappend cells $word }
+            default {
+                if {[string match -* $word]} {
+                    error "unknown option $word; usage: tclsh char/char.tcl ?-jobs N? ?-noextract? ?CELL ...?"
+                }
+                lappend cells $word
+            }
         }
     }
     if {$workers eq ""} {
         set workers [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc --all]}]
     }
     if {![string is integer -strict $workers] || $workers < 1} {
-        error "worker count \"$workers\" is not a positive whole number"
+        error "worker count \"$workers\" is not a positive whole number; usage: tclsh char/char.tcl ?-jobs N? ?-noextract? ?CELL ...?"
     }
     if {[llength $cells] == 0} {
         foreach path [lsort [glob cells/*/arcs.tcl]] {

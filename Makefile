@@ -2,16 +2,21 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAGE := scripts/stage
+PYTHON_EXE ?= /opt/eda/bin/python
+KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+BLOCK := ddjoin
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
-.PHONY: all layouts characterise views test check seu-study clean
+.PHONY: all layouts characterise block views test check seu-study clean
 .DELETE_ON_ERROR:
 
-all: layouts characterise
+all: layouts characterise block
 
 layouts: $(GDS)
 
@@ -28,11 +33,29 @@ build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(
 	tclsh char/char.tcl $(CELLS)
 	@touch $@
 
+# Routed block: OpenROAD writes the database and DEF, KLayout streams the
+# GDS from the cells' own layouts and draws the picture
+block: $(foreach kind,gds png rst,build/block/$(BLOCK).$(kind))
+
+build/block/%.odb build/block/%.def: block/%.v block/flow.tcl block/block.tcl layout/template.tcl lef/rodup_site.lef lib/rodup_typ_1p20V_25C.lib $(GDS)
+	@mkdir -p build/block
+	BLOCK=$* openroad -exit -no_init block/flow.tcl > build/block/$*.log 2>&1 || { tail -n 20 build/block/$*.log; exit 1; }
+
+build/block/%.gds: build/block/%.def block/merge.py
+	$(PYTHON_EXE) block/merge.py $< $@ --map $(KLAYOUT_TECH)/sg13g2.map --lef $(KIT_TECH_LEF) lef/rodup_site.lef $(LEF) --cells $(GDS)
+
+build/block/%.png: build/block/%.gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< $@ --layers $(KLAYOUT_TECH)/sg13g2.lyp
+
+build/block/%.rst: build/block/%.def block/figures.tcl block/block.tcl
+	tclsh block/figures.tcl $< build/lef lef/rodup_site.lef $@ "make block"
+
 # Copy rebuilt views into the committed folders; signoff compares the two
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp build/block/$(BLOCK).rst doc/block_figures.rst
 
 test:
 	tclsh tests/run.tcl
@@ -47,6 +70,7 @@ seu-study: $(GDS)
 check:
 	$(STAGE) "layouts" sh -c 'rm -rf build && $(MAKE) --no-print-directory layouts'
 	$(STAGE) "characterisation" $(MAKE) --no-print-directory characterise
+	$(STAGE) "block" $(MAKE) --no-print-directory block
 	$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	$(STAGE) "signoff" signoff run signoff/rodup.toml
 

@@ -4,8 +4,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAGE := scripts/stage
 
 CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
+# no logic: Liberty gives their area alone
+TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds) $(TAP_FILL:%=build/gds/%.gds)
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
 .PHONY: all layouts characterise views test check seu-study clean
@@ -30,7 +32,7 @@ build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(
 
 # Copy rebuilt views into the committed folders; signoff compares the two
 views: all
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 

@@ -18,6 +18,7 @@ namespace eval rodup {
     variable ppad       3.48   ;# centre of the pMOS gate contact row
     variable cut        0.16
     variable cut_space  0.18
+    variable cut_end    0.05   ;# Metal1 past the last contact of a wire
     variable endcap     0.18   ;# poly past active
     variable poly_pad   0.30
     variable metal2_offset 0.24
@@ -71,7 +72,9 @@ proc rodup::wire {x y1 y2} {
 }
 
 # RAILS, STRIPS, COLUMNS AND WELL
-proc rodup::frame {sites} {
+# One-site cells pass left_column 0, because their column would stand too
+# close to a neighbour's in Activ and pSD.
+proc rodup::frame {sites {left_column 1}} {
     variable height
     variable site
     variable rail
@@ -103,8 +106,10 @@ proc rodup::frame {sites} {
     rect nsd 0 [lindex $nstrip 0] $width [lindex $nstrip 1]
 
     # left tap column, contacted only in the rail strips
-    rect psd [lindex $column 0] $half [lindex $column 1] [lindex $pstrip 0]
-    rect nsd [lindex $column 0] [lindex $nstrip 1] [lindex $column 1] [expr {$height - $half}]
+    if {$left_column} {
+        rect psd [lindex $column 0] $half [lindex $column 1] [lindex $pstrip 0]
+        rect nsd [lindex $column 0] [lindex $nstrip 1] [lindex $column 1] [expr {$height - $half}]
+    }
 
     # rails
     metal1 0 [expr {-$rail / 2.0}] $width [expr {$rail / 2.0}]
@@ -227,7 +232,7 @@ proc rodup::start {name} {
     load $name -force
 }
 
-proc rodup::finish {name sites outdir} {
+proc rodup::finish {name sites outdir {class CORE}} {
     variable height
     variable site
     variable rail
@@ -241,7 +246,7 @@ proc rodup::finish {name sites outdir} {
 
     box 0 0 ${width}um ${height}um
     property FIXED_BBOX [box values]
-    property LEFclass "CORE"
+    property LEFclass $class
     property LEFsite "rodup_core"
     property LEFsymmetry "X Y"
     box 0 0 0 0

@@ -1,0 +1,7 @@
+// Fill, with no logic.
+`timescale 1ns/1ps
+
+`celldefine
+module rodup_fill_8 ();
+endmodule
+`endcelldefine

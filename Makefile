@@ -7,9 +7,11 @@ KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.l
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
+# no logic: Liberty gives their area alone
+TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
+GDS := $(CELLS:%=build/gds/%.gds) $(TAP_FILL:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef)
 BLOCK := ddjoin
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
@@ -52,7 +54,7 @@ build/block/%.rst: build/block/%.def block/figures.tcl block/block.tcl
 
 # Copy rebuilt views into the committed folders; signoff compares the two
 views: all
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp build/block/$(BLOCK).rst doc/block_figures.rst

@@ -111,18 +111,21 @@ expect_error block_netlist_no_module {
     block::netlist_instances [write_text $work/empty.v "// nothing here\n"]
 } {*holds no module}
 
-test block_every_row_cell {
-    set used {}
-    foreach instance [block::netlist_instances block/ddjoin.v] {
-        lappend used [lindex $instance 1]
-    }
-    foreach path [glob cells/*/layout.tcl] {
-        set cell [file tail [file dirname $path]]
-        if {![string match rodup_tap_* $cell] && ![string match rodup_fill_* $cell] && $cell ni $used} {
-            error "$cell is not in block/ddjoin.v"
-        }
-    }
+test block_cells_present {
+    block::check_cells {rodup_c2_1 rodup_wc2_1} {rodup_tap_1} lef {rodup_c2_1 rodup_wc2_1}
 }
+
+expect_error block_cells_unknown {
+    block::check_cells {rodup_c2_1 rodup_xor2_1} {} lef {rodup_c2_1 rodup_wc2_1}
+} {the netlist names rodup_xor2_1, which is no cell of the library*}
+
+expect_error block_cells_no_lef {
+    block::check_cells {rodup_c2_1 rodup_wc2_1} {} $work {rodup_c2_1 rodup_wc2_1}
+} "no LEF of rodup_c2_1 in $work"
+
+expect_error block_cells_no_tap_lef {
+    block::check_cells {rodup_c2_1} {rodup_tap_9} lef {rodup_c2_1}
+} {no LEF of rodup_tap_9 in lef}
 
 # FIGURES
 test block_figures {

@@ -1,0 +1,113 @@
+Routed block
+============
+
+The routed block is a DD join. A two-level tree of rodup_ddc2_1 joins four
+duplicated acknowledges, a rodup_c2_1 joins two plain ones, and a rodup_wc2_1
+holds the plain join's output from the tree's checked-out pair. It carries every
+row cell of the library, so that signoff can judge the cells as a router and
+the kit's decks see them. The netlist is written instance by instance in
+block/ddjoin.v, because QDI logic is not synthesised.
+
+Ports
+-----
+
+===================  =========  ===============================================
+port                 direction  meaning
+===================  =========  ===============================================
+ack0a to ack3a,      input      four duplicated acknowledges, copy a and copy b
+ack0b to ack3b
+enable0, enable1     input      two plain acknowledges, low while the
+                                duplicated ones are high
+acka, ackb           output     the tree's checked-out pair
+enable               output     the plain join, held by the keeper
+VDD, VSS             inout      supply, on the Metal4 straps
+===================  =========  ===============================================
+
+Instances
+---------
+
+===========  ============  ==================================  ===============
+instance     cell          inputs                              outputs
+===========  ============  ==================================  ===============
+tree0        rodup_ddc2_1  ack0a, ack0b, ack1a, ack1b          pair0a, pair0b
+tree1        rodup_ddc2_1  ack2a, ack2b, ack3a, ack3b          pair1a, pair1b
+tree_top     rodup_ddc2_1  pair0a, pair0b, pair1a, pair1b      acka, ackb
+plain        rodup_c2_1    enable0, enable1                    enable
+keeper       rodup_wc2_1   acka, ackb                          enable
+===========  ============  ==================================  ===============
+
+Every input of every instance is driven by a pin or by another instance, and
+every output reaches a pin or an input. The flow stops when it finds an input
+that is open or on a net with no driver, or an output that nothing reads.
+
+The keeper
+----------
+
+rodup_wc2_1 is an inverting weak C-element, so it pulls enable low once acka and
+ackb are both high and high once both are low. We put it on the output of the
+plain join because the two agree there. The environment lowers enable0 and
+enable1 in the same handshake phase in which it raises the duplicated
+acknowledges, so once both joins have settled enable is the complement of the
+tree's output, which is the value the keeper pulls towards. The keeper therefore
+never holds enable against its driver in a steady state.
+
+Between the moment one join switches and the moment the other follows, the
+keeper fights the output inverter of rodup_c2_1 and loses. Its three 0.15 um
+nMOS in series and two 0.15 um pMOS in series are far weaker than that inverter,
+which is stronger than the p stack that the keeper bench already holds to a
+current ratio of at least 3. A keeper on a node that only it drives, or on a
+node of the same polarity as the tree, would either leave a weak output pin or
+fight a strong driver for the whole of every phase.
+
+Floorplan and flow
+------------------
+
+``make block`` runs block/flow.tcl in OpenROAD and then streams the GDS, draws
+a picture and writes the figures below, all into build/block. The flow takes
+its steps from the section Routed block of the rodup architecture. The points
+that the architecture leaves open are these.
+
+- The die and core are sized from the cells' area for a utilisation of about
+  50 %. The core origin lies on whole sites and whole rows, with a margin of ten
+  sites on the left and right and one row at the bottom and top for the pins.
+- Metal1 and Metal2 tracks come from the template's numbers block. Metal1's
+  cross tracks follow Metal2's grid, so that Via1 falls on a Metal2 track.
+- The pins are placed after a first global placement, so that they face their
+  cells, and a second global placement follows.
+- rodup_tap_1 is the end cap of every row, from tapcell. The cells carry their
+  own taps, so tapcell places no taps inside a row.
+- One fill cell of each size is placed fixed at the right end of the top row
+  before placement. filler_placement fills the rest, and the flow then stops
+  when any fill size is missing from the placed design.
+- The flow stops on any violation in the detailed router's report, and on a
+  missing report.
+- Results are written to a work folder and moved into place only after every
+  check has passed. A run starts by removing the results of the previous one,
+  so a failed run leaves no database, DEF, GDS, picture or figures behind.
+- Global placement takes no seed in this OpenROAD, and pin placement uses one
+  only when it places at random, which the flow does not ask for. The detailed
+  router runs on one thread with a fixed seed. Two runs gave the same DEF.
+
+block/merge.py reads the DEF with the kit's LEF/DEF layer map and takes every
+cell from its own GDS in build/gds. A cell with no GDS stops the merge, so no
+cell is ever drawn from its LEF. The kit's map puts block pins on the drawing
+datatype as well as the pin datatype, so the kit's decks see them as metal.
+
+Figures
+-------
+
+The figures are generated by block/figures.tcl from the routed DEF and the
+cells' LEF, and ``make views`` copies them here. Utilisation counts the logic
+cells against the core area. Wire length is the centre-line length of the
+routed signal paths, without the power grid.
+
+.. include:: block_figures.rst
+
+Limits of this version
+----------------------
+
+- The cells' LEF pins carry GatPoly shapes as well as Metal1, as Magic writes
+  them. The router accepts them in this block, but GatPoly is not a routing
+  layer and may mislead pin access in a denser block.
+- signoff's routed check judges DRC and LVS of the whole block. Timing,
+  antennas and density are not judged here.

@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine:
     make
     make check
 
-`make` builds every view of every cell into build/: GDS, .mag and LEF from the layout scripts, then Liberty and the Verilog models from our own characterisation (doc/characterisation.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing, and signoff compares the committed files with the rebuilt ones. `make check` rebuilds everything from source, runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"; some of them read the extracted netlists, so they come after the build) and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
+`make` builds every view of every cell into build/: GDS, .mag and LEF from the layout scripts, then Liberty and the Verilog models from our own characterisation (doc/characterisation.rst), and then places and routes the routed block (doc/block.rst) into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, and the routed block's figures into doc/, for committing, and signoff compares the committed files with the rebuilt ones. `make check` rebuilds everything from source, runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"; some of them read the extracted netlists, so they come after the build) and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
 
 `signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
 
@@ -23,7 +23,7 @@ Two commands do all the work on a fresh machine:
 | ngspice | simulation |
 | KLayout | the kit's DRC and LVS decks, run by signoff |
 | netgen | LVS, run by signoff |
-| OpenROAD | place and route of the demonstrator (later) |
+| OpenROAD | place and route of the routed block |
 | tclsh 8.6 with tcllib | build scripts and unit tests |
 
 The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
@@ -39,8 +39,9 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
 | char/ | the characteriser |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists |
+| block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and picture, and the figures writer |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
-| doc/ | template.rst, design_review.rst |
+| doc/ | template.rst, design_review.rst, block.rst |
 | tests/ | run.tcl, cases/, fixtures/, faults/ |
 | build/ | all output, ignored by git |
 

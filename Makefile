@@ -35,8 +35,8 @@ build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(
 	tclsh char/char.tcl $(CELLS)
 	@touch $@
 
-# Routed block: OpenROAD writes the database and DEF, KLayout streams the
-# GDS from the cells' own layouts and draws the picture
+# OpenROAD places and routes the block, and KLayout streams its GDS from the
+# cells' own layouts and draws it
 block: $(foreach kind,odb def gds png rst,build/block/$(BLOCK).$(kind))
 
 build/block/%.odb build/block/%.def: block/%.v block/flow.tcl block/block.tcl layout/template.tcl lef/rodup_site.lef lib/rodup_typ_1p20V_25C.lib $(GDS)

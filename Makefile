@@ -26,15 +26,15 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 # Liberty at every corner that names one, and the Verilog specify blocks
 characterise: build/char/done
 
-build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice cells/$(cell)/$(cell).v)
-	tclsh char/char.tcl $(CELLS)
+build/char/done: $(GDS) $(CHAR_SOURCES) $(foreach cell,$(CELLS) $(TAP_FILL),cells/$(cell)/$(cell).spice cells/$(cell)/$(cell).v)
+	tclsh char/char.tcl $(CELLS) $(TAP_FILL)
 	@touch $@
 
 # Copy rebuilt views into the committed folders; signoff compares the two
 views: all
 	cp $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
-	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(CELLS:%=build/verilog/%.v) $(TAP_FILL:%=build/verilog/%.v) verilog/
 
 test:
 	tclsh tests/run.tcl

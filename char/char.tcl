@@ -10,6 +10,7 @@ namespace eval char {
     variable out build/char
     variable config signoff/rodup.toml
     variable limits signoff/rodup.limits.toml
+    variable lef_folders {build/lef lef}
 }
 
 # PLAN
@@ -347,21 +348,84 @@ proc char::measure_output {job corner} {
     return [list [expr {$charge_rise / $vdd * 1e12}] [expr {$charge_fall / $vdd * 1e12}]]
 }
 
-# MAIN
-proc char::cell_area {cell} {
-    set path lef/$cell.lef
-    if {[file exists build/lef/$cell.lef]} {
-        set path build/lef/$cell.lef
+# LEF
+# The rebuilt LEF comes first, the committed one after it
+proc char::lef_text {cell} {
+    variable lef_folders
+    foreach folder $lef_folders {
+        set path [file join $folder $cell.lef]
+        if {[file exists $path]} {
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+            return [list $path $text]
+        }
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    error "no LEF of $cell in [join $lef_folders { or }]"
+}
+
+proc char::cell_area {cell} {
+    lassign [lef_text $cell] path text
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
         error "$path has no SIZE"
     }
     return [format %.4f [expr {$width * $height}]]
 }
 
+proc char::lef_class {cell} {
+    lassign [lef_text $cell] path text
+    if {![regexp {\n\s*CLASS\s+([A-Z ]+?)\s*;} $text -> class]} {
+        error "$path has no CLASS"
+    }
+    return $class
+}
+
+# CELLS WITH NO LOGIC
+# A cell with no arcs file is taken as a tap or fill cell. Its extracted
+# netlist must hold capacitors alone, which also makes its leakage zero.
+proc char::check_bare {cell netlist} {
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist; run signoff extract first"
+    }
+    set channel [open $netlist r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside 0
+    set found 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        set word [string tolower [lindex [split $line] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {$word eq ".subckt"} {
+            if {$inside || $found} {
+                error "$netlist:$number: a second .subckt"
+            }
+            if {[lindex [split $line] 1] ne $cell} {
+                error "$netlist:$number: .subckt [lindex [split $line] 1], not $cell"
+            }
+            set inside 1
+            set found 1
+        } elseif {$word eq ".ends"} {
+            if {!$inside} {
+                error "$netlist:$number: .ends outside a .subckt"
+            }
+            set inside 0
+        } elseif {!$inside} {
+            error "$netlist:$number: \"$line\" lies outside the .subckt"
+        } elseif {![string match c* $word]} {
+            error "$netlist:$number: $cell has no arcs file, so it may hold capacitors alone, not \"$line\""
+        }
+    }
+    if {!$found || $inside} {
+        error "$netlist holds no whole .subckt $cell"
+    }
+}
+
+# MAIN
 proc char::main {argv} {
     variable out
     variable config
@@ -386,7 +450,7 @@ proc char::main {argv} {
         error "worker count \"$workers\" is not a positive whole number"
     }
     if {[llength $cells] == 0} {
-        foreach path [lsort [glob cells/*/arcs.tcl]] {
+        foreach path [lsort [glob cells/*/layout.tcl]] {
             lappend cells [file tail [file dirname $path]]
         }
     }
@@ -406,9 +470,15 @@ proc char::main {argv} {
 
     set started [clock milliseconds]
     set specs [dict create]
+    set bare {}
     set all {}
     set runs 0
     foreach cell $cells {
+        if {![file exists cells/$cell/arcs.tcl]} {
+            check_bare $cell [file normalize build/extracted/$cell.spice]
+            lappend bare $cell
+            continue
+        }
         set spec [read_arcs cells/$cell/arcs.tcl]
         if {[dict get $spec cell] ne $cell} {
             error "cells/$cell/arcs.tcl describes [dict get $spec cell]"
@@ -429,7 +499,10 @@ proc char::main {argv} {
     foreach entry $all {
         incr count [llength [lindex $entry 2]]
     }
-    puts "characterising [llength $cells] cells at [llength $corners] corners: $count ngspice processes, $runs transient runs, $workers workers"
+    puts "characterising [dict size $specs] cells at [llength $corners] corners: $count ngspice processes, $runs transient runs, $workers workers"
+    if {[llength $bare]} {
+        puts "no logic, so area alone: $bare"
+    }
     run_jobs [concat {*}[lmap entry $all {lindex $entry 2}]] $workers
 
     set results [dict create]
@@ -441,14 +514,20 @@ proc char::main {argv} {
     foreach corner $corners {
         set name [dict get $corner name]
         set path build/lib/[file tail [lindex [dict get $corner lib] 0]]
-        write_liberty $path $corner $specs [dict get $results $name]
+        write_liberty $path $corner $specs [dict get $results $name] $bare
         puts "wrote $path"
     }
     set typical [lindex $corners 0]
     foreach cell $cells {
         set path build/verilog/$cell.v
-        write_specify $path cells/$cell/$cell.v [dict get $specs $cell] \
-            [dict get $results [dict get $typical name] $cell] [file tail [lindex [dict get $typical lib] 0]]
+        if {$cell in $bare} {
+            set spec [dict create inputs {} outputs {}]
+            set result [dict create arcs {}]
+        } else {
+            set spec [dict get $specs $cell]
+            set result [dict get $results [dict get $typical name] $cell]
+        }
+        write_specify $path cells/$cell/$cell.v $spec $result [file tail [lindex [dict get $typical lib] 0]]
         puts "wrote $path"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

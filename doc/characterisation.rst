@@ -59,6 +59,18 @@ Other figures
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 
+Cells with no logic
+-------------------
+
+A cell with no arcs.tcl is taken for a tap or fill cell. Its extracted netlist
+must hold capacitors alone and its LEF class must be CORE SPACER or CORE
+WELLTAP, or the characteriser stops. Its Liberty entry gives the area from the
+LEF, zero leakage, since nothing in the netlist conducts at DC, dont_touch and
+dont_use, is_filler_cell for a fill cell, and the two supply pins. Its Verilog
+model is the module of cells/NAME/NAME.v with no specify block. signoff's
+liberty check compares the area and pins, and no check simulates the leakage
+again.
+
 Run count
 ---------
 

@@ -68,12 +68,12 @@ pSD                            as Magic writes it: 0.03 um around p+ taps,
                                around pMOS gates, held 0.03 um off n+ taps
 =============================  =========================================
 
-The strips run the full width of every cell, so they join along a row. Each cell
-has a tap column at its left edge. A DD cell adds one between its halves and one
-at its right edge, so that the nMOS of each half sit in a closed p+ ring and its
-pMOS in a closed n+ ring. In a plain cell the ring closes on the column of the
-next cell in the row. No separate tap cells are needed, and rodup_tap_1 serves
-OpenROAD's tap and row-end placement.
+The strips run the full width of every cell, so they join along a row. Every
+cell but rodup_fill_1 has a tap column at its left edge. A DD cell adds one
+between its halves and one at its right edge, so that the nMOS of each half sit
+in a closed p+ ring and its pMOS in a closed n+ ring. In a plain cell the ring
+closes on the column of the next cell in the row. No separate tap cells are
+needed, and rodup_tap_1 serves as the end cap of every row.
 
 The column is set 0.19 um in from the edge, not at the edge, because two cells
 placed with their left edges together (one flipped) must keep their columns
@@ -114,6 +114,36 @@ neighbour:
   to right edge is 0.31 um apart.
 - A DD cell has a column at its right edge too, the mirror of the left one, so
   its half b keeps the same distances from that edge as half a from the left.
+- On the right, p+ tap active stays at least 0.185 um from the edge. pSD.b sets
+  this figure once the pSD overhang of the tap is counted, because the tap's pSD
+  must keep its space both from the column of the next cell and from a like tap
+  in a flipped neighbour. 0.18 um is enough against a left edge only. Two taps
+  at 0.18 um placed right edge to right edge leave their pSD 0.30 um apart,
+  which the kit's deck flags.
+
+Tap and fill cells
+------------------
+
+These cells hold no device. They carry the rails, rail strips, middle strips
+and NWell of the template, so that strips and wells run unbroken along a row.
+
+=============  =====  ==================  =====================================
+cell           sites  LEF class           contents besides rails, strips, well
+=============  =====  ==================  =====================================
+rodup_tap_1    2      CORE WELLTAP        one tap body across the cell,
+                                          contacted along its length
+rodup_fill_1   1      CORE SPACER         nothing
+rodup_fill_2   2      CORE SPACER         the left tap column
+rodup_fill_4   4      CORE SPACER         the left tap column
+rodup_fill_8   8      CORE SPACER         the left tap column
+=============  =====  ==================  =====================================
+
+rodup_fill_1 has no column because a column in each of two neighbouring one-site
+cells would break pSD.b, and Act.b where one of them is flipped. The body of
+rodup_tap_1 spans the cell with the column's inset from both edges, so the cell
+is the same when flipped and either edge meets a neighbour as a left edge does.
+Its p+ and n+ halves are contacted from the rail strips to the middle strips and
+strapped to VSS and VDD in Metal1.
 
 Crossings between halves
 ------------------------
@@ -148,3 +178,5 @@ Departures from the architecture
   for the Act.b and pSD.b spacing given above.
 - NWell reaches 0.39 um above the top edge and 0.24 um past the sides, and the
   device bands are as corrected by the design review (finding R3).
+- A p+ tap stays at least 0.185 um from the right edge rather than 0.18 um, for
+  the flipped neighbour given under the edge rules.

@@ -1,0 +1,5 @@
+* fill_case, extracted by Magic
+.subckt fill_case VDD VSS
+Cw0 VDD VSS 7.443e-17
+R1 VDD VSS 1e9
+.ends fill_case

@@ -32,7 +32,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise) |
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise); tap and fill cells have no rules or arcs |
 | layout/ | template.tcl, build.tcl |
 | lef/ | LEF written by Magic |
 | lib/ | Liberty at tt and ss, written by char/ |

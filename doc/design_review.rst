@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the architecture (R1 to R12) and of a second review of the plan (S1 and S2), which was made by reading the plan with nothing simulated. Each row gives a case that fails, its severity, the fix adopted in the plan and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the architecture (R1 to R12), of a second review of the plan (S1 and S2), which was made by reading the plan with nothing simulated, of the review of the routed-block plan (B1 to B4), and for a case found by a random strike run outside the project's lists (T1). Each row gives a case that fails, its severity, the fix adopted in the plan and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,5 +82,30 @@ We keep this table for the findings of the design review of the architecture (R1
      - high
      - rodup_pchbt_1, a plain buffer that resets holding a token of value 0, is added at build step 5. One is placed in the plain ring, and the rodup_pchb4 schematic ring is closed the same way.
      - The plain ring's cycle rate in the Table 1 run at tt and ss. Not built yet, listed in signoff/pending.
+   * - T1
+     - A random strike run on the extracted rodup_ddc2_1, outside the project's lists, pulled _Yb up with 224 fC (4.9 ps rise, 56 ps fall) at tt while the outputs were rising. Yb rose, fell and rose again, where the run without the strike rises once. The CI list strikes only at phase midpoints, so it cannot see this.
+     - high
+     - None found yet. The struck checked-in node is a gate of both checkers, so the strike turns both checker stacks off while their outputs are between the rails, and the gate-to-drain coupling of the struck node kicks the outputs on. Each output is then held only by its staticizer, whose inverter has not switched yet, and the staticizer pulls the output back. Both copies can move together, and the environment may see a token that is withdrawn. A staticizer inverter of 0.74/1.12 um in place of 0.30/0.45 um was tried on a copy of the extracted netlist and did not close the window, so the cell is unchanged.
+     - seu_ddc2_window (seu/lists/ddc2_window.txt, 130 runs a corner): each checked-in node is struck 50, 100, 200 and 400 ps after the trailing input edges and the output edges of a handshake, at 1 pC (10/250 ps) and 224 fC (4.9/56 ps), in both input orders, at tt and ss, and judged by the project's criterion. Our spec row seu_ddc2_window_misses holds it to none. Its misses stand in signoff/pending.
+   * - B1
+     - No step of the block flow placed rodup_tap_1, because every cell carries its own columns, and filler_placement fills gaps largest first, so a small fill size can drop out of the block after any placement change. signoff's routed check was planned to fail when a row cell is missing.
+     - high
+     - rodup_tap_1 is the end cap at both ends of every row. One fixed instance of each fill size is placed first, and the flow stops when a fill size is missing from its result.
+     - The block holds every row cell (doc/block_figures.rst). The flow's fill check is tested with each size removed in turn (block_fill_each_size_missing). signoff's routed check only notes a missing cell that has no device, so the flow's check is the guard; this stands in signoff/pending as a tool row.
+   * - B2
+     - A one-site cell cannot carry the tap column. Two columns in neighbouring one-site cells leave pSD 0.17 um apart against pSD.b's 0.31 um, and a flipped neighbour leaves 0.08 um of Activ against Act.b's 0.21 um.
+     - high
+     - rodup_fill_1 has rails, strips and wells but no column, and rodup_tap_1 is two sites wide. The template note gives the least distance of a p+ tap from a cell edge. The kit's deck set it at 0.185 um (pSD.b with the 0.03 um pSD overhang of a tap), not the 0.18 um first planned, because two taps 0.18 um from facing right edges fail pSD.b.
+     - signoff drc and abutment on the tap and fill cells in every pair and flip, and the routed block's DRC.
+   * - B3
+     - A chain procedure with two fixed gate pitches cannot place the PCHB family. rodup_c2_1 already uses five gaps, and a diffusion between a 0.60 um plain device and a 0.15 um keeper fails Cnt.c or Gat.d at the equal-width contacted gap.
+     - medium
+     - The procedure takes each gap from a rule table keyed by same or different net, contacted or not, and a step in width.
+     - Not built yet in this release, listed in signoff/pending with the PCHB cells.
+   * - B4
+     - The CI budget line for drawn checks and routing had no measurement behind it. One kit DRC run costs 1.6 to 1.9 core-min, mostly fixed, and the finished library will have about 20 row cells.
+     - medium
+     - The line is set from a two-core measurement of the whole CI run at build step 4.
+     - @B4@
 
 No requirement of the specification was eased in answer to a finding.

@@ -533,7 +533,7 @@ expect_error char_bare_line_outside {
 } {*bare_outside.spice:2: "Cw0 VDD VSS 7.443e-17" lies outside the .subckt*}
 
 expect_error char_bare_empty_netlist {
-    char::check_bare fill_case $cases/empty.txt
+    char::check_bare fill_case tests/cases/spice/empty.txt
 } {*empty.txt holds no whole .subckt fill_case*}
 
 proc write_with_bare {name bare} {

@@ -48,5 +48,31 @@ primitive rodup_ddc2_1_state (Y, Aa, Ab, Ba, Bb);
         1 1 0 1 : ? : -;
         1 1 1 0 : ? : -;
         1 1 1 1 : ? : 1;
+
+        // An unknown input cannot move Y while a known input agrees with Y.
+        0 x ? ? : 0 : 0;
+        0 ? x ? : 0 : 0;
+        0 ? ? x : 0 : 0;
+        x 0 ? ? : 0 : 0;
+        ? 0 x ? : 0 : 0;
+        ? 0 ? x : 0 : 0;
+        x ? 0 ? : 0 : 0;
+        ? x 0 ? : 0 : 0;
+        ? ? 0 x : 0 : 0;
+        x ? ? 0 : 0 : 0;
+        ? x ? 0 : 0 : 0;
+        ? ? x 0 : 0 : 0;
+        1 x ? ? : 1 : 1;
+        1 ? x ? : 1 : 1;
+        1 ? ? x : 1 : 1;
+        x 1 ? ? : 1 : 1;
+        ? 1 x ? : 1 : 1;
+        ? 1 ? x : 1 : 1;
+        x ? 1 ? : 1 : 1;
+        ? x 1 ? : 1 : 1;
+        ? ? 1 x : 1 : 1;
+        x ? ? 1 : 1 : 1;
+        ? x ? 1 : 1 : 1;
+        ? ? x 1 : 1 : 1;
     endtable
 endprimitive

@@ -12,11 +12,16 @@ proc setting {name {default {}}} {
 
 if {[catch {
     set rows [keeper::read_table seu/keeper_nodes.txt]
-    keeper::check_table $rows [lsort [glob -nocomplain cells/*/*.prs]]
+    set paths [lsort [glob -nocomplain cells/*/*.prs]]
+    keeper::check_table $rows $paths
+    set dir [setting SIGNOFF_DIR]
+    file mkdir $dir
+    set netlist [keeper::join_netlists [setting SIGNOFF_NETLIST] \
+        [keeper::schematic_only $paths] [file join $dir netlist.spice]]
     set setup [dict create \
         header [setting SIGNOFF_HEADER] \
-        netlist [setting SIGNOFF_NETLIST] \
-        dir [setting SIGNOFF_DIR] \
+        netlist $netlist \
+        dir $dir \
         seed [setting SIGNOFF_SEED 1]]
     if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
         dict set setup vdd $::env(SIGNOFF_VDD)

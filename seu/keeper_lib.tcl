@@ -281,6 +281,47 @@ proc keeper::check_table {rows paths} {
     keeper::check_rules $rows $paths
 }
 
+# SCHEMATIC-ONLY CELLS
+# A cell folder without layout.tcl has no extracted view, so its rows are
+# measured on its schematic. Returns the schematic of each such rule file.
+proc keeper::schematic_only {paths} {
+    set netlists {}
+    foreach path $paths {
+        if {[file exists [file join [file dirname $path] layout.tcl]]} {
+            continue
+        }
+        set netlist [file rootname $path].spice
+        if {![file isfile $netlist]} {
+            error "$path: no layout.tcl and no schematic $netlist"
+        }
+        lappend netlists $netlist
+    }
+    return $netlists
+}
+
+# Writes the extracted netlist and the schematic-only netlists into one file.
+# A cell defined in both stops the bench.
+proc keeper::join_netlists {netlist schematics path} {
+    set extracted [keeper::read_netlist $netlist]
+    set parts [list $netlist]
+    foreach schematic $schematics {
+        foreach cell [dict keys [keeper::read_netlist $schematic]] {
+            if {[dict exists $extracted $cell]} {
+                error "$cell is in $netlist and in the schematic-only $schematic"
+            }
+        }
+        lappend parts $schematic
+    }
+    set channel [open $path w]
+    foreach part $parts {
+        set source [open $part r]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    return $path
+}
+
 proc keeper::nets {cells cell} {
     if {![dict exists $cells $cell]} {
         error "netlist has no subcircuit $cell"

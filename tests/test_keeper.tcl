@@ -245,6 +245,30 @@ test keeper_extracted_name {
     assert_equal [keeper::net_name $cells rodup_c2_1 _Y] _Y
 }
 
+# SCHEMATIC-ONLY CELLS
+test keeper_schematic_only {
+    assert_equal [keeper::schematic_only [lsort [glob cells/*/*.prs]]] \
+        {cells/rodup_pchb4/rodup_pchb4.spice cells/rodup_pchb4/rodup_pchb4t.spice}
+}
+
+expect_error keeper_schematic_only_missing {
+    keeper::schematic_only [list cells/rodup_c2_1/rodup_c2_1.prs $cases/schematic_only/lone.prs]
+} {*lone.prs: no layout.tcl and no schematic *lone.spice}
+
+test keeper_join_netlists {
+    set path [keeper::join_netlists cells/rodup_c2_1/rodup_c2_1.spice \
+        {cells/rodup_pchb4/rodup_pchb4.spice cells/rodup_pchb4/rodup_pchb4t.spice} $work/joined.spice]
+    assert_equal [lsort [dict keys [keeper::read_netlist $path]]] {rodup_c2_1 rodup_pchb4 rodup_pchb4t}
+}
+
+expect_error keeper_join_twice {
+    keeper::join_netlists cells/rodup_c2_1/rodup_c2_1.spice cells/rodup_c2_1/rodup_c2_1.spice $work/twice.spice
+} {rodup_c2_1 is in cells/rodup_c2_1/rodup_c2_1.spice and in the schematic-only *}
+
+expect_error keeper_join_missing {
+    keeper::join_netlists $cases/absent.spice cells/rodup_pchb4/rodup_pchb4.spice $work/missing.spice
+} {*absent.spice: no such netlist}
+
 # FAILURES
 expect_error keeper_missing_netlist {
     keeper::run $rows [setup missing $cases/absent.spice]

@@ -31,6 +31,17 @@ test prs_wc2_1 {
     assert_equal [weak_count $cell] 2
 }
 
+test prs_pchb4 {
+    foreach cell {rodup_pchb4 rodup_pchb4t} {
+        set read [prs::read cells/rodup_pchb4/$cell.prs]
+        assert_equal [dict get $read cell] $cell
+        assert_equal [dict get $read inputs] {L0 L1 L2 L3 Re RN}
+        assert_equal [dict get $read outputs] {Le R0 R1 R2 R3}
+        assert_equal [llength [dict get $read rules]] 36
+        assert_equal [weak_count $read] 10
+    }
+}
+
 test prs_every_cell {
     set paths [glob cells/*/*.prs]
     foreach path $paths {

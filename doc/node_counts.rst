@@ -1,0 +1,65 @@
+Node counts
+===========
+
+The soft-error-tolerant QDI paper sizes its DD buffer by the number of nodes,
+25 for an e1of4 PCHB and 52 for the DD PCHB in its Table 1. The two do not carry
+the same data. The e1of4 PCHB moves two bits on four rails, and the DD PCHB one
+bit on a duplicated dual-rail channel, also four rails. We therefore count our
+own netlists against two baselines. rodup_pchb4, the plain e1of4 PCHB, is the
+baseline for a comparison with the paper. rodup_pchb_1, the plain dual-rail
+PCHB, gives the overhead per bit.
+
+What we count
+-------------
+
+- A node is a net that is a port of the cell or reaches a transistor gate.
+- Nets are all the nets of the subcircuit, so they add the inner nets of the
+  series stacks, which reach only drains and sources.
+- VDD and VSS are left out of both.
+- Names compare without case, as in SPICE.
+
+The counts come from the schematic netlists in cells/, never from extraction.
+Each figure below was made by ``tclsh prs/nodes.tcl NETLIST CELL`` and copied by
+hand. For rodup_pchb4 that is::
+
+    tclsh prs/nodes.tcl cells/rodup_pchb4/rodup_pchb4.spice rodup_pchb4
+
+The unit tests compare the count of rodup_pchb4 with a second count, read from
+the netlist by eye one line at a time.
+
+Counts
+------
+
+==================  ========  ======  =====  ===========  ================================
+circuit             data      nodes   nets   transistors  source
+==================  ========  ======  =====  ===========  ================================
+e1of4 PCHB          2 bits    25      --     --           the paper, Table 1
+e1of4 DD PCHB       1 bit     52      --     --           the paper, Table 1
+rodup_pchb4         2 bits    19      59     87           our schematic
+rodup_pchb4t        2 bits    19      59     87           our schematic, resets with a token
+rodup_pchb_1        1 bit     --      --     --           not built yet
+rodup_ddpchb_1      1 bit     --      --     --           not built yet
+==================  ========  ======  =====  ===========  ================================
+
+The 19 nodes of rodup_pchb4 are its 11 signal ports (L0 to L3, Le, R0 to R3,
+Re and RN), the four precharged nodes _R0 to _R3, the two validity nodes _lv
+and _rv, the inner node _Le of the acknowledge C-element, and rst, the inverted
+reset. Without the reset it would have 17.
+
+Ratios
+------
+
+==============================================  ==========================  =====
+ratio                                           baseline                    value
+==============================================  ==========================  =====
+rodup_pchb4 nodes over the paper's              the paper's e1of4 PCHB      0.76
+the paper's DD PCHB nodes over its PCHB         the paper's e1of4 PCHB      2.08
+rodup_ddpchb_1 nodes over rodup_pchb4           rodup_pchb4                 --
+rodup_ddpchb_1 nodes over rodup_pchb_1          rodup_pchb_1, per bit       --
+==============================================  ==========================  =====
+
+Our plain e1of4 buffer has 6 fewer nodes than the paper's. The paper's circuit
+figure did not survive the text conversion, so we cannot tell which of its nets
+make up the 25. Its validity may be a gate tree rather than our single 4-input
+NOR on each side, and its count may or may not include a reset. The ratios for
+the DD cells follow when rodup_pchb_1 and rodup_ddpchb_1 are built.

@@ -1,0 +1,4 @@
+.subckt garbled A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP1 Y A w=1.12u VDD VDD sg13_lv_pmos l=0.13u ng=1
+.ends garbled

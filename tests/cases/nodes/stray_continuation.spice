@@ -1,0 +1,4 @@
++ A Y VDD VSS
+.subckt garbled A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends garbled

@@ -32,15 +32,16 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise), datasheet.rst where one is drafted |
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise), datasheet.rst where one is drafted; cells/rodup_pchb4/ holds only the rules and schematics of the e1of4 baseline and its token variant rodup_pchb4t |
 | layout/ | template.tcl, build.tcl |
+| prs/ | read.tcl (reads a production-rule file), nodes.tcl (counts the nodes and nets of a netlist) |
 | lef/ | LEF written by Magic |
 | lib/ | Liberty at tt and ss, written by char/ |
 | verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
 | char/ | the characteriser |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
-| doc/ | template.rst, design_review.rst, characterisation.rst (method of char/), seu_study.rst (written by `make seu-study`) |
+| doc/ | template.rst, design_review.rst, characterisation.rst (method of char/), seu_study.rst (written by `make seu-study`), node_counts.rst |
 | tests/ | run.tcl, the test files, cases/ (inputs that we write), faults/ (planted test bugs), misses (known misses: a test named there is printed as MISS and does not fail the run) |
 | build/ | all output, ignored by git |
 

@@ -294,10 +294,10 @@ proc keeper::schematic_only {paths} {
 # Writes the extracted netlist and the schematic-only netlists into one file.
 # A cell defined in both stops the bench.
 proc keeper::join_netlists {netlist schematics path} {
-    set extracted [keeper::read_netlist $netlist]
+    set extracted [spice::read_netlist $netlist]
     set parts [list $netlist]
     foreach schematic $schematics {
-        foreach cell [dict keys [keeper::read_netlist $schematic]] {
+        foreach cell [dict keys [spice::read_netlist $schematic]] {
             if {[dict exists $extracted $cell]} {
                 error "$cell is in $netlist and in the schematic-only $schematic"
             }

@@ -284,7 +284,7 @@ expect_error keeper_schematic_only_missing {
 test keeper_join_netlists {
     set path [keeper::join_netlists cells/rodup_c2_1/rodup_c2_1.spice \
         {cells/rodup_pchb4/rodup_pchb4.spice cells/rodup_pchb4/rodup_pchb4t.spice} $work/joined.spice]
-    assert_equal [lsort [dict keys [keeper::read_netlist $path]]] {rodup_c2_1 rodup_pchb4 rodup_pchb4t}
+    assert_equal [lsort [dict keys [spice::read_netlist $path]]] {rodup_c2_1 rodup_pchb4 rodup_pchb4t}
 }
 
 expect_error keeper_join_twice {

@@ -1,5 +1,5 @@
 source char/deck.tcl
-source seu/spice_lib.tcl
+source spice/ngspice.tcl
 
 set cases [file normalize tests/cases/pchb4]
 set work [file normalize build/tests/pchb4]
@@ -32,35 +32,24 @@ proc run_deck {name wave} {
     set channel [open $dir/header.spice w]
     puts $channel [char::model_header [tt_corner]]
     close $channel
-    char::write_spiceinit $dir
 
     set channel [open $cases/$name.cir r]
     set text [read $channel]
     close $channel
+    set control [join [spice::control_head [spice::osdi_folder [char::kit_folder]]] \n]
     set text [string map [list @HEADER@ $dir/header.spice @CELLS@ [file normalize cells] \
-        @WAVE@ $wave] $text]
-    seu::simulate $dir/$name.cir $text
+        @WAVE@ $wave ".control\nset num_threads=1" $control] $text]
+    spice::simulate $dir/$name.cir $text
 }
 
 # WAVEFORM READING
-proc crossings {times values level} {
-    set result {}
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$previous < $level && $value >= $level} {
-            lappend result [list [crossing_time $previous_time $previous $time $value $level] rise]
-        } elseif {$previous >= $level && $value < $level} {
-            lappend result [list [crossing_time $previous_time $previous $time $value $level] fall]
-        }
-        set previous_time $time
-        set previous $value
+proc read_wave {path probes stop} {
+    set waves [spice::read_waves $path $probes $stop]
+    set values [dict create]
+    foreach probe $probes {
+        dict set values $probe [spice::column $waves $probe]
     }
-    return $result
-}
-
-proc crossing_time {time0 value0 time1 value1 level} {
-    return [expr {$time0 + ($time1 - $time0) * ($level - $value0) / ($value1 - $value0)}]
+    return [dict create times [spice::column $waves time] values $values]
 }
 
 proc window {record probe from to} {
@@ -87,7 +76,7 @@ proc level_at {record probe time} {
 
 proc events {record probe from to vdd} {
     set result {}
-    foreach event [crossings [dict get $record times] [dict get $record values $probe] [expr {$vdd / 2}]] {
+    foreach event [spice::crossings [dict get $record times] [dict get $record values $probe] [expr {$vdd / 2}]] {
         if {[lindex $event 0] >= $from && [lindex $event 0] < $to} {
             lappend result [lindex $event 1]
         }
@@ -165,7 +154,7 @@ proc check_ring {record vdd} {
 
     set rises {}
     foreach channel {a b c} {
-        foreach event [crossings [dict get $record times] [dict get $record values v(${channel}0)] [expr {$vdd / 2}]] {
+        foreach event [spice::crossings [dict get $record times] [dict get $record values v(${channel}0)] [expr {$vdd / 2}]] {
             if {[lindex $event 1] eq "rise"} {
                 lappend rises [list [lindex $event 0] $channel]
             }
@@ -183,26 +172,26 @@ set vdd [dict get [tt_corner] vdd]
 test pchb4_stage_values {
     set wave $work/stage/wave.txt
     run_deck stage $wave
-    check_stage [seu::read_wave $wave $stage_probes $stage_stop] $vdd
+    check_stage [read_wave $wave $stage_probes $stage_stop] $vdd
 }
 
 test pchb4_ring_one_token {
     set wave $work/ring/wave.txt
     run_deck ring $wave
-    check_ring [seu::read_wave $wave $ring_probes $ring_stop] $vdd
+    check_ring [read_wave $wave $ring_probes $ring_stop] $vdd
 }
 
 # BAD WAVEFORMS
 expect_error pchb4_missing_wave {
-    check_stage [seu::read_wave $cases/absent.txt $stage_probes $stage_stop] $vdd
-} {*absent.txt: no waveform written*}
+    check_stage [read_wave $cases/absent.txt $stage_probes $stage_stop] $vdd
+} {*no waveform file*absent.txt*}
 
 expect_error pchb4_garbled_wave {
-    check_stage [seu::read_wave $cases/garbled_wave.txt $stage_probes $stage_stop] $vdd
+    check_stage [read_wave $cases/garbled_wave.txt $stage_probes $stage_stop] $vdd
 } {*garbled_wave.txt:4:*not a number*}
 
 expect_error pchb4_short_wave {
-    check_stage [seu::read_wave $cases/short_wave.txt $stage_probes $stage_stop] $vdd
+    check_stage [read_wave $cases/short_wave.txt $stage_probes $stage_stop] $vdd
 } {*short_wave.txt: waveform ends at*}
 
 # Value 2 with R3 lifted just inside and just past the band
@@ -216,17 +205,17 @@ proc lift_r3 {record level} {
 }
 
 test pchb4_rail_inside_band {
-    set record [seu::read_wave $work/stage/wave.txt $stage_probes $stage_stop]
+    set record [read_wave $work/stage/wave.txt $stage_probes $stage_stop]
     check_stage [lift_r3 $record [expr {0.099 * $vdd}]] $vdd
 }
 
 expect_error pchb4_rail_past_band {
-    set record [seu::read_wave $work/stage/wave.txt $stage_probes $stage_stop]
+    set record [read_wave $work/stage/wave.txt $stage_probes $stage_stop]
     check_stage [lift_r3 $record [expr {0.101 * $vdd}]] $vdd
 } {value 2: R3 reaches 0.121 V}
 
 expect_error pchb4_no_acknowledge {
-    set record [seu::read_wave $work/stage/wave.txt $stage_probes $stage_stop]
+    set record [read_wave $work/stage/wave.txt $stage_probes $stage_stop]
     dict set record values v(left_enable) [lmap value [dict get $record values v(left_enable)] {
         expr {$vdd}
     }]
@@ -234,7 +223,7 @@ expect_error pchb4_no_acknowledge {
 } {value 0: Le moves "", not one fall and one rise}
 
 expect_error pchb4_second_token {
-    set record [seu::read_wave $work/ring/wave.txt $ring_probes $ring_stop]
+    set record [read_wave $work/ring/wave.txt $ring_probes $ring_stop]
     set times [dict get $record times]
     set values {}
     foreach time $times value [dict get $record values v(c0)] {

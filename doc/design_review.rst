@@ -86,7 +86,7 @@ We keep this table for the findings of the design review of the architecture (R1
      - A random strike run on the extracted rodup_ddc2_1, outside the project's lists, pulled _Yb up with 224 fC (4.9 ps rise, 56 ps fall) at tt while the outputs were rising. Yb rose, fell and rose again, where the run without the strike rises once. The CI list strikes only at phase midpoints, so it cannot see this.
      - high
      - None found yet. The struck checked-in node is a gate of both checkers, so the strike turns both checker stacks off while their outputs are between the rails, and the gate-to-drain coupling of the struck node kicks the outputs on. Each output is then held only by its staticizer, whose inverter has not switched yet, and the staticizer pulls the output back. Both copies can move together, and the environment may see a token that is withdrawn. A staticizer inverter of 0.74/1.12 um in place of 0.30/0.45 um was tried on a copy of the extracted netlist and did not close the window, so the cell is unchanged.
-     - seu_ddc2_window (seu/lists/ddc2_window.txt, 130 runs a corner): each checked-in node is struck 50, 100, 200 and 400 ps after the trailing input edges and the output edges of a handshake, at 1 pC (10/250 ps) and 224 fC (4.9/56 ps), in both input orders, at tt and ss, and judged by the project's criterion. Our spec row seu_ddc2_window_misses holds it to none. Its misses stand in signoff/pending.
+     - seu_ddc2_window (seu/lists/ddc2_window.txt, 130 runs a corner): each checked-in node is struck 50, 100, 200 and 400 ps after the trailing input edges and the output edges of a handshake, at 1 pC (10/250 ps) and 224 fC (4.9/56 ps), in both input orders, at tt and ss, and judged by the project's criterion. Our spec row seu_ddc2_window_misses holds it to none. In the CI run of this release it missed 16 of 128 strikes at tt (200 ps after the trailing input edge) and 6 of 128 at ss (400 ps after it), each while the outputs were in transition, and none after an output edge. These misses stand in signoff/pending.
    * - B1
      - No step of the block flow placed rodup_tap_1, because every cell carries its own columns, and filler_placement fills gaps largest first, so a small fill size can drop out of the block after any placement change. signoff's routed check was planned to fail when a row cell is missing.
      - high

@@ -254,5 +254,7 @@ proc rodup::finish {name sites outdir {class CORE}} {
     cd [file join $outdir mag]
     save $name
     gds write [file join $outdir gds $name.gds]
-    lef write [file join $outdir lef $name.lef] -toplayer
+    # Only the labelled bars become pin shapes. The rest of each net, the
+    # Metal2 crossings of a DD cell and the gate poly among it, goes to OBS.
+    lef write [file join $outdir lef $name.lef] -toplayer -pinonly
 }

@@ -106,8 +106,10 @@ routed signal paths, without the power grid.
 Limits of this version
 ----------------------
 
-- The cells' LEF pins carry GatPoly shapes as well as Metal1, as Magic writes
-  them. The router accepts them in this block, but GatPoly is not a routing
-  layer and may mislead pin access in a denser block.
+- The cells' LEF pins are the labelled Metal1 bars alone (Magic's ``lef write
+  -pinonly``). Every other shape of a pin's net, its gate poly and the Metal2
+  crossings of rodup_ddc2_1 among them, is an obstruction, so the router reaches
+  a pin only on its bar. A denser block may find the bars short of access
+  points, which this block does not show.
 - signoff's routed check judges DRC and LVS of the whole block. Timing,
   antennas and density are not judged here.

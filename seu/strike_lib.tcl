@@ -161,12 +161,36 @@ proc strike::check_reference {reference number what} {
     }
 }
 
+# Reference run of one input order, its probes, and the stop time of the
+# struck runs, which take handshakes up to $last and the ones after it
+proc strike::order_reference {setupName list order last} {
+    upvar 1 $setupName setup
+    variable after
+    variable spare
+    set holds [strike::normal_holds $order]
+    set reference [strike::reference_run setup $list reference_[join $order {}] $order \
+        [strike::reference_stop 0] $holds]
+    strike::check_reference $reference $last [strike::order_text $order]
+    lassign [strike::probes $setup $list $reference] probes copies
+    set stop [strike::boundary $reference [expr {$last + $after + $spare + 1}]]
+    return [dict create holds $holds reference $reference probes $probes copies $copies stop $stop]
+}
+
+# One line for each struck run, counting the misses
+proc strike::verdict {linesName missesName text reasons} {
+    upvar 1 $linesName lines $missesName misses
+    if {[llength $reasons] > 0} {
+        incr misses
+        lappend lines "# miss $text: [join $reasons {; }]"
+    } else {
+        lappend lines "# pass $text"
+    }
+}
+
 # Runs every row of a strike list in both input orders at one charge.
 proc strike::strike_list {list setup} {
     variable charge
     variable struck
-    variable after
-    variable spare
     set setup [strike::prepare $list $setup]
     set view [dict get $setup view]
     set amplitude [strike::amplitude_of_charge $charge]
@@ -175,12 +199,8 @@ proc strike::strike_list {list setup} {
     set strikes 0
 
     foreach order [strike::orders $list] {
-        set holds [strike::normal_holds $order]
-        set reference [strike::reference_run setup $list reference_[join $order {}] $order \
-            [strike::reference_stop 0] $holds]
-        strike::check_reference $reference $struck [strike::order_text $order]
-        lassign [strike::probes $setup $list $reference] probes copies
-        set stop [strike::boundary $reference [expr {$struck + $after + $spare + 1}]]
+        set ordered [strike::order_reference setup $list $order $struck]
+        dict with ordered {}
 
         set index 0
         foreach row [dict get $list rows] {
@@ -198,12 +218,7 @@ proc strike::strike_list {list setup} {
             set text "$node [dict get $row phase] $direction [strike::charge_text $charge]\
                 [dict get $setup corner] [strike::order_text $order]\
                 at [format %.4g [expr {$time * 1e9}]] ns"
-            if {[llength $reasons] > 0} {
-                incr misses
-                lappend lines "# miss $text: [join $reasons {; }]"
-            } else {
-                lappend lines "# pass $text"
-            }
+            strike::verdict lines misses $text $reasons
         }
     }
     strike::check_runs $list $setup
@@ -287,12 +302,7 @@ proc strike::pair_list {list setup} {
         set text "[join [dict get $row nodes] { then }] $phase [dict get $row direction]\
             [strike::charge_text $charge] [dict get $setup corner]\
             at [join [lmap time $times {format %.4g [expr {$time * 1e9}]}] { and }] ns"
-        if {[llength $reasons] > 0} {
-            incr misses
-            lappend lines "# miss $text: [join $reasons {; }]"
-        } else {
-            lappend lines "# pass $text"
-        }
+        strike::verdict lines misses $text $reasons
     }
     strike::check_runs $list $setup
     lappend lines "misses = $misses" "runs = [dict get $setup runs]"
@@ -306,8 +316,6 @@ proc strike::pair_list {list setup} {
 # level in the reference at the strike time.
 proc strike::window_list {list setup} {
     variable struck
-    variable after
-    variable spare
     set setup [strike::prepare $list $setup]
     set view [dict get $setup view]
     set lines {}
@@ -315,12 +323,8 @@ proc strike::window_list {list setup} {
     set strikes 0
 
     foreach order [strike::orders $list] {
-        set holds [strike::normal_holds $order]
-        set reference [strike::reference_run setup $list reference_[join $order {}] $order \
-            [strike::reference_stop 0] $holds]
-        strike::check_reference $reference [expr {$struck + 1}] [strike::order_text $order]
-        lassign [strike::probes $setup $list $reference] probes copies
-        set stop [strike::boundary $reference [expr {$struck + $after + $spare + 2}]]
+        set ordered [strike::order_reference setup $list $order [expr {$struck + 1}]]
+        dict with ordered {}
         set starts [strike::edge_times $reference $struck]
 
         set index 0
@@ -345,12 +349,7 @@ proc strike::window_list {list setup} {
                     set reasons [strike::judge $reference $record $number $time 1 $probes $copies]
                     set text "$what [dict get $setup corner] [strike::order_text $order]\
                         at [format %.4g [expr {$time * 1e9}]] ns"
-                    if {[llength $reasons] > 0} {
-                        incr misses
-                        lappend lines "# miss $text: [join $reasons {; }]"
-                    } else {
-                        lappend lines "# pass $text"
-                    }
+                    strike::verdict lines misses $text $reasons
                 }
             }
         }
@@ -405,19 +404,13 @@ proc strike::bisect {peakName body} {
 
 proc strike::sweep_list {list setup} {
     variable struck
-    variable after
-    variable spare
     set setup [strike::prepare $list $setup]
     set view [dict get $setup view]
     set results [dict create]
 
     foreach order [strike::orders $list] {
-        set holds [strike::normal_holds $order]
-        set reference [strike::reference_run setup $list reference_[join $order {}] $order \
-            [strike::reference_stop 0] $holds]
-        strike::check_reference $reference $struck [strike::order_text $order]
-        lassign [strike::probes $setup $list $reference] probes copies
-        set stop [strike::boundary $reference [expr {$struck + $after + $spare + 1}]]
+        set ordered [strike::order_reference setup $list $order $struck]
+        dict with ordered {}
 
         set index 0
         foreach row [dict get $list rows] {

@@ -115,13 +115,13 @@ proc spice::terminals {words} {
     }
 }
 
-# Subcircuits by name, each with its ports and device lines split into words
-proc spice::read_netlist {path} {
+# Cards as {number text}, numbered by the line where each starts. Inline
+# comments go before '+' lines are joined, and comment lines between a card
+# and its continuations are skipped, as ngspice does, so a comment there does
+# not swallow the parameters that follow.
+proc spice::read_cards {path} {
     set text [spice::read_file $path "$path: no such netlist"]
-    regsub -all {\n\s*\+} $text { } text
-
-    set cells [dict create]
-    set current {}
+    set cards {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -129,6 +129,25 @@ proc spice::read_netlist {path} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                error "$path:$number: continuation with no card before it"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $number $line]
+    }
+    return $cards
+}
+
+# Subcircuits by name, each with its ports, its device lines split into words
+# and the line number where each device starts
+proc spice::read_netlist {path} {
+    set cells [dict create]
+    set current {}
+    foreach card [spice::read_cards $path] {
+        lassign $card number line
         set words [regexp -all -inline {\S+} $line]
         switch -- [string tolower [lindex $words 0]] {
             .subckt {
@@ -136,8 +155,14 @@ proc spice::read_netlist {path} {
                     error "$path:$number: .subckt inside $current"
                 }
                 set current [lindex $words 1]
+                if {$current eq ""} {
+                    error "$path:$number: .subckt with no name"
+                }
+                if {[lsearch -exact -nocase [dict keys $cells] $current] >= 0} {
+                    error "$path:$number: .subckt $current defined twice"
+                }
                 set ports [spice::plain_words [lrange $words 1 end]]
-                dict set cells $current [dict create ports $ports devices {}]
+                dict set cells $current [dict create ports $ports devices {} lines {}]
             }
             .ends {
                 if {$current eq ""} {
@@ -152,6 +177,7 @@ proc spice::read_netlist {path} {
                     }
                     dict with cells $current {
                         lappend devices $words
+                        lappend lines $number
                     }
                 }
             }

@@ -96,7 +96,7 @@ expect_error nodes_unknown_model {
 
 expect_error nodes_no_ends {
     nodes::count $cases/no_ends.spice garbled
-} {*no_ends.spice: garbled has no .ends}
+} {*no_ends.spice: .subckt garbled has no .ends}
 
 expect_error nodes_stray_continuation {
     nodes::count $cases/stray_continuation.spice garbled

@@ -190,6 +190,40 @@ test spice_log_problems {
     assert_equal $index 9
 }
 
+# NETLISTS
+# A comment line among the continuations and an inline comment before them
+# must not cut off the sizes, and a device keeps the number of its first line.
+test spice_netlist_continued {
+    set cells [spice::read_netlist $cases/continued.spice]
+    assert_equal [dict keys $cells] {first second}
+    assert_equal [dict get $cells first lines] 2
+    assert_equal [dict get $cells second ports] {A Y VDD VSS}
+    assert_equal [dict get $cells second lines] {6 10}
+    assert_equal [lindex [dict get $cells second devices] 0] \
+        {XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1}
+    assert_equal [spice::terminals [lindex [dict get $cells second devices] 1]] {Y A VDD VDD}
+}
+
+expect_error spice_netlist_missing {
+    spice::read_netlist $cases/absent.spice
+} {*absent.spice: no such netlist}
+
+expect_error spice_netlist_stray_continuation {
+    spice::read_netlist $cases/stray_continuation.spice
+} {*stray_continuation.spice:2: continuation with no card before it}
+
+expect_error spice_netlist_defined_twice {
+    spice::read_netlist $cases/defined_twice.spice
+} {*defined_twice.spice:6: .subckt inv defined twice}
+
+expect_error spice_netlist_defined_twice_other_case {
+    spice::read_netlist $cases/defined_twice_case.spice
+} {*defined_twice_case.spice:6: .subckt INV defined twice}
+
+expect_error spice_netlist_no_name {
+    spice::read_netlist $cases/no_name.spice
+} {*no_name.spice:1: .subckt with no name}
+
 # OSDI MODULES
 test spice_control_head {
     set lines [spice::control_head /osdi]

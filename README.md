@@ -39,7 +39,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | lib/ | Liberty at tt and ss, written by char/ |
 | verilog/ | Verilog models with specify blocks from the typical Liberty, written by char/ |
 | char/ | the characteriser |
-| spice/ | ngspice.tcl, the deck runner and the log, netlist and waveform readers that char/ and seu/ share |
+| spice/ | ngspice.tcl, the deck runner and the log, netlist and waveform readers that char/, seu/ and the node counter share |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists |
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and picture, and the figures writer |
 | signoff/ | rodup.toml, the locked rodup.limits.toml, pending |

@@ -106,6 +106,6 @@ We keep this table for the findings of the design review of the architecture (R1
      - The CI budget line for drawn checks and routing had no measurement behind it. One kit DRC run costs 1.6 to 1.9 core-min, mostly fixed, and the finished library will have about 20 row cells.
      - medium
      - The line is set from a two-core measurement of the whole CI run at build step 4.
-     - @B4@
+     - A two-core run of .ci/run on commit 892eb4c took 27.8 minutes in all, with at most 3.7 core-minutes for the drawn checks and the routed block. The CI budget note sets that line at 10 core-minutes from it, and CI prints every stage's core-minutes on each landing.
 
 No requirement of the specification was eased in answer to a finding.

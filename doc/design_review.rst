@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the architecture (R1 to R12), of a second review of the plan (S1 and S2), which was made by reading the plan with nothing simulated, of the review of the routed-block plan (B1 to B4), and for a case found by a random strike run outside the project's lists (T1). Each row gives a case that fails, its severity, the fix adopted in the plan and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), and for a case found by a random strike run outside the project's lists (T1). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ proc assert_same {actual expected} {
     assert_equal [lsort -dictionary $actual] [lsort -dictionary $expected]
 }
 
-# RODUP_PCHB4 READ BY HAND
+# RODUP_PCHB4, COUNTED BY READING EACH LINE
 # Taken from the netlist one line at a time: the ports, then each device's
 # gate for the nodes and all four terminals for the nets.
 set pchb4_nodes {

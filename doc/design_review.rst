@@ -101,7 +101,7 @@ We keep this table for the findings of the design review of the rodup architectu
      - A chain procedure with two fixed gate pitches cannot place the PCHB family. rodup_c2_1 already uses five gaps, and a diffusion between a 0.60 um plain device and a 0.15 um keeper fails Cnt.c or Gat.d at the equal-width contacted gap.
      - medium
      - The procedure takes each gap from a rule table keyed by same or different net, contacted or not, and a step in width.
-     - Not built yet in this release, listed in signoff/pending with the PCHB cells.
+     - rodup::chain in layout/template.tcl, with its own tests in tests/test_chain.tcl on each gap case, both orders of each width step, a keeper with a step on both sides, the width limits and each garbled chain. No cell of this release is drawn with it yet; signoff drc of the PCHB cells drawn with it stands in signoff/pending with those cells.
    * - B4
      - The CI budget line for drawn checks and routing had no measurement behind it. One kit DRC run costs 1.6 to 1.9 core-min, mostly fixed, and the finished library will have about 20 row cells.
      - medium

@@ -1,0 +1,369 @@
+# Magic stubs: every paint records the current box
+set painted {}
+set current {}
+proc box {args} {
+    global current
+    set current [lmap value $args {string map {um {}} $value}]
+}
+proc paint {layer} {
+    global painted current
+    lappend painted [list $layer {*}$current]
+}
+
+source layout/template.tcl
+
+set cases tests/cases/chain
+
+proc assert_equal {actual expected} {
+    if {$actual ne $expected} {
+        error "expected \"$expected\", got \"$actual\""
+    }
+}
+
+proc assert_near {actual expected} {
+    if {abs($actual - $expected) > 1e-6} {
+        error "expected $expected, got $actual"
+    }
+}
+
+proc place {text widths {row n}} {
+    set elements [rodup::chain_parse cell $row $text]
+    return [rodup::chain_place cell $row 0 $elements $widths]
+}
+
+proc gate_x {placement index} {
+    return [dict get [lindex [dict get $placement gates] $index] x1]
+}
+
+proc diffusion {placement index} {
+    return [lindex [dict get $placement diffusions] $index]
+}
+
+# Gap from the right edge of gate 0 to the left edge of gate 1
+proc gap {placement} {
+    return [expr {[gate_x $placement 1] - [dict get [lindex [dict get $placement gates] 0] x2]}]
+}
+
+proc painted_layer {layer} {
+    global painted
+    return [lmap rect $painted {expr {[lindex $rect 0] eq $layer ? [lrange $rect 1 end] : [continue]}}]
+}
+
+# GAP TABLE
+# Chains start at x = 0, so the first gate sits at Cnt.f + cut + Cnt.c = 0.34.
+test chain_gap_same_bare_flat {
+    set placement [place {VSS -A-A- Y} {0.60 0.60}]
+    assert_near [gate_x $placement 0] 0.34
+    assert_near [gap $placement] 0.18
+}
+
+test chain_gap_other_bare_flat {
+    set placement [place {VSS -A- -B- Y} {0.60 0.60}]
+    assert_near [gap $placement] 0.35
+}
+
+test chain_gap_same_bare_step {
+    set placement [place {VSS -K-K- Y} {0.60 0.15}]
+    assert_near [gap $placement] 0.30
+    assert_near [dict get [diffusion $placement 1] step_x] 0.70
+}
+
+# A narrow first device moves the chain 0.03 right, because its end cut
+# sits Gat.d + Cnt.c from the gate.
+test chain_gap_same_bare_step_narrow_first {
+    set placement [place {VSS -K-K- Y} {0.15 0.60}]
+    assert_near [gap $placement] 0.30
+    assert_near [dict get [diffusion $placement 1] step_x] 0.57
+    assert_equal [dict get [diffusion $placement 1] active] {{0.500 0.570 0.15} {0.570 0.800 0.60}}
+}
+
+test chain_gap_other_bare_step {
+    set placement [place {VSS -A- -K- Y} {0.60 0.15}]
+    assert_near [gap $placement] 0.35
+}
+
+test chain_gap_contacted_flat {
+    set placement [place {VSS -A- Y -B- VSS} {0.60 0.60}]
+    assert_near [gap $placement] 0.38
+    assert_near [dict get [diffusion $placement 1] cut] 0.58
+}
+
+test chain_gap_contacted_flat_same_net {
+    set placement [place {VSS -A- Y -A- VSS} {0.60 0.60}]
+    assert_near [gap $placement] 0.38
+    set gates [dict get $placement gates]
+    if {[dict get [lindex $gates 0] pad] == [dict get [lindex $gates 1] pad]} {
+        error "gates across a contacted diffusion share a pad"
+    }
+}
+
+test chain_gap_contacted_step {
+    set placement [place {VSS -A- Y -K- VSS} {0.60 0.15}]
+    set middle [diffusion $placement 1]
+    assert_near [gap $placement] 0.41
+    assert_near [dict get $middle cut] 0.58
+    assert_near [dict get $middle step_x] 0.81
+    assert_near [expr {[gate_x $placement 1] - [dict get $middle step_x]}] 0.07
+}
+
+test chain_gap_contacted_step_narrow_first {
+    set placement [place {VSS -K- Y -A- VSS} {0.15 0.60}]
+    set middle [diffusion $placement 1]
+    assert_near [gap $placement] 0.41
+    assert_near [dict get $middle cut] 0.64
+    assert_near [dict get $middle step_x] 0.57
+    assert_equal [dict get $middle contacted_width] 0.60
+}
+
+test chain_gap_through_flat {
+    set placement [place {VSS -A- Y^ -B- VSS} {0.60 0.60}]
+    assert_near [gap $placement] 0.55
+    assert_near [dict get [diffusion $placement 1] cut] 0.665
+}
+
+test chain_gap_through_step {
+    set placement [place {VSS -A- Y^ -K- VSS} {0.60 0.15}]
+    assert_near [gap $placement] 0.55
+    assert_near [dict get [diffusion $placement 1] step_x] 0.895
+}
+
+test chain_gap_through_step_narrow_first {
+    set placement [place {VSS -K- Y^ -A- VSS} {0.15 0.60}]
+    assert_near [gap $placement] 0.55
+    assert_near [dict get [diffusion $placement 1] cut] 0.695
+    assert_near [dict get [diffusion $placement 1] step_x] 0.625
+}
+
+test chain_gap_table_values {
+    set expected {
+        {same bare flat} 0.18 {same bare step} 0.30 {other bare flat} 0.35 {other bare step} 0.35
+        {same contacted flat} 0.38 {same contacted step} 0.41 {other contacted flat} 0.38
+        {other contacted step} 0.41 {same through flat} 0.55 {same through step} 0.55
+        {other through flat} 0.55 {other through step} 0.55
+        {same contacted both} 0.44 {other contacted both} 0.44
+        {same through both} 0.55 {other through both} 0.55
+    }
+    assert_equal [lsort [dict keys $rodup::chain_gap]] [lsort [dict keys $expected]]
+    dict for {key value} $expected {
+        assert_near [dict get $rodup::chain_gap $key] $value
+    }
+}
+
+# ENDS, BREAKS AND PADS
+test chain_ends {
+    set placement [place {VSS -A- Y} {0.60}]
+    assert_near [dict get $placement end] 0.81
+    assert_near [dict get [diffusion $placement 0] cut] 0.07
+    assert_near [dict get [diffusion $placement 1] cut] 0.58
+}
+
+test chain_through_end {
+    set placement [place {VSS^ -A- Y} {0.60}]
+    assert_near [gate_x $placement 0] 0.425
+}
+
+test chain_break {
+    set placement [place {VSS -A- Y | VSS -B- Z} {0.60 0.60}]
+    set first_end [lindex [dict get [diffusion $placement 1] active] 0 1]
+    set second_start [lindex [dict get [diffusion $placement 2] active] 0 0]
+    assert_near [expr {$second_start - $first_end}] 0.21
+}
+
+test chain_bar_pad {
+    set placement [place {VSS -Y-Y-Y- Z -A- Q} {0.15 0.15 0.15 0.60}]
+    set pads [lmap gate [dict get $placement gates] {dict get $gate pad}]
+    assert_equal [llength [lsort -unique [lrange $pads 0 2]]] 1
+    assert_near [lindex $pads 0] [expr {(0.37 + 1.12 - 0.16) / 2.0}]
+    assert_equal [dict get [lindex [dict get $placement gates] 0] bar] {0.370 1.120}
+    assert_equal [dict get [lindex [dict get $placement gates] 3] bar] {}
+}
+
+# A cut needs 0.30 um of active, so a contact between two keeper gates
+# steps out on both sides, and a keeper at a chain end widens its end.
+test chain_gap_contacted_both {
+    set placement [place {VSS -K- Y -K- VSS} {0.15 0.15}]
+    set middle [diffusion $placement 1]
+    assert_near [gap $placement] 0.44
+    assert_equal [dict get $middle contacted_width] 0.30
+    assert_equal [lindex [dict get $middle active] 1 2] 0.30
+    assert_near [expr {[lindex [dict get $middle active] 1 0] - [dict get [lindex [dict get $placement gates] 0] x2]}] 0.07
+}
+
+test chain_gap_through_both {
+    set placement [place {VSS -K- Y^ -J- VSS} {0.15 0.20}]
+    assert_near [gap $placement] 0.55
+}
+
+test chain_narrow_end {
+    set placement [place {VSS -K- Y} {0.15}]
+    assert_near [gate_x $placement 0] 0.37
+    assert_equal [dict get [diffusion $placement 0] active] {{0.000 0.300 0.30} {0.300 0.370 0.15}}
+    assert_equal [dict get [diffusion $placement 1] active] {{0.500 0.570 0.15} {0.570 0.870 0.30}}
+}
+
+test chain_end_at_contact_width {
+    set placement [place {VSS -K- Y} {0.30}]
+    assert_near [gate_x $placement 0] 0.34
+    assert_equal [dict get [diffusion $placement 0] active] {{0.000 0.340 0.30}}
+}
+
+# A narrow keeper gate between two wide devices steps on both sides, with
+# Gat.d between each step and the keeper gate.
+test chain_step_both_sides {
+    set placement [place {VSS -A- Y -K- VSS -B- Z} {0.60 0.15 0.60}]
+    set keeper [lindex [dict get $placement gates] 1]
+    set left [diffusion $placement 1]
+    set right [diffusion $placement 2]
+    assert_near [expr {[dict get $keeper x1] - [dict get $left step_x]}] 0.07
+    assert_near [expr {[dict get $right step_x] - [dict get $keeper x2]}] 0.07
+    assert_equal [lindex [dict get $left active] 1 2] 0.15
+    assert_equal [lindex [dict get $right active] 0 2] 0.15
+    assert_equal [lindex [dict get $right active] 1 2] 0.60
+}
+
+# WIDTHS
+test chain_width_limits {
+    place {VSS -A- Y} {1.20}
+    place {VSS -A- Y} {0.15}
+    place {VDD -A- Y} {1.68} p
+}
+
+expect_error chain_width_past_n_band {
+    place {VSS -A- Y} {1.205}
+} {cell n chain, word 2 "-A-": width "1.205" is outside 0.15 to 1.20 um}
+
+expect_error chain_width_past_p_band {
+    place {VDD -A- Y} {1.685} p
+} {cell p chain, word 2 "-A-": width*outside*}
+
+expect_error chain_width_under_minimum {
+    place {VSS -A- Y} {0.145}
+} {cell n chain, word 2*outside 0.15*}
+
+expect_error chain_width_count {
+    place {VSS -A- -B- Y} {0.60}
+} {cell n chain has 2 gates but 1 widths}
+
+test chain_widths_from_schematic {
+    set elements [rodup::chain_parse stack n {VSS -B- -A- Y -K- VSS -Y- Z}]
+    assert_equal [rodup::chain_widths stack n $elements $cases/stack/stack.spice] {0.60 0.60 0.15 0.74}
+    set elements [rodup::chain_parse stack p {VDD -A- Y -B- VDD}]
+    assert_equal [rodup::chain_widths stack p $elements $cases/stack/stack.spice] {1.12 1.12}
+}
+
+test chain_widths_across_break {
+    set elements [rodup::chain_parse stack n {VSS -B- -A- Y | Y -K- VSS}]
+    assert_equal [rodup::chain_widths stack n $elements $cases/stack/stack.spice] {0.60 0.60 0.15}
+}
+
+# The first pMOS with gate R0 on VDD is the staticizer, which leads nowhere.
+test chain_widths_bare_choice {
+    set elements [rodup::chain_parse rodup_pchb_1 p {VDD -R0- -R1- _rv}]
+    assert_equal [rodup::chain_widths rodup_pchb_1 p $elements $cases/rodup_pchb_1.spice] \
+        {1.12 1.12}
+}
+
+test chain_widths_c2_1 {
+    set elements [rodup::chain_parse rodup_c2_1 n {VSS -B- -A- _Y^ -Y-Y-Y- VSS -_Y- Y}]
+    assert_equal [rodup::chain_widths rodup_c2_1 n $elements cells/rodup_c2_1/rodup_c2_1.spice] \
+        {0.60 0.60 0.15 0.15 0.15 0.74}
+    set elements [rodup::chain_parse rodup_c2_1 p {VDD -B- -A- _Y^ -Y-Y- VDD -_Y- Y}]
+    assert_equal [rodup::chain_widths rodup_c2_1 p $elements cells/rodup_c2_1/rodup_c2_1.spice] \
+        {1.50 1.50 0.15 0.15 1.12}
+}
+
+# GARBLED CHAINS
+expect_error chain_unknown_net {
+    set elements [rodup::chain_parse stack n {VSS -B- -A- Q}]
+    rodup::chain_widths stack n $elements $cases/stack/stack.spice
+} {stack n chain, word 4 "Q": unknown net Q, not in the schematic}
+
+expect_error chain_unknown_gate_net {
+    set elements [rodup::chain_parse stack n {VSS -B- -C- Y}]
+    rodup::chain_widths stack n $elements $cases/stack/stack.spice
+} {stack n chain, word 3 "-C-": unknown net C*}
+
+expect_error chain_no_such_device {
+    set elements [rodup::chain_parse stack n {VSS -A- Y}]
+    rodup::chain_widths stack n $elements $cases/stack/stack.spice
+} {stack n chain, word 2 "-A-": no nmos with gate A between VSS and Y in the schematic}
+
+expect_error chain_wrong_band {
+    set elements [rodup::chain_parse stack p {VSS -B- -A- Y}]
+    rodup::chain_widths stack p $elements $cases/stack/stack.spice
+} {stack p chain, word 2 "-B-": no pmos*}
+
+expect_error chain_gate_first {
+    rodup::chain_parse stack n {-B- -A- Y}
+} {stack n chain, word 1 "-B-": the chain must start with a diffusion}
+
+expect_error chain_gate_last {
+    rodup::chain_parse stack n {VSS -B- -A-}
+} {stack n chain, word 3 "-A-": gate A has no diffusion on its right}
+
+expect_error chain_gate_after_break {
+    rodup::chain_parse stack n {VSS -B- Y | -A- Y}
+} {stack n chain, word 5 "-A-": gate A has no diffusion on its left}
+
+expect_error chain_two_diffusions {
+    rodup::chain_parse stack n {VSS -B- Y Z -A- VSS}
+} {stack n chain, word 4 "Z": two diffusions*}
+
+expect_error chain_unreadable_word {
+    rodup::chain_parse stack n {VSS -B Y}
+} {stack n chain, word 2 "-B": not a net, a gate or a break}
+
+expect_error chain_empty {
+    rodup::chain_parse stack n {  }
+} {stack n chain is empty}
+
+expect_error chain_no_schematic {
+    set elements [rodup::chain_parse stack n {VSS -A- Y}]
+    rodup::chain_widths stack n $elements $cases/missing.spice
+} {stack: no schematic*}
+
+expect_error chain_schematic_without_width {
+    set elements [rodup::chain_parse stack n {VSS -A- Y}]
+    rodup::chain_widths stack n $elements $cases/no_width.spice
+} {*XN1 has no width*}
+
+expect_error chain_schematic_other_cell {
+    set elements [rodup::chain_parse other n {VSS -A- Y}]
+    rodup::chain_widths other n $elements $cases/stack/stack.spice
+} {*holds no subcircuit other}
+
+# PAINTING AND LOOK-UPS
+test chain_paints_band {
+    set ::painted {}
+    set rodup::cells_dir $cases
+    set placement [rodup::chain stack p 1.0 {VDD -A- Y -B- VDD}]
+    assert_equal [llength [painted_layer pdiff]] 5
+    set cuts [painted_layer pdc]
+    # 1.12 um devices take three cuts, centred on the device
+    assert_equal [llength $cuts] 9
+    assert_near [lindex $cuts 0 1] [expr {(4.28 + 5.40 - 3 * 0.16 - 2 * 0.18) / 2.0}]
+    assert_equal [llength [painted_layer pc]] 2
+    assert_near [rodup::cut_x $placement VDD 1] [expr {1.0 + 0.34 + 0.13 + 0.38 + 0.13 + 0.11}]
+    assert_near [rodup::pad_x $placement B] [expr {1.0 + 0.34 + 0.13 + 0.38 + 0.065 - 0.08}]
+}
+
+test chain_short_stack {
+    lassign [rodup::chain_cuts n Y 0.60 0] y count
+    assert_equal $count 1
+    lassign [rodup::chain_cuts n Y 1.20 1] y count
+    assert_near $y [expr {1.68 - 0.07 - 0.16}]
+    lassign [rodup::chain_cuts n VSS 1.20 1] y count
+    assert_near $y 0.55
+    lassign [rodup::chain_cuts p VDD 1.50 2] y count
+    assert_near $y [expr {5.40 - 0.07 - 0.50}]
+    lassign [rodup::chain_cuts p Y 1.50 2] y count
+    assert_near $y 3.97
+}
+
+expect_error chain_lookup_past_end {
+    rodup::pad_x [place {VSS -A- Y} {0.60}] A 1
+} {cell n chain has 1 gate on A, no number 1}
+
+expect_error chain_lookup_bare {
+    rodup::cut_x [place {VSS -A- -B- Y} {0.60 0.60}] {}
+} {cell n chain: diffusion  has no cut}

@@ -19,13 +19,13 @@ What we count
 - Names compare without case, as in SPICE.
 
 The counts come from the schematic netlists in cells/, never from extraction.
-Each figure below was made by ``tclsh prs/nodes.tcl NETLIST CELL`` and copied by
-hand. For rodup_pchb4 that is::
+Each figure below is the output of ``tclsh prs/nodes.tcl NETLIST CELL``, written
+into the table. For rodup_pchb4 that is::
 
     tclsh prs/nodes.tcl cells/rodup_pchb4/rodup_pchb4.spice rodup_pchb4
 
-The unit tests compare the count of rodup_pchb4 with a second count, read from
-the netlist by eye one line at a time.
+The unit tests compare the count of rodup_pchb4 with a second count, made by
+reading the netlist one line at a time.
 
 Counts
 ------

@@ -11,10 +11,14 @@ XN2 _R1 L1 rail1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XN28 rail1 Re ready1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XN30 ready1 RN foot1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XN29 foot1 Le VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-* ~rst & ~Le & ~Re -> _R0+
+* ~rst & ~Le & ~Re -> _R0+, two stacks in parallel, because one stack of
+* three loses to the staticizer at fs (current ratio 2.2)
 XP1 _R0 Le pre0 VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XP2 pre0 Re hold0 VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XP3 hold0 rst VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
+XP26 _R0 Le pre2 VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
+XP27 pre2 Re hold2 VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
+XP28 hold2 rst VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 * ~Le & ~Re | ~RN -> _R1+
 XP4 _R1 Le pre1 VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XP5 pre1 Re VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1

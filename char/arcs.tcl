@@ -7,16 +7,16 @@ proc char::read_arcs {path} {
     set text [spice::read_file $path "no arcs file $path"]
 
     variable spec
-    set spec [dict create path $path arcs {} pins {} leakage {} liberty {} \
+    set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 window 4.0 pull 100e3]
+        settle 2.0 settle_per_pf 0 pause 0.5 window 4.0 pull 100e3]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
-    foreach command {cell inputs output outputs pairs settle window slews loads runs
-                     pull statetable function three_state arc pin leakage off_state} {
+    foreach command {cell inputs output outputs pairs settle pause window slews loads runs
+                     pull statetable function three_state sequence arc pin leakage off_state} {
         $child alias $command char::arcs_$command
     }
     set status [catch {$child invokehidden eval $text} message]
@@ -79,12 +79,23 @@ proc char::arcs_pairs {args} {
     dict set spec pairs $args
 }
 
-foreach key {settle window pull} {
+foreach key {pause window pull} {
     proc char::arcs_$key {value} [string map [list KEY $key] {
         variable spec
         arcs_number KEY $value
         dict set spec KEY $value
     }]
+}
+
+# Wait after each vector: base ns, and ns per pF of the run's load
+proc char::arcs_settle {value {per_pf 0}} {
+    variable spec
+    arcs_number settle $value
+    if {![spice::is_number $per_pf] || $per_pf < 0} {
+        error "settle per pF must be zero or a positive number, not \"$per_pf\""
+    }
+    dict set spec settle $value
+    dict set spec settle_per_pf $per_pf
 }
 
 proc char::arcs_slews {values} {
@@ -111,9 +122,31 @@ proc char::arcs_runs {count} {
     dict set spec runs $count
 }
 
-proc char::arcs_statetable {inputs node rows} {
+# Rows are written as Liberty has them: inputs : nodes now : nodes next
+proc char::arcs_statetable {inputs nodes rows} {
     variable spec
-    dict set spec liberty statetable [list $inputs $node $rows]
+    if {[llength $inputs] == 0 || [llength $nodes] == 0} {
+        error "a statetable names its inputs and at least one node"
+    }
+    foreach row $rows {
+        set fields [split $row :]
+        if {[llength $fields] != 3} {
+            error "statetable row \"$row\" is not inputs : nodes : next nodes"
+        }
+        lassign $fields now current next
+        foreach field [list $now $current $next] count [list [llength $inputs] [llength $nodes] [llength $nodes]] \
+                allowed {{L H - R F ~R ~F} {L H - X} {L H - N X}} {
+            if {[llength $field] != $count} {
+                error "statetable row \"$row\" has [llength $field] values where $count are needed"
+            }
+            foreach value $field {
+                if {$value ni $allowed} {
+                    error "statetable row \"$row\": \"$value\" is not one of $allowed"
+                }
+            }
+        }
+    }
+    dict set spec liberty statetable [list $inputs $nodes $rows]
 }
 
 proc char::arcs_output_pin {pin} {
@@ -196,6 +229,69 @@ proc char::arcs_moves_only {moved related} {
     return 0
 }
 
+# A named sequence of steps, one a line: a label (- for none) and the
+# inputs that change. Arcs measure their edges at labelled steps, and one
+# run of the whole sequence serves every arc that it names.
+proc char::arcs_sequence {name start steps} {
+    variable spec
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "\"$name\" is not a sequence name"
+    }
+    if {[dict exists $spec sequences $name]} {
+        error "sequence $name given twice"
+    }
+    set vectors [list $start]
+    set labels [list -]
+    foreach line [split $steps \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set label [lindex $line 0]
+        if {$label ne "-" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $label]} {
+            error "sequence $name: \"$label\" is not a step label"
+        }
+        if {$label ne "-" && $label in $labels} {
+            error "sequence $name: step $label given twice"
+        }
+        if {[llength $line] < 2} {
+            error "sequence $name: step $label changes no input"
+        }
+        lappend labels $label
+        lappend vectors [lrange $line 1 end]
+    }
+    if {[llength $vectors] < 2} {
+        error "sequence $name has no steps"
+    }
+    set states [arcs_vectors $vectors]
+    for {set k 1} {$k < [llength $states]} {incr k} {
+        if {[catch {arcs_edge_pins [lrange $states [expr {$k - 1}] $k]}]} {
+            error "sequence $name: step [lindex $labels $k] moves no input"
+        }
+    }
+    dict set spec sequences $name [dict create states $states labels $labels]
+}
+
+# An edge measured at a step of a sequence: {edge states name index}, where
+# states run up to the step
+proc char::arcs_step_edge {related edge name label} {
+    variable spec
+    if {![dict exists $spec sequences $name]} {
+        error "no sequence $name before the arc that names it"
+    }
+    set labels [dict get $spec sequences $name labels]
+    set index [lsearch -exact $labels $label]
+    if {$label eq "-" || $index < 0} {
+        error "sequence $name has no step $label"
+    }
+    set states [lrange [dict get $spec sequences $name states] 0 $index]
+    set moved [arcs_edge_pins [lrange $states end-1 end]]
+    if {![arcs_moves_only $moved $related]} {
+        error "step $label of $name must move $related alone or with its pair, not \"$moved\""
+    }
+    return [list $edge $states $name $index]
+}
+
 proc char::arcs_arc {related pin type sense args} {
     variable spec
     arcs_output_pin $pin
@@ -225,7 +321,18 @@ proc char::arcs_arc {related pin type sense args} {
         if {$edge ni {rise fall}} {
             error "arc $related $pin: output edge must be rise or fall, not \"$edge\""
         }
-        set sequence [arcs_vectors [lrange $line 1 end]]
+        set words [lrange $line 1 end]
+        if {[llength $words] == 2 && [string first = [lindex $words 0]] < 0} {
+            if {$type ne "combinational"} {
+                error "arc $related $pin: only a combinational arc can be measured on a sequence"
+            }
+            if {[catch {arcs_step_edge $related $edge {*}$words} entry]} {
+                error "arc $related $pin: $entry"
+            }
+            lappend edges $entry
+            continue
+        }
+        set sequence [arcs_vectors $words]
         set moved [arcs_edge_pins $sequence]
         if {![arcs_moves_only $moved $related]} {
             error "arc $related $pin: the measured edge must move $related alone or with its pair, not \"$moved\""

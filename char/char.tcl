@@ -7,6 +7,9 @@ source [file join $root char deck.tcl]
 source [file join $root char liberty.tcl]
 
 namespace eval char {
+    variable rail_band 0.02        ;# of VDD, outputs at the end of a step
+    variable quiet_current 1e-6    ;# A, VDD and VSS over the last quiet_span of a step
+    variable quiet_span 0.1e-9
     variable out build/char
     variable config signoff/rodup.toml
     variable limits signoff/rodup.limits.toml
@@ -15,12 +18,12 @@ namespace eval char {
 
 # PLAN
 # Jobs of one cell at one corner: one deck for each measured edge of each
-# arc (every table point in it), one for the input pins and one for the
-# leakage states.
+# arc and one for each named sequence (every table point in it), one for the
+# input pins and one for the leakage states.
 proc char::plan {spec corner netlist} {
     variable out
     set cell [dict get $spec cell]
-    set settle [expr {[dict get $spec settle] * 1e-9}]
+    set settle [settle_time $spec 0.001]
     set base [file join $out $cell [dict get $corner name]]
     set jobs {}
     set runs 0
@@ -29,9 +32,15 @@ proc char::plan {spec corner netlist} {
     # legal pair) share one deck
     set index 0
     set decks [dict create]
+    set sequences [dict create]
     foreach arc [dict get $spec arcs] {
         set window [expr {[dict get $arc window] * 1e-9}]
         foreach entry [dict get $arc edges] {
+            if {[llength $entry] == 4} {
+                lassign $entry edge states name step
+                dict lappend sequences $name [list $arc $edge $step]
+                continue
+            }
             lassign $entry edge sequence
             set key [list [dict get $arc type] [dict get $arc pin] $edge $sequence [dict get $arc window]]
             if {[dict exists $decks $key]} {
@@ -44,15 +53,16 @@ proc char::plan {spec corner netlist} {
             incr index
             set dir [file join $base arc$index]
             file mkdir $dir
-            set start [expr {([llength $sequence] - 1) * $settle}]
             set points {}
             set deck_runs {}
             foreach slew [dict get $spec slews] {
                 foreach load [dict get $spec loads] {
+                    set wait [settle_time $spec $load]
+                    set start [expr {([llength $sequence] - 1) * $wait}]
                     set ramp [expr {$slew * 1e-9 / 0.6}]
                     set file p[llength $points].txt
-                    lappend points [list $slew $load $file]
-                    lappend deck_runs [dict create sequence $sequence settle $settle ramp $ramp \
+                    lappend points [list $slew $load $file $start]
+                    lappend deck_runs [dict create sequence $sequence settle $wait ramp $ramp \
                         stop [expr {$start + $ramp + $window}] load [expr {$load * 1e-12}] file $file]
                 }
             }
@@ -68,10 +78,49 @@ proc char::plan {spec corner netlist} {
             set title "$cell [dict get $arc related] to [dict get $arc pin] $edge, [dict get $arc type], at [dict get $corner name]"
             write_deck [file join $dir deck.sp] $title $corner $netlist $cell $spec $deck_runs $options
             dict set decks $key [llength $jobs]
-            lappend jobs [dict create dir $dir deck deck.sp kind arc start $start points $points \
+            lappend jobs [dict create dir $dir deck deck.sp kind arc points $points \
                 served [list [list $arc $edge $sequence]]]
             incr runs [llength $deck_runs]
         }
+    }
+
+    # one deck for each named sequence; every output carries the run's load
+    dict for {name served} $sequences {
+        set states [dict get $spec sequences $name states]
+        set labels [dict get $spec sequences $name labels]
+        set measured [lsort -integer -unique [lmap item $served {lindex $item 2}]]
+
+        # the energy of a step is taken once, by the first arc in the file
+        # that the step serves, so that power tools do not add it twice
+        set owners {}
+        set measures {}
+        foreach item $served {
+            lassign $item arc edge step
+            lappend measures [list $arc $edge $step [expr {$step ni $owners}]]
+            lappend owners $step
+        }
+
+        set dir [file join $base sequence_$name]
+        file mkdir $dir
+        set points {}
+        set deck_runs {}
+        foreach slew [dict get $spec slews] {
+            foreach load [dict get $spec loads] {
+                set ramp [expr {$slew * 1e-9 / 0.6}]
+                set steps [step_times [llength $states] $measured $ramp [settle_time $spec $load] \
+                    [expr {[dict get $spec pause] * 1e-9}]]
+                set file p[llength $points].txt
+                lappend points [list $slew $load $file $steps]
+                lappend deck_runs [dict create sequence $states steps $steps \
+                    stop [lindex $steps end 2] load [expr {$load * 1e-12}] file $file]
+            }
+        }
+        write_deck [file join $dir deck.sp] "$cell sequence $name at [dict get $corner name]" \
+            $corner $netlist $cell $spec $deck_runs [dict create every_output 1]
+        lappend jobs [dict create dir $dir deck deck.sp kind steps points $points \
+            states $states labels $labels served $measures \
+            outputs [lmap output [dict get $spec outputs] {string tolower $output}]]
+        incr runs [llength $deck_runs]
     }
 
     set dir [file join $base pins]
@@ -167,10 +216,9 @@ proc char::measure_arc {job arc edge sequence corner} {
     set related [dict get $arc related]
     set input_sense [expr {[dict get [lindex $sequence end] $related] ? "rise" : "fall"}]
     set output v([string tolower [dict get $arc pin]])
-    set start [dict get $job start]
     set results {}
     foreach point [dict get $job points] {
-        lassign $point slew load file
+        lassign $point slew load file start
         if {[catch {measure_arc_point $job $arc $edge $related $input_sense $output $start $vdd $slew $load $file} row]} {
             error "$file (slew $slew ns, load $load pF): $row"
         }
@@ -207,6 +255,132 @@ proc char::measure_arc_point {job arc edge related input_sense output start vdd 
         set energy [expr {$energy * 1e12}]
     }
     return [list $slew $load [expr {$delay * 1e9}] [expr {$transition * 1e9}] $energy]
+}
+
+# SEQUENCE RUNS
+# A step is settled when every output ends it within rail_band of a rail,
+# having crossed mid-rail at most once, and the VDD and VSS currents stay
+# below quiet_current over its last quiet_span. A settle or pause too short
+# for the cell fails here instead of cutting an edge or its energy short.
+proc char::check_settled {waves outputs vdd slots} {
+    variable rail_band
+    variable quiet_current
+    variable quiet_span
+    set times [spice::column $waves time]
+    set crossings [dict create]
+    foreach name $outputs {
+        dict set crossings $name [lmap crossing [spice::crossings $times [spice::column $waves v($name)] [expr {0.5 * $vdd}]] {
+            lindex $crossing 0
+        }]
+    }
+    foreach slot $slots {
+        lassign $slot label start end
+        foreach name $outputs {
+            set value [spice::value_at $times [spice::column $waves v($name)] $end]
+            if {min(abs($value), abs($vdd - $value)) > $rail_band * $vdd} {
+                error [format "step %s: %s is at %.3f V when the step ends, not within %g %% of a rail" \
+                    $label $name $value [expr {100 * $rail_band}]]
+            }
+            set count 0
+            foreach time [dict get $crossings $name] {
+                if {$time > $start && $time <= $end} {
+                    incr count
+                }
+            }
+            if {$count > 1} {
+                error "step $label: $name crosses mid-rail $count times"
+            }
+        }
+        foreach supply {vvdd vvss} {
+            set current [spice::column $waves i($supply)]
+            set peak [expr {abs([spice::value_at $times $current [expr {$end - $quiet_span}]])}]
+            foreach time $times value $current {
+                if {$time > $end - $quiet_span && $time <= $end} {
+                    set peak [expr {max($peak, abs($value))}]
+                }
+            }
+            if {$peak >= $quiet_current} {
+                error [format "step %s: %s still carries %.3g A when the step ends, not below %g A" \
+                    $label $supply $peak $quiet_current]
+            }
+        }
+    }
+}
+
+proc char::measure_steps {job corner} {
+    set vdd [dict get $corner vdd]
+    set served [dict get $job served]
+    set tables [lrepeat [llength $served] {}]
+    foreach point [dict get $job points] {
+        lassign $point slew load file steps
+        if {[catch {measure_steps_point $job $vdd $load $file $steps} rows]} {
+            error "$file (slew $slew ns, load $load pF): $rows"
+        }
+        set index 0
+        foreach row $rows {
+            lset tables $index end+1 [list $slew $load {*}$row]
+            incr index
+        }
+    }
+    set results {}
+    foreach measure $served table $tables {
+        lassign $measure arc edge
+        lappend results [list [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] \
+            [dict get $arc sense] $edge] $table]
+    }
+    return $results
+}
+
+# Delay, transition and energy (or "" where another arc takes the step's
+# energy) of every measure that the job serves, at one table point
+proc char::measure_steps_point {job vdd load file steps} {
+    variable quiet_span
+    set waves [spice::read_waves [file join [dict get $job dir] $file]]
+    set times [spice::column $waves time]
+    set states [dict get $job states]
+    set labels [dict get $job labels]
+    set outputs [dict get $job outputs]
+
+    # unlabelled steps are named by their number
+    set slots [list [list start 0 [lindex $steps 0 0]]]
+    set number 1
+    foreach step $steps {
+        set label [lindex $labels $number]
+        lappend slots [list [expr {$label eq "-" ? $number : $label}] [lindex $step 0] [lindex $step 2]]
+        incr number
+    }
+    check_settled $waves $outputs $vdd $slots
+
+    set rows {}
+    foreach measure [dict get $job served] {
+        lassign $measure arc edge index energy_taken
+        lassign [lindex $steps [expr {$index - 1}]] start ramp end
+        set related [dict get $arc related]
+        set pin [string tolower [dict get $arc pin]]
+        set input_sense [expr {[dict get [lindex $states $index] $related] ? "rise" : "fall"}]
+        set in [spice::column $waves [input_vector $related]]
+        set out [spice::column $waves v($pin)]
+        set final [spice::value_at $times $out $end]
+        if {($edge eq "rise") != ($final > 0.5 * $vdd)} {
+            error "step [lindex $labels $index]: [dict get $arc pin] does not $edge"
+        }
+        set delay [char::delay $times $in $input_sense $out $edge $vdd $start]
+        set transition [slew $times $out $edge $vdd $start]
+        set energy ""
+        if {$energy_taken} {
+            set quiet [expr {[supply_energy $waves $vdd [expr {$start - $quiet_span}] $start] / $quiet_span}]
+            set energy [expr {[supply_energy $waves $vdd $start $end] - $quiet * ($end - $start)}]
+            foreach name $outputs {
+                set column [spice::column $waves v($name)]
+                if {[spice::value_at $times $column $start] < 0.5 * $vdd && [spice::value_at $times $column $end] > 0.5 * $vdd} {
+                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                }
+            }
+            set energy [expr {$energy * 1e12}]
+        }
+        lappend rows [list [expr {$delay * 1e9}] [expr {$transition * 1e9}] $energy]
+    }
+    return $rows
 }
 
 proc char::measure_pins {job corner} {
@@ -258,7 +432,14 @@ proc char::worst_tables {tables} {
         set delay [spice::greatest [lmap row $rows {lindex $row 2}]]
         set transition [spice::greatest [lmap row $rows {lindex $row 3}]]
         set energies [lmap row $rows {lindex $row 4}]
-        set energy [expr {[lindex $energies 0] eq "" ? "" : [spice::greatest $energies]}]
+        set taken [lsearch -all -not -exact $energies ""]
+        if {[llength $taken] == 0} {
+            set energy ""
+        } elseif {[llength $taken] < [llength $energies]} {
+            error "energy at slew $slew ns, load $load pF is taken in some side states and not in others"
+        } else {
+            set energy [spice::greatest $energies]
+        }
         lappend result [list $slew $load $delay $transition $energy]
     }
     return $result
@@ -314,6 +495,9 @@ proc char::collect_job {job spec corner} {
         }
         output {
             return [list output [measure_output $job $corner]]
+        }
+        steps {
+            return [list arc [measure_steps $job $corner]]
         }
     }
 }

@@ -108,6 +108,52 @@ proc char::pwl_points {sequence name vdd settle ramp {ramp_from ""}} {
     return $points
 }
 
+# Step times of one run through a named sequence, as {start edge end} for
+# each vector after the first. A step that an arc measures moves with the
+# full ramp and then waits settle; any other moves with the fast edge and
+# waits pause. The run opens with a pause. Step ends fall on whole
+# picoseconds, so that the deck's stop time is exactly the last of them.
+proc char::step_times {count measured ramp settle pause} {
+    variable fast_edge
+    set time [expr {ceil($pause * 1e12) / 1e12}]
+    set steps {}
+    for {set k 1} {$k < $count} {incr k} {
+        if {$k in $measured} {
+            set edge $ramp
+            set wait $settle
+        } else {
+            set edge $fast_edge
+            set wait $pause
+        }
+        set end [expr {ceil(($time + $edge + $wait) * 1e12) / 1e12}]
+        lappend steps [list $time $edge $end]
+        set time $end
+    }
+    return $steps
+}
+
+proc char::pwl_steps {sequence name vdd steps} {
+    if {[llength $steps] != [llength $sequence] - 1} {
+        error "[llength $steps] step times for [llength $sequence] vectors"
+    }
+    set value [dict get [lindex $sequence 0] $name]
+    set points [list 0 [expr {$value * $vdd}]]
+    foreach vector [lrange $sequence 1 end] step $steps {
+        lassign $step start edge
+        set next [dict get $vector $name]
+        if {$next != $value} {
+            lappend points $start [expr {$value * $vdd}] [expr {$start + $edge}] [expr {$next * $vdd}]
+            set value $next
+        }
+    }
+    return $points
+}
+
+# Settle in seconds for a load in pF
+proc char::settle_time {spec load} {
+    return [expr {([dict get $spec settle] + [dict get $spec settle_per_pf] * $load) * 1e-9}]
+}
+
 proc char::format_points {points} {
     set words {}
     foreach value $points {
@@ -128,12 +174,21 @@ proc char::run_ramp_from {run} {
     return [expr {[dict exists $run ramp_from] ? [dict get $run ramp_from] : ""}]
 }
 
+proc char::run_points {run name vdd} {
+    if {[dict exists $run steps]} {
+        return [pwl_steps [dict get $run sequence] $name $vdd [dict get $run steps]]
+    }
+    return [pwl_points [dict get $run sequence] $name $vdd [dict get $run settle] [dict get $run ramp] [run_ramp_from $run]]
+}
+
 # One deck, many runs. Each run is a dict of: sequence, settle, ramp, stop,
-# load, file (and ramp_from). The sources are set for every run with alter.
-# Options: pull {ohms rail} puts a resistor from the output to a rail; hold
-# {rail release} holds the output at a rail through 1 mS until release;
+# load, file (and ramp_from), or of sequence, steps, stop, load and file for
+# a run through a named sequence. The sources are set for every run with
+# alter. Options: pull {ohms rail} puts a resistor from the output to a rail;
+# hold {rail release} holds the output at a rail through 1 mS until release;
 # drive {rise fall} drives the output from a source instead of a load;
-# load names the output that these apply to (the first by default).
+# load names the output that these apply to (the first by default);
+# every_output loads each output with the run's load.
 proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
     set vdd [dict get $corner vdd]
     set ports [subckt_ports $netlist $cell]
@@ -143,11 +198,11 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
         set output [string tolower [dict get $options load]]
     }
     set inputs [dict get $spec inputs]
-    set probes [lmap name $outputs {string cat v( $name )}]
+    set probes [lmap name $outputs {spice::voltage_probe $name}]
     foreach name $inputs {
-        lappend probes v([string tolower $name])
+        lappend probes [spice::voltage_probe $name]
     }
-    lappend probes i(vvdd)
+    lappend probes i(vvdd) i(vvss)
     foreach name $inputs {
         lappend probes i(v[string tolower $name])
     }
@@ -157,10 +212,15 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
     lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
     set first [lindex $runs 0]
     foreach name $inputs {
-        set points [pwl_points [dict get $first sequence] $name $vdd [dict get $first settle] [dict get $first ramp] [run_ramp_from $first]]
+        set points [run_points $first $name $vdd]
         lappend lines "v[string tolower $name] [string tolower $name] 0 pwl([format_points $points])"
     }
-    if {[dict exists $options drive]} {
+    set every [expr {[dict exists $options every_output] && [dict get $options every_output]}]
+    if {$every} {
+        foreach name $outputs {
+            lappend lines "cload_$name $name 0 [dict get $first load]"
+        }
+    } elseif {[dict exists $options drive]} {
         lassign [dict get $options drive] rise fall
         set edge 50e-12
         set points [list 0 0 $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0]
@@ -183,10 +243,14 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
     lappend lines {*}[spice::control_head [spice::osdi_folder [kit_folder]]] "set wr_singlescale" "set wr_vecnames"
     foreach run $runs {
         foreach name $inputs {
-            set points [pwl_points [dict get $run sequence] $name $vdd [dict get $run settle] [dict get $run ramp] [run_ramp_from $run]]
+            set points [run_points $run $name $vdd]
             lappend lines "alter @v[string tolower $name]\[pwl\] = \[ [format_points $points] \]"
         }
-        if {![dict exists $options drive]} {
+        if {$every} {
+            foreach name $outputs {
+                lappend lines "alter cload_$name = [dict get $run load]"
+            }
+        } elseif {![dict exists $options drive]} {
             lappend lines "alter cload = [dict get $run load]"
         }
         lappend lines "tran 10p [format %.9g [dict get $run stop]] 0 10p"

@@ -150,8 +150,8 @@ proc char::cell_text {cell spec result} {
         append text "    leakage_power () {\n      when : \"$when\";\n      value : [number $power];\n      related_pg_pin : VDD;\n    }\n"
     }
     if {[dict exists $liberty statetable]} {
-        lassign [dict get $liberty statetable] inputs node rows
-        append text "    statetable (\"$inputs\", \"$node\") {\n"
+        lassign [dict get $liberty statetable] inputs nodes rows
+        append text "    statetable (\"$inputs\", \"$nodes\") {\n"
         append text "      table : \"[join $rows ", \\\n               "]\";\n"
         append text "    }\n"
     }
@@ -210,7 +210,17 @@ proc char::output_text {cell output spec result} {
     append text "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
     append text "      max_capacitance : [number [lindex $loads end]];\n"
     if {[dict exists $liberty statetable]} {
-        set node [lindex [dict get $liberty statetable] 1]
+        set nodes [lindex [dict get $liberty statetable] 1]
+        if {[llength $nodes] == 1} {
+            set node $nodes
+        } elseif {![dict exists $liberty function $output]} {
+            error "$cell gives no function for $output among the statetable's nodes $nodes"
+        } else {
+            set node [dict get $liberty function $output]
+            if {$node ni $nodes} {
+                error "$cell: the function of $output must be one of the statetable's nodes $nodes, not \"$node\""
+            }
+        }
         append text "      function : \"$node\";\n      internal_node : \"$node\";\n"
     } elseif {[dict exists $liberty function $output]} {
         append text "      function : \"[dict get $liberty function $output]\";\n"
@@ -248,7 +258,12 @@ proc char::output_text {cell output spec result} {
             lassign $entry edge table
             append text [table_text 8 cell_$edge delay_template $table 2 $slews $loads]
             append text [table_text 8 ${edge}_transition delay_template $table 3 $slews $loads]
-            if {$type ne "three_state_disable"} {
+            set energies [lmap row $table {lindex $row 4}]
+            if {$type eq "three_state_disable" || [lsearch -exact $energies ""] >= 0} {
+                if {[lsearch -all -not -exact $energies ""] ne ""} {
+                    error "$cell: $related to $output $edge has energy at some table points and not at others"
+                }
+            } else {
                 dict set energy $related $edge $table
             }
         }
@@ -307,6 +322,10 @@ proc char::write_specify {path source spec result liberty_name} {
                 set off_low [dict get $arcs three_state_disable rise]
                 set off_high [dict get $arcs three_state_disable fall]
                 lappend lines "        ($related => $pin) = ($rise, $fall, $off_low, $rise, $off_high, $fall);"
+            } elseif {[dict size [dict get $arcs combinational]] == 1} {
+                # an arc with one edge, such as an input that only ever
+                # raises the output, has one delay for every transition
+                lappend lines "        ($related => $pin) = [dict values [dict get $arcs combinational]];"
             } else {
                 set rise [dict get $arcs combinational rise]
                 set fall [dict get $arcs combinational fall]

@@ -1,6 +1,6 @@
 namespace eval spice {
     variable osdi_modules {mosvar psp103 psp103_nqs r3_cmc}
-    variable log_pattern {(?i)^\s*error|fatal|checkvalid|timestep too small|aborted|interrupted|could not find|unknown subckt|no such vector}
+    variable log_pattern {(?i)^\s*error|fatal|checkvalid|timestep too small|aborted|interrupted|could not find|unknown subckt|no such vector|syntax error}
 }
 
 # NUMBERS
@@ -62,6 +62,14 @@ proc spice::control_head {osdi} {
         lappend lines "pre_osdi [file join $osdi $module.osdi]"
     }
     return $lines
+}
+
+# PROBES
+# The control language takes some bare names for operators (le, gt, and, or,
+# and so on), so a port named Le makes v(le) a syntax error. A quoted name is
+# always a node, and wrdata still heads its column v(le).
+proc spice::voltage_probe {node} {
+    return "v(\"[string tolower $node]\")"
 }
 
 # FILES

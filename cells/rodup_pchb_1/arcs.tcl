@@ -1,0 +1,137 @@
+cell rodup_pchb_1
+inputs L0 L1 Re RN
+outputs R0 R1 Le
+
+# 25 points of the handshake sequence, 4 pins of 5 slews and 4 leakage
+# states a corner
+runs 49
+settle 1.4 26
+pause 0.7
+
+# R0, R1 and Le as the production rules give them, for every input and state
+statetable {L0 L1 Re RN} {IQ0 IQ1 IQE} {
+    {- - - L : - - - : L L H}
+    {H H H H : - H H : H H L}
+    {H H H H : H - H : H H L}
+    {H H H H : L L H : H H N}
+    {H L H H : - H H : H N L}
+    {H L H H : H - H : H N L}
+    {H L H H : L L H : H N N}
+    {L L L - : L L L : L L H}
+    {H - L H : H - L : L L L}
+    {- H L H : - H L : L L L}
+    {H - L H : - H L : L L L}
+    {- H L H : H - L : L L L}
+    {- H L H : L L L : L L N}
+    {L L L H : H - L : L L N}
+    {L L L H : - H L : L L N}
+    {H - L H : L L L : L L N}
+    {L H H H : - H H : N H L}
+    {L H H H : H - H : N H L}
+    {L H H H : L L H : N H N}
+    {L L - H : L L H : N N H}
+    {L L H H : L L - : N N H}
+    {- H H H : H - L : N N L}
+    {- H L H : H - H : N N L}
+    {H - H H : - H L : N N L}
+    {H - L H : - H H : N N L}
+    {- H H H : - H L : N N L}
+    {H - L H : H - H : N N L}
+    {- H L H : - H H : N N L}
+    {H - H H : H - L : N N L}
+    {L L H H : - H - : N N N}
+    {L L - H : H - H : N N N}
+    {- H H H : L L L : N N N}
+    {- H L H : L L H : N N N}
+    {L L H H : H - - : N N N}
+    {L L - H : - H H : N N N}
+    {H - L H : L L H : N N N}
+    {H - H H : L L L : N N N}
+}
+function R0 IQ0
+function R1 IQ1
+function Le IQE
+
+# Every arc is measured on one run through this sequence, which passes each
+# edge once or in two side states. A step that nothing measures only sets up
+# the next one.
+sequence handshake {L0=1 L1=0 Re=1 RN=0} {
+    release_0           RN=1
+    precharge_0_early   Re=0
+    neutral_0           L0=0
+    -                   Re=1
+    token_1             L1=1
+    -                   L1=0
+    precharge_1         Re=0
+    -                   L0=1
+    enable_0            Re=1
+    -                   L0=0
+    precharge_0         Re=0
+    -                   L1=1
+    enable_1            Re=1
+    reset_1             RN=0
+    release_1           RN=1
+    precharge_1_early   Re=0
+    neutral_1           L1=0
+    -                   Re=1
+    token_0             L0=1
+    reset_0             RN=0
+}
+
+# The energy of a step goes to the first arc below that measures it, so the
+# R0 and R1 arcs carry it wherever Le moves after them.
+arc L0 R0 combinational positive_unate {
+    rise handshake token_0
+}
+arc Re R0 combinational positive_unate {
+    rise handshake enable_0
+    fall handshake precharge_0_early
+    fall handshake precharge_0
+}
+arc RN R0 combinational positive_unate {
+    rise handshake release_0
+    fall handshake reset_0
+}
+arc L1 R1 combinational positive_unate {
+    rise handshake token_1
+}
+arc Re R1 combinational positive_unate {
+    rise handshake enable_1
+    fall handshake precharge_1_early
+    fall handshake precharge_1
+}
+arc RN R1 combinational positive_unate {
+    rise handshake release_1
+    fall handshake reset_1
+}
+arc L0 Le combinational negative_unate {
+    fall handshake token_0
+    rise handshake neutral_0
+}
+arc L1 Le combinational negative_unate {
+    fall handshake token_1
+    rise handshake neutral_1
+}
+arc Re Le combinational negative_unate {
+    fall handshake enable_0
+    fall handshake enable_1
+    rise handshake precharge_1
+    rise handshake precharge_0
+}
+arc RN Le combinational negative_unate {
+    fall handshake release_0
+    fall handshake release_1
+    rise handshake reset_1
+    rise handshake reset_0
+}
+
+# inputs toggle with every output held: Re low keeps a valid L from passing
+pin L0 {L0=0 L1=0 Re=0 RN=0} {RN=1}
+pin L1 {L0=0 L1=0 Re=0 RN=0} {RN=1}
+pin Re {L0=0 L1=0 Re=0 RN=0} {RN=1}
+pin RN {L0=0 L1=0 Re=1 RN=0}
+
+leakage {!L0 & !L1 & Re & RN & Le & !R0 & !R1} {L0=0 L1=0 Re=1 RN=0} {RN=1}
+leakage {L0 & !L1 & Re & RN & !Le & R0 & !R1} {L0=1 L1=0 Re=1 RN=0} {RN=1}
+leakage {!L0 & L1 & Re & RN & !Le & !R0 & R1} {L0=0 L1=1 Re=1 RN=0} {RN=1}
+leakage {!L0 & !L1 & Re & !RN & Le & !R0 & !R1} {L0=0 L1=0 Re=1 RN=0}

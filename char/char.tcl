@@ -124,7 +124,6 @@ proc char::plan {spec corner netlist} {
     }
 
     set dir [file join $base pins]
-    file mkdir $dir
     set deck_runs {}
     set points {}
     foreach pin [dict get $spec pins] {
@@ -142,9 +141,12 @@ proc char::plan {spec corner netlist} {
                 ramp_from [llength $sequence] stop [expr {$first + 2 * $settle}] load 1e-15 file $file]
         }
     }
-    write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-    lappend jobs [dict create dir $dir deck deck.sp kind pins points $points]
-    incr runs [llength $deck_runs]
+    if {[llength $deck_runs]} {
+        file mkdir $dir
+        write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
+        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points]
+        incr runs [llength $deck_runs]
+    }
 
     if {[dict exists $spec off_state]} {
         set dir [file join $base output]
@@ -162,7 +164,6 @@ proc char::plan {spec corner netlist} {
     }
 
     set dir [file join $base leakage]
-    file mkdir $dir
     set deck_runs {}
     set points {}
     foreach state [dict get $spec leakage] {
@@ -173,9 +174,12 @@ proc char::plan {spec corner netlist} {
         lappend deck_runs [dict create sequence [concat $sequence [list [lindex $sequence end]]] \
             settle $settle ramp 50e-12 stop $stop load 1e-15 file $file]
     }
-    write_deck [file join $dir deck.sp] "$cell leakage at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-    lappend jobs [dict create dir $dir deck deck.sp kind leakage points $points]
-    incr runs [llength $deck_runs]
+    if {[llength $deck_runs]} {
+        file mkdir $dir
+        write_deck [file join $dir deck.sp] "$cell leakage at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
+        lappend jobs [dict create dir $dir deck deck.sp kind leakage points $points]
+        incr runs [llength $deck_runs]
+    }
 
     if {$runs != [dict get $spec runs]} {
         error "$cell plans $runs runs a corner, but its arcs file states [dict get $spec runs]"

@@ -115,7 +115,7 @@ proc char::pwl_points {sequence name vdd settle ramp {ramp_from ""}} {
 # picoseconds, so that the deck's stop time is exactly the last of them.
 proc char::step_times {count measured ramp settle pause} {
     variable fast_edge
-    set time [expr {ceil($pause * 1e12) / 1e12}]
+    set time [expr {ceil($pause * 1e12 - 1e-6) / 1e12}]
     set steps {}
     for {set k 1} {$k < $count} {incr k} {
         if {$k in $measured} {
@@ -125,7 +125,7 @@ proc char::step_times {count measured ramp settle pause} {
             set edge $fast_edge
             set wait $pause
         }
-        set end [expr {ceil(($time + $edge + $wait) * 1e12) / 1e12}]
+        set end [expr {ceil(($time + $edge + $wait) * 1e12 - 1e-6) / 1e12}]
         lappend steps [list $time $edge $end]
         set time $end
     }

@@ -258,13 +258,14 @@ proc char::output_text {cell output spec result} {
             lassign $entry edge table
             append text [table_text 8 cell_$edge delay_template $table 2 $slews $loads]
             append text [table_text 8 ${edge}_transition delay_template $table 3 $slews $loads]
-            set energies [lmap row $table {lindex $row 4}]
-            if {$type eq "three_state_disable" || [lsearch -exact $energies ""] >= 0} {
-                if {[lsearch -all -not -exact $energies ""] ne ""} {
+            if {$type ne "three_state_disable"} {
+                set energies [lmap row $table {lindex $row 4}]
+                set taken [llength [lsearch -all -not -exact $energies ""]]
+                if {$taken == [llength $energies]} {
+                    dict set energy $related $edge $table
+                } elseif {$taken > 0} {
                     error "$cell: $related to $output $edge has energy at some table points and not at others"
                 }
-            } else {
-                dict set energy $related $edge $table
             }
         }
         append text "      }\n"

@@ -137,21 +137,21 @@ expect_error char_source_power_missing_input {
 test char_arc_combinational {
     set arc [dict create related A pin Y type combinational sense positive_unate window 4]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
-        start 2e-9 points {{0.01 0.001 arc_rise.txt}}]
+        points {{0.01 0.001 arc_rise.txt 2e-9}}]
     assert_rows [char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt] {{0.01 0.001 0.25 0.12 0.00096}} 1e-9
 }
 
 test char_arc_disable {
     set arc [dict create related A pin Y type three_state_disable sense non_unate window 30]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 1 B 1} {A 0 B 1}} \
-        start 2e-9 points {{0.01 0.001 arc_disable.txt}}]
+        points {{0.01 0.001 arc_disable.txt 2e-9}}]
     assert_rows [char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt] {{0.01 0.001 0.25 0.6 {}}} 1e-9
 }
 
 expect_error char_arc_missing_wave {
     set arc [dict create related A pin Y type combinational sense positive_unate window 4]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
-        start 2e-9 points {{0.01 0.001 arc_rise.txt} {0.05 0.001 absent.txt}}]
+        points {{0.01 0.001 arc_rise.txt 2e-9} {0.05 0.001 absent.txt 2e-9}}]
     char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt
 } {*absent.txt (slew 0.05 ns, load 0.001 pF): no waveform file*}
 
@@ -622,6 +622,478 @@ proc deck_runs {jobs} {
     return $count
 }
 
+# SETTLE AND PAUSE
+# A copy of a case file with one change, read as an arcs file
+proc arcs_variant {source name args} {
+    global work
+    set text [read_text $source]
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "no \"$from\" in $source"
+        }
+    }
+    set text [string map $args $text]
+    file mkdir $work/variants
+    write_text $work/variants/$name.tcl $text
+    return [char::read_arcs $work/variants/$name.tcl]
+}
+
+test char_settle_per_load {
+    set spec [char::read_arcs $cases/sequence.tcl]
+    assert_near [char::settle_time $spec 0.001] 1.01e-9 1e-12
+    assert_near [char::settle_time $spec 0.1] 2.0e-9 1e-12
+    assert_equal [dict get $spec pause] 0.5
+}
+
+test char_settle_flat {
+    set spec [char::read_arcs cells/rodup_c2_1/arcs.tcl]
+    assert_equal [dict get $spec settle_per_pf] 0
+    assert_near [char::settle_time $spec 0.1] 2.0e-9 1e-12
+}
+
+expect_error char_settle_negative_slope {
+    arcs_variant $cases/sequence.tcl negative_slope "settle 1 10" "settle 1 -10"
+} {*settle per pF must be zero or a positive number, not "-10"*}
+
+expect_error char_settle_garbled_slope {
+    arcs_variant $cases/sequence.tcl garbled_slope "settle 1 10" "settle 1 fast"
+} {*settle per pF must be zero or a positive number, not "fast"*}
+
+expect_error char_pause_zero {
+    arcs_variant $cases/sequence.tcl pause_zero "pause 0.5" "pause 0"
+} {*pause must be a positive number, not "0"*}
+
+# SEQUENCES
+test char_sequence_read {
+    set spec [char::read_arcs $cases/sequence.tcl]
+    assert_equal [dict get $spec sequences cycle labels] {- up - down -}
+    assert_equal [lindex [dict get $spec sequences cycle states] 3] {A 0 B 1}
+    set edges [dict get [lindex [dict get $spec arcs] 0] edges]
+    assert_equal [lmap edge $edges {lindex $edge 0}] {rise fall}
+    assert_equal [lmap edge $edges {lrange $edge 2 3}] {{cycle 1} {cycle 3}}
+    assert_equal [lindex $edges 1 1] {{A 0 B 0} {A 1 B 0} {A 1 B 1} {A 0 B 1}}
+}
+
+expect_error char_sequence_unknown_step {
+    arcs_variant $cases/sequence.tcl unknown_step "rise cycle up" "rise cycle upward"
+} {*arc A Y: sequence cycle has no step upward*}
+
+expect_error char_sequence_unlabelled_step {
+    arcs_variant $cases/sequence.tcl unlabelled_step "rise cycle up" "rise cycle -"
+} {*arc A Y: sequence cycle has no step -*}
+
+expect_error char_sequence_unknown_name {
+    arcs_variant $cases/sequence.tcl unknown_name "rise cycle up" "rise loop up"
+} {*arc A Y: no sequence loop before the arc that names it*}
+
+expect_error char_sequence_two_inputs {
+    arcs_variant $cases/sequence.tcl two_inputs "up      A=1" "up      A=1 B=1" \
+        "-       B=1" "-       B=0" "-       B=0" "-       B=1"
+} {*arc A Y: step up of cycle must move A alone or with its pair, not "A B"*}
+
+expect_error char_sequence_other_input {
+    arcs_variant $cases/sequence.tcl other_input "    -       B=1" "    both    B=1" \
+        "rise cycle down" "rise cycle both"
+} {*arc A Z: step both of cycle must move A alone or with its pair, not "B"*}
+
+expect_error char_sequence_still_step {
+    arcs_variant $cases/sequence.tcl still_step "down    A=0" "down    A=1"
+} {*sequence cycle: step down moves no input*}
+
+expect_error char_sequence_label_twice {
+    arcs_variant $cases/sequence.tcl label_twice "down    A=0" "up      A=0"
+} {*sequence cycle: step up given twice*}
+
+expect_error char_sequence_twice {
+    arcs_variant $cases/sequence.tcl twice "arc A Y" "sequence cycle {A=0 B=0} {\n    again A=1\n}\narc A Y"
+} {*sequence cycle given twice*}
+
+expect_error char_sequence_three_state {
+    arcs_variant $cases/sequence.tcl three_state "arc A Y combinational" "arc A Y three_state_enable"
+} {*arc A Y: only a combinational arc can be measured on a sequence*}
+
+expect_error char_sequence_unknown_input {
+    arcs_variant $cases/sequence.tcl unknown_input "up      A=1" "up      C=1"
+} {*C is not an input*}
+
+expect_error char_sequence_no_steps {
+    arcs_variant $cases/sequence.tcl no_steps "    up      A=1\n    -       B=1\n    down    A=0\n    -       B=0\n" ""
+} {*sequence cycle has no steps*}
+
+# STATETABLE ROWS
+expect_error char_statetable_short_row {
+    arcs_variant cells/rodup_c2_1/arcs.tcl short_row "{L L : - : L}" "{L : - : L}"
+} {*statetable row "L : - : L" has 1 values where 2 are needed*}
+
+expect_error char_statetable_bad_symbol {
+    arcs_variant cells/rodup_c2_1/arcs.tcl bad_symbol "{L L : - : L}" "{L Q : - : L}"
+} {*"Q" is not one of L H - R F ~R ~F*}
+
+expect_error char_statetable_no_colons {
+    arcs_variant cells/rodup_c2_1/arcs.tcl no_colons "{L L : - : L}" "{L L - L}"
+} {*statetable row "L L - L" is not inputs : nodes : next nodes*}
+
+expect_error char_statetable_next_too_long {
+    arcs_variant cells/rodup_c2_1/arcs.tcl next_too_long "{L L : - : L}" "{L L : - : L L}"
+} {*has 2 values where 1 are needed*}
+
+# Next state of R0, R1 and Le after the production rules, for a buffer that
+# resets to the given levels
+proc pchb_next {reset L0 L1 Re RN R0 R1 Le} {
+    if {!$RN} {
+        return $reset
+    }
+    set next {}
+    foreach L [list $L0 $L1] R [list $R0 $R1] {
+        if {$Le && $Re && $L} {
+            lappend next H
+        } elseif {!$Le && !$Re} {
+            lappend next L
+        } else {
+            lappend next [expr {$R ? "H" : "L"}]
+        }
+    }
+    if {($L0 || $L1) && ($R0 || $R1)} {
+        lappend next L
+    } elseif {!$L0 && !$L1 && !$R0 && !$R1} {
+        lappend next H
+    } else {
+        lappend next [expr {$Le ? "H" : "L"}]
+    }
+    return $next
+}
+
+# Every input and state must match a row, and every row that matches must
+# give the rules' next state
+proc check_pchb_statetable {path reset} {
+    set spec [char::read_arcs $path]
+    lassign [dict get $spec liberty statetable] inputs nodes rows
+    assert_equal $inputs {L0 L1 Re RN}
+    assert_equal $nodes {IQ0 IQ1 IQE}
+    set parsed [lmap row $rows {lmap field [split $row :] {string trim $field}}]
+    for {set code 0} {$code < 128} {incr code} {
+        set bits [lmap shift {6 5 4 3 2 1 0} {expr {($code >> $shift) & 1}}]
+        set levels [lmap bit $bits {expr {$bit ? "H" : "L"}}]
+        set wanted [pchb_next $reset {*}$bits]
+        set matched 0
+        foreach row $parsed {
+            set pattern [concat [lindex $row 0] [lindex $row 1]]
+            set hit 1
+            foreach symbol $pattern level $levels {
+                if {$symbol ne "-" && $symbol ne $level} {
+                    set hit 0
+                    break
+                }
+            }
+            if {!$hit} {
+                continue
+            }
+            incr matched
+            set next [lmap symbol [lindex $row 2] now [lrange $levels 4 6] {
+                expr {$symbol eq "N" ? $now : $symbol}
+            }]
+            if {$next ne $wanted} {
+                error "inputs and state $levels: row \"[join $row { : }]\" gives $next, the rules $wanted"
+            }
+        }
+        if {$matched == 0} {
+            error "no row for inputs and state $levels"
+        }
+    }
+}
+
+test char_statetable_pchb {
+    check_pchb_statetable cells/rodup_pchb_1/arcs.tcl {L L H}
+}
+
+test char_statetable_pchbt {
+    check_pchb_statetable cells/rodup_pchbt_1/arcs.tcl {H L L}
+}
+
+expect_error char_statetable_pchb_wrong_reset {
+    check_pchb_statetable cells/rodup_pchb_1/arcs.tcl {H L L}
+} {*gives L L H, the rules H L L*}
+
+# STEP TIMES
+test char_step_times {
+    set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10]
+    assert_rows $steps {{0.5e-9 1e-10 2.6e-9} {2.6e-9 5e-11 3.15e-9} {3.15e-9 1e-10 5.25e-9}} 1e-9
+}
+
+# The deck's stop time is printed with nine digits, which must be the
+# waveform's last time exactly
+test char_step_times_whole_picoseconds {
+    set steps [char::step_times 3 {1} [expr {0.01e-9 / 0.6}] 1.01e-9 0.55e-9]
+    foreach step $steps {
+        set end [lindex $step 2]
+        assert_equal [expr {[format %.9g $end] == $end}] 1
+        assert_near [expr {$end * 1e12}] [expr {round($end * 1e12)}] 0 1e-6
+    }
+    assert_near [lindex $steps 0 2] 1.577e-9 1e-12
+}
+
+test char_pwl_steps {
+    set sequence {{A 0 B 0} {A 1 B 0} {A 1 B 1}}
+    set steps {{1e-9 1e-10 3e-9} {3e-9 5e-11 4e-9}}
+    assert_rows [list [char::pwl_steps $sequence A 1.2 $steps]] {{0 0 1e-9 0 1.1e-9 1.2}} 1e-12
+    assert_rows [list [char::pwl_steps $sequence B 1.2 $steps]] {{0 0 3e-9 0 3.05e-9 1.2}} 1e-12
+}
+
+expect_error char_pwl_steps_count {
+    char::pwl_steps {{A 0} {A 1} {A 0}} A 1.2 {{1e-9 1e-10 3e-9}}
+} {*1 step times for 3 vectors*}
+
+# SETTLED STEPS
+# One step from 0 to 2 ns: y rises, and the supplies carry current at 1.95 ns
+proc settled_waves {y current {vss 1e-8}} {
+    return [dict create time {0 1e-9 1.85e-9 1.9e-9 1.95e-9 2e-9} \
+        v(y) [list 0 0.6 $y $y $y $y] \
+        i(vvdd) [list -1e-8 -1e-4 -1e-4 -1e-8 $current -1e-8] \
+        i(vvss) [list 1e-8 1e-8 1e-8 1e-8 $vss 1e-8]]
+}
+
+test char_settled_inside {
+    char::check_settled [settled_waves 1.1761 -0.999e-6] y 1.2 {{one 0 2e-9}}
+}
+
+expect_error char_settled_output_off_rail {
+    char::check_settled [settled_waves 1.1759 -1e-8] y 1.2 {{one 0 2e-9}}
+} {*step one: y is at 1.176 V when the step ends, not within 2 % of a rail*}
+
+test char_settled_low_inside {
+    set waves [dict create time {0 1e-9 2e-9} v(y) {1.2 0.6 0.0239} i(vvdd) {0 0 0} i(vvss) {0 0 0}]
+    char::check_settled $waves y 1.2 {{one 0 2e-9}}
+}
+
+expect_error char_settled_low_outside {
+    set waves [dict create time {0 1e-9 2e-9} v(y) {1.2 0.6 0.0241} i(vvdd) {0 0 0} i(vvss) {0 0 0}]
+    char::check_settled $waves y 1.2 {{one 0 2e-9}}
+} {*step one: y is at 0.024 V*}
+
+expect_error char_settled_vdd_current {
+    char::check_settled [settled_waves 1.2 -1.001e-6] y 1.2 {{one 0 2e-9}}
+} {*step one: vvdd still carries 1e-06 A when the step ends, not below 1e-06 A*}
+
+expect_error char_settled_vss_current {
+    char::check_settled [settled_waves 1.2 -1e-8 1.001e-6] y 1.2 {{one 0 2e-9}}
+} {*step one: vvss still carries*}
+
+# Current before the last 0.1 ns of the step does not count
+test char_settled_current_before_window {
+    char::check_settled [settled_waves 1.2 -1e-8] y 1.2 {{one 0 2e-9}}
+}
+
+expect_error char_settled_twice {
+    set waves [dict create time {0 0.5e-9 1e-9 1.5e-9 2e-9} v(y) {0 1.2 0 1.2 1.2} i(vvdd) {0 0 0 0 0} i(vvss) {0 0 0 0 0}]
+    char::check_settled $waves y 1.2 {{one 0 2e-9}}
+} {*step one: y crosses mid-rail 3 times*}
+
+expect_error char_settled_no_vss {
+    set waves [settled_waves 1.2 -1e-8]
+    dict unset waves i(vvss)
+    char::check_settled $waves y 1.2 {{one 0 2e-9}}
+} {*no vector i(vvss)*}
+
+# SEQUENCE MEASUREMENT
+# steps_wave.txt: A rises from 1.0 to 1.1 ns, Y rises and Z falls after it,
+# VDD carries 100 uA from 1.2 to 1.4 ns over 10 nA of leakage, and B rises at
+# 3 ns in a step that nothing measures
+proc steps_job {served} {
+    global cases
+    return [dict create dir $cases states {{A 0 B 0} {A 1 B 0} {A 1 B 1}} labels {- up -} \
+        served $served outputs {y z}]
+}
+
+set steps_arc_y [dict create related A pin Y type combinational sense positive_unate]
+set steps_arc_z [dict create related A pin Z type combinational sense negative_unate]
+set steps_times {{1e-9 1e-10 3e-9} {3e-9 5e-11 4e-9}}
+
+# Energy: 1.2 V x 30.017 fC from VDD over 1 to 3 ns, less 24 aJ of leakage
+# and the 1 fF load that Y charges
+test char_steps_measure {
+    set job [steps_job [list [list $steps_arc_y rise 1 1] [list $steps_arc_z fall 1 0]]]
+    set rows [char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times]
+    set energy [expr {(1.2 * 3.0017e-14 - 2.4e-17 - 1e-15 * 1.44) * 1e12}]
+    assert_rows $rows [list [list 0.25 0.12 $energy] {0.35 0.12 {}}] 1e-6
+}
+
+expect_error char_steps_wrong_edge {
+    set job [steps_job [list [list $steps_arc_y fall 1 1]]]
+    char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times
+} {*step up: Y does not fall*}
+
+expect_error char_steps_step_short {
+    set job [steps_job [list [list $steps_arc_y rise 1 1]]]
+    char::measure_steps_point $job 1.2 0.001 steps_wave.txt {{1e-9 1e-10 1.45e-9} {1.45e-9 5e-11 4e-9}}
+} {*step up: z is at 0.300 V when the step ends*}
+
+expect_error char_steps_missing_wave {
+    set job [steps_job [list [list $steps_arc_y rise 1 1]]]
+    dict set job points [list [list 0.01 0.001 absent.txt $steps_times]]
+    char::measure_steps $job $tt
+} {*absent.txt (slew 0.01 ns, load 0.001 pF): no waveform file*}
+
+expect_error char_worst_tables_energy_first_only {
+    char::worst_tables {{{0.01 0.001 0.2 0.1 0.003}} {{0.01 0.001 0.25 0.08 {}}}}
+} {*energy at slew 0.01 ns, load 0.001 pF is taken in some side states and not in others*}
+
+expect_error char_worst_tables_energy_second_only {
+    char::worst_tables {{{0.01 0.001 0.25 0.08 {}}} {{0.01 0.001 0.2 0.1 0.003}}}
+} {*taken in some side states and not in others*}
+
+# PLAN OF A SEQUENCE
+test char_plan_sequence {
+    set spec [char::read_arcs $cases/sequence.tcl]
+    set jobs [char::plan $spec $tt [file normalize $cases/seq_case.spice]]
+    assert_equal [lmap job $jobs {dict get $job kind}] {steps pins leakage}
+    set job [lindex $jobs 0]
+
+    # the first arc in the file takes the energy of each step it measures
+    assert_equal [lmap measure [dict get $job served] {lrange $measure 1 3}] {{rise 1 1} {fall 3 1} {fall 1 0} {rise 3 0}}
+    assert_equal [lmap measure [dict get $job served] {dict get [lindex $measure 0] pin}] {Y Y Z Z}
+
+    set points [dict get $job points]
+    assert_equal [llength $points] 25
+    assert_equal [lrange [lindex $points 6] 0 2] {0.05 0.005 p6.txt}
+    set wanted [char::step_times 5 {1 3} [expr {0.05e-9 / 0.6}] [char::settle_time $spec 0.005] 0.5e-9]
+    assert_rows [lindex $points 6 3] $wanted 1e-12
+
+    set deck [read_text [file join [dict get $job dir] deck.sp]]
+    assert_equal [regexp -all -line {^alter cload_y = } $deck] 25
+    assert_equal [regexp -all -line {^alter cload_z = } $deck] 25
+    assert_equal [regexp -line {^cload_z z 0 } $deck] 1
+    if {[string first {v("y") v("z") v("a") v("b") i(vvdd) i(vvss) i(va) i(vb)} $deck] < 0} {
+        error "no quoted probes in\n$deck"
+    }
+    assert_equal [deck_runs $jobs] 38
+}
+
+expect_error char_plan_sequence_runs_differ {
+    set spec [arcs_variant $cases/sequence.tcl runs_differ "runs 38" "runs 37"]
+    char::plan $spec $tt [file normalize $cases/seq_case.spice]
+} {*seq_case plans 38 runs a corner, but its arcs file states 37*}
+
+# LIBERTY OF SEVERAL NODES
+# Side states merged as the characteriser does, and no energy on the Le arcs
+# that follow R0 or R1, as the energy rule of the arcs file gives
+proc pchb_result {spec} {
+    set arcs {}
+    set seen {}
+    set base 0.1
+    foreach arc [dict get $spec arcs] {
+        foreach entry [dict get $arc edges] {
+            set edge [lindex $entry 0]
+            set key [list [dict get $arc related] [dict get $arc pin] [dict get $arc type] [dict get $arc sense] $edge]
+            if {$key in $seen} {
+                continue
+            }
+            lappend seen $key
+            set table [synthetic_table $spec $base]
+            if {[dict get $arc pin] eq "Le" && !([dict get $arc related] in {L0 L1} && $edge eq "rise")} {
+                set table [lmap row $table {lreplace $row 4 4 {}}]
+            }
+            lappend arcs [list {*}$key $table]
+            set base [expr {$base + 0.1}]
+        }
+    }
+    set result [synthetic_result $spec]
+    dict set result arcs $arcs
+    return $result
+}
+
+set pchb [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+
+proc write_pchb {name spec result} {
+    global work tt
+    set path $work/$name.lib
+    set saved $char::lef_folders
+    set char::lef_folders [list tests/cases/char/lef]
+    set status [catch {
+        char::write_liberty $path $tt [dict create pchb_case $spec] [dict create pchb_case $result]
+    } message options]
+    set char::lef_folders $saved
+    if {$status} {
+        return -options $options $message
+    }
+    return [liberty_cell $path pchb_case]
+}
+
+proc liberty_pin {text pin} {
+    set start [string first "    pin ($pin) \{" $text]
+    if {$start < 0} {
+        error "no pin $pin"
+    }
+    set end [string first "\n    pin (" $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    return [string range $text $start $end]
+}
+
+# Internal power groups of one output pin as related pin and the kinds of
+# table that each holds
+proc liberty_energy_groups {text} {
+    set groups {}
+    foreach group [lrange [split [string map [list "internal_power () \{" \x01] $text] \x01] 1 end] {
+        if {[regexp {related_pin : "([^"]*)"} $group -> related]} {
+            lappend groups $related [regexp -all -inline {(?:rise|fall)_power} $group]
+        }
+    }
+    return $groups
+}
+
+test char_liberty_statetable_nodes {
+    set text [write_pchb nodes $pchb [pchb_result $pchb]]
+    if {[string first {statetable ("L0 L1 Re RN", "IQ0 IQ1 IQE")} $text] < 0} {
+        error "no statetable of three nodes in\n$text"
+    }
+    foreach {pin node} {R0 IQ0 R1 IQ1 Le IQE} {
+        set group [liberty_pin $text $pin]
+        if {![regexp "function : \"$node\";\\s+internal_node : \"$node\";" $group]} {
+            error "$pin does not follow $node"
+        }
+    }
+    set r0 [liberty_pin $text R0]
+    assert_equal [llength [liberty_tables $r0 L0 combinational cell_rise]] 1
+    if {![catch {liberty_tables $r0 L0 combinational cell_fall}]} {
+        error "L0 to R0 has a cell_fall table"
+    }
+    assert_equal [liberty_energy_groups [liberty_pin $text Le]] {L0 rise_power L1 rise_power}
+    assert_equal [liberty_energy_groups $r0] {L0 rise_power Re {fall_power rise_power} RN {fall_power rise_power}}
+}
+
+expect_error char_liberty_function_not_node {
+    set spec $pchb
+    dict set spec liberty function Le IQ9
+    write_pchb not_node $spec [pchb_result $spec]
+} {*pchb_case: the function of Le must be one of the statetable's nodes IQ0 IQ1 IQE, not "IQ9"*}
+
+expect_error char_liberty_no_node_function {
+    set spec $pchb
+    dict unset spec liberty function Le
+    write_pchb no_function $spec [pchb_result $spec]
+} {*pchb_case gives no function for Le among the statetable's nodes IQ0 IQ1 IQE*}
+
+expect_error char_liberty_energy_some_points {
+    set result [pchb_result $pchb]
+    set arc [lindex [dict get $result arcs] 0]
+    lset arc 5 3 4 {}
+    dict set result arcs [lreplace [dict get $result arcs] 0 0 $arc]
+    write_pchb some_points $pchb $result
+} {*pchb_case: L0 to R0 rise has energy at some table points and not at others*}
+
+test char_specify_one_edge {
+    char::write_specify $work/rodup_pchb_1.v cells/rodup_pchb_1/rodup_pchb_1.v $pchb [pchb_result $pchb] test.lib
+    set text [read_text $work/rodup_pchb_1.v]
+    if {![regexp {\n        \(L0 => R0\) = 0\.1550;\n} $text]} {
+        error "no single delay for L0 => R0 in\n$text"
+    }
+    if {![regexp {\n        \(Re => R0\) = \(0\.\d{4}, 0\.\d{4}\);\n} $text]} {
+        error "no rise and fall delays for Re => R0 in\n$text"
+    }
+    assert_equal [regexp -all {=>} $text] 10
+}
+
 test char_arcs_c2 {
     set spec [char::read_arcs cells/rodup_c2_1/arcs.tcl]
     assert_equal [dict get $spec cell] rodup_c2_1
@@ -736,6 +1208,165 @@ test char_wc2_y_off_capacitance {
     set simulated [off_capacitance $off_netlist]
     set table [liberty_pin_capacitance $wc2_typical Y]
     assert_near $simulated $table 0.3
+}
+
+
+# SEQUENCE RUNS IN NGSPICE
+proc table_row {table slew load} {
+    foreach row $table {
+        if {[lindex $row 0] == $slew && [lindex $row 1] == $load} {
+            return $row
+        }
+    }
+    error "no row at slew $slew ns, load $load pF"
+}
+
+# Le reaches A through 1 kohm, so with the 100 fF load its 20 % to 80 %
+# transition is ln(4) R C
+test char_le_port_runs {
+    set spec [char::read_arcs $cases/le_case.tcl]
+    set job [lindex [char::plan $spec $tt [file normalize $cases/le_case.spice]] 0]
+    assert_equal [dict get $job kind] steps
+    char::run_jobs [list $job] 1
+    lassign [char::collect_job $job $spec $tt] kind measured
+    assert_equal [lmap entry $measured {lindex $entry 0 4}] {rise fall}
+    foreach entry $measured {
+        set row [table_row [lindex $entry 1] 0.01 0.1]
+        assert_near [lindex $row 3] [expr {log(4) * 1e3 * 0.1e-12 * 1e9}] 0.05
+    }
+}
+
+expect_error char_le_port_unquoted {
+    set spec [char::read_arcs $cases/le_case.tcl]
+    set saved $char::out
+    set char::out $work/unquoted
+    try {
+        set job [lindex [char::plan $spec $tt [file normalize $cases/le_case.spice]] 0]
+    } finally {
+        set char::out $saved
+    }
+    set path [file join [dict get $job dir] deck.sp]
+    write_text $path [string map [list {v("le")} v(le)] [read_text $path]]
+    char::run_jobs [list $job] 1
+} {*syntax error*}
+
+# A settle far below what the heaviest load needs must stop the run at the
+# first step that has not settled
+expect_error char_pchb_settle_too_short {
+    set spec [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+    dict set spec slews {0.01}
+    dict set spec loads {0.1}
+    dict set spec settle 0.3
+    dict set spec settle_per_pf 0
+    dict set spec runs 9
+    set job [lindex [char::plan $spec $tt [file normalize cells/rodup_pchb_1/rodup_pchb_1.spice]] 0]
+    char::run_jobs [list $job] 1
+    char::collect_job $job $spec $tt
+} {*p0.txt (slew 0.01 ns, load 0.1 pF): step release_0: *}
+
+# SECOND SIMULATION OF RODUP_PCHB_1
+# L0 rises into an empty buffer at 3 ns, with the 50 ps slew and 5 fF on
+# every output of the table point, in a deck written here. Le is wired to a
+# node named ack, so this deck needs none of the characteriser's probe
+# quoting.
+set pchb_netlist [file normalize build/extracted/rodup_pchb_1.spice]
+
+proc liberty_energy {text related kind} {
+    foreach group [lrange [split [string map [list "internal_power () \{" \x01] $text] \x01] 1 end] {
+        if {![regexp {related_pin : "([^"]*)"} $group -> pin] || $pin ne $related} {
+            continue
+        }
+        set pattern [string map [list KIND $kind] {KIND \(energy_template\) \{[^\}]*values \(([^)]*)\);}]
+        if {[regexp $pattern $group -> values]} {
+            return [lmap row [regexp -all -inline {"[^"]*"} $values] {split [string map {{"} {} { } {}} $row] ,}]
+        }
+    }
+    error "no $kind related to $related"
+}
+
+proc second_simulation {netlist} {
+    global work
+    set dir $work/second
+    file mkdir $dir
+    set nodes [dict create L0 l0 L1 l1 LE ack R0 r0 R1 r1 RE re RN rn VDD vdd VSS vss]
+    set ports [dict get [spice::read_netlist $netlist] rodup_pchb_1 ports]
+    set wiring [lmap port $ports {dict get $nodes [string toupper $port]}]
+    set ramp [expr {0.05 / 0.6}]
+    set lines [list "* rodup_pchb_1 L0 to R0 and Le, second simulation" \
+        [string trim [read_text [tt_header $dir/header.sp]]] ".include $netlist" \
+        "xdut $wiring rodup_pchb_1" "vdd vdd 0 1.2" "vss vss 0 0" \
+        "vrn rn 0 pwl(0 0 1n 0 1.05n 1.2)" "vre re 0 1.2" "vl1 l1 0 0" \
+        "vl0 l0 0 pwl(0 0 3n 0 [expr {3 + $ramp}]n 1.2)" \
+        "cr0 r0 0 5f" "cr1 r1 0 5f" "cack ack 0 5f" ".option method=gear reltol=1e-4"]
+    lappend lines {*}[spice::control_head [spice::osdi_folder [char::kit_folder]]]
+    lappend lines "tran 10p 7n 0 10p" \
+        "meas tran t_in when v(l0)=0.6 rise=1" \
+        "meas tran t_r0 when v(r0)=0.6 rise=1" \
+        "meas tran r0_low when v(r0)=0.24 rise=1" \
+        "meas tran r0_high when v(r0)=0.96 rise=1" \
+        "meas tran t_ack when v(ack)=0.6 fall=1" \
+        "meas tran ack_high when v(ack)=0.96 fall=1" \
+        "meas tran ack_low when v(ack)=0.24 fall=1" \
+        "meas tran quiet avg i(vdd) from=2.8n to=2.95n" \
+        "meas tran charge integ i(vdd) from=3n to=7n" \
+        "quit" ".endc" ".end"
+    spice::simulate $dir/second.sp [join $lines \n]\n
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [read_text $dir/second.log]] {
+        if {[spice::is_number $value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name {t_in t_r0 r0_low r0_high t_ack ack_high ack_low quiet charge} {
+        if {![dict exists $figures $name]} {
+            error "no $name in $dir/second.log"
+        }
+    }
+    return $figures
+}
+
+test char_pchb_second_simulation {
+    if {![file exists $pchb_netlist]} {
+        error "no extracted netlist $pchb_netlist; run make first"
+    }
+    set figures [second_simulation $pchb_netlist]
+    dict with figures {}
+    set typical [liberty_cell lib/rodup_typ_1p20V_25C.lib rodup_pchb_1]
+    set r0 [liberty_pin $typical R0]
+    set le [liberty_pin $typical Le]
+
+    # table point of slew 0.05 ns and load 0.005 pF: second row, second column
+    set point {lindex [lindex $rows 1] 1}
+    lassign [lindex [liberty_tables $r0 L0 combinational cell_rise] 0] slews loads rows
+    assert_equal [list [lindex $slews 1] [lindex $loads 1]] {0.05 0.005}
+    assert_near [expr {($t_r0 - $t_in) * 1e9}] [eval $point] 0.05
+    lassign [lindex [liberty_tables $r0 L0 combinational rise_transition] 0] slews loads rows
+    assert_near [expr {($r0_high - $r0_low) * 1e9}] [eval $point] 0.05
+    lassign [lindex [liberty_tables $le L0 combinational cell_fall] 0] slews loads rows
+    assert_near [expr {($t_ack - $t_in) * 1e9}] [eval $point] 0.05
+    lassign [lindex [liberty_tables $le L0 combinational fall_transition] 0] slews loads rows
+    assert_near [expr {($ack_low - $ack_high) * 1e9}] [eval $point] 0.05
+
+    # energy from VDD over 4 ns, less leakage and the charge of R0's load
+    set energy [expr {(-1.2 * $charge + 1.2 * $quiet * 4e-9 - 5e-15 * 1.44) * 1e12}]
+    set rows [liberty_energy $r0 L0 rise_power]
+    assert_near $energy [eval $point] 0.1
+}
+
+# VERILOG MODELS
+# The bench runs each model through the characteriser's handshake sequence,
+# reset and unknown inputs, on the source models and on the written ones
+test char_pchb_models {
+    set sources [dict create \
+        cells {cells/rodup_pchb_1/rodup_pchb_1.v cells/rodup_pchbt_1/rodup_pchbt_1.v} \
+        written {verilog/rodup_pchb_1.v verilog/rodup_pchbt_1.v}]
+    dict for {name files} $sources {
+        exec iverilog -o $work/$name.vvp $cases/pchb_models_tb.v {*}$files 2>@1
+        set output [exec vvp -n $work/$name.vvp 2>@1]
+        if {![regexp {models: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 50 || $failed != 0} {
+            error "$name models:\n$output"
+        }
+    }
 }
 
 file delete -force $work

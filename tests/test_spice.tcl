@@ -187,7 +187,12 @@ test spice_log_problems {
         write_text $path [string map [list "No. of Data Rows" "$line\nNo. of Data Rows"] $clean]
         assert_equal [spice::log_problem $path] $line
     }
-    assert_equal $index 9
+    assert_equal $index 10
+}
+
+test spice_voltage_probe_quoted {
+    assert_equal [spice::voltage_probe Le] {v("le")}
+    assert_equal [spice::voltage_probe y] {v("y")}
 }
 
 # NETLISTS

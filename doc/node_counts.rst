@@ -37,9 +37,15 @@ e1of4 PCHB          2 bits    25      --     --           the paper, Table 1
 e1of4 DD PCHB       1 bit     52      --     --           the paper, Table 1
 rodup_pchb4         2 bits    19      59     87           our schematic
 rodup_pchb4t        2 bits    19      59     87           our schematic, resets with a token
-rodup_pchb_1        1 bit     --      --     --           not built yet
+rodup_pchb_1        1 bit     12      36     51           our schematic
+rodup_pchbt_1       1 bit     13      40     57           our schematic, resets with a token
 rodup_ddpchb_1      1 bit     --      --     --           not built yet
 ==================  ========  ======  =====  ===========  ================================
+
+The 12 nodes of rodup_pchb_1 are its 7 signal ports, the precharged nodes _R0
+and _R1, the validity nodes _lv and _rv and the acknowledge node _en. Its reset
+acts through RN directly, so it has no rst node. rodup_pchbt_1 adds rst, which
+pulls _R0 low in reset, and a second precharge stack on _R0.
 
 The 19 nodes of rodup_pchb4 are its 11 signal ports (L0 to L3, Le, R0 to R3,
 Re and RN), the four precharged nodes _R0 to _R3, the two validity nodes _lv
@@ -55,6 +61,7 @@ ratio                                           baseline                    valu
 rodup_pchb4 nodes over the paper's              the paper's e1of4 PCHB      0.76
 the paper's DD PCHB nodes over its PCHB         the paper's e1of4 PCHB      2.08
 rodup_ddpchb_1 nodes over rodup_pchb4           rodup_pchb4                 --
+rodup_pchb4 nodes over rodup_pchb_1             rodup_pchb_1, one bit       1.58
 rodup_ddpchb_1 nodes over rodup_pchb_1          rodup_pchb_1, per bit       --
 ==============================================  ==========================  =====
 
@@ -62,4 +69,4 @@ Our plain e1of4 buffer has 6 fewer nodes than the paper's. The paper's circuit
 figure did not survive the text conversion, so we cannot tell which of its nets
 make up the 25. Its validity may be a gate tree rather than our single 4-input
 NOR on each side, and its count may or may not include a reset. The ratios for
-the DD cells follow when rodup_pchb_1 and rodup_ddpchb_1 are built.
+the DD cells follow when rodup_ddpchb_1 is built.

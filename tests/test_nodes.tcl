@@ -53,6 +53,15 @@ test nodes_pchb4 {
     assert_equal [dict get $count device_count] 87
 }
 
+# The plain dual-rail buffer: seven ports, the two precharged nodes, the two
+# validity nodes and the acknowledge node _en
+test nodes_pchb_1 {
+    set count [nodes::count cells/rodup_pchb_1/rodup_pchb_1.spice rodup_pchb_1]
+    assert_same [dict get $count nodes] {L0 L1 Le R0 R1 Re RN _R0 _R1 _lv _rv _en}
+    assert_equal [dict get $count net_count] 36
+    assert_equal [dict get $count device_count] 51
+}
+
 test nodes_c2_1 {
     set count [nodes::count cells/rodup_c2_1/rodup_c2_1.spice rodup_c2_1]
     assert_same [dict get $count nodes] {A B Y _Y}

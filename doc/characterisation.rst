@@ -9,10 +9,11 @@ blocks into build/verilog. ``make views`` copies both into lib/ and verilog/,
 and signoff compares the committed files with the rebuilt ones.
 
 What each cell needs is stated in its cells/NAME/arcs.tcl: the arcs with the
-input vectors that reach each starting state, the input pins, the leakage
-states and, for a three-state output, the inputs that turn it off. The file also
-states the number of transient runs a corner, and the characteriser stops if
-its plan differs.
+input vectors that reach each starting state (or the step of a named sequence
+where each edge is measured), the input pins, the leakage states and, for a
+three-state output, the inputs that turn it off. The file also states the
+number of transient runs a corner, and the characteriser stops if its plan
+differs.
 
 Method
 ------
@@ -33,6 +34,82 @@ Method
 - The output of a three-state enable arc is held at the other rail through
   1 mS until the measured edge starts, as signoff does when it simulates the
   arc again.
+- Every voltage probe in a deck is quoted (``v("le")``), because the control
+  language reads some bare names as operators and ``v(le)`` is a syntax error.
+  A log line with a syntax error fails the run.
+
+Handshake sequences
+-------------------
+
+A PCHB stage moves several outputs after one input edge and holds its state
+between edges, so its arcs are measured on one run through a named sequence of
+steps (``sequence`` in arcs.tcl) at each table point, not one run per arc. Every
+step that an arc names is measured in the same transient. Such a step moves
+with the table's ramp and then waits the settle time, and every other step
+moves with the 50 ps edge and waits the pause. Every output carries the table's
+load, so an Le arc that follows R0 or R1 has that load on R0 or R1 as well.
+
+The settle time is a base plus a slope per pF of load, written in arcs.tcl. A
+step has settled when every output ends it within 2 % of a rail, having crossed
+mid-rail at most once, and the VDD and VSS currents stay below 1 uA over its
+last 0.1 ns. A step that has not settled stops the characteriser with its name,
+so a settle that is too short fails instead of cutting an edge or its energy
+short (tests/test_char.tcl runs rodup_pchb_1 with 0.3 ns at 100 fF to show it).
+
+==============  ==================  =====  ============================================
+cell            settle              pause  longest need on the schematic at ss
+==============  ==================  =====  ============================================
+rodup_pchb_1    1.4 ns + 26 ns/pF   0.7    1.21 ns at 1 fF, 3.41 ns at 100 fF
+rodup_pchbt_1   1.6 ns + 34 ns/pF   0.7    1.39 ns at 1 fF, 4.33 ns at 100 fF
+==============  ==================  =====  ============================================
+
+The need of the steps that nothing measures was at most 0.56 ns. Both settles
+leave 15 % or more to spare at every load, for the wiring capacitance that the
+extracted netlist adds.
+
+The energy of a step is the energy from VDD over the step, less the quiet power
+of the 0.1 ns before it and C x VDD^2 for every output that rose. It is taken
+once, by the first arc in arcs.tcl that the step serves, because power tools add
+the internal power of every output that switches. The arcs files list the R0
+and R1 arcs first, so the Le arcs that follow them carry no energy table, and
+only the L0 and L1 arcs that raise Le alone carry one on Le.
+
+Plain buffers
+-------------
+
+rodup_pchb_1 and rodup_pchbt_1 have these arcs, all of type combinational and
+each measured in every side state that the sequence passes (listed in the cell's
+arcs.tcl). Where side states differ, the slowest is kept.
+
+=======  ======  ========================  ========================
+related  pin     rodup_pchb_1              rodup_pchbt_1
+=======  ======  ========================  ========================
+L0, L1   R0, R1  positive, rise            positive, rise
+Re       R0, R1  positive, rise and fall   positive, rise and fall
+RN       R0      positive, rise and fall   negative, rise and fall
+RN       R1      positive, rise and fall   positive, fall
+L0, L1   Le      negative, rise and fall   negative, rise and fall
+Re       Le      negative, rise and fall   negative, rise and fall
+RN       Le      negative, rise and fall   positive, rise and fall
+=======  ======  ========================  ========================
+
+A rise of R0 or R1 after Re is a token that waited for Re. Le rises after L0 or
+L1 once the output is already neutral, and after Re once the input is. RN
+rising is measured with a token already waiting on L (rodup_pchb_1) or with Re
+low (rodup_pchbt_1), and RN falling enters reset from a held token.
+
+These are left out, because no input edge of a legal handshake gives them:
+
+- L0 to R1 and L1 to R0, and a falling L0 or L1 to R0 or R1 (an output rail falls
+  only by precharge or reset).
+- RN rising to a rising Le of rodup_pchb_1, whose Le is already high in reset,
+  and RN rising to a rising R1 of rodup_pchbt_1, which leaves reset holding
+  R0 with Le low.
+- Both rails of L high together.
+
+The characteriser states delays alone, so no recovery or removal of RN against
+L0, L1 and Re is in the Liberty. RN must rise while L0, L1 and Re are steady, and
+the environment must hold that.
 
 Figures signoff does not simulate again
 ---------------------------------------
@@ -46,7 +123,15 @@ Figures signoff does not simulate again
   charge from a source that swings the output over the supply, divided by the
   swing.
 
-Both are compared once with a hand calculation or a second simulation in
+- signoff's logic and arcs checks probe a port as ``v(le)`` unquoted, so they
+  cannot run on rodup_pchb_1 or rodup_pchbt_1. tests/test_pchb.tcl compares the
+  extracted buffers with their Verilog models instead, and tests/test_char.tcl
+  simulates one table point of rodup_pchb_1 at tt in its own deck (L0 rising
+  with the 50 ps slew into an empty buffer, 5 fF on every output). Its L0 to R0
+  and L0 to Le delays and transitions must agree with the typical Liberty
+  within 5 %, and the energy within 10 %.
+
+Each is compared once with a hand calculation or a second simulation in
 tests/test_char.tcl.
 
 Other figures

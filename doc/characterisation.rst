@@ -77,7 +77,15 @@ only the L0 and L1 arcs that raise Le alone carry one on Le.
 Plain buffers
 -------------
 
-rodup_pchb_1 and rodup_pchbt_1 have these arcs, all of type combinational and
+The statetable of rodup_pchb_1 and rodup_pchbt_1 gives R0, R1 and Le once the
+production rules have settled after an input change, so every next state it
+names is stable. Where that state depends on whether an output rail or Le
+switches first (a token on one rail while the other rail is still high, which
+no legal handshake reaches), the node is X. A statetable of single rule firings
+instead makes signoff's liberty check read arcs of the passing states, such as
+L0 rising to R1 falling, and report them missing.
+
+Both cells have these arcs, all of type combinational and
 each measured in every side state that the sequence passes (listed in the cell's
 arcs.tcl). Where side states differ, the slowest is kept.
 

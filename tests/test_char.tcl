@@ -737,8 +737,8 @@ expect_error char_statetable_next_too_long {
     arcs_variant cells/rodup_c2_1/arcs.tcl next_too_long "{L L : - : L}" "{L L : - : L L}"
 } {*has 2 values where 1 are needed*}
 
-# Next state of R0, R1 and Le after the production rules, for a buffer that
-# resets to the given levels
+# Next state of R0, R1 and Le after one pass of the production rules, for a
+# buffer that resets to the given levels
 proc pchb_next {reset L0 L1 Re RN R0 R1 Le} {
     if {!$RN} {
         return $reset
@@ -763,8 +763,39 @@ proc pchb_next {reset L0 L1 Re RN R0 R1 Le} {
     return $next
 }
 
+# State once the rules have settled, with the output rails or Le switching
+# first. A node that ends differently in the two orders is X.
+proc pchb_settled {reset bits} {
+    set inputs [lrange $bits 0 3]
+    set ends {}
+    foreach order {rails enable} {
+        set state [lrange $bits 4 6]
+        for {set round 0} {$round < 20} {incr round} {
+            set before $state
+            foreach part [expr {$order eq "rails" ? {rails enable} : {enable rails}}] {
+                set next [lmap level [pchb_next $reset {*}$inputs {*}$state] {expr {$level eq "H"}}]
+                if {$part eq "rails"} {
+                    set state [list {*}[lrange $next 0 1] [lindex $state 2]]
+                } else {
+                    lset state 2 [lindex $next 2]
+                }
+            }
+            if {$state eq $before} {
+                break
+            }
+        }
+        if {$state ne $before} {
+            error "no settled state from $bits"
+        }
+        lappend ends $state
+    }
+    return [lmap first [lindex $ends 0] second [lindex $ends 1] {
+        expr {$first != $second ? "X" : ($first ? "H" : "L")}
+    }]
+}
+
 # Every input and state must match a row, and every row that matches must
-# give the rules' next state
+# give the settled state
 proc check_pchb_statetable {path reset} {
     set spec [char::read_arcs $path]
     lassign [dict get $spec liberty statetable] inputs nodes rows
@@ -774,7 +805,7 @@ proc check_pchb_statetable {path reset} {
     for {set code 0} {$code < 128} {incr code} {
         set bits [lmap shift {6 5 4 3 2 1 0} {expr {($code >> $shift) & 1}}]
         set levels [lmap bit $bits {expr {$bit ? "H" : "L"}}]
-        set wanted [pchb_next $reset {*}$bits]
+        set wanted [pchb_settled $reset $bits]
         set matched 0
         foreach row $parsed {
             set pattern [concat [lindex $row 0] [lindex $row 1]]
@@ -800,6 +831,13 @@ proc check_pchb_statetable {path reset} {
             error "no row for inputs and state $levels"
         }
     }
+}
+
+# A token on L1 meeting R0 already high with Le high: R1 may evaluate before
+# Le falls, or not
+test char_pchb_settled_race {
+    assert_equal [pchb_settled {L L H} {0 1 1 1 1 0 1}] {H X L}
+    assert_equal [pchb_settled {L L H} {1 0 1 1 0 0 1}] {H L L}
 }
 
 test char_statetable_pchb {

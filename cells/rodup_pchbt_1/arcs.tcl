@@ -8,45 +8,34 @@ runs 49
 settle 1.6 34
 pause 0.7
 
-# R0, R1 and Le as the production rules give them, for every input and state
+# R0, R1 and Le once the production rules have settled, for every input and
+# state. Where the result hangs on whether an output rail or Le switches
+# first, that node is X.
 statetable {L0 L1 Re RN} {IQ0 IQ1 IQE} {
     {- - - L : - - - : H L L}
-    {H H H H : H - H : H H L}
-    {H H H H : - H H : H H L}
-    {H H H H : L L H : H H N}
-    {H L H H : - H H : H N L}
-    {H L H H : H - H : H N L}
-    {H L H H : L L H : H N N}
-    {L L L H : L L L : L L H}
-    {H - L H : - H L : L L L}
-    {- H L H : H - L : L L L}
-    {H - L H : H - L : L L L}
-    {- H L H : - H L : L L L}
-    {- H L H : L L L : L L N}
-    {L L L H : - H L : L L N}
-    {H - L H : L L L : L L N}
-    {L L L H : H - L : L L N}
-    {L H H H : H - H : N H L}
-    {L H H H : - H H : N H L}
-    {L H H H : L L H : N H N}
-    {L L H H : L L - : N N H}
-    {L L - H : L L H : N N H}
-    {- H H H : - H L : N N L}
-    {H - L H : H - H : N N L}
-    {H - H H : H - L : N N L}
-    {- H L H : - H H : N N L}
-    {- H H H : H - L : N N L}
-    {H - L H : - H H : N N L}
-    {H - H H : - H L : N N L}
-    {- H L H : H - H : N N L}
-    {L L - H : H - H : N N N}
-    {L L H H : - H - : N N N}
-    {- H L H : L L H : N N N}
-    {H - H H : L L L : N N N}
-    {L L - H : - H H : N N N}
-    {L L H H : H - - : N N N}
-    {H - L H : L L H : N N N}
-    {- H H H : L L L : N N N}
+    {L L - H : H H H : H H H}
+    {- - H H : H H L : H H L}
+    {- H H H : H H - : H H L}
+    {H - H H : H H - : H H L}
+    {H H H H : L L H : H H L}
+    {L L - H : H L H : H L H}
+    {- - H - : H L L : H L L}
+    {H L H - : - L H : H L L}
+    {- H H H : H L H : H X L}
+    {L L - H : L H H : L H H}
+    {- - H H : L H L : L H L}
+    {L H H H : L - H : L H L}
+    {- - L H : L L H : L L H}
+    {L L - H : L L - : L L H}
+    {L L L H : - - L : L L H}
+    {- H - H : L L L : L L L}
+    {- H L H : - H - : L L L}
+    {- H L H : H - - : L L L}
+    {H - - H : L L L : L L L}
+    {H - L H : - - L : L L L}
+    {H - L H : - H - : L L L}
+    {H - L H : H - - : L L L}
+    {H - H H : L H H : X H L}
 }
 function R0 IQ0
 function R1 IQ1

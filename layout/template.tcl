@@ -27,7 +27,23 @@ namespace eval rodup {
     variable via1       0.20
     variable via1_side  0.005   ;# Metal1 past Via1 across a vertical wire
     variable via1_end   0.045   ;# Metal1 and Metal2 past Via1 along a wire
+    variable pin_height 0.26
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
+
+    # Metal1 lanes inside a cell, y from the bottom edge: two over the nMOS
+    # band above rail-side cuts, three between the gate-contact rows and
+    # three over the pMOS band below its supply cuts. All but m2 are wide
+    # enough for a Via1 landing; m2 takes one only where m1 and m3 keep away.
+    variable lanes {
+        n1 {0.94 1.15}
+        n2 {1.33 1.54}
+        m1 {2.21 2.42}
+        m2 {2.60 2.76}
+        m3 {2.94 3.15}
+        p1 {3.84 4.05}
+        p2 {4.23 4.44}
+        p3 {4.62 4.83}
+    }
 
     # kit rules that set the gaps of a diffusion chain
     variable gate_length    0.13
@@ -219,6 +235,56 @@ proc rodup::metal2 {x1 y1 x2 y2} {
     rect metal2 $x1 $y1 $x2 $y2
 }
 
+# LANES AND METAL2 TRACKS
+proc rodup::lane {name} {
+    variable lanes
+    if {![dict exists $lanes $name]} {
+        error "no lane $name; lanes are [dict keys $lanes]"
+    }
+    return [dict get $lanes $name]
+}
+
+proc rodup::lane_y {name} {
+    lassign [lane $name] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Metal1 along a lane from x1 to x2
+proc rodup::run {name x1 x2} {
+    lassign [lane $name] y1 y2
+    metal1 [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+}
+
+# Metal2 track nearest to x
+proc rodup::track {x} {
+    variable metal2_offset
+    variable metal2_pitch
+    return [snap [expr {$metal2_offset + round(($x - $metal2_offset) / $metal2_pitch) * $metal2_pitch}]]
+}
+
+# Via1 centred on (x, y) with its Metal1 end caps across, for a landing on a
+# lane or on a pad whose neighbours lie above and below
+proc rodup::via1_across {x y} {
+    variable via1
+    variable via1_side
+    variable via1_end
+    set half [expr {$via1 / 2.0}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set across [expr {$half + $via1_side}]
+    set along [expr {$half + $via1_end}]
+    rect metal1 [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+}
+
+# Vertical Metal2 on the track at x between the Via1 centres y1 and y2
+proc rodup::riser {x y1 y2} {
+    variable via1
+    variable via1_end
+    variable metal2_width
+    set end [expr {$via1 / 2.0 + $via1_end}]
+    set half [expr {$metal2_width / 2.0}]
+    metal2 [expr {$x - $half}] [expr {min($y1, $y2) - $end}] [expr {$x + $half}] [expr {max($y1, $y2) + $end}]
+}
+
 # Horizontal Metal2 wire at y between the Via1 centres x1 and x2 (x1 < x2),
 # with the end caps past each via. Coordinates are taken as drawn, not mirrored.
 proc rodup::metal2_row {x1 x2 y} {
@@ -305,9 +371,14 @@ proc rodup::finish {name sites outdir {class CORE}} {
 # A band is written as its net order, diffusions and gates in turn:
 #     VSS -B- -A- _Y^ -Y-Y-Y- VSS -_Y- Y
 # A gate is -NAME-, and two gates with nothing between them share a bare
-# diffusion. A diffusion is a net name with an optional ^ when its wire runs
-# up through the gate-contact row and :N for N cuts in place of a full
-# stack. A | ends the active, and the next diffusion starts Act.b away.
+# diffusion. A gate written NAME@ has its pad centred on a Metal2 track, so
+# that Via1 can stack on its contact; the gap before it grows to suit. A
+# diffusion is a net name with an optional ^ when its wire runs up through
+# the gate-contact row and :N for N cuts in place of a full stack. A short
+# stack sits at the rail for a supply and at the gate-contact row for any
+# other net; :Nr puts it at the rail, which leaves the band between the
+# cuts and the gate-contact row free for Metal1. A | ends the active, and
+# the next diffusion starts Act.b away.
 namespace eval rodup {
     variable cells_dir [file join [file dirname [file dirname [file normalize [info script]]]] cells]
     variable grid 0.005
@@ -336,19 +407,20 @@ proc rodup::chain_parse {cell row text} {
         incr number
         if {$word eq "|"} {
             lappend elements [dict create kind break word $number text $word]
-        } elseif {[regexp "^-(${name}(-${name})*)-\$" $word -> nets]} {
+        } elseif {[regexp "^-(${name}@?(-${name}@?)*)-\$" $word -> nets]} {
             foreach net [split $nets -] {
                 if {[llength $elements] > 0 && [dict get [lindex $elements end] kind] eq "gate"} {
                     lappend elements [dict create kind diffusion net "" contact bare \
                         cuts 0 word $number text $word]
                 }
-                lappend elements [dict create kind gate net $net word $number text $word]
+                set on_track [regsub {@$} $net {} net]
+                lappend elements [dict create kind gate net $net track $on_track word $number text $word]
             }
-        } elseif {[regexp "^(${name})(\\^?)(?::(\[1-9\]))?\$" $word -> net through cuts]} {
+        } elseif {[regexp "^(${name})(\\^?)(?::(\[1-9\])(r?))?\$" $word -> net through cuts rail]} {
             set contact [expr {$through eq "" ? "contacted" : "through"}]
             set cuts [expr {$cuts eq "" ? 0 : $cuts}]
             lappend elements [dict create kind diffusion net $net contact $contact \
-                cuts $cuts word $number text $word]
+                cuts $cuts rail [expr {$rail ne ""}] word $number text $word]
         } else {
             chain_error $cell $row $number $word "not a net, a gate or a break"
         }
@@ -535,6 +607,18 @@ proc rodup::chain_place {cell row x0 elements widths} {
             gate {
                 dict set element width [lindex $widths $gate_index]
                 incr gate_index
+                if {[dict get $element track] && $i > 0} {
+                    set moved [track_x $x]
+                    if {$moved > $x} {
+                        set before [lindex $placed end]
+                        dict set before x2 $moved
+                        if {[dict exists $before gap]} {
+                            dict set before gap [snap [expr {[dict get $before gap] + $moved - $x}]]
+                        }
+                        lset placed end $before
+                        set x $moved
+                    }
+                }
                 dict set element x1 $x
                 set x [snap [expr {$x + $gate_length}]]
                 dict set element x2 $x
@@ -676,6 +760,16 @@ proc rodup::chain_place {cell row x0 elements widths} {
         diffusions $diffusions end [dict get [lindex $result end] x2]]
 }
 
+# Least gate edge at or right of x whose pad is centred on a Metal2 track
+proc rodup::track_x {x} {
+    variable gate_length
+    variable metal2_offset
+    variable metal2_pitch
+    set centre [expr {$x + $gate_length / 2.0}]
+    set steps [expr {ceil(($centre - $metal2_offset) / $metal2_pitch - 1e-6)}]
+    return [snap [expr {$metal2_offset + $steps * $metal2_pitch - $gate_length / 2.0}]]
+}
+
 # Distance from a gate edge to the cut of a contacted end diffusion
 proc rodup::chain_clearance {contact width} {
     variable cut_gate
@@ -736,8 +830,9 @@ proc rodup::chain_pads {gates elements} {
 
 # Cut stack of a contacted diffusion: y of the lowest cut and the count.
 # A full stack is centred on the device; a short one sits at the rail for a
-# supply and at the gate-contact row for any other net.
-proc rodup::chain_cuts {row net width count} {
+# supply and at the gate-contact row for any other net, or at the rail when
+# rail is set.
+proc rodup::chain_cuts {row net width count {rail 0}} {
     variable nband
     variable pband
     variable cut
@@ -755,9 +850,9 @@ proc rodup::chain_cuts {row net width count} {
         set high [lindex $pband 1]
         set low [expr {$high - $width}]
     }
-    if {$count == $full} {
+    if {$count == $full && !$rail} {
         set y [expr {($low + $high - $height) / 2.0}]
-    } elseif {($net in {VSS VDD}) == ($row eq "n")} {
+    } elseif {$rail ? $row eq "n" : ($net in {VSS VDD}) == ($row eq "n")} {
         set y [expr {$low + $cut_enclosure}]
     } else {
         set y [expr {$high - $cut_enclosure - $height}]
@@ -806,7 +901,7 @@ proc rodup::chain {cell row x0 text {widths {}}} {
     foreach element [dict get $placement diffusions] {
         if {[dict get $element cut] ne ""} {
             lassign [chain_cuts $row [dict get $element net] [dict get $element contacted_width] \
-                [dict get $element cuts]] y count
+                [dict get $element cuts] [dict get $element rail]] y count
             cuts $contact [dict get $element cut] $y $count
             set top [expr {$y + $count * $cut + ($count - 1) * $cut_space}]
             dict set element span [list [snap [expr {$y - $metal1_end}]] [snap [expr {$top + $metal1_end}]]]

@@ -1,5 +1,5 @@
 set name rodup_pchb_1
-set sites 32
+set sites 33
 rodup::start $name
 set width [rodup::frame $sites]
 set x0 0.65
@@ -22,13 +22,29 @@ set ppad_high [expr {$rodup::ppad + $half}]
 set reach [expr {$rodup::via1 / 2.0 + $rodup::via1_end}]
 
 # Metal1 joining a one-cut contact to a Via1 on the track t, wide enough
-# for Metal1's least area
-proc landing {placement net index t} {
+# for Metal1's least area. A narrow landing keeps the via's end caps along
+# the contact and grows towards the rail for its area instead.
+proc landing {placement net index t {narrow 0}} {
     set x [rodup::cut_x $placement $net $index]
     lassign [span $placement $net $index] y1 y2
-    rodup::metal1 [expr {min($x, $t - 0.175)}] $y1 [expr {max($x + $rodup::cut, $t + 0.175)}] $y2
-    rodup::via1_across $t [expr {($y1 + $y2) / 2.0}]
-    return [expr {($y1 + $y2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$narrow} {
+        set side [expr {$rodup::via1 / 2.0 + $rodup::via1_side}]
+        set x1 [expr {min($x, $t - $side)}]
+        set x2 [expr {max($x + $rodup::cut, $t + $side)}]
+        set wide [expr {$rodup::rail / 2.0 + 0.22}]
+        if {[dict get $placement row] eq "n"} {
+            set y1 $wide
+        } else {
+            set y2 [expr {$rodup::height - $wide}]
+        }
+        rodup::metal1 $x1 $y1 $x2 $y2
+        rodup::via1 $t $y
+    } else {
+        rodup::metal1 [expr {min($x, $t - 0.175)}] $y1 [expr {max($x + $rodup::cut, $t + 0.175)}] $y2
+        rodup::via1_across $t $y
+    }
+    return $y
 }
 
 # Metal1 over a pad of the given row reaching a Via1 on the track t. It
@@ -107,7 +123,7 @@ foreach {placement net rail} [list $n VSS 0 $p1 VDD $rodup::height $p0 VDD $rodu
 
 # NOR GATES ON RISERS
 # Their n and p pads share a track, so Via1 stacks on each pad contact.
-foreach {net lane} {L0 m1 L1 n2 R0 p3 R1 m1} {
+foreach {net lane} {L0 n2 L1 m1 R0 p3 R1 m1} {
     set t [rodup::track [mid [rodup::pad_x $nl $net]]]
     pad_landing n [rodup::pad_x $nl $net] $t
     pad_landing p [rodup::pad_x $pl $net] $t
@@ -125,9 +141,9 @@ riser_at $t [list $ylow [rodup::lane_y m3] $yhigh]
 set stat [rodup::pad_x $n R1]
 rodup::wire $stat $npad_low $ppad_high
 rodup::run m3 [expr {$t - $reach}] [right $stat]
-set x2 [expr {$riser(L0) + $reach + $rodup::metal1_space}]
+set x2 [expr {$riser(L1) + $reach + $rodup::metal1_space}]
 rodup::run m2 $stat [right $x2]
-# down to m1 past the L0 riser
+# down to m1 past the L1 riser
 rodup::wire $x2 [lindex [rodup::lane m1] 0] [lindex [rodup::lane m2] 1]
 rodup::run m1 $x2 [expr {$riser(R1) + $reach}]
 
@@ -147,15 +163,14 @@ rodup::run p3 [expr {$t - $reach}] [right $x]
 rodup::wire $x [lindex [rodup::lane p3] 0] [lindex [span $p1 _R1 1] 1]
 
 # L1
-# down to n1, up to n2 before the logic, left of the _lv riser; up to m1 for
-# its pin
-set tlv [expr {$riser(L0) - $rodup::metal2_pitch}]
-set step [expr {$tlv - $reach - $rodup::metal1_space - $rodup::cut}]
+# down to n1, where its pin lies, up to m1 on a riser in the middle of the
+# stacks, on along m1
 set x [rodup::pad_x $n L1]
-rodup::wire $x [lindex [rodup::lane n1] 0] [lindex [rodup::lane m1] 1]
-rodup::run n1 $x [right $step]
-rodup::wire $step [lindex [rodup::lane n1] 0] [lindex [rodup::lane n2] 1]
-rodup::run n2 $step [expr {$riser(L1) + $reach}]
+set t [rodup::track [expr {([rodup::pad_x $n Le 0] + [right [rodup::pad_x $n Le 1]]) / 2.0 + $rodup::metal2_pitch / 2.0}]]
+npad $x n1
+rodup::run n1 $x [expr {$t + $reach}]
+riser_at $t [list [rodup::lane_y n1] [rodup::lane_y m1]]
+rodup::run m1 [expr {$t - $reach}] [expr {$riser(L1) + $reach}]
 
 # STACK GATES ON RISERS
 # Re and RN pads of both stacks, n and p, share tracks.
@@ -188,8 +203,16 @@ set x [expr {[lindex $le_tracks 1] - $rodup::cut / 2.0}]
 rodup::wire $x [lindex [rodup::lane p1] 0] [lindex [rodup::lane p2] 1]
 
 # L0
-rodup::wire [rodup::pad_x $n L0] $npad_low [lindex [rodup::lane m1] 1]
-rodup::run m1 [rodup::pad_x $n L0] [expr {$riser(L0) + $reach}]
+# down to n1, where its pin lies; before the logic up to n2 left of the _lv
+# riser
+set tlv [expr {$riser(L0) - $rodup::metal2_pitch}]
+set step [expr {$tlv - $reach - $rodup::metal1_space - $rodup::cut}]
+set x [rodup::pad_x $n L0]
+npad $x n1
+set l0_pin [expr {[rodup::track [mid $x]] - $rodup::metal2_pitch}]
+rodup::run n1 [expr {$l0_pin - $reach}] [right $step]
+rodup::wire $step [lindex [rodup::lane n1] 0] [lindex [rodup::lane n2] 1]
+rodup::run n2 $step [expr {$riser(L0) + $reach}]
 
 # _R0
 # drains on a riser over the staticizer, inverter gates by n2 and p1, near
@@ -333,7 +356,7 @@ rodup::run p2 [expr {$t - $reach}] $stack(Re,0)
 set x [rodup::pad_x $nl RN]
 npad $x n2
 rodup::run n2 [expr {$tle - 3 * $rodup::metal2_pitch - $reach}] [right $x]
-pin_on L0 input m1 [expr {$tout - 2 * $rodup::metal2_pitch}] none
+pin_on L0 input n1 $l0_pin up
 pin_on L1 input n1 $stack(Re,0) up
 pin_on Le output p2 [expr {$tle - 3 * $rodup::metal2_pitch}] up
 pin_on R0 output p3 $riser(L0) up

@@ -349,7 +349,10 @@ proc pin_on {name class lane t grow} {
         down { set y1 [expr {$y1 - $extra}] }
     }
     set reach [expr {$rodup::via1 / 2.0 + $rodup::via1_end}]
-    rodup::pin $name $class signal [expr {$t - $reach}] $y1 [expr {$t + $rodup::metal2_pitch + $reach}] $y2
+    set x1 [expr {$t - $reach}]
+    set x2 [expr {$t + $rodup::metal2_pitch + $reach}]
+    rodup::metal1 $x1 $y1 $x2 $y2
+    rodup::pin $name $class signal $x1 $y1 $x2 $y2
 }
 set t [expr {$stack(Re,0) - 5 * $rodup::metal2_pitch}]
 rodup::run p2 [expr {$t - $reach}] $stack(Re,0)

@@ -55,6 +55,9 @@ namespace eval rodup {
     variable active_space   0.21   ;# Act.b
     variable metal1_space   0.18   ;# M1.b
     variable metal1_end     0.05   ;# M1.c1, Metal1 past a cut at two ends
+    variable metal1_area    0.09   ;# M1.d
+    variable wide_space     0.22   ;# M1.e, Metal1 to a rail
+    variable metal2_space   0.21   ;# M2.b
     variable max_width      {n 1.20 p 1.68}
 }
 
@@ -939,7 +942,8 @@ proc rodup::band_span {row width} {
 
 # LOOK-UPS
 # x of the k-th gate pad or diffusion cut on a net (left edge of the cut),
-# counted from 0 in chain order
+# counted from 0 in chain order; end counts back from the last, as lindex
+# does
 proc rodup::chain_find {placement kind net index} {
     set found {}
     foreach element [dict get $placement $kind] {
@@ -947,11 +951,26 @@ proc rodup::chain_find {placement kind net index} {
             lappend found $element
         }
     }
-    if {$index >= [llength $found]} {
+    set element [lindex $found $index]
+    if {$element eq ""} {
         error "[dict get $placement cell] [dict get $placement row] chain has\
             [llength $found] [string trimright $kind s] on $net, no number $index"
     }
-    return [lindex $found $index]
+    return $element
+}
+
+# Metal1 span of a contacted diffusion: y of its bottom and top
+proc rodup::cut_span {placement net {index 0}} {
+    set diffusion [chain_find $placement diffusions $net $index]
+    if {[dict get $diffusion cut] eq ""} {
+        error "[dict get $placement cell] [dict get $placement row] chain: diffusion $net has no cut"
+    }
+    return [dict get $diffusion span]
+}
+
+# Left edge of the k-th gate on a net
+proc rodup::gate_x {placement net {index 0}} {
+    return [dict get [chain_find $placement gates $net $index] x1]
 }
 
 proc rodup::pad_x {placement net {index 0}} {

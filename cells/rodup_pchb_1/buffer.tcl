@@ -120,7 +120,8 @@ proc buffer::column {xn xp lane} {
 }
 
 # Pin bar over the two tracks from t on a lane, grown up or down to the pin
-# height where the next lane leaves room
+# height where the next lane leaves room, or over the next lane where that
+# holds the same net
 proc buffer::pin {name class lane t grow} {
     variable reach
     variable risers
@@ -138,6 +139,11 @@ proc buffer::pin {name class lane t grow} {
     switch $grow {
         up { set y2 [expr {$y2 + $extra}] }
         down { set y1 [expr {$y1 - $extra}] }
+        default {
+            lassign [rodup::lane $grow] g1 g2
+            set y1 [expr {min($y1, $g1)}]
+            set y2 [expr {max($y2, $g2)}]
+        }
     }
     set x1 [expr {$t - $reach}]
     set x2 [expr {$t + $rodup::metal2_pitch + $reach}]
@@ -172,23 +178,28 @@ proc buffer::place {cell chains} {
         set pc ""
     }
 
-    # stack0's p row must clear what lies before it
+    # stack0's p row must clear what lies before it. With a chain of its
+    # own, stack0's n row follows its p row, which may hold a gate on a
+    # Metal2 track.
     set dry_p [dry $cell p [dict get $chains p0]]
     set lead_p [rodup::gate_x $dry_p Le end]
     if {[dict get $chains n0] ne ""} {
-        set dry_n [dry $cell n [dict get $chains n0]]
-        set lead_n [rodup::gate_x $dry_n L0]
-        set x [expr {max([dict get $n1 end] + $rodup::active_space,
-            $pend + $rodup::active_space + $lead_p - $lead_n)}]
-        set n0 [rodup::chain $cell n $x [dict get $chains n0]]
+        set lead_n [rodup::gate_x [dry $cell n [dict get $chains n0]] L0]
+        set x [expr {max($pend + $rodup::active_space,
+            [dict get $n1 end] + $rodup::active_space + $lead_n - $lead_p)}]
+        set p0 [rodup::chain $cell p $x [dict get $chains p0]]
+        set n0 [rodup::chain $cell n [expr {[rodup::gate_x $p0 Le end] - $lead_n}] [dict get $chains n0]]
+        if {[lindex [dict get [lindex [dict get $n0 elements] 0] active] 0 0] < [dict get $n1 end] + $rodup::active_space - 1e-6} {
+            error "$cell: stack0's n row overlaps stack1's"
+        }
     } else {
         set n0 $n1
+        set x [expr {[rodup::gate_x $n0 L0] - $lead_p}]
+        if {$x < $pend + $rodup::active_space - 1e-6} {
+            error "$cell: stack0's p row overlaps what lies before it by [expr {$pend + $rodup::active_space - $x}] um"
+        }
+        set p0 [rodup::chain $cell p $x [dict get $chains p0]]
     }
-    set x [expr {[rodup::gate_x $n0 L0] - $lead_p}]
-    if {$x < $pend + $rodup::active_space - 1e-6} {
-        error "$cell: stack0's p row overlaps what lies before it by [expr {$pend + $rodup::active_space - $x}] um"
-    }
-    set p0 [rodup::chain $cell p $x [dict get $chains p0]]
 
     # R0's inverter output rises on the track right of it, then the logic
     set tout [rodup::track [expr {[mid [rodup::cut_x $n0 R0 end]] + $rodup::metal2_pitch / 2.0}]]
@@ -197,24 +208,24 @@ proc buffer::place {cell chains} {
     set pl [rodup::chain $cell p [expr {max([dict get $p0 end] + $rodup::active_space, $x)}] [dict get $chains pl]]
 }
 
-# Placement at x = 0 without painting, for offsets within a chain
-proc buffer::dry {cell row text} {
+# Placement without painting, for offsets within a chain
+proc buffer::dry {cell row text {x 0}} {
     set elements [rodup::chain_parse $cell $row $text]
     set widths [rodup::chain_widths $cell $row $elements [file join $rodup::cells_dir $cell $cell.spice]]
-    return [rodup::chain_place $cell $row 0 $elements $widths]
+    return [rodup::chain_place $cell $row $x $elements $widths]
 }
 
 # STACK GATES
 # Re and RN pads of stack1 and Re pads of stack0 share tracks, n and p, on
-# risers; Re joins along p2, RN along m3.
-proc buffer::stacks {} {
+# risers; Re joins along p2, RN along rn_lane.
+proc buffer::stacks {rn_lane} {
     variable n1
     variable n0
     variable p1
     variable p0
     variable stack
     set stack(Re,1) [gate_riser [rodup::pad_x $n1 Re] [rodup::pad_x $p1 Re] p2]
-    set stack(RN,1) [gate_riser [rodup::pad_x $n1 RN] [rodup::pad_x $p1 RN] m3]
+    set stack(RN,1) [gate_riser [rodup::pad_x $n1 RN] [rodup::pad_x $p1 RN] $rn_lane]
     set stack(Re,0) [gate_riser [rodup::pad_x $n0 Re end] [rodup::pad_x $p0 Re end] p2]
 }
 
@@ -223,7 +234,7 @@ proc buffer::stacks {} {
 # reaches the driver along m3 from reset_from and through poly under the
 # columns of C and the staticizer. far_r0 lists the contacts of _R0 away from
 # stack0's drain, as {placement net index}, that join it along p3.
-proc buffer::route {reset reset_from far_r0} {
+proc buffer::route {reset reset_from far_r0 en_lane} {
     variable n1
     variable n0
     variable p1
@@ -305,14 +316,12 @@ proc buffer::route {reset reset_from far_r0} {
         rodup::metal1 $xn1 $y1 [right $xn0] $y2
         set t [rodup::track [mid $xn1]]
         riser $t [list $rodup::npad [rodup::lane_y p1]]
-        set l1_track [expr {$t + $rodup::metal2_pitch}]
     } else {
         foreach x [list $xn1 $xn0] {
             set t [rodup::track [mid $x]]
             pad_landing n $x $t
             riser $t [list $rodup::npad [rodup::lane_y p1]]
         }
-        set l1_track [rodup::track [expr {[mid $xn1] + $rodup::metal2_pitch}]]
     }
     rodup::run p1 [lindex $xs 0] [right [lindex $xs end]]
     set x [lindex $xs end]
@@ -322,11 +331,12 @@ proc buffer::route {reset reset_from far_r0} {
     # L1
     # down to n1, where its pin lies, up to m1 on a riser, on along m1
     set x [rodup::pad_x $n1 L1]
+    set l1_track [rodup::track [mid $x]]
+    set l1_pin [expr {$stack(Re,1) - $rodup::metal2_pitch}]
     drop n $x n1
-    rodup::run n1 $x [expr {$l1_track + $reach}]
+    rodup::run n1 $x [expr {$l1_pin + $rodup::metal2_pitch + $reach}]
     riser $l1_track [list [rodup::lane_y n1] [rodup::lane_y m1]]
     rodup::run m1 [expr {$l1_track - $reach}] [expr {$riser(L1) + $reach}]
-    set l1_pin [expr {$stack(Re,1)}]
 
     # L0
     # down to n1, where its pin lies; before the logic up to n2, left of the
@@ -356,10 +366,13 @@ proc buffer::route {reset reset_from far_r0} {
     foreach far $far_r0 {
         lassign $far placement net index
         set x [rodup::cut_x $placement $net $index]
-        lappend xs $x [right $x]
-        lassign [rodup::cut_span $placement $net $index] y1 y2
         if {[dict get $placement row] eq "p"} {
-            rodup::wire $x [lindex [rodup::lane p3] 0] $y2
+            lappend xs $x [right $x]
+            rodup::wire $x [lindex [rodup::lane p3] 0] [lindex [rodup::cut_span $placement $net $index] 1]
+        } else {
+            set tn [rodup::track [mid $x]]
+            riser $tn [list [landing $placement $net $index $tn] [rodup::lane_y p3]]
+            lappend xs [expr {$tn - $reach}]
         }
     }
     rodup::run p3 [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]
@@ -410,13 +423,13 @@ proc buffer::route {reset reset_from far_r0} {
     column [rodup::pad_x $nl _lv] [rodup::pad_x $pl _lv] m1
 
     # _en
-    # drains on a riser, along n1 to the Le driver, whose gates take jogged
-    # columns, the reset high and _en low
+    # drains on a riser, along en_lane to the Le driver, whose gates take
+    # jogged columns, the reset high and _en low
     set t [rodup::track [mid [rodup::pad_x $pl _lv]]]
-    riser $t [list [landing $nl _en 0 $t] [rodup::lane_y n1] [landing $pl _en 0 $t]]
+    riser $t [list [landing $nl _en 0 $t] [rodup::lane_y $en_lane] [landing $pl _en 0 $t]]
     set x [rodup::pad_x $nl _en end]
-    rodup::run n1 [expr {$t - $reach}] [right $x]
-    drop n $x n1
+    rodup::run $en_lane [expr {$t - $reach}] [right $x]
+    drop n $x $en_lane
     column [rodup::pad_x $nl $reset] [rodup::pad_x $pl $reset] m3
     column $x [rodup::pad_x $pl _en end] m1
 
@@ -448,7 +461,7 @@ proc buffer::route {reset reset_from far_r0} {
 
     # pins
     pin L0 input n1 $l0_pin up
-    pin L1 input n1 $l1_pin up
+    pin L1 input n1 $l1_pin down
     pin Le output p2 [rodup::track [expr {[mid [rodup::pad_x $pl Le]] - $rodup::metal2_pitch / 2.0}]] up
     pin R0 output p3 $riser(L0) up
     pin R1 output m3 $r1_pin down

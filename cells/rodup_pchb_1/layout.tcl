@@ -13,13 +13,13 @@ buffer::place $name {
     nl {VSS:1r -L0@- _lv:1r -L1- VSS:1r -R0- _rv:1r -R1- VSS:1r -_rv-_lv- _en:1r -Le-Le-Le- VSS:1 -RN-_en- Le:1r}
     pl {_lv:1r -L0@-L1- VDD:1 -R0-R1- _rv:1r | VDD:1 -_rv-_lv- _en:1r -Le-Le- VDD:1 -RN- Le:1 -_en- VDD:1}
 }
-buffer::stacks
+buffer::stacks m3
 
 # RN OF STACK0
 # its pull-up sits under stack0's RN pad
 set t [buffer::gate_riser [rodup::pad_x $buffer::n0 RN end] [rodup::pad_x $buffer::p0 RN] m3]
 
-buffer::route RN [expr {$buffer::stack(RN,1) - $buffer::reach}] [list [list $buffer::p0 _R0 0]]
+buffer::route RN [expr {$buffer::stack(RN,1) - $buffer::reach}] [list [list $buffer::p0 _R0 0]] n1
 
 # NAND
 # p drain on p2; n drain on a riser to p2

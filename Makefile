@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1
+CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1
 # no logic: Liberty gives their area alone
 TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 
@@ -27,6 +27,11 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 	@mkdir -p build/work/$*
 	cd build/work/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
+
+# the buffers share a drawing and take device widths from their schematics
+build/gds/rodup_pchb_1.gds build/gds/rodup_pchbt_1.gds: cells/rodup_pchb_1/buffer.tcl
+build/gds/rodup_pchb_1.gds: cells/rodup_pchb_1/rodup_pchb_1.spice
+build/gds/rodup_pchbt_1.gds: cells/rodup_pchbt_1/rodup_pchbt_1.spice
 
 # Liberty at every corner that names one, and the Verilog specify blocks
 characterise: build/char/done

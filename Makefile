@@ -28,6 +28,11 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 	cd build/work/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
 
+# the buffers share a drawing and take device widths from their schematics
+build/gds/rodup_pchb_1.gds build/gds/rodup_pchbt_1.gds: cells/rodup_pchb_1/buffer.tcl
+build/gds/rodup_pchb_1.gds: cells/rodup_pchb_1/rodup_pchb_1.spice
+build/gds/rodup_pchbt_1.gds: cells/rodup_pchbt_1/rodup_pchbt_1.spice
+
 # Liberty at every corner that names one, and the Verilog specify blocks
 characterise: build/char/done
 

@@ -9,7 +9,7 @@ proc char::read_arcs {path} {
     variable spec
     set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 settle_per_pf 0 pause 0.5 window 4.0 pull 100e3]
+        settle 2.0 settle_per_pf 0 pause 0.5 pause_per_pf 0 window 4.0 pull 100e3]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
@@ -79,7 +79,7 @@ proc char::arcs_pairs {args} {
     dict set spec pairs $args
 }
 
-foreach key {pause window pull} {
+foreach key {window pull} {
     proc char::arcs_$key {value} [string map [list KEY $key] {
         variable spec
         arcs_number KEY $value
@@ -87,15 +87,18 @@ foreach key {pause window pull} {
     }]
 }
 
-# Wait after each vector: base ns, and ns per pF of the run's load
-proc char::arcs_settle {value {per_pf 0}} {
-    variable spec
-    arcs_number settle $value
-    if {![spice::is_number $per_pf] || $per_pf < 0} {
-        error "settle per pF must be zero or a positive number, not \"$per_pf\""
-    }
-    dict set spec settle $value
-    dict set spec settle_per_pf $per_pf
+# Waits after a vector (settle) and after a step of a sequence that nothing
+# measures (pause): base ns, and ns per pF of the run's load
+foreach key {settle pause} {
+    proc char::arcs_$key {value {per_pf 0}} [string map [list KEY $key] {
+        variable spec
+        arcs_number KEY $value
+        if {![spice::is_number $per_pf] || $per_pf < 0} {
+            error "KEY per pF must be zero or a positive number, not \"$per_pf\""
+        }
+        dict set spec KEY $value
+        dict set spec KEY_per_pf $per_pf
+    }]
 }
 
 proc char::arcs_slews {values} {

@@ -108,7 +108,7 @@ proc char::plan {spec corner netlist} {
             foreach load [dict get $spec loads] {
                 set ramp [expr {$slew * 1e-9 / 0.6}]
                 set steps [step_times [llength $states] $measured $ramp [settle_time $spec $load] \
-                    [expr {[dict get $spec pause] * 1e-9}]]
+                    [pause_time $spec $load]]
                 set file p[llength $points].txt
                 lappend points [list $slew $load $file $steps]
                 lappend deck_runs [dict create sequence $states steps $steps \

@@ -149,9 +149,13 @@ proc char::pwl_steps {sequence name vdd steps} {
     return $points
 }
 
-# Settle in seconds for a load in pF
+# Settle and pause in seconds for a load in pF
 proc char::settle_time {spec load} {
     return [expr {([dict get $spec settle] + [dict get $spec settle_per_pf] * $load) * 1e-9}]
+}
+
+proc char::pause_time {spec load} {
+    return [expr {([dict get $spec pause] + [dict get $spec pause_per_pf] * $load) * 1e-9}]
 }
 
 proc char::format_points {points} {

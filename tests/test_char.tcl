@@ -663,6 +663,16 @@ expect_error char_pause_zero {
     arcs_variant $cases/sequence.tcl pause_zero "pause 0.5" "pause 0"
 } {*pause must be a positive number, not "0"*}
 
+test char_pause_per_load {
+    set spec [arcs_variant $cases/sequence.tcl pause_slope "pause 0.5" "pause 0.5 4"]
+    assert_near [char::pause_time $spec 0.1] 0.9e-9 1e-12
+    assert_near [char::pause_time [char::read_arcs $cases/sequence.tcl] 0.1] 0.5e-9 1e-12
+}
+
+expect_error char_pause_negative_slope {
+    arcs_variant $cases/sequence.tcl pause_negative "pause 0.5" "pause 0.5 -1"
+} {*pause per pF must be zero or a positive number, not "-1"*}
+
 # SEQUENCES
 test char_sequence_read {
     set spec [char::read_arcs $cases/sequence.tcl]

@@ -5,8 +5,8 @@ outputs R0 R1 Le
 # 25 points of the handshake sequence, 4 pins of 5 slews and 4 leakage
 # states a corner
 runs 49
-settle 1.6 34
-pause 0.7
+settle 1.8 36
+pause 0.6 6
 
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches

@@ -9,7 +9,7 @@ proc char::read_arcs {path} {
     variable spec
     set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 settle_per_pf 0 pause 0.5 pause_per_pf 0 window 4.0 pull 100e3]
+        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} window 4.0 pull 100e3]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
@@ -27,6 +27,14 @@ proc char::read_arcs {path} {
     foreach key {cell inputs outputs runs} {
         if {![dict exists $spec $key]} {
             error "$path: no $key given"
+        }
+    }
+    foreach key {settle pause} {
+        set lists [expr {[dict exists $spec ${key}_by_corner] ? [dict get $spec ${key}_by_corner] : {}}]
+        dict for {corner values} $lists {
+            if {[llength $values] != [llength [dict get $spec loads]]} {
+                error "$path: $key at $corner gives [llength $values] values for [llength [dict get $spec loads]] loads"
+            }
         }
     }
     if {[llength [dict get $spec arcs]] == 0} {
@@ -87,17 +95,32 @@ foreach key {window pull} {
     }]
 }
 
-# Waits after a vector (settle) and after a step of a sequence that nothing
-# measures (pause): base ns, and ns per pF of the run's load
+# Waits after a vector (settle), and after a step of a sequence that nothing
+# measures or an input pin's toggle (pause, settle unless given), in ns. Either
+# a base and ns per pF of the run's load for every corner, or a corner's name
+# and one wait for each table load.
 foreach key {settle pause} {
-    proc char::arcs_$key {value {per_pf 0}} [string map [list KEY $key] {
+    proc char::arcs_$key {first {second 0}} [string map [list KEY $key] {
         variable spec
-        arcs_number KEY $value
-        if {![spice::is_number $per_pf] || $per_pf < 0} {
-            error "KEY per pF must be zero or a positive number, not \"$per_pf\""
+        if {![spice::is_number $first]} {
+            if {![regexp {^[a-z][a-z0-9_]*$} $first]} {
+                error "\"$first\" is neither a wait nor a corner name"
+            }
+            foreach value $second {
+                arcs_number KEY $value
+            }
+            if {[llength $second] == 0} {
+                error "KEY at $first gives no waits"
+            }
+            dict set spec KEY_by_corner $first $second
+            return
         }
-        dict set spec KEY $value
-        dict set spec KEY_per_pf $per_pf
+        arcs_number KEY $first
+        if {![spice::is_number $second] || $second < 0} {
+            error "KEY per pF must be zero or a positive number, not \"$second\""
+        }
+        dict set spec KEY $first
+        dict set spec KEY_per_pf $second
     }]
 }
 
@@ -232,9 +255,10 @@ proc char::arcs_moves_only {moved related} {
     return 0
 }
 
-# A named sequence of steps, one a line: a label (- for none) and the
-# inputs that change. Arcs measure their edges at labelled steps, and one
-# run of the whole sequence serves every arc that it names.
+# A named sequence of steps, one a line: a label (- for none), the inputs
+# that change and, where the step settles sooner than the slowest, its share
+# of the wait. Arcs measure their edges at labelled steps, and one run of the
+# whole sequence serves every arc that it names.
 proc char::arcs_sequence {name start steps} {
     variable spec
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
@@ -245,6 +269,7 @@ proc char::arcs_sequence {name start steps} {
     }
     set vectors [list $start]
     set labels [list -]
+    set factors [list 1]
     foreach line [split $steps \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -257,11 +282,19 @@ proc char::arcs_sequence {name start steps} {
         if {$label ne "-" && $label in $labels} {
             error "sequence $name: step $label given twice"
         }
-        if {[llength $line] < 2} {
+        set words [lrange $line 1 end]
+        set factor 1
+        if {[spice::is_number [lindex $words end]]} {
+            set factor [lindex $words end]
+            set words [lrange $words 0 end-1]
+            arcs_number "step $label's share of the wait" $factor
+        }
+        if {[llength $words] == 0} {
             error "sequence $name: step $label changes no input"
         }
         lappend labels $label
-        lappend vectors [lrange $line 1 end]
+        lappend vectors $words
+        lappend factors $factor
     }
     if {[llength $vectors] < 2} {
         error "sequence $name has no steps"
@@ -272,7 +305,7 @@ proc char::arcs_sequence {name start steps} {
             error "sequence $name: step [lindex $labels $k] moves no input"
         }
     }
-    dict set spec sequences $name [dict create states $states labels $labels]
+    dict set spec sequences $name [dict create states $states labels $labels factors $factors]
 }
 
 # An edge measured at a step of a sequence: {edge states name index}, where

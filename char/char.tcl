@@ -8,7 +8,7 @@ source [file join $root char liberty.tcl]
 
 namespace eval char {
     variable rail_band 0.02        ;# of VDD, outputs at the end of a step
-    variable quiet_current 1e-6    ;# A, VDD and VSS over the last quiet_span of a step
+    variable quiet_current 2e-6    ;# A, VDD and VSS over the last quiet_span of a step
     variable quiet_span 0.1e-9
     variable out build/char
     variable config signoff/rodup.toml
@@ -22,9 +22,12 @@ namespace eval char {
 # input pins and one for the leakage states.
 proc char::plan {spec corner netlist} {
     variable out
+    variable fast_edge
     set cell [dict get $spec cell]
-    set settle [settle_time $spec 0.001]
-    set base [file join $out $cell [dict get $corner name]]
+    set corner_name [dict get $corner name]
+    set lightest [lindex [dict get $spec loads] 0]
+    set settle [settle_time $spec $lightest $corner_name]
+    set base [file join $out $cell $corner_name]
     set jobs {}
     set runs 0
 
@@ -57,7 +60,7 @@ proc char::plan {spec corner netlist} {
             set deck_runs {}
             foreach slew [dict get $spec slews] {
                 foreach load [dict get $spec loads] {
-                    set wait [settle_time $spec $load]
+                    set wait [settle_time $spec $load $corner_name]
                     set start [expr {([llength $sequence] - 1) * $wait}]
                     set ramp [expr {$slew * 1e-9 / 0.6}]
                     set file p[llength $points].txt
@@ -88,6 +91,7 @@ proc char::plan {spec corner netlist} {
     dict for {name served} $sequences {
         set states [dict get $spec sequences $name states]
         set labels [dict get $spec sequences $name labels]
+        set factors [dict get $spec sequences $name factors]
         set measured [lsort -integer -unique [lmap item $served {lindex $item 2}]]
 
         # the energy of a step is taken once, by the first arc in the file
@@ -107,8 +111,8 @@ proc char::plan {spec corner netlist} {
         foreach slew [dict get $spec slews] {
             foreach load [dict get $spec loads] {
                 set ramp [expr {$slew * 1e-9 / 0.6}]
-                set steps [step_times [llength $states] $measured $ramp [settle_time $spec $load] \
-                    [pause_time $spec $load]]
+                set steps [step_times [llength $states] $measured $ramp [settle_time $spec $load $corner_name] \
+                    [pause_time $spec $load $corner_name] $factors]
                 set file p[llength $points].txt
                 lappend points [list $slew $load $file $steps]
                 lappend deck_runs [dict create sequence $states steps $steps \
@@ -123,9 +127,14 @@ proc char::plan {spec corner netlist} {
         incr runs [llength $deck_runs]
     }
 
+    # where the arcs file gives a pause, each toggle moves with its ramp and
+    # then waits the pause, since it moves no output; else the two toggles
+    # start a settle apart
     set dir [file join $base pins]
     set deck_runs {}
     set points {}
+    set paused [expr {[dict exists $spec pause] || [dict size [dict get $spec pause_by_corner]] > 0}]
+    set pause [pause_time $spec $lightest $corner_name]
     foreach pin [dict get $spec pins] {
         set sequence [dict get $pin sequence]
         set name [dict get $pin pin]
@@ -136,15 +145,30 @@ proc char::plan {spec corner netlist} {
         foreach slew [dict get $spec slews] {
             set file p[llength $points].txt
             set ramp [expr {$slew * 1e-9 / 0.6}]
-            lappend points [list $name $slew $first [expr {$first + $settle}] $file]
-            lappend deck_runs [dict create sequence $toggled settle $settle ramp $ramp \
-                ramp_from [llength $sequence] stop [expr {$first + 2 * $settle}] load 1e-15 file $file]
+            if {$paused} {
+                set steps {}
+                for {set k 1} {$k < [llength $sequence]} {incr k} {
+                    lappend steps [list [expr {$k * $settle}] $fast_edge [expr {($k + 1) * $settle}]]
+                }
+                set middle [expr {$first + $ramp + $pause}]
+                set stop [expr {$middle + $ramp + $pause}]
+                lappend steps [list $first $ramp $middle] [list $middle $ramp $stop]
+                set run [dict create sequence $toggled steps $steps stop $stop load 1e-15 file $file]
+            } else {
+                set middle [expr {$first + $settle}]
+                set stop [expr {$first + 2 * $settle}]
+                set run [dict create sequence $toggled settle $settle ramp $ramp \
+                    ramp_from [llength $sequence] stop $stop load 1e-15 file $file]
+            }
+            lappend points [list $name $slew $first $middle $file]
+            lappend deck_runs $run
         }
     }
     if {[llength $deck_runs]} {
         file mkdir $dir
         write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points]
+        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points \
+            outputs [lmap output [dict get $spec outputs] {string tolower $output}]]
         incr runs [llength $deck_runs]
     }
 
@@ -335,6 +359,17 @@ proc char::measure_steps {job corner} {
     return $results
 }
 
+# Leakage over a step, from the quieter of the last quiet_span before it and
+# the last of the step itself. Either window may still hold the tail of an
+# edge, up to quiet_current, and that tail over the whole step would weigh
+# more than the leakage does.
+proc char::quiet_power {waves vdd start end} {
+    variable quiet_span
+    set before [expr {[supply_energy $waves $vdd [expr {$start - $quiet_span}] $start] / $quiet_span}]
+    set after [expr {[supply_energy $waves $vdd [expr {$end - $quiet_span}] $end] / $quiet_span}]
+    return [expr {abs($before) < abs($after) ? $before : $after}]
+}
+
 # Delay, transition and energy (or "" where another arc takes the step's
 # energy) of every measure that the job serves, at one table point
 proc char::measure_steps_point {job vdd load file steps} {
@@ -372,8 +407,7 @@ proc char::measure_steps_point {job vdd load file steps} {
         set transition [slew $times $out $edge $vdd $start]
         set energy ""
         if {$energy_taken} {
-            set quiet [expr {[supply_energy $waves $vdd [expr {$start - $quiet_span}] $start] / $quiet_span}]
-            set energy [expr {[supply_energy $waves $vdd $start $end] - $quiet * ($end - $start)}]
+            set energy [expr {[supply_energy $waves $vdd $start $end] - [quiet_power $waves $vdd $start $end] * ($end - $start)}]
             foreach name $outputs {
                 set column [spice::column $waves v($name)]
                 if {[spice::value_at $times $column $start] < 0.5 * $vdd && [spice::value_at $times $column $end] > 0.5 * $vdd} {
@@ -394,6 +428,13 @@ proc char::measure_pins {job corner} {
         lassign $point name slew rise fall file
         set waves [spice::read_waves [file join [dict get $job dir] $file]]
         set times [spice::column $waves time]
+        if {[dict exists $job outputs]} {
+            set slots [list [list "before $name rises" 0 $rise] [list "$name rise" $rise $fall] \
+                [list "$name fall" $fall [lindex $times end]]]
+            if {[catch {check_settled $waves [dict get $job outputs] $vdd $slots} message]} {
+                error "$file (slew $slew ns): $message"
+            }
+        }
         set current [spice::column $waves i(v[string tolower $name])]
         set stop [lindex $times end]
         set quiet [expr {[supply_energy $waves $vdd [expr {$rise - 0.5e-9}] [expr {$rise - 0.05e-9}]] / 0.45e-9}]

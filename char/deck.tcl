@@ -111,9 +111,10 @@ proc char::pwl_points {sequence name vdd settle ramp {ramp_from ""}} {
 # Step times of one run through a named sequence, as {start edge end} for
 # each vector after the first. A step that an arc measures moves with the
 # full ramp and then waits settle; any other moves with the fast edge and
-# waits pause. The run opens with a pause. Step ends fall on whole
-# picoseconds, so that the deck's stop time is exactly the last of them.
-proc char::step_times {count measured ramp settle pause} {
+# waits pause; either wait is scaled by the step's factor. The run opens with
+# a pause. Step ends fall on whole picoseconds, so that the deck's stop time
+# is exactly the last of them.
+proc char::step_times {count measured ramp settle pause {factors {}}} {
     variable fast_edge
     set time [expr {ceil($pause * 1e12 - 1e-6) / 1e12}]
     set steps {}
@@ -124,6 +125,9 @@ proc char::step_times {count measured ramp settle pause} {
         } else {
             set edge $fast_edge
             set wait $pause
+        }
+        if {$k < [llength $factors]} {
+            set wait [expr {$wait * [lindex $factors $k]}]
         }
         set end [expr {ceil(($time + $edge + $wait) * 1e12 - 1e-6) / 1e12}]
         lappend steps [list $time $edge $end]
@@ -149,13 +153,31 @@ proc char::pwl_steps {sequence name vdd steps} {
     return $points
 }
 
-# Settle and pause in seconds for a load in pF
-proc char::settle_time {spec load} {
-    return [expr {([dict get $spec settle] + [dict get $spec settle_per_pf] * $load) * 1e-9}]
+# Settle and pause in seconds for a table load in pF at a corner. A pause
+# that the arcs file does not give is the settle.
+proc char::wait_time {spec key load corner} {
+    if {[dict exists $spec ${key}_by_corner $corner]} {
+        set index [lsearch -real [dict get $spec loads] $load]
+        if {$index < 0} {
+            error "$load pF is not a table load, so it has no $key at $corner"
+        }
+        return [expr {[lindex [dict get $spec ${key}_by_corner $corner] $index] * 1e-9}]
+    }
+    if {![dict exists $spec $key]} {
+        error "no $key at $corner"
+    }
+    return [expr {([dict get $spec $key] + [dict get $spec ${key}_per_pf] * $load) * 1e-9}]
 }
 
-proc char::pause_time {spec load} {
-    return [expr {([dict get $spec pause] + [dict get $spec pause_per_pf] * $load) * 1e-9}]
+proc char::settle_time {spec load {corner ""}} {
+    return [wait_time $spec settle $load $corner]
+}
+
+proc char::pause_time {spec load {corner ""}} {
+    if {[dict exists $spec pause] || [dict exists $spec pause_by_corner $corner]} {
+        return [wait_time $spec pause $load $corner]
+    }
+    return [settle_time $spec $load $corner]
 }
 
 proc char::format_points {points} {

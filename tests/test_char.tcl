@@ -673,6 +673,52 @@ expect_error char_pause_negative_slope {
     arcs_variant $cases/sequence.tcl pause_negative "pause 0.5" "pause 0.5 -1"
 } {*pause per pF must be zero or a positive number, not "-1"*}
 
+test char_waits_by_corner {
+    set spec [arcs_variant $cases/sequence.tcl by_corner "pause 0.5" \
+        "pause 0.5\nsettle ss {1.1 1.2 1.3 1.4 1.5}\npause ss {0.2 0.3 0.4 0.5 0.6}"]
+    assert_near [char::settle_time $spec 0.02 ss] 1.3e-9 1e-12
+    assert_near [char::pause_time $spec 0.1 ss] 0.6e-9 1e-12
+    assert_near [char::settle_time $spec 0.02 tt] 1.2e-9 1e-12
+    assert_near [char::pause_time $spec 0.1 tt] 0.5e-9 1e-12
+}
+
+expect_error char_waits_by_corner_short {
+    arcs_variant $cases/sequence.tcl by_corner_short "pause 0.5" "pause 0.5\nsettle ss {1.1 1.2 1.3 1.4}"
+} {*settle at ss gives 4 values for 5 loads*}
+
+expect_error char_waits_by_corner_empty {
+    arcs_variant $cases/sequence.tcl by_corner_empty "pause 0.5" "pause 0.5\npause ss {}"
+} {*pause at ss gives no waits*}
+
+expect_error char_waits_by_corner_garbled {
+    arcs_variant $cases/sequence.tcl by_corner_garbled "pause 0.5" "pause 0.5\nsettle ss {1.1 1.2 x 1.4 1.5}"
+} {*settle must be a positive number, not "x"*}
+
+expect_error char_waits_by_corner_not_a_load {
+    set spec [arcs_variant $cases/sequence.tcl by_corner_load "pause 0.5" "pause 0.5\nsettle ss {1.1 1.2 1.3 1.4 1.5}"]
+    char::settle_time $spec 0.03 ss
+} {*0.03 pF is not a table load, so it has no settle at ss*}
+
+# A cell that gives no pause waits its settle instead
+test char_pause_defaults_to_settle {
+    set spec [char::read_arcs cells/rodup_c2_1/arcs.tcl]
+    assert_near [char::pause_time $spec 0.1 tt] 2e-9 1e-12
+}
+
+test char_sequence_step_share {
+    set spec [arcs_variant $cases/sequence.tcl step_share "down    A=0" "down    A=0    0.4"]
+    assert_equal [dict get $spec sequences cycle factors] {1 1 1 0.4 1}
+    assert_equal [lindex [dict get $spec sequences cycle states] 3] {A 0 B 1}
+}
+
+expect_error char_sequence_step_share_zero {
+    arcs_variant $cases/sequence.tcl step_share_zero "down    A=0" "down    A=0    0"
+} {*step down's share of the wait must be a positive number, not "0"*}
+
+expect_error char_sequence_step_share_alone {
+    arcs_variant $cases/sequence.tcl step_share_alone "down    A=0" "down    0.4"
+} {*sequence cycle: step down changes no input*}
+
 # SEQUENCES
 test char_sequence_read {
     set spec [char::read_arcs $cases/sequence.tcl]
@@ -868,6 +914,11 @@ test char_step_times {
     assert_rows $steps {{0.5e-9 1e-10 2.6e-9} {2.6e-9 5e-11 3.15e-9} {3.15e-9 1e-10 5.25e-9}} 1e-9
 }
 
+test char_step_times_shares {
+    set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10 {1 1 0.5 0.25}]
+    assert_rows $steps {{0.5e-9 1e-10 2.6e-9} {2.6e-9 5e-11 2.9e-9} {2.9e-9 1e-10 3.5e-9}} 1e-9
+}
+
 # The deck's stop time is printed with nine digits, which must be the
 # waveform's last time exactly
 test char_step_times_whole_picoseconds {
@@ -901,7 +952,7 @@ proc settled_waves {y current {vss 1e-8}} {
 }
 
 test char_settled_inside {
-    char::check_settled [settled_waves 1.1761 -0.999e-6] y 1.2 {{one 0 2e-9}}
+    char::check_settled [settled_waves 1.1761 -1.999e-6] y 1.2 {{one 0 2e-9}}
 }
 
 expect_error char_settled_output_off_rail {
@@ -919,11 +970,11 @@ expect_error char_settled_low_outside {
 } {*step one: y is at 0.024 V*}
 
 expect_error char_settled_vdd_current {
-    char::check_settled [settled_waves 1.2 -1.001e-6] y 1.2 {{one 0 2e-9}}
-} {*step one: vvdd still carries 1e-06 A when the step ends, not below 1e-06 A*}
+    char::check_settled [settled_waves 1.2 -2.001e-6] y 1.2 {{one 0 2e-9}}
+} {*step one: vvdd still carries 2e-06 A when the step ends, not below 2e-06 A*}
 
 expect_error char_settled_vss_current {
-    char::check_settled [settled_waves 1.2 -1e-8 1.001e-6] y 1.2 {{one 0 2e-9}}
+    char::check_settled [settled_waves 1.2 -1e-8 2.001e-6] y 1.2 {{one 0 2e-9}}
 } {*step one: vvss still carries*}
 
 # Current before the last 0.1 ns of the step does not count
@@ -963,6 +1014,14 @@ test char_steps_measure {
     set rows [char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times]
     set energy [expr {(1.2 * 3.0017e-14 - 2.4e-17 - 1e-15 * 1.44) * 1e12}]
     assert_rows $rows [list [list 0.25 0.12 $energy] {0.35 0.12 {}}] 1e-6
+}
+
+# The quieter of the windows before and at the end of the step, either way
+test char_quiet_power {
+    set waves [dict create time {0 0.9e-9 1e-9 1.9e-9 2e-9} i(vvdd) {-1e-6 -1e-6 -1e-6 -1e-8 -1e-8}]
+    assert_near [char::quiet_power $waves 1.2 1e-9 2e-9] 1.2e-8 1e-9
+    set waves [dict create time {0 0.9e-9 1e-9 1.9e-9 2e-9} i(vvdd) {-1e-8 -1e-8 -1e-8 1e-6 1e-6}]
+    assert_near [char::quiet_power $waves 1.2 1e-9 2e-9] 1.2e-8 1e-9
 }
 
 expect_error char_steps_wrong_edge {
@@ -1015,6 +1074,35 @@ test char_plan_sequence {
     }
     assert_equal [deck_runs $jobs] 38
 }
+
+# With a pause given, each pin toggle moves with its ramp and waits the pause
+test char_plan_pin_toggles {
+    set spec [char::read_arcs $cases/sequence.tcl]
+    set jobs [char::plan $spec $tt [file normalize $cases/seq_case.spice]]
+    set job [lindex $jobs 1]
+    assert_equal [dict get $job kind] pins
+    assert_equal [dict get $job outputs] {y z}
+    lassign [lindex [dict get $job points] 4] name slew rise fall file
+    assert_equal [list $name $slew] {A 1.0}
+    assert_near $rise 1.01e-9 1e-9
+    assert_near $fall [expr {1.01e-9 + 1e-9 / 0.6 + 0.5e-9}] 1e-9
+}
+
+# Without one, the toggles start a settle apart as before
+test char_plan_pin_toggles_unpaused {
+    set spec [char::read_arcs cells/rodup_c2_1/arcs.tcl]
+    set job [lindex [char::plan $spec $tt [file normalize cells/rodup_c2_1/rodup_c2_1.spice]] end-1]
+    assert_equal [dict get $job kind] pins
+    lassign [lindex [dict get $job points] 4] name slew rise fall file
+    assert_near $rise 2e-9 1e-9
+    assert_near $fall 4e-9 1e-9
+}
+
+expect_error char_pins_unsettled {
+    write_text $work/pin_unsettled.txt "time v(y) i(vvdd) i(vvss) i(va)\n0 0 0 0 0\n1e-9 0 0 0 -1e-6\n2e-9 0.6 -3e-6 0 0\n"
+    set job [dict create dir $work points {{A 0.01 1e-9 1.5e-9 pin_unsettled.txt}} outputs y]
+    char::measure_pins $job $tt
+} {*pin_unsettled.txt (slew 0.01 ns): step A rise: y is at 0.300 V when the step ends*}
 
 expect_error char_plan_sequence_runs_differ {
     set spec [arcs_variant $cases/sequence.tcl runs_differ "runs 38" "runs 37"]
@@ -1304,8 +1392,12 @@ expect_error char_pchb_settle_too_short {
     set spec [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
     dict set spec slews {0.01}
     dict set spec loads {0.1}
+    dict set spec settle_by_corner {}
+    dict set spec pause_by_corner {}
     dict set spec settle 0.3
     dict set spec settle_per_pf 0
+    dict set spec pause 0.7
+    dict set spec pause_per_pf 0
     dict set spec runs 9
     set job [lindex [char::plan $spec $tt [file normalize cells/rodup_pchb_1/rodup_pchb_1.spice]] 0]
     char::run_jobs [list $job] 1

@@ -5,8 +5,13 @@ outputs R0 R1 Le
 # 25 points of the handshake sequence, 4 pins of 5 slews and 4 leakage
 # states a corner
 runs 49
-settle 1.5 26
-pause 0.5 3
+
+# waits in ns at the table loads, from the longest that a step needed on the
+# extracted netlist with a tenth to spare
+settle tt {0.90 0.95 1.10 1.65 2.45}
+settle ss {1.15 1.25 1.60 2.40 3.70}
+pause tt {0.30 0.30 0.35 0.40 0.50}
+pause ss {0.40 0.40 0.40 0.50 0.55}
 
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
@@ -43,11 +48,12 @@ function Le IQE
 
 # Every arc is measured on one run through this sequence, which passes each
 # edge once or in two side states. A step that nothing measures only sets up
-# the next one.
+# the next one. A number after a step is its share of the wait, for
+# a step that settles sooner than the slowest.
 sequence handshake {L0=1 L1=0 Re=1 RN=0} {
     release_0           RN=1
-    precharge_0_early   Re=0
-    neutral_0           L0=0
+    precharge_0_early   Re=0      0.55
+    neutral_0           L0=0      0.8
     -                   Re=1
     token_1             L1=1
     -                   L1=0
@@ -60,8 +66,8 @@ sequence handshake {L0=1 L1=0 Re=1 RN=0} {
     enable_1            Re=1
     reset_1             RN=0
     release_1           RN=1
-    precharge_1_early   Re=0
-    neutral_1           L1=0
+    precharge_1_early   Re=0      0.55
+    neutral_1           L1=0      0.8
     -                   Re=1
     token_0             L0=1
     reset_0             RN=0

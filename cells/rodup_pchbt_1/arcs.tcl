@@ -5,8 +5,13 @@ outputs R0 R1 Le
 # 25 points of the handshake sequence, 4 pins of 5 slews and 4 leakage
 # states a corner
 runs 49
-settle 1.8 36
-pause 0.6 6
+
+# waits in ns at the table loads, from the longest that a step needed on the
+# extracted netlist with a tenth to spare
+settle tt {1.10 1.10 1.40 2.10 3.30}
+settle ss {1.55 1.60 2.00 3.05 4.75}
+pause tt {0.40 0.40 0.45 0.55 0.70}
+pause ss {0.45 0.45 0.55 0.65 0.80}
 
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
@@ -43,7 +48,8 @@ function Le IQE
 
 # Every arc is measured on one run through this sequence, which passes each
 # edge once or in several side states. A step that nothing measures only
-# sets up the next one.
+# sets up the next one. A number after a step is its share of the wait, for
+# a step that settles sooner than the slowest.
 sequence handshake {L0=0 L1=0 Re=0 RN=0} {
     release             RN=1
     -                   L1=1
@@ -51,19 +57,19 @@ sequence handshake {L0=0 L1=0 Re=0 RN=0} {
     -                   L1=0
     precharge_1         Re=0
     -                   L0=1
-    enable_0            Re=1
+    enable_0            Re=1      0.8
     -                   L0=0
     precharge_0         Re=0
     -                   Re=1
-    token_0             L0=1
-    precharge_0_early   Re=0
-    neutral_0           L0=0
+    token_0             L0=1      0.8
+    precharge_0_early   Re=0      0.45
+    neutral_0           L0=0      0.85
     -                   Re=1
     token_1             L1=1
-    reset_1             RN=0
+    reset_1             RN=0      0.6
     -                   RN=1
-    precharge_0_held    Re=0
-    neutral_1           L1=0
+    precharge_0_held    Re=0      0.45
+    neutral_1           L1=0      0.85
     reset_0             RN=0
 }
 

@@ -1,5 +1,6 @@
 namespace eval char {
     variable fast_edge 50e-12   ;# full ramp of the vectors that lead up to the measured edge
+    variable wait_from 0.75     ;# share of a measured step's ramp after which its wait starts
 }
 
 # CORNERS
@@ -110,26 +111,27 @@ proc char::pwl_points {sequence name vdd settle ramp {ramp_from ""}} {
 
 # Step times of one run through a named sequence, as {start edge end} for
 # each vector after the first. A step that an arc measures moves with the
-# full ramp and then waits settle; any other moves with the fast edge and
-# waits pause; either wait is scaled by the step's factor. The run opens with
-# a pause. Step ends fall on whole picoseconds, so that the deck's stop time
-# is exactly the last of them.
+# full ramp and waits settle from three quarters of it, because its outputs
+# follow the input's middle and a slow ramp needs less after its end; the
+# next step never starts before the ramp ends. Any other step moves with the
+# fast edge and then waits pause. Either wait is scaled by the step's factor.
+# The run opens with a pause. Step ends fall on whole picoseconds, so that the
+# deck's stop time is exactly the last of them.
 proc char::step_times {count measured ramp settle pause {factors {}}} {
     variable fast_edge
+    variable wait_from
     set time [expr {ceil($pause * 1e12 - 1e-6) / 1e12}]
     set steps {}
     for {set k 1} {$k < $count} {incr k} {
+        set factor [expr {$k < [llength $factors] ? [lindex $factors $k] : 1}]
         if {$k in $measured} {
             set edge $ramp
-            set wait $settle
+            set length [expr {max($edge, $wait_from * $edge + $settle * $factor)}]
         } else {
             set edge $fast_edge
-            set wait $pause
+            set length [expr {$edge + $pause * $factor}]
         }
-        if {$k < [llength $factors]} {
-            set wait [expr {$wait * [lindex $factors $k]}]
-        }
-        set end [expr {ceil(($time + $edge + $wait) * 1e12 - 1e-6) / 1e12}]
+        set end [expr {ceil(($time + $length) * 1e12 - 1e-6) / 1e12}]
         lappend steps [list $time $edge $end]
         set time $end
     }

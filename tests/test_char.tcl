@@ -911,12 +911,20 @@ expect_error char_statetable_pchb_wrong_reset {
 # STEP TIMES
 test char_step_times {
     set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10]
-    assert_rows $steps {{0.5e-9 1e-10 2.6e-9} {2.6e-9 5e-11 3.15e-9} {3.15e-9 1e-10 5.25e-9}} 1e-9
+    assert_rows $steps {{0.5e-9 1e-10 2.575e-9} {2.575e-9 5e-11 3.125e-9} {3.125e-9 1e-10 5.2e-9}} 1e-9
+}
+
+# A wait shorter than the last quarter of the ramp still lets the ramp end
+test char_step_times_ramp_longer {
+    set steps [char::step_times 2 {1} 2e-9 0.2e-9 5e-10]
+    assert_rows $steps {{0.5e-9 2e-9 2.5e-9}} 1e-9
+    set steps [char::step_times 2 {1} 2e-9 0.51e-9 5e-10]
+    assert_rows $steps {{0.5e-9 2e-9 2.51e-9}} 1e-9
 }
 
 test char_step_times_shares {
     set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10 {1 1 0.5 0.25}]
-    assert_rows $steps {{0.5e-9 1e-10 2.6e-9} {2.6e-9 5e-11 2.9e-9} {2.9e-9 1e-10 3.5e-9}} 1e-9
+    assert_rows $steps {{0.5e-9 1e-10 2.575e-9} {2.575e-9 5e-11 2.875e-9} {2.875e-9 1e-10 3.45e-9}} 1e-9
 }
 
 # The deck's stop time is printed with nine digits, which must be the
@@ -928,7 +936,7 @@ test char_step_times_whole_picoseconds {
         assert_equal [expr {[format %.9g $end] == $end}] 1
         assert_near [expr {$end * 1e12}] [expr {round($end * 1e12)}] 0 1e-6
     }
-    assert_near [lindex $steps 0 2] 1.577e-9 1e-12
+    assert_near [lindex $steps 0 2] 1.573e-9 1e-12
 }
 
 test char_pwl_steps {

@@ -7,11 +7,12 @@ outputs R0 R1 Le
 runs 49
 
 # waits in ns at the table loads, from the longest that a step needed on the
-# extracted netlist with a tenth to spare
-settle tt {0.90 0.95 1.10 1.65 2.45}
-settle ss {1.15 1.25 1.60 2.40 3.70}
-pause tt {0.30 0.30 0.35 0.40 0.50}
-pause ss {0.40 0.40 0.40 0.50 0.55}
+# extracted netlist with 7 % to spare; the pause at 1 fF also serves the pin
+# toggles and has a little more
+settle tt {0.90 0.95 1.10 1.60 2.40}
+settle ss {1.20 1.25 1.55 2.35 3.60}
+pause tt {0.35 0.35 0.35 0.40 0.50}
+pause ss {0.45 0.45 0.45 0.50 0.55}
 
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
@@ -52,7 +53,7 @@ function Le IQE
 # a step that settles sooner than the slowest.
 sequence handshake {L0=1 L1=0 Re=1 RN=0} {
     release_0           RN=1
-    precharge_0_early   Re=0      0.55
+    precharge_0_early   Re=0      0.65
     neutral_0           L0=0      0.8
     -                   Re=1
     token_1             L1=1
@@ -66,7 +67,7 @@ sequence handshake {L0=1 L1=0 Re=1 RN=0} {
     enable_1            Re=1
     reset_1             RN=0
     release_1           RN=1
-    precharge_1_early   Re=0      0.55
+    precharge_1_early   Re=0      0.65
     neutral_1           L1=0      0.8
     -                   Re=1
     token_0             L0=1

@@ -7,11 +7,12 @@ outputs R0 R1 Le
 runs 49
 
 # waits in ns at the table loads, from the longest that a step needed on the
-# extracted netlist with a tenth to spare
-settle tt {1.10 1.10 1.40 2.10 3.30}
-settle ss {1.55 1.60 2.00 3.05 4.75}
-pause tt {0.40 0.40 0.45 0.55 0.70}
-pause ss {0.45 0.45 0.55 0.65 0.80}
+# extracted netlist with 7 % to spare; the pause at 1 fF also serves the pin
+# toggles and has a little more
+settle tt {1.05 1.10 1.35 2.05 3.20}
+settle ss {1.55 1.60 2.00 3.00 4.65}
+pause tt {0.50 0.50 0.50 0.55 0.65}
+pause ss {0.55 0.55 0.55 0.65 0.75}
 
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
@@ -57,18 +58,18 @@ sequence handshake {L0=0 L1=0 Re=0 RN=0} {
     -                   L1=0
     precharge_1         Re=0
     -                   L0=1
-    enable_0            Re=1      0.8
+    enable_0            Re=1      0.75
     -                   L0=0
     precharge_0         Re=0
     -                   Re=1
-    token_0             L0=1      0.8
-    precharge_0_early   Re=0      0.45
+    token_0             L0=1      0.75
+    precharge_0_early   Re=0      0.55
     neutral_0           L0=0      0.85
     -                   Re=1
     token_1             L1=1
     reset_1             RN=0      0.6
     -                   RN=1
-    precharge_0_held    Re=0      0.45
+    precharge_0_held    Re=0      0.55
     neutral_1           L1=0      0.85
     reset_0             RN=0
 }

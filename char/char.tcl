@@ -128,8 +128,9 @@ proc char::plan {spec corner netlist} {
     }
 
     # where the arcs file gives a pause, each toggle moves with its ramp and
-    # then waits the pause, since it moves no output; else the two toggles
-    # start a settle apart
+    # then waits the pause, since it moves no output, and the run must settle
+    # as a sequence does; else the two toggles start a settle apart, as the
+    # cells before the sequences were characterised
     set dir [file join $base pins]
     set deck_runs {}
     set points {}
@@ -167,8 +168,11 @@ proc char::plan {spec corner netlist} {
     if {[llength $deck_runs]} {
         file mkdir $dir
         write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points \
-            outputs [lmap output [dict get $spec outputs] {string tolower $output}]]
+        set job [dict create dir $dir deck deck.sp kind pins points $points]
+        if {$paused} {
+            dict set job outputs [lmap output [dict get $spec outputs] {string tolower $output}]
+        }
+        lappend jobs $job
         incr runs [llength $deck_runs]
     }
 

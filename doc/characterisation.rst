@@ -49,26 +49,39 @@ with the table's ramp and then waits the settle time, and every other step
 moves with the 50 ps edge and waits the pause. Every output carries the table's
 load, so an Le arc that follows R0 or R1 has that load on R0 or R1 as well.
 
-The settle time is a base plus a slope per pF of load, written in arcs.tcl. A
-step has settled when every output ends it within 2 % of a rail, having crossed
-mid-rail at most once, and the VDD and VSS currents stay below 1 uA over its
+A measured step waits its settle from three quarters of its ramp, since its
+outputs follow the input's middle, and never ends before the ramp does. A step
+has settled when every output ends it within 2 % of a rail, having crossed
+mid-rail at most once, and the VDD and VSS currents stay below 2 uA over its
 last 0.1 ns. A step that has not settled stops the characteriser with its name,
-so a settle that is too short fails instead of cutting an edge or its energy
+so a wait that is too short fails instead of cutting an edge or its energy
 short (tests/test_char.tcl runs rodup_pchb_1 with 0.3 ns at 100 fF to show it).
+A tail of 2 uA left at the end of a step carries about 1 fJ past it at the
+heaviest load.
 
-==============  ==================  =====  ============================================
-cell            settle              pause  longest need on the schematic at ss
-==============  ==================  =====  ============================================
-rodup_pchb_1    1.4 ns + 26 ns/pF   0.7    1.21 ns at 1 fF, 3.41 ns at 100 fF
-rodup_pchbt_1   1.6 ns + 34 ns/pF   0.7    1.39 ns at 1 fF, 4.33 ns at 100 fF
-==============  ==================  =====  ============================================
+The settle and the pause are given in arcs.tcl for each corner and table load,
+from the longest that any step of the sequence needed on the extracted netlist
+with 7 % to spare. A step that settles sooner than the slowest carries its
+share of the wait after its inputs in the sequence. The longest needs were
+these (from the end of the ramp, at the fastest slew):
 
-The need of the steps that nothing measures was at most 0.56 ns. Both settles
-leave 15 % or more to spare at every load, for the wiring capacitance that the
-extracted netlist adds.
+==============  ======  ==============  ==============
+cell            corner  at 1 fF         at 100 fF
+==============  ======  ==============  ==============
+rodup_pchb_1    tt      0.79 ns         2.23 ns
+rodup_pchb_1    ss      1.04 ns         3.35 ns
+rodup_pchbt_1   tt      0.97 ns         2.96 ns
+rodup_pchbt_1   ss      1.39 ns         4.29 ns
+==============  ======  ==============  ==============
 
-The energy of a step is the energy from VDD over the step, less the quiet power
-of the 0.1 ns before it and C x VDD^2 for every output that rose. It is taken
+Input pins of a cell whose arcs file gives a pause toggle with their ramp and
+then wait the pause at 1 fF, because no output moves, and the same settled
+check applies to their runs.
+
+The energy of a step is the energy from VDD over the step, less its leakage and
+C x VDD^2 for every output that rose. The leakage is the mean power over the
+quieter of the last 0.1 ns before the step and the last 0.1 ns of the step,
+because a tail left in either window would count over the whole step. It is taken
 once, by the first arc in arcs.tcl that the step serves, because power tools add
 the internal power of every output that switches. The arcs files list the R0
 and R1 arcs first, so the Le arcs that follow them carry no energy table, and

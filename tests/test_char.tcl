@@ -1104,6 +1104,7 @@ test char_plan_pin_toggles_unpaused {
     lassign [lindex [dict get $job points] 4] name slew rise fall file
     assert_near $rise 2e-9 1e-9
     assert_near $fall 4e-9 1e-9
+    assert_equal [dict exists $job outputs] 0
 }
 
 expect_error char_pins_unsettled {

@@ -183,6 +183,13 @@ Run count
 Each cells/NAME/arcs.tcl states its runs a corner, and the characteriser prints
 the whole plan as it starts (cells, corners, ngspice processes, transient runs
 and workers). CI's log gives that line and the stage's wall time and
-core-minutes on every landing. In the CI run of this release the library was
-1100 transient runs in 54 ngspice processes, for rodup_c2_1, rodup_wc2_1 and
-rodup_ddc2_1 at tt and ss.
+core-minutes on every landing. The library is 1296 transient runs in 66
+ngspice processes at tt and ss: 1100 in 54 for rodup_c2_1, rodup_wc2_1 and
+rodup_ddc2_1, and 49 a corner for each plain buffer.
+
+On this machine, shared with other work, with JOBS=2 and the extracted
+netlists, ``make characterise`` took 931 s wall and 26.8 core-minutes (user and
+system) for the whole library, and ``tclsh char/char.tcl -noextract
+rodup_pchb_1 rodup_pchbt_1`` took 426 s wall and 12.1 core-minutes in one run
+and 517 s and 14.6 core-minutes in another, as the machine's load rose from one
+to six.

@@ -81,9 +81,9 @@ check applies to their runs.
 The energy of a step is the energy from VDD over the step, less its leakage and
 C x VDD^2 for every output that rose. The leakage is the mean power over the
 quieter of the last 0.1 ns before the step and the last 0.1 ns of the step,
-because a tail left in either window would count over the whole step. It is taken
-once, by the first arc in arcs.tcl that the step serves, because power tools add
-the internal power of every output that switches. The arcs files list the R0
+because a tail left in either window would count over the whole step. The
+energy is taken once, by the first arc in arcs.tcl that the step serves,
+because power tools add the internal power of every output that switches. The arcs files list the R0
 and R1 arcs first, so the Le arcs that follow them carry no energy table, and
 only the L0 and L1 arcs that raise Le alone carry one on Le.
 
@@ -98,9 +98,9 @@ no legal handshake reaches), the node is X. A statetable of single rule firings
 instead makes signoff's liberty check read arcs of the passing states, such as
 L0 rising to R1 falling, and report them missing.
 
-Both cells have these arcs, all of type combinational and
-each measured in every side state that the sequence passes (listed in the cell's
-arcs.tcl). Where side states differ, the slowest is kept.
+Both cells have these arcs, all of type combinational and each measured in
+every side state that the sequence passes (listed in the cell's arcs.tcl).
+Where side states differ, the slowest is kept.
 
 =======  ======  ========================  ========================
 related  pin     rodup_pchb_1              rodup_pchbt_1
@@ -143,7 +143,6 @@ Figures signoff does not simulate again
 - The capacitance of a three-state output is taken with the driver off, as the
   charge from a source that swings the output over the supply, divided by the
   swing.
-
 - signoff's logic and arcs checks probe a port as ``v(le)`` unquoted, so they
   cannot run on rodup_pchb_1 or rodup_pchbt_1. tests/test_pchb.tcl compares the
   extracted buffers with their Verilog models instead, and tests/test_char.tcl
@@ -191,5 +190,5 @@ On this machine, shared with other work, with JOBS=2 and the extracted
 netlists, ``make characterise`` took 931 s wall and 26.8 core-minutes (user and
 system) for the whole library, and ``tclsh char/char.tcl -noextract
 rodup_pchb_1 rodup_pchbt_1`` took 426 s wall and 12.1 core-minutes in one run
-and 517 s and 14.6 core-minutes in another, as the machine's load rose from one
-to six.
+(load average near 3) and 517 s and 14.6 core-minutes in another, during which
+the load average rose from 1 to 6.

@@ -377,7 +377,6 @@ proc char::quiet_power {waves vdd start end} {
 # Delay, transition and energy (or "" where another arc takes the step's
 # energy) of every measure that the job serves, at one table point
 proc char::measure_steps_point {job vdd load file steps} {
-    variable quiet_span
     set waves [spice::read_waves [file join [dict get $job dir] $file]]
     set times [spice::column $waves time]
     set states [dict get $job states]

@@ -1269,6 +1269,31 @@ test char_arcs_wc2 {
     assert_equal [deck_runs $jobs] 214
 }
 
+# Every labelled step of a buffer's sequence is measured by some arc
+foreach cell {rodup_pchb_1 rodup_pchbt_1} {
+    test char_arcs_$cell [string map [list CELL $cell] {
+        set spec [char::read_arcs cells/CELL/arcs.tcl]
+        assert_equal [llength [dict get $spec arcs]] 10
+        assert_equal [dict get $spec runs] 49
+        set named {}
+        foreach arc [dict get $spec arcs] {
+            foreach edge [dict get $arc edges] {
+                lappend named [lindex [dict get $spec sequences handshake labels] [lindex $edge 3]]
+            }
+        }
+        foreach label [dict get $spec sequences handshake labels] {
+            if {$label ne "-" && $label ni $named} {
+                error "step $label is labelled but no arc measures it"
+            }
+        }
+        foreach corner [lrange $corners 0 1] {
+            set jobs [char::plan $spec $corner [file normalize cells/CELL/CELL.spice]]
+            assert_equal [lmap job $jobs {dict get $job kind}] {steps pins leakage}
+            assert_equal [deck_runs $jobs] 49
+        }
+    }]
+}
+
 test char_limits_locked {
     assert_equal [lmap corner $corners {dict get $corner name}] {tt ss sf fs}
     set libs {}

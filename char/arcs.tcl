@@ -9,14 +9,16 @@ proc char::read_arcs {path} {
     variable spec
     set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} window 4.0 pull 100e3]
+        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} window 4.0 pull 100e3 \
+        leakage_wait 2.0]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
     foreach command {cell inputs output outputs pairs settle pause window slews loads runs
-                     pull statetable function three_state sequence arc pin leakage off_state} {
+                     pull statetable function three_state sequence arc pin leakage leakage_wait
+                     off_state} {
         $child alias $command char::arcs_$command
     }
     set status [catch {$child invokehidden eval $text} message]
@@ -87,7 +89,7 @@ proc char::arcs_pairs {args} {
     dict set spec pairs $args
 }
 
-foreach key {window pull} {
+foreach key {window pull leakage_wait} {
     proc char::arcs_$key {value} [string map [list KEY $key] {
         variable spec
         arcs_number KEY $value

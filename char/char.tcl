@@ -197,7 +197,7 @@ proc char::plan {spec corner netlist} {
     foreach state [dict get $spec leakage] {
         set sequence [dict get $state sequence]
         set file p[llength $points].txt
-        set stop [expr {[llength $sequence] * $settle + 2e-9}]
+        set stop [expr {[llength $sequence] * $settle + [dict get $spec leakage_wait] * 1e-9}]
         lappend points [list [dict get $state when] [expr {$stop - 1e-9}] [expr {$stop - 10e-12}] $file]
         lappend deck_runs [dict create sequence [concat $sequence [list [lindex $sequence end]]] \
             settle $settle ramp 50e-12 stop $stop load 1e-15 file $file]
@@ -451,13 +451,20 @@ proc char::measure_pins {job corner} {
     return $results
 }
 
+# A state that is still settling can draw less than nothing, as a node left
+# above a rail by the last edge leaks back into a source, so a negative
+# figure stops the run.
 proc char::measure_leakage {job spec corner} {
     set vdd [dict get $corner vdd]
     set results {}
     foreach point [dict get $job points] {
         lassign $point when from to file
         set waves [spice::read_waves [file join [dict get $job dir] $file]]
-        lappend results [list $when [expr {[source_power $waves $spec $vdd $from $to] * 1e9}]]
+        set power [expr {[source_power $waves $spec $vdd $from $to] * 1e9}]
+        if {$power < 0} {
+            error [format "%s: leakage of %s is %.3g nW, so the state has not settled; lengthen leakage_wait" $file $when $power]
+        }
+        lappend results [list $when $power]
     }
     return $results
 }

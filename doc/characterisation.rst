@@ -160,7 +160,12 @@ Other figures
 - Pin capacitance is the charge drawn from the input source over its swing,
   with the output held, averaged over the five slews.
 - Leakage is the mean power from every source, supply and inputs, in each
-  state that arcs.tcl lists, and cell_leakage_power is their mean.
+  state that arcs.tcl lists, and cell_leakage_power is their mean. It is taken
+  over the last ns of a wait after the state's last vector, 2 ns unless
+  arcs.tcl gives ``leakage_wait``. The plain buffers wait 10 ns, because a
+  state reached through an output edge keeps a tail of a few nA for tens of ns
+  (one state of rodup_pchbt_1 read -4.1 nW at ss after 3 ns, 4.2 nW after
+  12 ns and 3.2 nW after 60 ns). A negative figure stops the run.
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 

@@ -177,6 +177,28 @@ test char_output_charge {
     assert_rows [list [char::measure_output $job $tt]] {{0.0016 0.0015}} 1e-9
 }
 
+expect_error char_leakage_negative {
+    write_text $work/leak_negative.txt "time i(vvdd) v(a) i(va)\n0 1e-9 0 0\n1e-9 1e-9 0 0\n2e-9 1e-9 0 0\n"
+    set job [dict create dir $work points {{{A} 0.5e-9 1.5e-9 leak_negative.txt}}]
+    char::measure_leakage $job [dict create inputs {A}] $tt
+} {*leak_negative.txt: leakage of A is -1.2 nW, so the state has not settled; lengthen leakage_wait*}
+
+test char_leakage_zero {
+    write_text $work/leak_zero.txt "time i(vvdd) v(a) i(va)\n0 0 0 0\n1e-9 0 0 0\n2e-9 0 0 0\n"
+    set job [dict create dir $work points {{{A} 0.5e-9 1.5e-9 leak_zero.txt}}]
+    assert_equal [lindex [char::measure_leakage $job [dict create inputs {A}] $tt] 0 1] 0.0
+}
+
+test char_leakage_wait {
+    set spec [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+    assert_equal [dict get $spec leakage_wait] 10
+    set job [lindex [char::plan $spec $tt [file normalize cells/rodup_pchb_1/rodup_pchb_1.spice]] end]
+    assert_equal [dict get $job kind] leakage
+    lassign [lindex [dict get $job points] 0] when from to
+    assert_near $to [expr {2 * 0.9e-9 + 10e-9 - 10e-12}] 1e-9
+    assert_equal [dict get [char::read_arcs cells/rodup_c2_1/arcs.tcl] leakage_wait] 2.0
+}
+
 test char_leakage_power {
     set job [dict create dir $cases points {{{A & !B} 0.5e-9 1.5e-9 leakage_wave.txt}}]
     set leakage [char::measure_leakage $job [dict create inputs {A B}] $tt]

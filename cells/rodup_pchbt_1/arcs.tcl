@@ -128,7 +128,7 @@ pin Re {L0=0 L1=0 Re=0 RN=0} {RN=1}
 pin RN {L0=0 L1=0 Re=1 RN=0}
 
 # a state reached through an output edge draws a tail for tens of ns after
-# it, and one of rodup_pchbt_1 still read below zero 3 ns after it at ss
+# it, and one of them still read below zero 3 ns after it at ss
 leakage_wait 10
 leakage {!L0 & !L1 & Re & !RN & !Le & R0 & !R1} {L0=0 L1=0 Re=1 RN=0}
 leakage {!L0 & !L1 & Re & RN & !Le & R0 & !R1} {L0=0 L1=0 Re=1 RN=0} {RN=1}

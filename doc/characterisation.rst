@@ -163,9 +163,11 @@ Other figures
   state that arcs.tcl lists, and cell_leakage_power is their mean. It is taken
   over the last ns of a wait after the state's last vector, 2 ns unless
   arcs.tcl gives ``leakage_wait``. The plain buffers wait 10 ns, because a
-  state reached through an output edge keeps a tail of a few nA for tens of ns
-  (one state of rodup_pchbt_1 read -4.1 nW at ss after 3 ns, 4.2 nW after
-  12 ns and 3.2 nW after 60 ns). A negative figure stops the run.
+  state reached through an output edge keeps a tail of a few nA for tens of ns.
+  One state of rodup_pchbt_1 at ss read -4.1 nW 3 ns after its last vector,
+  4.0 nW after 8 ns (the Liberty figure) and 3.2 nW after 60 ns, so the
+  buffers' leakage is still about a quarter high. A negative figure stops the
+  run.
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 
@@ -191,9 +193,8 @@ core-minutes on every landing. The library is 1296 transient runs in 66
 ngspice processes at tt and ss: 1100 in 54 for rodup_c2_1, rodup_wc2_1 and
 rodup_ddc2_1, and 49 a corner for each plain buffer.
 
-On this machine, shared with other work, with JOBS=2 and the extracted
-netlists, ``make characterise`` took 931 s wall and 26.8 core-minutes (user and
-system) for the whole library, and ``tclsh char/char.tcl -noextract
-rodup_pchb_1 rodup_pchbt_1`` took 426 s wall and 12.1 core-minutes in one run
-(load average near 3) and 517 s and 14.6 core-minutes in another, during which
-the load average rose from 1 to 6.
+On this machine, shared with other work (load average 1 to 4), with JOBS=2
+and the extracted netlists, ``make characterise`` took 769 s wall and 22.7
+core-minutes (user and system) for the whole library, and ``tclsh
+char/char.tcl -noextract rodup_pchb_1 rodup_pchbt_1`` took 472 s wall and 13.4
+core-minutes.

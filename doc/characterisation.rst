@@ -165,9 +165,9 @@ Other figures
   arcs.tcl gives ``leakage_wait``. The plain buffers wait 10 ns, because a
   state reached through an output edge keeps a tail of a few nA for tens of ns.
   One state of rodup_pchbt_1 at ss read -4.1 nW 3 ns after its last vector,
-  4.0 nW after 8 ns (the Liberty figure) and 3.2 nW after 60 ns, so the
-  buffers' leakage is still about a quarter high. A negative figure stops the
-  run.
+  4.0 nW after 8 ns (the Liberty figure) and 3.2 nW after 60 ns, so that
+  figure is still about a quarter above its value at 60 ns. A negative figure
+  stops the run.
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 

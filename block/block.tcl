@@ -13,9 +13,10 @@ proc block::read_file {path what} {
 }
 
 # NETLIST
-# Instances of a structural netlist as {instance cell} pairs. Only the
-# instance-by-instance form that block netlists are written in is read.
-proc block::netlist_instances {path} {
+# Instances of a structural netlist, each as a dict of instance, cell and
+# pins (pin to net, in the order written). Only the instance-by-instance form
+# that block netlists are written in is read, with every pin named.
+proc block::netlist_connections {path} {
     set text [read_file $path netlist]
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all -line {//.*$} $text "" text
@@ -34,12 +35,40 @@ proc block::netlist_instances {path} {
         if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $statement -> cell instance connections]} {
             error "$path: cannot read \"[string range $statement 0 60]\""
         }
-        lappend instances [list $instance $cell]
+        if {[catch {pin_nets $connections} pins]} {
+            error "$path: $instance: $pins"
+        }
+        lappend instances [dict create instance $instance cell $cell pins $pins]
     }
     if {[llength $instances] == 0} {
         error "$path: module $name has no instance"
     }
     return $instances
+}
+
+# Named connections only. A pin left open, .A(), maps to an empty net.
+proc block::pin_nets {connections} {
+    set pins [dict create]
+    if {[string trim $connections] eq ""} {
+        return $pins
+    }
+    foreach connection [split $connections ,] {
+        if {![regexp {^\s*\.(\w+)\s*\(\s*(\w*)\s*\)\s*$} $connection -> pin net]} {
+            error "cannot read connection \"[string trim $connection]\""
+        }
+        if {[dict exists $pins $pin]} {
+            error "pin $pin connected twice"
+        }
+        dict set pins $pin $net
+    }
+    return $pins
+}
+
+# Instances as {instance cell} pairs
+proc block::netlist_instances {path} {
+    return [lmap instance [netlist_connections $path] {
+        list [dict get $instance instance] [dict get $instance cell]
+    }]
 }
 
 # Every cell needs a LEF in lef_dir. A netlist cell that Liberty does not

@@ -107,6 +107,34 @@ expect_error block_netlist_garbled {
     block::netlist_instances $cases/garbled.v
 } {*cannot read*rodup_c2_1 plain*}
 
+test block_netlist_connections {
+    set instances [block::netlist_connections block/ddjoin.v]
+    assert_equal [lindex $instances 0] \
+        {instance tree0 cell rodup_ddc2_1 pins {Aa ack0a Ab ack0b Ba ack1a Bb ack1b Ya pair0a Yb pair0b}}
+}
+
+proc one_instance {name line} {
+    global work
+    return [write_text $work/$name.v "module one (input a, b, output y);\n    $line\nendmodule\n"]
+}
+
+test block_netlist_open_pin {
+    set instances [block::netlist_connections [one_instance open_pin "rodup_c2_1 plain (.A(a), .B( ), .Y(y));"]]
+    assert_equal [dict get [lindex $instances 0] pins] {A a B {} Y y}
+}
+
+expect_error block_netlist_positional {
+    block::netlist_connections [one_instance positional "rodup_c2_1 plain (a, b, y);"]
+} {*: plain: cannot read connection "a"}
+
+expect_error block_netlist_pin_twice {
+    block::netlist_connections [one_instance twice "rodup_c2_1 plain (.A(a), .A(b), .Y(y));"]
+} {*: plain: pin A connected twice}
+
+expect_error block_netlist_bus_bit {
+    block::netlist_connections [one_instance bus "rodup_c2_1 plain (.A(a\[0\]), .B(b), .Y(y));"]
+} {*: plain: cannot read connection ".A(a\[0\])"}
+
 expect_error block_netlist_no_module {
     block::netlist_instances [write_text $work/empty.v "// nothing here\n"]
 } {*holds no module}

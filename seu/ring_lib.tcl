@@ -46,10 +46,11 @@ proc ring::find {instances} {
     }
     set reset [dict get [lindex $stages $first] pins RN]
 
-    # Each stage's output channel must be the next stage's input channel
+    # Each stage's output channel must be the next stage's input channel. The
+    # loop closes within one pass over the stages, or stops on an error.
     set order [list [lindex $stages $first]]
     set left [lreplace $stages $first $first]
-    while {1} {
+    foreach - $stages {
         set pins [dict get [lindex $order end] pins]
         set next {}
         foreach stage [concat [list [lindex $order 0]] $left] {
@@ -75,9 +76,6 @@ proc ring::find {instances} {
         }
         if {$next eq [lindex $order 0]} {
             break
-        }
-        if {$next ni $left} {
-            error "the ring does not close through [dict get [lindex $order 0] instance]"
         }
         lappend order $next
         set left [lsearch -all -inline -not -exact $left $next]

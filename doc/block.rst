@@ -1,9 +1,11 @@
 Routed block
 ============
 
-The routed block is a DD join. A two-level tree of rodup_ddc2_1 joins four
-duplicated acknowledges, a rodup_c2_1 joins two plain ones, and a rodup_wc2_1
-holds the plain join's output from the tree's checked-out pair. It carries every
+The routed block is a DD join with a plain PCHB ring beside it. A two-level
+tree of rodup_ddc2_1 joins four duplicated acknowledges, a rodup_c2_1 joins two
+plain ones, and a rodup_wc2_1 holds the plain join's output from the tree's
+checked-out pair. The ring is three dual-rail PCHB stages closed in a loop, one
+rodup_pchbt_1 and two rodup_pchb_1, and holds one token. The block carries every
 row cell of the library, so that signoff can judge the cells as a router and
 the kit's decks see them. The netlist is written instance by instance in
 block/ddjoin.v, because QDI logic is not synthesised.
@@ -18,23 +20,35 @@ ack0a to ack3a,      input      four duplicated acknowledges, copy a and copy b
 ack0b to ack3b
 enable0, enable1     input      two plain acknowledges, low while the
                                 duplicated ones are high
+ring_reset_n         input      active-low reset of the ring
 acka, ackb           output     the tree's checked-out pair
 enable               output     the plain join, held by the keeper
+ring_a0, ring_a1     output     the ring's channel out of ring_a
 VDD, VSS             inout      supply, on the Metal4 straps
 ===================  =========  ===============================================
 
 Instances
 ---------
 
-===========  ============  ==================================  ===============
-instance     cell          inputs                              outputs
-===========  ============  ==================================  ===============
-tree0        rodup_ddc2_1  ack0a, ack0b, ack1a, ack1b          pair0a, pair0b
-tree1        rodup_ddc2_1  ack2a, ack2b, ack3a, ack3b          pair1a, pair1b
-tree_top     rodup_ddc2_1  pair0a, pair0b, pair1a, pair1b      acka, ackb
-plain        rodup_c2_1    enable0, enable1                    enable
-keeper       rodup_wc2_1   acka, ackb                          enable
-===========  ============  ==================================  ===============
+===========  =============  ==================================  ==================
+instance     cell           inputs                              outputs
+===========  =============  ==================================  ==================
+tree0        rodup_ddc2_1   ack0a, ack0b, ack1a, ack1b          pair0a, pair0b
+tree1        rodup_ddc2_1   ack2a, ack2b, ack3a, ack3b          pair1a, pair1b
+tree_top     rodup_ddc2_1   pair0a, pair0b, pair1a, pair1b      acka, ackb
+plain        rodup_c2_1     enable0, enable1                    enable
+keeper       rodup_wc2_1    acka, ackb                          enable
+ring_a       rodup_pchbt_1  ring_c0, ring_c1, ring_a_enable,    ring_a0, ring_a1,
+                            ring_reset_n                        ring_c_enable
+ring_b       rodup_pchb_1   ring_a0, ring_a1, ring_b_enable,    ring_b0, ring_b1,
+                            ring_reset_n                        ring_a_enable
+ring_c       rodup_pchb_1   ring_b0, ring_b1, ring_c_enable,    ring_c0, ring_c1,
+                            ring_reset_n                        ring_b_enable
+===========  =============  ==================================  ==================
+
+The inputs of a ring stage are L0, L1, Re and RN and its outputs R0, R1 and Le,
+in that order. The channel out of each stage is named after it, and its
+enable is the Le of the stage that follows.
 
 Every input of every instance is driven by a pin or by another instance, and
 every output reaches a pin or an input. The flow stops when it finds an input
@@ -58,6 +72,17 @@ which is stronger than the p stack that the keeper bench already holds to a
 current ratio of at least 3. A keeper on a node that only it drives, or on a
 node of the same polarity as the tree, would either leave a weak output pin or
 fight a strong driver for the whole of every phase.
+
+The plain ring
+--------------
+
+ring_a resets holding a token of value 0, and ring_b and ring_c reset empty,
+so the ring holds exactly one token once ring_reset_n is released. The token
+then goes round for as long as the supply is on. The ring bench simulates this
+ring from block/ddjoin.v on the extracted cells, and doc/ring.rst gives its
+method and figures. The outputs ring_a0 and ring_a1 bring the token channel to
+pins, so that the ring can be watched from outside. Inside the ring every output
+already has a reader in the next or the previous stage.
 
 Floorplan and flow
 ------------------

@@ -100,7 +100,8 @@ test block_promote_incomplete {
 # NETLIST
 test block_netlist_instances {
     assert_equal [block::netlist_instances block/ddjoin.v] \
-        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}}
+        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}
+         {ring_a rodup_pchbt_1} {ring_b rodup_pchb_1} {ring_c rodup_pchb_1}}
 }
 
 expect_error block_netlist_garbled {

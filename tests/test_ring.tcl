@@ -194,6 +194,13 @@ test ring_find {
     assert_equal [dict get $ring reset] reset_n
 }
 
+test ring_find_block {
+    set ring [ring::find [block::netlist_connections block/ddjoin.v]]
+    assert_equal [dict get $ring channels] \
+        {{ring_a v(ring_a0) v(ring_a1)} {ring_b v(ring_b0) v(ring_b1)} {ring_c v(ring_c0) v(ring_c1)}}
+    assert_equal [dict get $ring reset] ring_reset_n
+}
+
 # The token stage leads, wherever it is written
 test ring_find_token_stage_first {
     set instances [block::netlist_connections $cases/ring.v]
@@ -266,9 +273,10 @@ test ring_deck_ports_in_netlist_order {
 }
 
 # SCHEMATIC RUN AT TT
-# About 2.2 ns a lap, so the 72 ns after release hold some thirty laps.
+# The block's ring at about 2.2 ns a lap, so the 72 ns after release hold
+# some thirty laps.
 test ring_schematic_tt {
-    set lines [ring::run $cases/ring.v [schematic_setup schematic]]
+    set lines [ring::run block/ddjoin.v [schematic_setup schematic]]
     assert_equal [figure_value $lines tokens] 1
     assert_equal [figure_value $lines out_of_turn] 0
     assert_near [figure_value $lines period_ns] 2.21 0.05

@@ -100,7 +100,7 @@ test block_promote_incomplete {
 # NETLIST
 test block_netlist_instances {
     assert_equal [block::netlist_instances block/ddjoin.v] \
-        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}
+        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}\
          {ring_a rodup_pchbt_1} {ring_b rodup_pchb_1} {ring_c rodup_pchb_1}}
 }
 
@@ -289,7 +289,8 @@ test block_flow_garbled_netlist {
 }
 
 # A copy of the flow that routes on two layers with a single router pass,
-# which leaves violations in this block.
+# which leaves violations. It routes the DD join alone (the block before the
+# ring was added), because the whole block takes minutes to route this way.
 test block_flow_routing_violation {
     set text [block::read_file block/flow.tcl flow]
     foreach {from to} [list \
@@ -303,7 +304,7 @@ test block_flow_routing_violation {
         set text [string map [list $from $to] $text]
     }
     set flow [write_text $work/flow_two_layers.tcl $text]
-    set message [flow_run routing_violation {} $flow]
+    set message [flow_run routing_violation [list BLOCK_NETLIST $cases/join.v] $flow]
     assert_equal [string match "*the detailed router left * violation*" $message] 1
 }
 

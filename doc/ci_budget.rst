@@ -55,5 +55,6 @@ took at most 3.7 core-minutes for eight row cells. The kit's DRC costs a few
 seconds a cell and the abutment check is bounded at 500 junctions, so about
 twenty row cells and a larger block are expected to stay near 8 core-minutes.
 The benches' line is 20 core-minutes, not 15, because seu_ddc2_window alone
-takes about 10 core-minutes at tt and ss. The total stays at 85 core-minutes,
+takes about 10 core-minutes at tt and ss. The ring bench adds about one
+core-minute at each of the two corners. The total stays at 85 core-minutes,
 about 53 minutes on two cores.

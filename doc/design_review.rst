@@ -81,7 +81,7 @@ We keep this table for the findings of the design review of the rodup architectu
      - Every stage of a ring of three plain rodup_pchb_1 cells resets alike, so the ring holds no token (all empty) or deadlocks (all full). The plain comparison ring of the demonstrator never runs, and Table 1 cannot be measured.
      - high
      - rodup_pchbt_1, a plain buffer that resets holding a token of value 0, is added at build step 5. One is placed in the plain ring, and the rodup_pchb4 schematic ring is closed the same way.
-     - The plain ring's cycle rate in the Table 1 run at tt and ss. Not built yet, listed in signoff/pending.
+     - The ring bench on the plain ring of the routed block, held by our spec rows ring_tokens, ring_cycles and ring_out_of_turn at tt and ss. In the spec run at commit 4cf6623 the extracted ring held one token and made 25 cycles at tt and 15 at ss, with no event out of turn.
    * - T1
      - A random strike run on the extracted rodup_ddc2_1, outside the project's lists, pulled _Yb up with 224 fC (4.9 ps rise, 56 ps fall) at tt while the outputs were rising. Yb rose, fell and rose again, where the run without the strike rises once. The CI list strikes only at phase midpoints, so it cannot see this.
      - high

@@ -70,3 +70,22 @@ figure did not survive the text conversion, so we cannot tell which of its nets
 make up the 25. Its validity may be a gate tree rather than our single 4-input
 NOR on each side, and its count may or may not include a reset. The ratios for
 the DD cells follow when rodup_ddpchb_1 is built.
+
+Ring rate
+---------
+
+Our version of the paper's Table 1 also gives the cycle rate of a ring of three
+buffers holding one token. The first figure is that of the plain ring of the
+routed block, one rodup_pchbt_1 and two rodup_pchb_1, simulated at transistor
+level on the extracted cells by the ring bench (doc/ring.rst). The period is
+the time the token takes for one lap of the three stages.
+
+==========  ======  ==========  =======  ==============================================
+ring        corner  period      rate     source
+==========  ======  ==========  =======  ==============================================
+plain       tt      2.8552 ns   350 MHz  ring bench, signoff spec run at commit 4cf6623
+plain       ss      4.5911 ns   218 MHz  ring bench, signoff spec run at commit 4cf6623
+DD          tt, ss  --          --       not built yet
+==========  ======  ==========  =======  ==============================================
+
+The same plain ring on the schematic netlists laps in 2.21 ns at tt.

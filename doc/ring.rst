@@ -33,8 +33,8 @@ loads                    the ring's own inputs, nothing added
 =======================  ===================================================
 
 The run is fixed in length. A ring whose lap is longer than the lap bound
-completes fewer than 12 laps, so the cycle count falls. The lap bound is about
-1.7 times the schematic lap at ss.
+completes fewer than 12 laps, so the cycle count falls. The lap bound is 1.3
+times the extracted lap at ss.
 
 Tokens and cycles
 -----------------
@@ -62,11 +62,12 @@ An event out of turn is any of these:
 - a wait of more than one lap bound for a hand-on, counted from the release,
   between hand-ons and up to the end of the run.
 
-A lost token is therefore seen twice. A token that is dropped counts out of turn,
-and a ring that stops counts out of turn once it has waited for a lap bound
-while its cycle count stays low. A second token shows up as two tokens at
-release or as a hand-on out of turn later, and a stage that fires without its
-predecessor's token is out of turn by definition.
+A lost token shows in two ways. A channel that drops its token is an event
+out of turn, and a ring that stops waits more than a lap bound for its next
+hand-on, which is another, while its cycle count falls short. A second token
+shows as two tokens at release, or as a hand-on out of turn if it appears later.
+A stage that fires without its predecessor's token is out of turn by
+definition.
 
 Figures and limits
 ------------------
@@ -85,6 +86,26 @@ The limits are our own spec rows ring_tokens, ring_cycles and
 ring_out_of_turn, held at tt and ss. Each event out of turn is also printed as
 a comment line with its time and what happened. The period is printed only when
 the run has at least two cycles.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/rodup.toml --only spec`` at
+commit 4cf6623, on the cells extracted by signoff. The ring rows passed at both
+corners. The wall time is the bench's own, taken while the other benches ran beside
+it, and ngspice runs on one thread.
+
+======  ======  ======  ==========  ===========  =========
+corner  tokens  cycles  period      out of turn  wall time
+======  ======  ======  ==========  ===========  =========
+tt      1       25      2.8552 ns   0            103 s
+ss      1       15      4.5911 ns   0            101 s
+======  ======  ======  ==========  ===========  =========
+
+Run alone on the same machine, the bench took 55 s at ss (51 s of processor
+time), so it costs about one core-minute a corner. The same ring built from
+the schematic netlists laps in 2.21 ns at tt and 3.48 ns at ss, so the wiring
+of the extracted cells adds about 29 % at tt and 32 % at ss.
 
 Tests
 -----

@@ -221,6 +221,83 @@ test chain_step_both_sides {
     assert_equal [lindex [dict get $right active] 1 2] 0.60
 }
 
+# GATES ON METAL2 TRACKS
+# Tracks lie at 0.24 + 0.48 k. A gate on a track has its pad centred there.
+test chain_track_gate {
+    set placement [place {VSS -A-B@- Y} {0.60 0.60}]
+    set gate [lindex [dict get $placement gates] 1]
+    assert_near [expr {[dict get $gate pad] + 0.08}] 1.20
+    assert_near [dict get $gate x1] 1.135
+    assert_near [dict get [diffusion $placement 1] gap] 0.665
+}
+
+test chain_track_gate_already_on_track {
+    set placement [rodup::chain_place cell n 0.795 [rodup::chain_parse cell n {VSS -A@- Y}] {0.60}]
+    assert_near [gate_x $placement 0] 1.135
+}
+
+test chain_track_gate_just_past_track {
+    set placement [rodup::chain_place cell n 0.800 [rodup::chain_parse cell n {VSS -A@- Y}] {0.60}]
+    assert_near [gate_x $placement 0] 1.615
+}
+
+# The gap grows inside the contacted diffusion before the gate, whose cut
+# stays centred.
+test chain_track_gate_after_contact {
+    set placement [place {VSS -A- Y -B@- VSS} {0.60 0.60}]
+    set middle [diffusion $placement 1]
+    assert_near [expr {[gate_x $placement 1] + 0.065}] 1.20
+    assert_near [dict get $middle cut] 0.725
+}
+
+expect_error chain_track_gate_garbled {
+    rodup::chain_parse cell n {VSS -A@@- Y}
+} {cell n chain, word 2 "-A@@-": not a net, a gate or a break}
+
+expect_error chain_track_gate_before_name {
+    rodup::chain_parse cell n {VSS -@A- Y}
+} {cell n chain, word 2 "-@A-": not a net, a gate or a break}
+
+# SHORT STACKS AT THE RAIL
+test chain_rail_stack_signal {
+    lassign [rodup::chain_cuts n Y 1.20 1 1] y count
+    assert_near $y 0.55
+    lassign [rodup::chain_cuts p Y 1.50 1 1] y count
+    assert_near $y [expr {5.40 - 0.07 - 0.16}]
+}
+
+# A one-cut device would centre its cut; at the rail it sits by the rail.
+test chain_rail_stack_full {
+    lassign [rodup::chain_cuts n Y 0.42 1] y count
+    assert_near $y 0.61
+    lassign [rodup::chain_cuts n Y 0.42 1 1] y count
+    assert_near $y 0.55
+    assert_equal $count 1
+}
+
+test chain_rail_stack_parsed {
+    set elements [rodup::chain_parse cell n {VSS:1r -A- Y:2r -B- Z:1}]
+    assert_equal [lmap e $elements {expr {[dict get $e kind] eq "diffusion" ? [list [dict get $e cuts] [dict get $e rail]] : [continue]}}] \
+        {{1 1} {2 1} {1 0}}
+}
+
+# The first VSS is a one-cut device too, so its cut is centred.
+test chain_rail_stack_painted {
+    set ::painted {}
+    set rodup::cells_dir $cases
+    set placement [rodup::chain stack n 1.0 {VSS -B-A- Y:1r -K- VSS}]
+    assert_equal [rodup::cut_span $placement Y] {0.500 0.760}
+    assert_equal [rodup::cut_span $placement VSS 0] {0.650 0.910}
+}
+
+expect_error chain_rail_stack_without_count {
+    rodup::chain_parse cell n {VSS -A- Y:r}
+} {cell n chain, word 3 "Y:r": not a net, a gate or a break}
+
+expect_error chain_rail_stack_other_letter {
+    rodup::chain_parse cell n {VSS -A- Y:1x}
+} {cell n chain, word 3 "Y:1x": not a net, a gate or a break}
+
 # WIDTHS
 test chain_width_limits {
     place {VSS -A- Y} {1.20}
@@ -360,6 +437,21 @@ test chain_short_stack {
     assert_near $y 3.97
 }
 
+test chain_lookup_from_end {
+    set placement [place {VSS -A- Y -B- VSS -A- Z} {0.60 0.60 0.60}]
+    assert_near [rodup::cut_x $placement VSS end] [rodup::cut_x $placement VSS 1]
+    assert_near [rodup::pad_x $placement A end] [rodup::pad_x $placement A 1]
+    assert_near [rodup::gate_x $placement A end-1] [gate_x $placement 0]
+}
+
+expect_error chain_lookup_end_of_none {
+    rodup::gate_x [place {VSS -A- Y} {0.60}] B end
+} {cell n chain has 0 gate on B, no number end}
+
+expect_error chain_span_bare {
+    rodup::cut_span [place {VSS -A-B- Y} {0.60 0.60}] {}
+} {cell n chain: diffusion  has no cut}
+
 expect_error chain_lookup_past_end {
     rodup::pad_x [place {VSS -A- Y} {0.60}] A 1
 } {cell n chain has 1 gate on A, no number 1}
@@ -367,3 +459,42 @@ expect_error chain_lookup_past_end {
 expect_error chain_lookup_bare {
     rodup::cut_x [place {VSS -A- -B- Y} {0.60 0.60}] {}
 } {cell n chain: diffusion  has no cut}
+
+# LANES, TRACKS AND RISERS
+test template_track_nearest {
+    assert_near [rodup::track 0.47] 0.24
+    assert_near [rodup::track 0.49] 0.72
+    assert_near [rodup::track 2.505] 2.64
+}
+
+test template_lanes_keep_metal1_space {
+    set names {n1 n2 m1 m2 m3 p1 p2 p3}
+    foreach lower [lrange $names 0 end-1] upper [lrange $names 1 end] {
+        set space [expr {[lindex [rodup::lane $upper] 0] - [lindex [rodup::lane $lower] 1]}]
+        if {$space < $rodup::metal1_space - 1e-9} {
+            error "$lower to $upper: $space"
+        }
+    }
+    foreach name {n1 n2 m1 m3 p1 p2 p3} {
+        lassign [rodup::lane $name] y1 y2
+        assert_near [expr {$y2 - $y1}] 0.21
+    }
+}
+
+expect_error template_lane_unknown {
+    rodup::lane m4
+} {no lane m4; lanes are n1 n2 m1 m2 m3 p1 p2 p3}
+
+test template_via_across {
+    set ::painted {}
+    rodup::via1_across 1.20 2.315
+    assert_equal [lindex [painted_layer metal1] 0] {1.055 2.21 1.345 2.42}
+}
+
+test template_riser {
+    set ::painted {}
+    rodup::riser 1.20 3.045 2.315
+    foreach value [lindex [painted_layer metal2] 0] expected {1.10 2.17 1.30 3.19} {
+        assert_near $value $expected
+    }
+}

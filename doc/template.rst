@@ -100,6 +100,47 @@ The bands sit 0.33 um from the rail strips. That is the pSD space to an nMOS gat
 (pSD.j, 0.30 um) or the pSD enclosure of a pMOS gate (pSD.i, 0.30 um), plus the
 0.03 um that pSD overhangs a p+ tap or stays off an n+ tap.
 
+Lanes and risers
+----------------
+
+Cells drawn from diffusion chains (rodup_pchb_1 and rodup_pchbt_1) route in
+Metal1 along named lanes and join the lanes and bands with Metal2 risers on
+the vertical tracks. Lanes n1 and n2 pass over the nMOS band, so the nMOS
+diffusions under them use short stacks of cuts at the rail (written ``:Nr`` in
+a chain). Lanes p1 to p3 pass likewise over the pMOS band below its supply
+cuts.
+
+=============================  =========================================
+lane                           y from the bottom edge (um)
+=============================  =========================================
+n1                             0.94 to 1.15
+n2                             1.33 to 1.54
+m1                             2.21 to 2.42
+m2                             2.60 to 2.76
+m3                             2.94 to 3.15
+p1                             3.84 to 4.05
+p2                             4.23 to 4.44
+p3                             4.62 to 4.83
+=============================  =========================================
+
+Every lane but m2 is 0.21 um wide and takes a Via1 anywhere. m2 is 0.16 um
+wide and takes a Via1 only where nothing runs on m1 or m3 beside it.
+
+- A riser is Metal2 on a track with Via1 at each lane or pad it joins. Two
+  risers on one track keep 0.21 um between their end caps (M2.b).
+- A gate written ``NAME@`` in a chain has its gap grown so that its pad is
+  centred on a track. Via1 then stacks on the n and p pads of the gate, and one
+  riser joins them.
+- A Metal1 landing for Via1 on a pad or a one-cut diffusion is at least
+  0.09 um\ :sup:`2` (M1.d). Where it grows towards a rail it stays 0.22 um from
+  the rail (M1.e, the rail being wider than 0.30 um).
+- Pin bars lie on lanes and follow the pin rule above. A bar on a 0.21 um lane
+  is grown to 0.26 um into the space beside it, or over the next lane where that
+  lane carries the same net.
+- The reset net of the buffers (RN or rst) passes under the C and staticizer
+  columns in poly along m2, between the middle strips, because Metal1 there is
+  taken by the columns. Poly still never crosses a strip.
+
 Edge rules
 ----------
 
@@ -180,3 +221,6 @@ Departures from the architecture
   device bands are as corrected by the design review (finding R3).
 - A p+ tap stays at least 0.185 um from the right edge rather than 0.18 um, for
   the flipped neighbour given under the edge rules.
+- The lanes of the chain-drawn cells are off the 0.42 um Metal1 grid. They are
+  set by the cuts and the gate-contact rows instead, and a router reaches the
+  pin bars on them from the Metal2 tracks, which they keep.

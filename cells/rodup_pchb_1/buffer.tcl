@@ -1,16 +1,6 @@
-# The dual-rail PCHB buffers, rodup_pchb_1 and rodup_pchbt_1, share all but
-# their reset parts. A cell script sets its chains, sources this file and
-# then draws what is its own.
-#
-#   T1/I1 staticizer and inverter of R1 | stack1 | reset parts | stack0 |
-#   T0/I0 staticizer and inverter of R0 | lv and rv NORs | C | staticizer | Le driver
-#
-# Risers are Metal2 wires on the Metal2 tracks that join a net between the
-# n band, the lanes and the p band, so that Metal1 lanes pass under them.
-
 namespace eval buffer {
     variable reach [expr {$rodup::via1 / 2.0 + $rodup::via1_end}]
-    variable risers {}
+    variable risers {}  ;# track and y span of every Metal2 riser
 }
 
 # HELPERS

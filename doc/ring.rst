@@ -9,8 +9,8 @@ as long as the supply is on, and the time it takes for a lap is the plain ring's
 rate in our version of the paper's Table 1.
 
 The bench (seu/ring.tcl, run by signoff as the bench ``ring``) simulates the
-ring at transistor level on the netlists that signoff hands it, which are the
-extracted cells once their layouts are in the library. It takes the ring's
+ring at transistor level on the extracted cells that signoff hands it. It
+takes the ring's
 instances and nets from block/ddjoin.v, so the ring that is simulated is the
 one that is placed and routed. It starts from the stage whose cell resets with
 a token and follows each stage's R0, R1 and Re to the next stage's L0, L1 and
@@ -29,7 +29,8 @@ reset                    low until 1 ns, then rising to VDD in 20 ps
 lap bound                6 ns
 simulated time           1 ns and 12 lap bounds, 73 ns
 maximum step             10 ps
-loads                    the ring's own inputs, nothing added
+loads                    the ring's own inputs; the block's wires and pins
+                         are not modelled
 =======================  ===================================================
 
 The run is fixed in length. A ring whose lap is longer than the lap bound

@@ -10,9 +10,8 @@ rate in our version of the paper's Table 1.
 
 The bench (seu/ring.tcl, run by signoff as the bench ``ring``) simulates the
 ring at transistor level on the extracted cells that signoff hands it. It
-takes the ring's
-instances and nets from block/ddjoin.v, so the ring that is simulated is the
-one that is placed and routed. It starts from the stage whose cell resets with
+takes the ring's instances and nets from block/ddjoin.v, so the ring that is
+simulated is the one that is placed and routed. It starts from the stage whose cell resets with
 a token and follows each stage's R0, R1 and Re to the next stage's L0, L1 and
 Le until the loop closes. The bench stops when a stage's channel is read by no
 other ring stage, when the stages share no single reset net, or when a ring

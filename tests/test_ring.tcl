@@ -275,12 +275,38 @@ test ring_deck_ports_in_netlist_order {
 # SCHEMATIC RUN AT TT
 # The block's ring at about 2.2 ns a lap, so the 72 ns after release hold
 # some thirty laps.
+set schematic_lines {}
 test ring_schematic_tt {
     set lines [ring::run block/ddjoin.v [schematic_setup schematic]]
+    set schematic_lines $lines
     assert_equal [figure_value $lines tokens] 1
     assert_equal [figure_value $lines out_of_turn] 0
     assert_near [figure_value $lines period_ns] 2.21 0.05
     if {[figure_value $lines cycles] < 30} {
         error "[figure_value $lines cycles] cycles"
+    }
+}
+
+# Second calculation of the period from the run above: the mean spacing of the
+# rising edges of the first rail in the file, found sample by sample. The
+# bench gives the longest lap, so it lies at or a little above the mean.
+test ring_period_second_calculation {
+    set rows [split [string trim [read_text $work/schematic/ring.txt]] \n]
+    set rises {}
+    set last {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row time value
+        if {$last ne "" && $last < 0.6 && $value >= 0.6} {
+            lappend rises $time
+        }
+        set last $value
+    }
+    if {[llength $rises] < 10} {
+        error "[llength $rises] rising edges in [lindex [lindex $rows 0] 1]"
+    }
+    set mean [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1) * 1e9}]
+    set period [figure_value $schematic_lines period_ns]
+    if {$period < $mean * 0.999 || $period > $mean * 1.05} {
+        error "bench period $period ns against a mean lap of [format %.4f $mean] ns"
     }
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), and for a case found by a random strike run outside the project's lists (T1). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), and for two cases found by simulation while the plain buffers were built (P1 and P2). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,16 @@ We keep this table for the findings of the design review of the rodup architectu
      - high
      - None found yet. The struck checked-in node is a gate of both checkers, so the strike turns both checker stacks off while their outputs are between the rails, and the gate-to-drain coupling of the struck node kicks the outputs on. Each output is then held only by its staticizer, whose inverter has not switched yet, and the staticizer pulls the output back. Both copies can move together, and the environment may see a token that is withdrawn. A staticizer inverter of 0.74/1.12 um in place of 0.30/0.45 um was tried on a copy of the extracted netlist and did not close the window, so the cell is unchanged.
      - seu_ddc2_window (seu/lists/ddc2_window.txt, 130 runs a corner): each checked-in node is struck 50, 100, 200 and 400 ps after the trailing input edges and the output edges of a handshake, at 1 pC (10/250 ps) and 224 fC (4.9/56 ps), in both input orders, at tt and ss, and judged by the project's criterion. Our spec row seu_ddc2_window_misses holds it to none. In the CI run of this release it missed 16 of 128 strikes at tt (200 ps after the trailing input edge) and 6 of 128 at ss (400 ps after it), each while the outputs were in transition, and none after an output edge. These misses stand in signoff/pending.
+   * - P1
+     - A token buffer that resets with Le high, as rodup_pchb_1 does, loses its token in a ring of three. The next two stages both evaluate while the token stage still holds its output, so every stage holds a valid input and output, all three acknowledge and precharge together, and the ring is empty within its first lap (schematic run at tt, all rails neutral 2 ns after reset).
+     - high
+     - rodup_pchbt_1 resets with Le low, the state of a stage that has just evaluated, so the stage before it cannot evaluate until the token has moved on. Le is NOR(_en, rst) in place of NAND(_en, RN).
+     - The ring bench on the block's plain ring at tt and ss (spec rows ring_tokens, ring_cycles and ring_out_of_turn), and the reset states of rodup_pchbt_1 against its Verilog model in tests/test_pchb.tcl.
+   * - P2
+     - One precharge stack of three 1.50 um pMOS in series (rst, Le, Re) on _R0 of rodup_pchbt_1 loses to the staticizer at fs: current ratio 2.17 and the node 13.6 % of VDD from the rail, in the keeper bench on the schematic.
+     - medium
+     - _R0 has two such stacks in parallel. The ratio on the schematic is then 4.3 at fs.
+     - The keeper bench rows of rodup_pchbt_1 at tt, ss, sf and fs, held by keeper_current_ratio and keeper_contention_pct.
    * - B1
      - No step of the block flow placed rodup_tap_1, because every cell carries its own columns, and filler_placement fills gaps largest first, so a small fill size can drop out of the block after any placement change. signoff's routed check was planned to fail when a row cell is missing.
      - high
@@ -101,7 +111,7 @@ We keep this table for the findings of the design review of the rodup architectu
      - A chain procedure with two fixed gate pitches cannot place the PCHB family. rodup_c2_1 already uses five gaps, and a diffusion between a 0.60 um plain device and a 0.15 um keeper fails Cnt.c or Gat.d at the equal-width contacted gap.
      - medium
      - The procedure takes each gap from a rule table keyed by same or different net, contacted or not, and a step in width.
-     - rodup::chain in layout/template.tcl, with its own tests in tests/test_chain.tcl on each gap case, both orders of each width step, a keeper with a step on both sides, the width limits and each garbled chain. No cell of this release is drawn with it yet; signoff drc of the PCHB cells drawn with it stands in signoff/pending with those cells.
+     - rodup::chain in layout/template.tcl, with its own tests in tests/test_chain.tcl on each gap case, both orders of each width step, a keeper with a step on both sides, the width limits and each garbled chain. rodup_pchb_1 and rodup_pchbt_1 are drawn with it and pass signoff drc, abutment, lvs and lef.
    * - B4
      - The CI budget line for drawn checks and routing had no measurement behind it. One kit DRC run costs 1.6 to 1.9 core-min, mostly fixed, and the finished library will have about 20 row cells.
      - medium

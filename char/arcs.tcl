@@ -7,16 +7,16 @@ proc char::read_arcs {path} {
     set text [spice::read_file $path "no arcs file $path"]
 
     variable spec
-    set spec [dict create path $path arcs {} pins {} leakage {} liberty {} \
+    set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 window 4.0 pull 100e3]
+        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} window 4.0 pull 100e3]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
-    foreach command {cell inputs output outputs pairs settle window slews loads runs
-                     pull statetable function three_state arc pin leakage off_state} {
+    foreach command {cell inputs output outputs pairs settle pause window slews loads runs
+                     pull statetable function three_state sequence arc pin leakage off_state} {
         $child alias $command char::arcs_$command
     }
     set status [catch {$child invokehidden eval $text} message]
@@ -27,6 +27,14 @@ proc char::read_arcs {path} {
     foreach key {cell inputs outputs runs} {
         if {![dict exists $spec $key]} {
             error "$path: no $key given"
+        }
+    }
+    foreach key {settle pause} {
+        set lists [expr {[dict exists $spec ${key}_by_corner] ? [dict get $spec ${key}_by_corner] : {}}]
+        dict for {corner values} $lists {
+            if {[llength $values] != [llength [dict get $spec loads]]} {
+                error "$path: $key at $corner gives [llength $values] values for [llength [dict get $spec loads]] loads"
+            }
         }
     }
     if {[llength [dict get $spec arcs]] == 0} {
@@ -79,11 +87,40 @@ proc char::arcs_pairs {args} {
     dict set spec pairs $args
 }
 
-foreach key {settle window pull} {
+foreach key {window pull} {
     proc char::arcs_$key {value} [string map [list KEY $key] {
         variable spec
         arcs_number KEY $value
         dict set spec KEY $value
+    }]
+}
+
+# Waits after a vector (settle), and after a step of a sequence that nothing
+# measures or an input pin's toggle (pause, settle unless given), in ns. Either
+# a base and ns per pF of the run's load for every corner, or a corner's name
+# and one wait for each table load.
+foreach key {settle pause} {
+    proc char::arcs_$key {first {second 0}} [string map [list KEY $key] {
+        variable spec
+        if {![spice::is_number $first]} {
+            if {![regexp {^[a-z][a-z0-9_]*$} $first]} {
+                error "\"$first\" is neither a wait nor a corner name"
+            }
+            foreach value $second {
+                arcs_number KEY $value
+            }
+            if {[llength $second] == 0} {
+                error "KEY at $first gives no waits"
+            }
+            dict set spec KEY_by_corner $first $second
+            return
+        }
+        arcs_number KEY $first
+        if {![spice::is_number $second] || $second < 0} {
+            error "KEY per pF must be zero or a positive number, not \"$second\""
+        }
+        dict set spec KEY $first
+        dict set spec KEY_per_pf $second
     }]
 }
 
@@ -111,9 +148,31 @@ proc char::arcs_runs {count} {
     dict set spec runs $count
 }
 
-proc char::arcs_statetable {inputs node rows} {
+# Rows are written as Liberty has them: inputs : nodes now : nodes next
+proc char::arcs_statetable {inputs nodes rows} {
     variable spec
-    dict set spec liberty statetable [list $inputs $node $rows]
+    if {[llength $inputs] == 0 || [llength $nodes] == 0} {
+        error "a statetable names its inputs and at least one node"
+    }
+    foreach row $rows {
+        set fields [split $row :]
+        if {[llength $fields] != 3} {
+            error "statetable row \"$row\" is not inputs : nodes : next nodes"
+        }
+        lassign $fields now current next
+        foreach field [list $now $current $next] count [list [llength $inputs] [llength $nodes] [llength $nodes]] \
+                allowed {{L H - R F ~R ~F} {L H - X} {L H - N X}} {
+            if {[llength $field] != $count} {
+                error "statetable row \"$row\" has [llength $field] values where $count are needed"
+            }
+            foreach value $field {
+                if {$value ni $allowed} {
+                    error "statetable row \"$row\": \"$value\" is not one of $allowed"
+                }
+            }
+        }
+    }
+    dict set spec liberty statetable [list $inputs $nodes $rows]
 }
 
 proc char::arcs_output_pin {pin} {
@@ -196,6 +255,79 @@ proc char::arcs_moves_only {moved related} {
     return 0
 }
 
+# A named sequence of steps, one a line: a label (- for none), the inputs
+# that change and, where the step settles sooner than the slowest, its share
+# of the wait. Arcs measure their edges at labelled steps, and one run of the
+# whole sequence serves every arc that it names.
+proc char::arcs_sequence {name start steps} {
+    variable spec
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "\"$name\" is not a sequence name"
+    }
+    if {[dict exists $spec sequences $name]} {
+        error "sequence $name given twice"
+    }
+    set vectors [list $start]
+    set labels [list -]
+    set factors [list 1]
+    foreach line [split $steps \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set label [lindex $line 0]
+        if {$label ne "-" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $label]} {
+            error "sequence $name: \"$label\" is not a step label"
+        }
+        if {$label ne "-" && $label in $labels} {
+            error "sequence $name: step $label given twice"
+        }
+        set words [lrange $line 1 end]
+        set factor 1
+        if {[spice::is_number [lindex $words end]]} {
+            set factor [lindex $words end]
+            set words [lrange $words 0 end-1]
+            arcs_number "step $label's share of the wait" $factor
+        }
+        if {[llength $words] == 0} {
+            error "sequence $name: step $label changes no input"
+        }
+        lappend labels $label
+        lappend vectors $words
+        lappend factors $factor
+    }
+    if {[llength $vectors] < 2} {
+        error "sequence $name has no steps"
+    }
+    set states [arcs_vectors $vectors]
+    for {set k 1} {$k < [llength $states]} {incr k} {
+        if {[catch {arcs_edge_pins [lrange $states [expr {$k - 1}] $k]}]} {
+            error "sequence $name: step [lindex $labels $k] moves no input"
+        }
+    }
+    dict set spec sequences $name [dict create states $states labels $labels factors $factors]
+}
+
+# An edge measured at a step of a sequence: {edge states name index}, where
+# states run up to the step
+proc char::arcs_step_edge {related edge name label} {
+    variable spec
+    if {![dict exists $spec sequences $name]} {
+        error "no sequence $name before the arc that names it"
+    }
+    set labels [dict get $spec sequences $name labels]
+    set index [lsearch -exact $labels $label]
+    if {$label eq "-" || $index < 0} {
+        error "sequence $name has no step $label"
+    }
+    set states [lrange [dict get $spec sequences $name states] 0 $index]
+    set moved [arcs_edge_pins [lrange $states end-1 end]]
+    if {![arcs_moves_only $moved $related]} {
+        error "step $label of $name must move $related alone or with its pair, not \"$moved\""
+    }
+    return [list $edge $states $name $index]
+}
+
 proc char::arcs_arc {related pin type sense args} {
     variable spec
     arcs_output_pin $pin
@@ -225,7 +357,18 @@ proc char::arcs_arc {related pin type sense args} {
         if {$edge ni {rise fall}} {
             error "arc $related $pin: output edge must be rise or fall, not \"$edge\""
         }
-        set sequence [arcs_vectors [lrange $line 1 end]]
+        set words [lrange $line 1 end]
+        if {[llength $words] == 2 && [string first = [lindex $words 0]] < 0} {
+            if {$type ne "combinational"} {
+                error "arc $related $pin: only a combinational arc can be measured on a sequence"
+            }
+            if {[catch {arcs_step_edge $related $edge {*}$words} entry]} {
+                error "arc $related $pin: $entry"
+            }
+            lappend edges $entry
+            continue
+        }
+        set sequence [arcs_vectors $words]
         set moved [arcs_edge_pins $sequence]
         if {![arcs_moves_only $moved $related]} {
             error "arc $related $pin: the measured edge must move $related alone or with its pair, not \"$moved\""

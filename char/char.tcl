@@ -167,8 +167,15 @@ proc char::plan {spec corner netlist} {
     if {[llength $deck_runs]} {
         file mkdir $dir
         write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points \
-            outputs [lmap output [dict get $spec outputs] {string tolower $output}]]
+        # a three-state output floats while its inputs toggle, so only the
+        # driven outputs must settle on a rail
+        set driven {}
+        foreach output [dict get $spec outputs] {
+            if {![dict exists $spec liberty three_state $output]} {
+                lappend driven [string tolower $output]
+            }
+        }
+        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points outputs $driven]
         incr runs [llength $deck_runs]
     }
 

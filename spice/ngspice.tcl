@@ -193,11 +193,13 @@ proc spice::read_netlist {path} {
 }
 
 # ngspice ignores case. Extraction moves a leading underscore to the end of
-# the name (_Y comes back as y_), so that form is tried second.
+# the name (_Y comes back as y_) where the bare name is taken by another net,
+# and drops it otherwise (_en comes back as en), so the forms are tried in
+# that order.
 proc spice::net_name {cell nets node} {
     set forms [list [string tolower $node]]
     if {[regexp {^(_+)(.+)$} $node -> lead rest]} {
-        lappend forms [string tolower $rest$lead]
+        lappend forms [string tolower $rest$lead] [string tolower $rest]
     }
     foreach form $forms {
         foreach net $nets {

@@ -252,3 +252,22 @@ test spice_header_of_the_kit {
 }
 
 file delete -force $work
+
+# NET NAMES AFTER EXTRACTION
+test spice_net_name_forms {
+    set nets {L0 R0 r0_ en VDD}
+    assert_equal [spice::net_name cell $nets _R0] r0_
+    assert_equal [spice::net_name cell $nets _en] en
+    assert_equal [spice::net_name cell $nets l0] L0
+    assert_equal [spice::net_name cell {R0 _R0} _R0] _R0
+}
+
+# The underscore form wins over the bare name in either order of the nets
+test spice_net_name_underscore_first {
+    assert_equal [spice::net_name cell {r0 r0_} _R0] r0_
+    assert_equal [spice::net_name cell {r0_ r0} _R0] r0_
+}
+
+expect_error spice_net_name_missing {
+    spice::net_name cell {L0 R0} _en
+} {cell has no net _en}

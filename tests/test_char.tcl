@@ -1104,7 +1104,21 @@ test char_plan_pin_toggles_unpaused {
     lassign [lindex [dict get $job points] 4] name slew rise fall file
     assert_near $rise 2e-9 1e-9
     assert_near $fall 4e-9 1e-9
-    assert_equal [dict exists $job outputs] 0
+    assert_equal [dict get $job outputs] y
+}
+
+# a three-state output floats while its inputs toggle, so it is left out
+test char_plan_pin_three_state_left_out {
+    set spec [char::read_arcs cells/rodup_wc2_1/arcs.tcl]
+    set jobs [char::plan $spec $tt [file normalize cells/rodup_wc2_1/rodup_wc2_1.spice]]
+    set found 0
+    foreach job $jobs {
+        if {[dict get $job kind] eq "pins"} {
+            assert_equal [dict get $job outputs] {}
+            incr found
+        }
+    }
+    assert_equal $found 1
 }
 
 expect_error char_pins_unsettled {

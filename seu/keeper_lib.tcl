@@ -326,7 +326,7 @@ proc keeper::nets {cells cell} {
 }
 
 proc keeper::net_name {cells cell node} {
-    return [spice::net_name $cell [keeper::nets $cells $cell] $node]
+    return [spice::net_name $cell [keeper::nets $cells $cell] $node [dict get $cells $cell ports]]
 }
 
 # Rows that the netlist cannot serve are errors, never skipped.

@@ -276,7 +276,7 @@ proc strike::cell_view {cells cell} {
 proc strike::net_name {view node} {
     set names [dict keys [dict get $view junctions]]
     lappend names {*}[dict get $view nets]
-    return [spice::net_name [dict get $view cell] $names $node]
+    return [spice::net_name [dict get $view cell] $names $node [dict get $view ports]]
 }
 
 # A strike pulls a high node down through its nMOS junctions and a low node

@@ -193,13 +193,17 @@ proc spice::read_netlist {path} {
 }
 
 # ngspice ignores case. Extraction moves a leading underscore to the end of
-# the name (_Y comes back as y_) where the bare name is taken by another net,
-# and drops it otherwise (_en comes back as en), so the forms are tried in
-# that order.
-proc spice::net_name {cell nets node} {
+# the name (_Y comes back as y_) where the bare name is taken, and drops it
+# otherwise (_en comes back as en), so the forms are tried in that order. A
+# bare name that is a port is never the inner node, because a port name is
+# always taken.
+proc spice::net_name {cell nets node {ports {}}} {
     set forms [list [string tolower $node]]
     if {[regexp {^(_+)(.+)$} $node -> lead rest]} {
-        lappend forms [string tolower $rest$lead] [string tolower $rest]
+        lappend forms [string tolower $rest$lead]
+        if {[string tolower $rest] ni [string tolower $ports]} {
+            lappend forms [string tolower $rest]
+        }
     }
     foreach form $forms {
         foreach net $nets {

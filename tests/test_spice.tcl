@@ -271,3 +271,13 @@ test spice_net_name_underscore_first {
 expect_error spice_net_name_missing {
     spice::net_name cell {L0 R0} _en
 } {cell has no net _en}
+
+# An inner node whose name extraction lost is never taken for the port of
+# the same bare name
+expect_error spice_net_name_not_a_port {
+    spice::net_name cell {Ya Yb a_186_120#} _Ya {Ya Yb}
+} {cell has no net _Ya}
+
+test spice_net_name_bare_inner {
+    assert_equal [spice::net_name cell {Le en} _en {Le}] en
+}

@@ -81,9 +81,9 @@ check applies to their runs.
 The energy of a step is the energy from VDD over the step, less its leakage and
 C x VDD^2 for every output that rose. The leakage is the mean power over the
 quieter of the last 0.1 ns before the step and the last 0.1 ns of the step,
-because a tail left in either window would count over the whole step. It is taken
-once, by the first arc in arcs.tcl that the step serves, because power tools add
-the internal power of every output that switches. The arcs files list the R0
+because a tail left in either window would count over the whole step. The
+energy is taken once, by the first arc in arcs.tcl that the step serves,
+because power tools add the internal power of every output that switches. The arcs files list the R0
 and R1 arcs first, so the Le arcs that follow them carry no energy table, and
 only the L0 and L1 arcs that raise Le alone carry one on Le.
 
@@ -98,9 +98,9 @@ no legal handshake reaches), the node is X. A statetable of single rule firings
 instead makes signoff's liberty check read arcs of the passing states, such as
 L0 rising to R1 falling, and report them missing.
 
-Both cells have these arcs, all of type combinational and
-each measured in every side state that the sequence passes (listed in the cell's
-arcs.tcl). Where side states differ, the slowest is kept.
+Both cells have these arcs, all of type combinational and each measured in
+every side state that the sequence passes (listed in the cell's arcs.tcl).
+Where side states differ, the slowest is kept.
 
 =======  ======  ========================  ========================
 related  pin     rodup_pchb_1              rodup_pchbt_1
@@ -143,7 +143,6 @@ Figures signoff does not simulate again
 - The capacitance of a three-state output is taken with the driver off, as the
   charge from a source that swings the output over the supply, divided by the
   swing.
-
 - signoff's logic and arcs checks probe a port as ``v(le)`` unquoted, so they
   cannot run on rodup_pchb_1 or rodup_pchbt_1. tests/test_pchb.tcl compares the
   extracted buffers with their Verilog models instead, and tests/test_char.tcl
@@ -161,7 +160,12 @@ Other figures
 - Pin capacitance is the charge drawn from the input source over its swing,
   with the output held, averaged over the five slews.
 - Leakage is the mean power from every source, supply and inputs, in each
-  state that arcs.tcl lists, and cell_leakage_power is their mean.
+  state that arcs.tcl lists, and cell_leakage_power is their mean. It is taken
+  over the last ns of a wait after the state's last vector, 2 ns unless
+  arcs.tcl gives ``leakage_wait``. The plain buffers wait 10 ns, because a
+  state reached through an output edge keeps a tail of a few nA for tens of ns
+  (one state of rodup_pchbt_1 read -4.1 nW at ss after 3 ns, 4.2 nW after
+  12 ns and 3.2 nW after 60 ns). A negative figure stops the run.
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 
@@ -183,6 +187,13 @@ Run count
 Each cells/NAME/arcs.tcl states its runs a corner, and the characteriser prints
 the whole plan as it starts (cells, corners, ngspice processes, transient runs
 and workers). CI's log gives that line and the stage's wall time and
-core-minutes on every landing. In the CI run of this release the library was
-1100 transient runs in 54 ngspice processes, for rodup_c2_1, rodup_wc2_1 and
-rodup_ddc2_1 at tt and ss.
+core-minutes on every landing. The library is 1296 transient runs in 66
+ngspice processes at tt and ss: 1100 in 54 for rodup_c2_1, rodup_wc2_1 and
+rodup_ddc2_1, and 49 a corner for each plain buffer.
+
+On this machine, shared with other work, with JOBS=2 and the extracted
+netlists, ``make characterise`` took 931 s wall and 26.8 core-minutes (user and
+system) for the whole library, and ``tclsh char/char.tcl -noextract
+rodup_pchb_1 rodup_pchbt_1`` took 426 s wall and 12.1 core-minutes in one run
+(load average near 3) and 517 s and 14.6 core-minutes in another, during which
+the load average rose from 1 to 6.

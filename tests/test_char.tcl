@@ -177,6 +177,28 @@ test char_output_charge {
     assert_rows [list [char::measure_output $job $tt]] {{0.0016 0.0015}} 1e-9
 }
 
+expect_error char_leakage_negative {
+    write_text $work/leak_negative.txt "time i(vvdd) v(a) i(va)\n0 1e-9 0 0\n1e-9 1e-9 0 0\n2e-9 1e-9 0 0\n"
+    set job [dict create dir $work points {{{A} 0.5e-9 1.5e-9 leak_negative.txt}}]
+    char::measure_leakage $job [dict create inputs {A}] $tt
+} {*leak_negative.txt: leakage of A is -1.2 nW, so the state has not settled; lengthen leakage_wait*}
+
+test char_leakage_zero {
+    write_text $work/leak_zero.txt "time i(vvdd) v(a) i(va)\n0 0 0 0\n1e-9 0 0 0\n2e-9 0 0 0\n"
+    set job [dict create dir $work points {{{A} 0.5e-9 1.5e-9 leak_zero.txt}}]
+    assert_equal [lindex [char::measure_leakage $job [dict create inputs {A}] $tt] 0 1] 0.0
+}
+
+test char_leakage_wait {
+    set spec [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+    assert_equal [dict get $spec leakage_wait] 10
+    set job [lindex [char::plan $spec $tt [file normalize cells/rodup_pchb_1/rodup_pchb_1.spice]] end]
+    assert_equal [dict get $job kind] leakage
+    lassign [lindex [dict get $job points] 0] when from to
+    assert_near $to [expr {2 * 0.9e-9 + 10e-9 - 10e-12}] 1e-9
+    assert_equal [dict get [char::read_arcs cells/rodup_c2_1/arcs.tcl] leakage_wait] 2.0
+}
+
 test char_leakage_power {
     set job [dict create dir $cases points {{{A & !B} 0.5e-9 1.5e-9 leakage_wave.txt}}]
     set leakage [char::measure_leakage $job [dict create inputs {A B}] $tt]
@@ -1281,6 +1303,31 @@ test char_arcs_wc2 {
     set jobs [char::plan $spec $tt [file normalize cells/rodup_wc2_1/rodup_wc2_1.spice]]
     assert_equal [llength $jobs] 11
     assert_equal [deck_runs $jobs] 214
+}
+
+# Every labelled step of a buffer's sequence is measured by some arc
+foreach cell {rodup_pchb_1 rodup_pchbt_1} {
+    test char_arcs_$cell [string map [list CELL $cell] {
+        set spec [char::read_arcs cells/CELL/arcs.tcl]
+        assert_equal [llength [dict get $spec arcs]] 10
+        assert_equal [dict get $spec runs] 49
+        set named {}
+        foreach arc [dict get $spec arcs] {
+            foreach edge [dict get $arc edges] {
+                lappend named [lindex [dict get $spec sequences handshake labels] [lindex $edge 3]]
+            }
+        }
+        foreach label [dict get $spec sequences handshake labels] {
+            if {$label ne "-" && $label ni $named} {
+                error "step $label is labelled but no arc measures it"
+            }
+        }
+        foreach corner [lrange $corners 0 1] {
+            set jobs [char::plan $spec $corner [file normalize cells/CELL/CELL.spice]]
+            assert_equal [lmap job $jobs {dict get $job kind}] {steps pins leakage}
+            assert_equal [deck_runs $jobs] 49
+        }
+    }]
 }
 
 test char_limits_locked {

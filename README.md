@@ -32,7 +32,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise), datasheet.rst where one is drafted; tap and fill cells have no rules or arcs, and cells/rodup_pchb4/ holds only the rules and schematics of the e1of4 baseline and its token variant rodup_pchb4t |
+| cells/NAME/ | NAME.prs (production rules), NAME.spice (schematic), layout.tcl, NAME.v (functional model), arcs.tcl (what to characterise), datasheet.rst where one is drafted; rodup_pchb_1/buffer.tcl holds the drawing that both plain buffers share; tap and fill cells have no rules or arcs, and cells/rodup_pchb4/ holds only the rules and schematics of the e1of4 baseline and its token variant rodup_pchb4t |
 | layout/ | template.tcl, build.tcl |
 | prs/ | read.tcl (reads a production-rule file), nodes.tcl (counts the nodes and nets of a netlist) |
 | lef/ | LEF written by Magic |

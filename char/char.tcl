@@ -128,9 +128,8 @@ proc char::plan {spec corner netlist} {
     }
 
     # where the arcs file gives a pause, each toggle moves with its ramp and
-    # then waits the pause, since it moves no output, and the run must settle
-    # as a sequence does; else the two toggles start a settle apart, as the
-    # cells before the sequences were characterised
+    # then waits the pause, since it moves no output; else the two toggles
+    # start a settle apart
     set dir [file join $base pins]
     set deck_runs {}
     set points {}
@@ -168,11 +167,15 @@ proc char::plan {spec corner netlist} {
     if {[llength $deck_runs]} {
         file mkdir $dir
         write_deck [file join $dir deck.sp] "$cell input pins at [dict get $corner name]" $corner $netlist $cell $spec $deck_runs
-        set job [dict create dir $dir deck deck.sp kind pins points $points]
-        if {$paused} {
-            dict set job outputs [lmap output [dict get $spec outputs] {string tolower $output}]
+        # a three-state output floats while its inputs toggle, so only the
+        # driven outputs must settle on a rail
+        set driven {}
+        foreach output [dict get $spec outputs] {
+            if {![dict exists $spec liberty three_state $output]} {
+                lappend driven [string tolower $output]
+            }
         }
-        lappend jobs $job
+        lappend jobs [dict create dir $dir deck deck.sp kind pins points $points outputs $driven]
         incr runs [llength $deck_runs]
     }
 

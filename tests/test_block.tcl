@@ -100,12 +100,41 @@ test block_promote_incomplete {
 # NETLIST
 test block_netlist_instances {
     assert_equal [block::netlist_instances block/ddjoin.v] \
-        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}}
+        {{tree0 rodup_ddc2_1} {tree1 rodup_ddc2_1} {tree_top rodup_ddc2_1} {plain rodup_c2_1} {keeper rodup_wc2_1}\
+         {ring_a rodup_pchbt_1} {ring_b rodup_pchb_1} {ring_c rodup_pchb_1}}
 }
 
 expect_error block_netlist_garbled {
     block::netlist_instances $cases/garbled.v
 } {*cannot read*rodup_c2_1 plain*}
+
+test block_netlist_connections {
+    set instances [block::netlist_connections block/ddjoin.v]
+    assert_equal [lindex $instances 0] \
+        {instance tree0 cell rodup_ddc2_1 pins {Aa ack0a Ab ack0b Ba ack1a Bb ack1b Ya pair0a Yb pair0b}}
+}
+
+proc one_instance {name line} {
+    global work
+    return [write_text $work/$name.v "module one (input a, b, output y);\n    $line\nendmodule\n"]
+}
+
+test block_netlist_open_pin {
+    set instances [block::netlist_connections [one_instance open_pin "rodup_c2_1 plain (.A(a), .B( ), .Y(y));"]]
+    assert_equal [dict get [lindex $instances 0] pins] {A a B {} Y y}
+}
+
+expect_error block_netlist_positional {
+    block::netlist_connections [one_instance positional "rodup_c2_1 plain (a, b, y);"]
+} {*: plain: cannot read connection "a"}
+
+expect_error block_netlist_pin_twice {
+    block::netlist_connections [one_instance twice "rodup_c2_1 plain (.A(a), .A(b), .Y(y));"]
+} {*: plain: pin A connected twice}
+
+expect_error block_netlist_bus_bit {
+    block::netlist_connections [one_instance bus "rodup_c2_1 plain (.A(a\[0\]), .B(b), .Y(y));"]
+} {*: plain: cannot read connection ".A(a\[0\])"}
 
 expect_error block_netlist_no_module {
     block::netlist_instances [write_text $work/empty.v "// nothing here\n"]
@@ -260,7 +289,8 @@ test block_flow_garbled_netlist {
 }
 
 # A copy of the flow that routes on two layers with a single router pass,
-# which leaves violations in this block.
+# which leaves violations. It routes the DD join alone (the block before the
+# ring was added), because the whole block takes minutes to route this way.
 test block_flow_routing_violation {
     set text [block::read_file block/flow.tcl flow]
     foreach {from to} [list \
@@ -274,7 +304,7 @@ test block_flow_routing_violation {
         set text [string map [list $from $to] $text]
     }
     set flow [write_text $work/flow_two_layers.tcl $text]
-    set message [flow_run routing_violation {} $flow]
+    set message [flow_run routing_violation [list BLOCK_NETLIST $cases/join.v] $flow]
     assert_equal [string match "*the detailed router left * violation*" $message] 1
 }
 

@@ -75,8 +75,9 @@ rodup_pchbt_1   ss      1.39 ns         4.29 ns
 ==============  ======  ==============  ==============
 
 Input pins of a cell whose arcs file gives a pause toggle with their ramp and
-then wait the pause at 1 fF, because no output moves, and the same settled
-check applies to their runs.
+then wait the pause at 1 fF, because no output moves. The pin runs of every
+cell pass the same settled check on their driven outputs, since a three-state
+output floats while its inputs toggle.
 
 The energy of a step is the energy from VDD over the step, less its leakage and
 C x VDD^2 for every output that rose. The leakage is the mean power over the

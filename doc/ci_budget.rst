@@ -9,30 +9,33 @@ it again.
 Measured run
 ------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 892eb4c
-(build step 4: rodup_c2_1, rodup_wc2_1, rodup_ddc2_1, the tap and fill cells and
-the routed DD join), with an empty HOME and CI=true. The two-core run was held to
+The figures below come from ``bash .ci/run`` on two clean clones of commit
+fde1709 (build step 5 in part: the build-step-4 library, the plain buffers
+rodup_pchb_1 and rodup_pchbt_1, and the routed block with the plain ring), with
+an empty HOME and CI=true, run at the same time. The two-core run was held to
 two cores with ``taskset -c 0,1`` and JOBS=2, and the other run to six cores
 with ``taskset -c 2-7``. Other work ran on the same machine at the time, so both
-are upper figures. The stage lines print ``nproc --all`` (8) as the core count
-in both runs.
+are upper figures. The stage lines now print the cores that the run may use.
 
 =================  =====================  =====================  ==============
 stage              two cores, wall        six cores, wall        core-minutes
 =================  =====================  =====================  ==============
-layouts            4 s                    4 s                    0.06
-characterisation   472 s                  277 s                  11.9
-block              13 s                   16 s                   0.2 to 0.3
-unit tests         99 s                   112 s                  1.6 to 1.9
-signoff            1081 s                 833 s                  29.7 to 30.0
-total              1669 s (27.8 min)      1242 s (20.7 min)
+layouts            6 s                    6 s                    0.1
+characterisation   814 s                  500 s                  22.9 to 24.5
+block              131 s                  81 s                   1.3 to 2.2
+unit tests         220 s                  236 s                  3.7 to 3.9
+signoff            1084 s                 742 s                  33.5 to 43.2
+total              2255 s (37.6 min)      1565 s (26.1 min)
 =================  =====================  =====================  ==============
 
-Within signoff on two cores, the drawn checks and the routed block (drc,
-abutment, lvs, pex, lef, original and routed) took 55, 82, 5, 5, 1, 1 and 73 s
-of check time, at most 3.7 core-minutes for eight row cells. The spec check,
-whose longest bench is seu_ddc2_window (130 runs a corner), took 850 s, and the
-faults 229 s.
+Within signoff on two cores, drc, routed and abutment took 45, 90 and 148 s of
+check time, and the spec check, with the keeper, strike and ring benches, took
+779 s. The logic and arcs checks (899 and 922 s) include the decks on the two
+plain buffers that fail at once, because signoff probes their port Le as
+v(le); those stand in the pending list. The faults took 162 s.
+
+The earlier two-core run, on commit 892eb4c at build step 4, took 27.8 minutes:
+characterisation 472 s (11.9 core-minutes) and signoff 1081 s.
 
 Budget
 ------
@@ -50,11 +53,14 @@ signoff run: faults                                         10 core-min
 total                                                       10 min serial + 85 core-min
 ==========================================================  ===============
 
-The line for drawn checks and routing is set from the two-core run above. It
-took at most 3.7 core-minutes for eight row cells. The kit's DRC costs a few
+The line for drawn checks and routing was set from the build-step-4 run, where
+it took at most 3.7 core-minutes for eight row cells. In the run above it took
+at most 4.8 core-minutes (drc, routed and abutment) for ten. The kit's DRC costs a few
 seconds a cell and the abutment check is bounded at 500 junctions, so about
 twenty row cells and a larger block are expected to stay near 8 core-minutes.
 The benches' line is 20 core-minutes, not 15, because seu_ddc2_window alone
 takes about 10 core-minutes at tt and ss. The ring bench adds about one
-core-minute at each of the two corners. The total stays at 85 core-minutes,
-about 53 minutes on two cores.
+core-minute at each of the two corners. Characterisation of the library now
+takes 23 to 25 core-minutes of its 30, of which the two plain buffers take
+about 13. The total stays at 85 core-minutes, about 53 minutes on two cores,
+and the run above took 37.6.

@@ -83,8 +83,8 @@ the time the token takes for one lap of the three stages.
 ==========  ======  ==========  =======  ==============================================
 ring        corner  period      rate     source
 ==========  ======  ==========  =======  ==============================================
-plain       tt      2.8552 ns   350 MHz  ring bench, signoff spec run at commit 4cf6623
-plain       ss      4.5911 ns   218 MHz  ring bench, signoff spec run at commit 4cf6623
+plain       tt      2.8552 ns   350 MHz  ring bench, signoff spec run at commit 4cf6623 and the CI run of fde1709
+plain       ss      4.5911 ns   218 MHz  ring bench, signoff spec run at commit 4cf6623 and the CI run of fde1709
 DD          tt, ss  --          --       not built yet
 ==========  ======  ==========  =======  ==============================================
 

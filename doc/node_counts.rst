@@ -39,7 +39,7 @@ rodup_pchb4         2 bits    19      59     87           our schematic
 rodup_pchb4t        2 bits    19      59     87           our schematic, resets with a token
 rodup_pchb_1        1 bit     12      36     51           our schematic
 rodup_pchbt_1       1 bit     13      40     57           our schematic, resets with a token
-rodup_ddpchb_1      1 bit     --      --     --           not built yet
+rodup_ddpchb_1      1 bit     38      138    208          our schematic
 ==================  ========  ======  =====  ===========  ================================
 
 The 12 nodes of rodup_pchb_1 are its 7 signal ports, the precharged nodes _R0
@@ -60,16 +60,26 @@ ratio                                           baseline                    valu
 ==============================================  ==========================  =====
 rodup_pchb4 nodes over the paper's              the paper's e1of4 PCHB      0.76
 the paper's DD PCHB nodes over its PCHB         the paper's e1of4 PCHB      2.08
-rodup_ddpchb_1 nodes over rodup_pchb4           rodup_pchb4                 --
+rodup_ddpchb_1 nodes over rodup_pchb4           rodup_pchb4                 2.00
 rodup_pchb4 nodes over rodup_pchb_1             rodup_pchb_1, one bit       1.58
-rodup_ddpchb_1 nodes over rodup_pchb_1          rodup_pchb_1, per bit       --
+rodup_ddpchb_1 nodes over rodup_pchb_1          rodup_pchb_1, per bit       3.17
 ==============================================  ==========================  =====
 
 Our plain e1of4 buffer has 6 fewer nodes than the paper's. The paper's circuit
 figure did not survive the text conversion, so we cannot tell which of its nets
 make up the 25. Its validity may be a gate tree rather than our single 4-input
-NOR on each side, and its count may or may not include a reset. The ratios for
-the DD cells follow when rodup_ddpchb_1 is built.
+NOR on each side, and its count may or may not include a reset.
+
+The 38 nodes of rodup_ddpchb_1 are its 14 signal ports and 24 inner nodes. Each
+half has the checked-in nodes _lvi, _rvi, _eni, _R0i and _R1i, the checked-out
+validity nodes _lv and _rv (Le, R0 and R1 are ports), the inner nodes lvc and
+rvc of the two full C-element checkers, and the outputs Lei, R0i and R1i of the
+inverters that staticize the checkers Le, R0 and R1 from their own outputs.
+Without those inverters it would have 32 nodes, and without the checkers'
+inner nodes as well 28, a ratio of 1.47 over rodup_pchb4. The paper's 52 over
+25 (2.08) and our 38 over 19 (2.00) are close, but since the paper's netlist is
+not available the agreement may be partly chance. Per bit, against the plain
+dual-rail buffer, the overhead is 3.17 in nodes and 4.08 in transistors.
 
 Ring rate
 ---------

@@ -5,7 +5,7 @@ namespace eval keeper {
     variable rise 10e-12
     variable fall 250e-12
     variable start 100e-12           ;# strike start
-    variable window 20e-9            ;# simulated time after the strike start
+    variable window 8e-9             ;# simulated time after the strike start
     variable step 10e-12             ;# largest transient step
     variable band 0.10               ;# restore band, fraction of VDD
     variable leak_limit 0.01         ;# off-stack leakage over keeper current
@@ -372,6 +372,119 @@ proc keeper::check_row {row cells} {
     }
 }
 
+# FIGHT PARTS
+# The static fights are DC, so each copy of a row holds only the devices whose
+# channels reach the held node, with the gates that the rest of the cell would
+# drive set to their settled levels. A full instance of a large cell costs
+# seconds of parameter expansion and a slow operating point for every copy.
+proc keeper::rules {cell} {
+    variable rules
+    if {![info exists rules]} {
+        set rules [dict create]
+    }
+    if {![dict exists $rules $cell]} {
+        set paths [glob -nocomplain [file join cells * $cell.prs]]
+        if {[llength $paths] != 1} {
+            error "[llength $paths] rule files cells/*/$cell.prs for $cell, not one"
+        }
+        dict set rules $cell [dict get [prs::read [lindex $paths 0]] rules]
+    }
+    return [dict get $rules $cell]
+}
+
+proc keeper::is_supply {net ports} {
+    return [expr {[string toupper $net] in {VDD VSS} && $net in $ports}]
+}
+
+# Devices joined to the held node through channels, stopping at the supplies
+proc keeper::channel_devices {cells cell node} {
+    set ports [dict get $cells $cell ports]
+    set held [keeper::net_name $cells $cell $node]
+    set reached [list $held]
+    set queue [list $held]
+    set chosen {}
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue net]
+        set index 0
+        foreach words [dict get $cells $cell devices] {
+            set kind [string tolower [string index [lindex $words 0] 0]]
+            set terminals [spice::terminals $words]
+            if {$kind eq "c" || $index in $chosen} {
+                incr index
+                continue
+            }
+            if {$kind ni {x m}} {
+                if {$net in $terminals} {
+                    error "[lindex $words 0] of $cell is neither a transistor nor a capacitor, so the fight on $node cannot be cut out"
+                }
+                incr index
+                continue
+            }
+            lassign $terminals drain gate source
+            if {$drain eq $net || $source eq $net} {
+                lappend chosen $index
+                foreach next [list $drain $source] {
+                    if {$next ni $reached && ![keeper::is_supply $next $ports]} {
+                        lappend reached $next
+                        lappend queue $next
+                    }
+                }
+            }
+            incr index
+        }
+    }
+    return [dict create devices [lsort -integer $chosen] nets $reached]
+}
+
+proc keeper::part {cells row levels name} {
+    variable stack_inputs
+    set cell [dict get $row cell]
+    set node [dict get $row node]
+    set ports [dict get $cells $cell ports]
+    set where [dict get $row where]
+    set settled [keeper::settle [keeper::rules $cell] [dict remove $levels {*}$stack_inputs] $node $where]
+    set found [keeper::channel_devices $cells $cell $node]
+    set inner [dict get $found nets]
+
+    # Settled level of every gate that no port, forced net or channel sets
+    set known [dict create]
+    dict for {signal level} $settled {
+        if {![catch {keeper::net_name $cells $cell $signal} net]} {
+            dict set known $net $level
+        }
+    }
+    set forced {}
+    foreach signal [dict keys $levels] {
+        if {$signal ni $ports && ![catch {keeper::net_name $cells $cell $signal} net]} {
+            lappend forced $net
+        }
+    }
+    set lines [list ".subckt $name [join $ports]"]
+    set gates {}
+    foreach index [dict get $found devices] {
+        set words [lindex [dict get $cells $cell devices] $index]
+        lappend lines [join $words]
+        set gate [lindex [spice::terminals $words] 1]
+        if {$gate in $ports || $gate in $inner || $gate in $gates} {
+            continue
+        }
+        if {![dict exists $known $gate]} {
+            error "$where: gate $gate of [lindex $words 0] has no level from the rules"
+        }
+        lappend gates $gate
+    }
+    set count 0
+    foreach gate $gates {
+        if {$gate in $forced} {
+            continue
+        }
+        incr count
+        lappend lines "vgate$count $gate 0 [expr {[dict get $known $gate] ? "{vdd}" : 0}]"
+    }
+    lappend lines ".ends $name"
+    return $lines
+}
+
 # DECKS
 proc keeper::level_net {level} {
     return [expr {$level ? "vdd" : "0"}]
@@ -421,11 +534,14 @@ proc keeper::held_net {cells row instance} {
 
 # One instance of the row's cell with its held node on $net when that is a
 # port. Every inner net given a level is forced by an ideal source.
-proc keeper::place {cells row instance levels net} {
+proc keeper::place {cells row instance levels net {subckt {}}} {
     variable stack_inputs
     set cell [dict get $row cell]
     set ports [dict get $cells $cell ports]
-    set lines [list "$instance [keeper::connect $ports $levels [dict get $row node] $net] $cell"]
+    if {$subckt eq ""} {
+        set subckt $cell
+    }
+    set lines [list "$instance [keeper::connect $ports $levels [dict get $row node] $net] $subckt"]
     set count 0
     dict for {name level} $levels {
         if {$name ni $ports && $name ni $stack_inputs} {
@@ -465,7 +581,9 @@ proc keeper::static_deck {rows cells setup results} {
             set instance x$copy$index
             set net [keeper::held_net $cells $row $instance]
             set attach [expr {$drawn ? "k$copy$index" : $net}]
-            lappend lines {*}[keeper::place $cells $row $instance $levels $attach]
+            set part keeper_part_$copy$index
+            lappend lines {*}[keeper::part $cells $row $levels $part]
+            lappend lines {*}[keeper::place $cells $row $instance $levels $attach $part]
 
             if {$drawn} {
                 lappend lines "vk$copy$index k$copy$index $net 0"
@@ -767,23 +885,31 @@ proc keeper::measure {rows setup} {
 }
 
 # PAIR GAP
-# Least ratio, over the pair lists, of the gap to the longest restore time
-# of a keeper on the list's checked-in nodes
+# Least ratio, over the pair lists, of the gap to the longest restore time of
+# any keeper in the table. A list's own checked-in nodes must have a restore
+# time. Cells without a pair test are held to the same gap, so that a second
+# strike that far apart would find their keepers done too.
 proc keeper::pair_gap_ratio {rows fights lists} {
     if {[llength $lists] == 0} {
         error "no pair list to hold the restore times against"
     }
+    set restores {}
+    foreach fight $fights {
+        if {[dict exists $fight restore_ns]} {
+            lappend restores [expr {[dict get $fight restore_ns] * 1e-9}]
+        }
+    }
     set ratios {}
     foreach list $lists {
         set cell [dict get $list cell]
-        set restores {}
+        set own 0
         foreach row $rows fight $fights {
             if {[dict get $row cell] eq $cell && [dict get $row node] in [dict get $list checked_in]
                     && [dict exists $fight restore_ns]} {
-                lappend restores [expr {[dict get $fight restore_ns] * 1e-9}]
+                incr own
             }
         }
-        if {[llength $restores] == 0} {
+        if {$own == 0} {
             error "[dict get $list path]: the keeper bench gives no restore time for the checked-in nodes of $cell"
         }
         lappend ratios [strike::check_gap [dict get $list gap] [spice::greatest $restores]]

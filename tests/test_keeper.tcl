@@ -131,6 +131,23 @@ expect_error keeper_pair_gap_no_restore {
     keeper::pair_gap_ratio $dd_rows [lmap row $dd_rows {fight 4 5}] [list [pair_list 15]]
 } {*gives no restore time for the checked-in nodes of rodup_ddc2_1*}
 
+# A keeper of a cell with no pair test is held to the same gap
+set buffer_rows [lmap row $rows {
+    if {[dict get $row cell] ne "rodup_ddpchb_1" || [dict get $row kind] ne "keeper"} continue
+    set row
+}]
+
+test keeper_pair_gap_other_cell {
+    set mixed [concat [lrange $dd_rows 0 1] [lrange $buffer_rows 0 1]]
+    assert_near [keeper::pair_gap_ratio $mixed [dd_fights {2.0 1.0 4.0 1.5}] [list [pair_list 15]]] 3.75 1e-9
+    assert_near [keeper::pair_gap_ratio $mixed [dd_fights {1.5 4.0 1.0 2.0}] [list [pair_list 15]]] 3.75 1e-9
+}
+
+expect_error keeper_pair_gap_other_cell_just_under {
+    set mixed [concat [lrange $dd_rows 0 1] [lrange $buffer_rows 0 1]]
+    keeper::pair_gap_ratio $mixed [dd_fights {2.0 1.0 1.0 5.01}] [list [pair_list 15]]
+} {*not more than three*}
+
 expect_error keeper_pair_gap_no_list {
     keeper::pair_gap_ratio $dd_rows [dd_fights {2.0 3.0 2.5 1.0}] {}
 } {*no pair list*}
@@ -361,9 +378,10 @@ test keeper_exit_status {
 }
 
 # SCHEMATIC RUN AT TT
-# Half b of rodup_ddc2_1 mirrors half a and is left out to save time.
+# Half b of rodup_ddc2_1 mirrors half a and is left out to save time, and so
+# is rodup_ddpchb_1, whose rows the fight-part tests below run in part.
 set tt_rows [lmap row $rows {
-    if {[dict get $row node] in {_Yb Yb}} continue
+    if {[dict get $row node] in {_Yb Yb} || [dict get $row cell] eq "rodup_ddpchb_1"} continue
     set row
 }]
 
@@ -567,3 +585,90 @@ test keeper_restore_hand {
         }
     }
 }
+
+# FIGHT PARTS
+proc row_of {rows cell node sense} {
+    foreach row $rows {
+        if {[list [dict get $row cell] [dict get $row node] [dict get $row sense]] eq [list $cell $node $sense]} {
+            return $row
+        }
+    }
+    error "no row $cell $node $sense"
+}
+
+proc part_devices {lines} {
+    return [lsort [lmap line [lrange $lines 1 end-1] {
+        if {![string match X* $line]} continue
+        lindex $line 0
+    }]]
+}
+
+set schematic_cells [spice::read_netlist [schematics $work/part_schematics.spice]]
+
+# The stack and the staticizer of _Y, and not the output inverter
+test keeper_part_c2_1 {
+    set row [row_of $rows rodup_c2_1 _Y up]
+    set lines [keeper::part $schematic_cells $row [dict get $row assert] part_c2]
+    assert_equal [part_devices $lines] [lsort {XN1 XN2 XP1 XP2 XN4 XN5 XN6 XP4 XP5}]
+    assert_equal [lindex $lines 0] ".subckt part_c2 A B Y VDD VSS"
+    assert_equal [lsearch -all -inline $lines vgate*] {}
+}
+
+# The checker of lvca sees _lvia and _lvib, which the rules settle low when
+# both copies of the input are valid
+test keeper_part_gate_levels {
+    set row [row_of $rows rodup_ddpchb_1 lvca up]
+    set lines [keeper::part $schematic_cells $row [dict get $row assert] part_lvca]
+    set sources [lmap line $lines {
+        if {![string match vgate* $line]} continue
+        lrange $line 1 3
+    }]
+    assert_equal [lsort $sources] {{_lvia 0 0} {_lvib 0 0}}
+    assert_equal [part_devices $lines] [lsort {XNa3 XNa4 XPa3 XPa4 XNa6 XNa7 XNa8 XPa6 XPa7}]
+}
+
+expect_error keeper_part_gate_without_level {
+    set row [row_of $rows rodup_ddpchb_1 lvca up]
+    keeper::part $schematic_cells $row [dict remove [dict get $row assert] L0b] part_bad
+} {*gate _lvib of XNa4 has no level from the rules*}
+
+expect_error keeper_part_resistor {
+    set cells [spice::read_netlist $cases/resistor.spice]
+    set row [row_of $rows rodup_c2_1 _Y up]
+    keeper::part $cells $row [dict get $row assert] part_resistor
+} {*R1 of rodup_c2_1 is neither a transistor nor a capacitor*}
+
+# Second simulation: the same fight on a full instance of the cell, forced
+# and measured as the static deck does
+test keeper_part_against_full_cell {
+    set row [row_of $rows rodup_ddpchb_1 _R0ia down]
+    set assert [dict get $row assert]
+    set header [tt_header $work/tt.spice]
+    set setup [dict create header $header netlist [file normalize cells/rodup_ddpchb_1/rodup_ddpchb_1.spice] \
+        osdi [dict get [spice::read_header $header] osdi] header_seed {} seed 1]
+    set results $work/full/full.txt
+    file mkdir $work/full
+    file delete $results
+    set lines [keeper::deck_head "full against part" $setup]
+    lappend lines {*}[keeper::place $schematic_cells $row xfull $assert nfull]
+    lappend lines {*}[keeper::part $schematic_cells $row $assert part_full]
+    lappend lines {*}[keeper::place $schematic_cells $row xpart $assert npart part_full]
+    foreach copy {full part} {
+        lappend lines "vf$copy x$copy._r0ia 0 {vdd/2}"
+    }
+    lappend lines {*}[spice::control_head [dict get $setup osdi]] op
+    foreach copy {full part} {
+        lappend lines "let i_$copy = vf$copy#branch" "print i_$copy >> $results"
+    }
+    lappend lines "echo end >> $results" quit .endc .end
+    spice::simulate $work/full/full.cir [join $lines \n]\n
+    set values [keeper::read_results $results {i_full i_part}]
+    if {abs([dict get $values i_full]) < 1e-6} {
+        error "no fight current: [dict get $values i_full]"
+    }
+    assert_near [dict get $values i_part] [dict get $values i_full] 0.01
+}
+
+expect_error keeper_part_no_rules {
+    keeper::rules rodup_absent_1
+} {0 rule files cells/\*/rodup_absent_1.prs for rodup_absent_1, not one}

@@ -62,6 +62,21 @@ test nodes_pchb_1 {
     assert_equal [dict get $count device_count] 51
 }
 
+# The DD buffer: fourteen ports, and in each half five checked-in nodes, the
+# checked-out validity nodes, the inner nodes of the two validity checkers and
+# the three staticizer inverters
+test nodes_ddpchb_1 {
+    set count [nodes::count cells/rodup_ddpchb_1/rodup_ddpchb_1.spice rodup_ddpchb_1]
+    assert_same [dict get $count nodes] {
+        L0a L1a L0b L1b Lea Leb R0a R1a R0b R1b Rea Reb RNa RNb
+        _lvia _rvia _enia _R0ia _R1ia _lva _rva lvca rvca Leai R0ai R1ai
+        _lvib _rvib _enib _R0ib _R1ib _lvb _rvb lvcb rvcb Lebi R0bi R1bi
+    }
+    assert_equal [dict get $count node_count] 38
+    assert_equal [dict get $count net_count] 138
+    assert_equal [dict get $count device_count] 208
+}
+
 test nodes_c2_1 {
     set count [nodes::count cells/rodup_c2_1/rodup_c2_1.spice rodup_c2_1]
     assert_same [dict get $count nodes] {A B Y _Y}

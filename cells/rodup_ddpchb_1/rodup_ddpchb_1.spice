@@ -69,11 +69,11 @@ XNa29 lka2 Leai VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPa24 Lea Leai lja VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XPa25 lja Leai VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * (RNa | RNb) & Lea & Rea & L0a -> _R0ia-
-XNa30 _R0ia L0a r0na1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa31 r0na1 Rea r0na2 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa32 r0na2 RNa r0na3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa33 r0na2 RNb r0na3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa34 r0na3 Lea VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XNa30 _R0ia L0a r0na1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa31 r0na1 Rea r0na2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa32 r0na2 RNa r0na3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa33 r0na2 RNb r0na3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa34 r0na3 Lea VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * ~Lea & ~Rea | ~RNa & ~RNb -> _R0ia+
 XPa26 _R0ia Lea r0pa VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XPa27 r0pa Rea VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
@@ -99,11 +99,11 @@ XNa43 r0fa2 R0ai VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPa35 R0a R0ai r0ga VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XPa36 r0ga R0ai VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * (RNa | RNb) & Lea & Rea & L1a -> _R1ia-
-XNa44 _R1ia L1a r1na1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa45 r1na1 Rea r1na2 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa46 r1na2 RNa r1na3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa47 r1na2 RNb r1na3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNa48 r1na3 Lea VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XNa44 _R1ia L1a r1na1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa45 r1na1 Rea r1na2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa46 r1na2 RNa r1na3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa47 r1na2 RNb r1na3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNa48 r1na3 Lea VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * ~Lea & ~Rea | ~RNa & ~RNb -> _R1ia+
 XPa37 _R1ia Lea r1pa VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XPa38 r1pa Rea VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
@@ -197,11 +197,11 @@ XNb29 lkb2 Lebi VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPb24 Leb Lebi ljb VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XPb25 ljb Lebi VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * (RNb | RNa) & Leb & Reb & L0b -> _R0ib-
-XNb30 _R0ib L0b r0nb1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb31 r0nb1 Reb r0nb2 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb32 r0nb2 RNb r0nb3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb33 r0nb2 RNa r0nb3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb34 r0nb3 Leb VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XNb30 _R0ib L0b r0nb1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb31 r0nb1 Reb r0nb2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb32 r0nb2 RNb r0nb3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb33 r0nb2 RNa r0nb3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb34 r0nb3 Leb VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * ~Leb & ~Reb | ~RNb & ~RNa -> _R0ib+
 XPb26 _R0ib Leb r0pb VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XPb27 r0pb Reb VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
@@ -227,11 +227,11 @@ XNb43 r0fb2 R0bi VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPb35 R0b R0bi r0gb VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XPb36 r0gb R0bi VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * (RNb | RNa) & Leb & Reb & L1b -> _R1ib-
-XNb44 _R1ib L1b r1nb1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb45 r1nb1 Reb r1nb2 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb46 r1nb2 RNb r1nb3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb47 r1nb2 RNa r1nb3 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
-XNb48 r1nb3 Leb VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XNb44 _R1ib L1b r1nb1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb45 r1nb1 Reb r1nb2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb46 r1nb2 RNb r1nb3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb47 r1nb2 RNa r1nb3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNb48 r1nb3 Leb VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * ~Leb & ~Reb | ~RNb & ~RNa -> _R1ib+
 XPb37 _R1ib Leb r1pb VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XPb38 r1pb Reb VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1

@@ -23,6 +23,9 @@ proc bench {path} {
     if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
         dict set setup vdd $::env(SIGNOFF_VDD)
     }
+    if {[dict get $list environment] eq "channel"} {
+        return [strike::channel_list $list $setup]
+    }
     switch -- [dict get $list kind] {
         strike {return [strike::strike_list $list $setup]}
         pair {return [strike::pair_list $list $setup]}

@@ -100,9 +100,11 @@ proc strike::pwl_windows {windows vdd} {
     return "PWL([join [lmap value $points {format %.9g $value}]])"
 }
 
-proc strike::fine_pwl {times} {
-    variable fine_step
-    variable fine_window
+proc strike::fine_pwl {times {fine_step ""} {fine_window ""}} {
+    if {$fine_step eq ""} {
+        set fine_step $strike::fine_step
+        set fine_window $strike::fine_window
+    }
     set points {0 0}
     set count [expr {int(round($fine_window / $fine_step))}]
     set level 0
@@ -235,5 +237,190 @@ proc strike::deck {setup list view run wave} {
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines [format "tran %.6g %.9g 0 %.6g" $step [dict get $run stop] $step]
     lappend lines "wrdata $wave [join $probes]" quit .endc .end
+    return [dict create text [join $lines \n]\n probes $probes top $top]
+}
+
+# CHANNEL DECKS
+# Top-level nets of a cell between a DD source and sink: each data rail pair
+# on one source net, both sink enables on one net, enables and output rails
+# on their own loaded nets, and each reset copy on its own driver.
+proc strike::channel_wiring {list view} {
+    set ports [dict get $view ports]
+    lassign [dict get $list channels source] l0a l1a l0b l1b lea leb
+    lassign [dict get $list channels sink] r0a r1a r0b r1b rea reb
+    set top [dict create $l0a in_l0 $l0b in_l0 $l1a in_l1 $l1b in_l1 $rea in_re $reb in_re]
+    set outputs [list $lea $leb $r0a $r1a $r0b $r1b]
+    set index 0
+    foreach port $outputs {
+        dict set top $port out[incr index]
+    }
+    foreach port [dict get $list reset] suffix {a b} {
+        dict set top $port rn_$suffix
+    }
+    foreach port $ports {
+        if {[strike::is_supply $port]} {
+            dict set top $port [expr {[string toupper $port] eq "VDD" ? "vdd" : "0"}]
+        }
+    }
+    set extras {}
+    set index 0
+    set inner [dict get $view nets]
+    if {[dict exists $view struck]} {
+        lappend inner {*}[dict get $view struck]
+    }
+    foreach net $inner {
+        if {$net ni $ports && $net ni $extras} {
+            lappend extras $net
+            dict set top $net inner[incr index]
+        }
+    }
+    return [dict create top $top extras $extras outputs $outputs]
+}
+
+# Probes of a channel run: the environment's view first, then every net of
+# the cell
+proc strike::channel_probes {view top} {
+    set probes {v(in_l0) v(in_l1) v(in_re) v(token) v(enable) v(got0) v(got1)}
+    foreach net [dict get $view nets] {
+        set probe v([dict get $top $net])
+        if {$probe ni $probes} {
+            lappend probes $probe
+        }
+    }
+    return $probes
+}
+
+# One deck for several runs, which load the models once. Each run is
+# {title strikes stop wave}, a strike {net direction amplitude time}. Every
+# net that the list strikes carries an idle source, in the reference too,
+# which a run switches on with alter and off again after it.
+proc strike::channel_deck {setup list view runs} {
+    variable load
+    variable early
+    variable edge
+    variable step
+    variable go
+    variable driver
+    variable rise
+    variable fall
+    variable channel_fine_step
+    variable channel_fine_window
+
+    set vdd [dict get $setup vdd]
+    set half [expr {$vdd / 2.0}]
+    set wiring [strike::channel_wiring $list $view]
+    set top [dict get $wiring top]
+    set name strike_[dict get $list cell]
+    set tokens [dict get $list tokens]
+
+    set lines [list "strike bench [dict get $list cell] between a DD source and sink, [llength $runs] runs"]
+    lappend lines ".include [dict get $setup header]"
+    if {[dict get $setup header_seed] eq ""} {
+        lappend lines ".option seed=[dict get $setup seed]"
+    }
+    lappend lines [strike::probe_subckt $view $name [dict get $wiring extras]]
+    lappend lines "Vsupply vdd 0 {vdd}"
+    set nets [lmap port [concat [dict get $view ports] [dict get $wiring extras]] {dict get $top $port}]
+    lappend lines "xcell [join $nets] $name"
+    set index 0
+    foreach port [dict get $wiring outputs] {
+        lappend lines [format "cload%d %s 0 %.6g" [incr index] [dict get $top $port] $load]
+    }
+
+    # Reset copies, each from its own driver, released at go
+    lassign $driver wn wp
+    lappend lines [format "vreset reset 0 PWL(0 %.6g %.9g %.6g %.9g 0)" $vdd $go $vdd [expr {$go + $edge}]]
+    foreach suffix {a b} {
+        lappend lines [format "xreset_n%s rn_%s reset 0 0 sg13_lv_nmos w=%.6g l=0.13e-6" $suffix $suffix $wn]
+        lappend lines [format "xreset_p%s rn_%s reset vdd vdd sg13_lv_pmos w=%.6g l=0.13e-6" $suffix $suffix $wp]
+    }
+    lappend lines [format "vrun run 0 PWL(0 0 %.9g 0 %.9g %.6g)" $go [expr {$go + $edge}] $vdd]
+
+    # Idle strike sources
+    set sources [dict create]
+    foreach net [dict get $view struck] {
+        set source istrike[expr {[dict size $sources] + 1}]
+        dict set sources $net $source
+        lappend lines [strike::source_line $source [dict get $top $net] up 0 1e-9]
+    }
+    lappend lines "vfine fine 0 PWL(0 0 1e-9 0)"
+
+    # Source: enable C-element over both enable copies, token registers
+    # shifted on each acknowledge
+    lappend lines "aadc \[out1 out2 out3 out4 out5 out6 run\] \[d_ea d_eb d_r0a d_r1a d_r0b d_r1b d_run\] strike_adc"
+    lappend lines "aeall \[d_ea d_eb\] d_eall strike_and"
+    lappend lines "aeany \[d_ea d_eb\] d_eany strike_or"
+    lappend lines "aekeep \[d_req d_eany\] d_ekeep strike_and"
+    lappend lines "aeset \[d_eall d_ekeep\] d_req strike_or"
+    lappend lines "anreq d_req d_nreq strike_inverter"
+    lappend lines "ashift \[d_nreq d_run\] d_shift strike_and"
+    lappend lines "alow d_low strike_low"
+    set count [llength $tokens]
+    for {set index 0} {$index < $count} {incr index} {
+        set next [expr {$index + 1 < $count ? "d_value[expr {$index + 1}]" : "d_low"}]
+        set more [expr {$index + 1 < $count ? "d_more[expr {$index + 1}]" : "d_low"}]
+        lappend lines "avalue$index $next d_shift null null d_value$index d_nvalue$index strike_register[lindex $tokens $index]"
+        lappend lines "amore$index $more d_shift null null d_more$index null strike_register1"
+    }
+    lappend lines "asend \[d_req d_run d_more0\] d_send strike_and"
+    lappend lines "arail0 \[d_send d_nvalue0\] d_l0 strike_answer"
+    lappend lines "arail1 \[d_send d_value0\] d_l1 strike_answer"
+
+    # Sink: a token is taken when both copies are valid and equal, and given
+    # back when all four rails are neutral
+    lappend lines "aequal0 \[d_r0a d_r0b\] d_equal0 strike_and"
+    lappend lines "aequal1 \[d_r1a d_r1b\] d_equal1 strike_and"
+    lappend lines "avalid \[d_equal0 d_equal1\] d_valid strike_or"
+    lappend lines "arany \[d_r0a d_r1a d_r0b d_r1b\] d_rany strike_or"
+    lappend lines "arkeep \[d_ack d_rany\] d_rkeep strike_and"
+    lappend lines "aack \[d_valid d_rkeep\] d_ack strike_or"
+    lappend lines "arequest d_ack d_re strike_answer_inverted"
+    lappend lines "agot0 \[d_ack d_equal0\] d_got0 strike_and"
+    lappend lines "agot1 \[d_ack d_equal1\] d_got1 strike_and"
+    lappend lines "adac \[d_l0 d_l1 d_re d_ack d_req d_got0 d_got1\] \[in_l0 in_l1 in_re token enable got0 got1\] strike_dac"
+
+    lappend lines [format ".model strike_adc adc_bridge(in_low=%.6g in_high=%.6g rise_delay=1e-15 fall_delay=1e-15)" $half $half]
+    lappend lines ".model strike_and d_and(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines ".model strike_or d_or(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines ".model strike_inverter d_inverter(rise_delay=1e-15 fall_delay=1e-15)"
+    lappend lines ".model strike_low d_pulldown"
+    foreach value {0 1} {
+        lappend lines ".model strike_register$value d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12\
+            rise_delay=1e-12 fall_delay=1e-12 ic=$value)"
+    }
+    lappend lines [format ".model strike_answer d_and(rise_delay=%.6g fall_delay=%.6g)" $early $early]
+    lappend lines [format ".model strike_answer_inverted d_inverter(rise_delay=%.6g fall_delay=%.6g)" $early $early]
+    lappend lines [format ".model strike_dac dac_bridge(out_low=0 out_high=%.6g t_rise=%.6g t_fall=%.6g)" \
+        $vdd $edge $edge]
+
+    set probes [strike::channel_probes $view $top]
+    lappend lines {*}[spice::control_head [dict get $setup osdi]]
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    foreach run $runs {
+        set used {}
+        set fine {}
+        foreach strike [dict get $run strikes] {
+            lassign $strike net direction amplitude time
+            set sign [expr {$direction eq "up" ? 1 : -1}]
+            set source [dict get $sources $net]
+            lappend lines [format "alter @%s\[exp\] = \[ 0 %.9g %.9g %.9g %.9g %.9g \]" \
+                $source [expr {$sign * $amplitude}] $time $rise $time $fall]
+            lappend used $source
+            lappend fine $time
+        }
+        if {[llength $fine] > 0} {
+            set pwl [strike::fine_pwl $fine $channel_fine_step $channel_fine_window]
+            lappend lines "alter @vfine\[pwl\] = \[ [string range $pwl 4 end-1] \]"
+        }
+        lappend lines [format "tran %.6g %.9g 0 %.6g" $step [dict get $run stop] $step]
+        lappend lines "wrdata [dict get $run wave] [join $probes]"
+        foreach source $used {
+            lappend lines "alter @$source\[exp\] = \[ 0 0 1e-9 $rise 1e-9 $fall \]"
+        }
+        if {[llength $fine] > 0} {
+            lappend lines "alter @vfine\[pwl\] = \[ 0 0 1e-9 0 \]"
+        }
+    }
+    lappend lines quit .endc .end
     return [dict create text [join $lines \n]\n probes $probes top $top]
 }

@@ -269,3 +269,165 @@ proc strike::judge {reference run number first checked_in probes copies {checks 
     }
     return $reasons
 }
+
+# CHANNEL HANDSHAKES
+# Events of a run between a DD source and sink: the source's data rails
+# (either rail), the sink's request, the source's view of both enable copies
+# and the sink's view of both output copies, and the received tokens with
+# their values.
+proc strike::analyse_channel {waves half} {
+    set times [spice::column $waves time]
+    set record [dict create times $times values [dict remove $waves time] half $half \
+        inputs {v(in_l0) v(in_l1) v(in_re)}]
+    set crossings [dict create]
+    dict for {probe values} [dict get $record values] {
+        dict set crossings $probe [spice::crossings $times $values $half]
+    }
+    dict set record crossings $crossings
+    dict set record start [lindex $times 0]
+    dict set record stop [lindex $times end]
+
+    set data [lsort -real -index 0 [concat [dict get $crossings v(in_l0)] [dict get $crossings v(in_l1)]]]
+    set events [dict create data $data token [dict get $crossings v(token)] \
+        enable [dict get $crossings v(enable)] request [dict get $crossings v(in_re)]]
+    dict set record events $events
+    dict set record boundaries [lmap event $data {
+        if {[lindex $event 1] ne "rise"} continue
+        lindex $event 0
+    }]
+
+    set tokens {}
+    foreach value {0 1} {
+        foreach crossing [dict get $crossings v(got$value)] {
+            lassign $crossing time direction
+            if {$direction eq "rise"} {
+                lappend tokens [list $time rise [list $value]]
+            }
+        }
+    }
+    dict set record tokens [lsort -real -index 0 $tokens]
+    return $record
+}
+
+# Phase windows of one handshake. The source answers the enable and the sink
+# the outputs, so the data and the outputs rise first, then the enable and
+# the request fall in either order, then the data and the outputs fall in
+# either order, then the enable and the request rise in either order. Each
+# phase ends when the last move of its group is made. The idle phase of the
+# last handshake ends when the source would have answered.
+proc strike::channel_windows {record number} {
+    variable channel_phases
+    variable early
+    set boundaries [dict get $record boundaries]
+    if {$number < 1 || $number > [llength $boundaries]} {
+        error "the run has no handshake $number"
+    }
+    set from [lindex $boundaries $number-1]
+    set to [expr {$number < [llength $boundaries] ? [lindex $boundaries $number] : [dict get $record stop]}]
+    set events {}
+    dict for {name list} [dict get $record events] {
+        foreach event [strike::between $list $from $to] {
+            lappend events [list [lindex $event 0] ${name}_[lindex $event 1]]
+        }
+    }
+    set events [lsort -real -index 0 $events]
+    set groups {{data_rise} {token_rise} {enable_fall request_fall} {data_fall token_fall}
+        {enable_rise request_rise}}
+    set pattern [lmap event $events {lindex $event 1}]
+    set times {}
+    set index 0
+    foreach group $groups {
+        set size [llength $group]
+        if {[lsort [lrange $pattern $index [expr {$index + $size - 1}]]] ne [lsort $group]} {
+            error "handshake $number moves as \"[join $pattern {, }]\""
+        }
+        incr index $size
+        lappend times [lindex $events [expr {$index - 1}] 0]
+    }
+    if {$index != [llength $pattern]} {
+        error "handshake $number moves as \"[join $pattern {, }]\""
+    }
+    if {$number == [llength $boundaries]} {
+        set to [expr {[lindex $times end] + $early}]
+        if {$to > [dict get $record stop]} {
+            error "the run stops before handshake $number ends"
+        }
+    }
+    set windows [dict create]
+    foreach phase $channel_phases start [concat $from [lrange $times 1 end]] end [concat [lrange $times 1 end] $to] {
+        dict set windows $phase [list $start $end]
+    }
+    return $windows
+}
+
+# Trajectory sample at the end of handshake $number: the middle of its idle
+# phase, where both channels are empty and both enables high
+proc strike::channel_sample_time {record number} {
+    lassign [dict get [strike::channel_windows $record $number] idle] from to
+    return [expr {($from + $to) / 2.0}]
+}
+
+proc strike::channel_end {record number} {
+    return [lindex [dict get [strike::channel_windows $record $number] idle] 1]
+}
+
+# Every token that the sink took, in order and with its value
+proc strike::compare_channel_tokens {expected received} {
+    set want [lmap token $expected {lindex $token 2}]
+    set got [lmap token $received {lindex $token 2}]
+    if {[llength $got] != [llength $want]} {
+        return "received [llength $got] tokens ([join $got { }]), expected [llength $want] ([join $want { }])"
+    }
+    for {set index 0} {$index < [llength $want]} {incr index} {
+        if {[lindex $got $index] ne [lindex $want $index]} {
+            return "token [expr {$index + 1}] is [lindex $got $index], expected [lindex $want $index]"
+        }
+    }
+    return {}
+}
+
+# A strike in handshake $number passes when every handshake of the token
+# sequence completes, the sink takes the reference's tokens, every net is
+# back at the end of the next handshake, and, for a checked-in node, both
+# checked-out copies of its gate keep to the reference until its own
+# handshake ends.
+proc strike::judge_channel {reference run number first probes copies} {
+    set reasons {}
+    set count [llength [dict get $reference boundaries]]
+    for {set index 1} {$index <= $count} {incr index} {
+        if {[catch {strike::channel_windows $run $index} message]} {
+            lappend reasons "the environment finished [expr {$index - 1}] of $count handshakes: $message"
+            break
+        }
+    }
+    set problem [strike::compare_channel_tokens [dict get $reference tokens] [dict get $run tokens]]
+    if {$problem ne ""} {
+        lappend reasons $problem
+    }
+
+    set next [expr {$number + 1}]
+    set expected [strike::channel_sample_time $reference $next]
+    if {[catch {strike::channel_sample_time $run $next} sampled]} {
+        lappend reasons "no end of handshake $next to sample: $sampled"
+    } else {
+        set wrong [strike::compare_levels $reference $expected $run $sampled $probes]
+        if {[llength $wrong] > 0} {
+            lappend reasons "[join $wrong {, }] off the reference after handshake $next"
+        }
+    }
+
+    if {[llength $copies] > 0} {
+        set reference_window [list $first [strike::channel_end $reference $number]]
+        if {[catch {strike::channel_end $run $number} end]} {
+            set end [dict get $run stop]
+        }
+        set run_window [list $first $end]
+        foreach {net probe} $copies {
+            set problem [strike::compare_crossings $reference $reference_window $run $run_window $probe]
+            if {$problem ne ""} {
+                lappend reasons "checked-out $net $problem"
+            }
+        }
+    }
+    return $reasons
+}

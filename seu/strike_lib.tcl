@@ -23,6 +23,16 @@ namespace eval strike {
     variable sweep_high 10e-3
     variable phases {inputs_rising outputs_rising outputs_high inputs_falling outputs_falling outputs_low}
     variable edges {leading_rise trailing_rise outputs_rise leading_fall trailing_fall outputs_fall}   ;# each starts the phase of the same place
+    variable channel_phases {evaluate valid acknowledged neutral idle}
+    variable channel_struck 1        ;# handshake of a channel list that takes the strike
+    variable channel_spare 0.3e-9    ;# struck runs go on this long past the reference's last handshake
+    variable channel_bound 2.5e-9    ;# simulated time per token in a channel reference run
+    variable driver {0.74e-6 1.12e-6}   ;# nMOS and pMOS width of each reset copy's driver
+    # A channel run steps 2 ps over the first 50 ps of a pulse, past its peak
+    # at 34 ps. On the schematic at tt this kept every net within 15 mV of a
+    # run at 1 ps over 100 ps, with 37 % fewer time points.
+    variable channel_fine_step 2e-12
+    variable channel_fine_window 50e-12
 }
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] spice ngspice.tcl]
@@ -434,4 +444,108 @@ proc strike::sweep_list {list setup} {
     }
     strike::check_runs $list $setup
     return [dict create results $results runs [dict get $setup runs]]
+}
+
+# CHANNEL STRIKES
+# Every row of a channel list is struck in the same handshake, in one deck
+# after the reference run. Returns the reference and the stop time of the
+# struck runs.
+proc strike::channel_reference {setupName list} {
+    upvar 1 $setupName setup
+    variable go
+    variable channel_bound
+    variable channel_spare
+    set dir [dict get $setup dir]
+    set tokens [dict get $list tokens]
+    set stop [expr {$go + ([llength $tokens] + 1) * $channel_bound}]
+    set wave [file join $dir reference.txt]
+    set run [dict create title reference strikes {} stop $stop wave $wave]
+    set records [strike::channel_runs setup $list [list $run] reference]
+    set reference [lindex $records 0]
+
+    set count [llength [dict get $reference boundaries]]
+    if {$count != [llength $tokens]} {
+        error "the reference began $count handshakes, [llength $tokens] expected"
+    }
+    set received [lmap token [dict get $reference tokens] {lindex $token 2}]
+    if {$received ne $tokens} {
+        error "the reference sink took \"[join $received { }]\", the source sent \"[join $tokens { }]\""
+    }
+    set last [strike::channel_end $reference $count]
+    return [list $reference [expr {$last + $channel_spare}]]
+}
+
+# Runs one deck and reads every run's waves, counting the runs
+proc strike::channel_runs {setupName list runs name} {
+    upvar 1 $setupName setup
+    set view [dict get $setup view]
+    foreach run $runs {
+        file delete [dict get $run wave]
+    }
+    set deck [strike::channel_deck $setup $list $view $runs]
+    dict incr setup runs [llength $runs]
+    spice::simulate [file join [dict get $setup dir] $name.cir] [dict get $deck text]
+    set half [expr {[dict get $setup vdd] / 2.0}]
+    set records {}
+    foreach run $runs {
+        set waves [spice::read_waves [dict get $run wave] [dict get $deck probes] [dict get $run stop]]
+        set record [strike::analyse_channel $waves $half]
+        dict set record top [dict get $deck top]
+        lappend records $record
+    }
+    return $records
+}
+
+proc strike::channel_list {list setup} {
+    variable charge
+    variable channel_struck
+    set setup [strike::prepare $list $setup]
+    set view [dict get $setup view]
+    set amplitude [strike::amplitude_of_charge $charge]
+    lassign [strike::channel_reference setup $list] reference stop
+    set top [dict get $reference top]
+    set probes {}
+    foreach net [dict get $view nets] {
+        lappend probes $net v([dict get $top $net])
+    }
+    set windows [strike::channel_windows $reference $channel_struck]
+
+    set runs {}
+    set rows {}
+    set index 0
+    foreach row [dict get $list rows] {
+        incr index
+        set node [lindex [dict get $row nodes] 0]
+        set net [strike::net_name $view $node]
+        lassign [dict get $windows [dict get $row phase]] from to
+        set time [expr {($from + $to) / 2.0}]
+        strike::check_holds $reference v([dict get $top $net]) $from $to $row $node
+        set direction [dict get $row direction]
+        lappend runs [dict create title "$node [dict get $row phase] $direction" stop $stop \
+            wave [file join [dict get $setup dir] strike_$index.txt] \
+            strikes [list [list $net $direction $amplitude $time]]]
+        lappend rows [list $row $node $time]
+    }
+    set records [strike::channel_runs setup $list $runs strikes]
+
+    set lines {}
+    set misses 0
+    foreach record $records item $rows {
+        lassign $item row node time
+        set copies {}
+        foreach checker [dict get $list checkers] {
+            if {[strike::net_name $view $node] in [lmap name [lrange $checker 0 1] {strike::net_name $view $name}]} {
+                foreach copy [lrange $checker 2 3] {
+                    lappend copies $copy v([dict get $top [strike::net_name $view $copy]])
+                }
+            }
+        }
+        set reasons [strike::judge_channel $reference $record $channel_struck $time $probes $copies]
+        set text "$node [dict get $row phase] [dict get $row direction] [strike::charge_text $charge]\
+            [dict get $setup corner] at [format %.4g [expr {$time * 1e9}]] ns"
+        strike::verdict lines misses $text $reasons
+    }
+    strike::check_runs $list $setup
+    lappend lines "misses = $misses" "runs = [dict get $setup runs]" "strikes = [llength $runs]"
+    return $lines
 }

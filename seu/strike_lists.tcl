@@ -6,11 +6,13 @@ namespace eval strike {}
 # strikes at delays after an edge of the handshake).
 proc strike::read_list {path} {
     variable phases
+    variable channel_phases
     variable edges
     variable ceiling
     set text [spice::read_file $path "$path: no such list"]
 
-    set list [dict create path $path inputs {} outputs {} checked_in {} rows {} pulses {}]
+    set list [dict create path $path inputs {} outputs {} checked_in {} rows {} pulses {} \
+        channels {} reset {} tokens {} checkers {}]
     set kinds {}
     set number 0
     foreach line [split $text \n] {
@@ -91,6 +93,45 @@ proc strike::read_list {path} {
                 dict lappend list rows [dict create nodes [list $node] edge $edge delays $delays \
                     where $where]
             }
+            source - sink {
+                if {[llength $values] != 6} {
+                    error "$where: $key takes rails 0 and 1 of copy a, of copy b, and the enables a and b"
+                }
+                if {[dict exists $list channels $key]} {
+                    error "$where: $key given twice"
+                }
+                dict set list channels $key $values
+            }
+            reset {
+                if {[llength $values] != 2} {
+                    error "$where: reset takes the two reset copies"
+                }
+                if {[dict get $list reset] ne ""} {
+                    error "$where: reset given twice"
+                }
+                dict set list reset $values
+            }
+            tokens {
+                if {[dict get $list tokens] ne ""} {
+                    error "$where: tokens given twice"
+                }
+                foreach value $values {
+                    if {$value ni {0 1}} {
+                        error "$where: token \"$value\" is neither 0 nor 1"
+                    }
+                }
+                if {[lsort -unique $values] ne {0 1}} {
+                    error "$where: the tokens must hold both values"
+                }
+                dict set list tokens $values
+            }
+            checker {
+                if {[llength $values] != 4} {
+                    error "$where: checker takes two checked-in and two checked-out nodes"
+                }
+                dict lappend list checkers $values
+                dict lappend list checked_in {*}[lrange $values 0 1]
+            }
             output - checked_in {
                 if {[llength $values] < 1} {
                     error "$where: $key takes at least one net"
@@ -105,7 +146,7 @@ proc strike::read_list {path} {
                 }
                 set phase [lindex $values end-1]
                 set direction [lindex $values end]
-                if {$phase ni $phases} {
+                if {$phase ni [concat $phases $channel_phases]} {
                     error "$where: unknown phase \"$phase\""
                 }
                 if {$direction ni {up down}} {
@@ -136,17 +177,29 @@ proc strike::read_list {path} {
             error "$path: no $key line"
         }
     }
-    if {[dict size [dict get $list inputs]] != 2} {
-        error "$path: the environment needs exactly two inputs"
-    }
-    if {[llength [dict get $list outputs]] == 0} {
-        error "$path: no output line"
-    }
+    set environment [strike::read_environment $list]
+    dict set list environment $environment
     set kinds [lsort -unique $kinds]
     if {[llength $kinds] != 1} {
         error "$path: [expr {$kinds eq {} ? "no rows" : "rows of more than one kind ([join $kinds {, }])"}]"
     }
     dict set list kind $kinds
+    if {$environment eq "channel"} {
+        if {$kinds ne "strike"} {
+            error "$path: a channel environment runs strike rows only"
+        }
+        foreach row [dict get $list rows] {
+            if {[dict get $row phase] ni $channel_phases} {
+                error "[dict get $row where]: [dict get $row phase] is not a phase of the channel handshake"
+            }
+        }
+    } else {
+        foreach row [dict get $list rows] {
+            if {[dict exists $row phase] && [dict get $row phase] ni $phases} {
+                error "[dict get $row where]: [dict get $row phase] is not a phase of the input handshake"
+            }
+        }
+    }
     if {($kinds eq "pair") != [dict exists $list gap]} {
         error "$path: [expr {$kinds eq "pair" ? "a pair list needs a gap line" : "only a pair list takes a gap"}]"
     }
@@ -173,6 +226,52 @@ proc strike::read_list {path} {
     return $list
 }
 
+# ENVIRONMENTS
+# Two inputs answering an output copy pair, or a DD source and sink on the
+# cell's channels with its reset copies. A list is one or the other.
+proc strike::read_environment {list} {
+    variable channel_struck
+    set path [dict get $list path]
+    set channel [expr {[dict size [dict get $list channels]] > 0 || [dict get $list reset] ne ""
+        || [dict get $list tokens] ne "" || [llength [dict get $list checkers]] > 0}]
+    if {!$channel} {
+        if {[dict size [dict get $list inputs]] != 2} {
+            error "$path: the environment needs exactly two inputs"
+        }
+        if {[llength [dict get $list outputs]] == 0} {
+            error "$path: no output line"
+        }
+        return inputs
+    }
+    if {[dict size [dict get $list inputs]] > 0 || [llength [dict get $list outputs]] > 0} {
+        error "$path: input and output lines do not go with a channel environment"
+    }
+    foreach key {source sink} {
+        if {![dict exists $list channels $key]} {
+            error "$path: no $key line"
+        }
+    }
+    if {[dict get $list reset] eq ""} {
+        error "$path: no reset line"
+    }
+    if {[llength [dict get $list tokens]] < $channel_struck + 1} {
+        error "$path: the tokens must cover the struck handshake and the one after it"
+    }
+    if {[llength [dict get $list checkers]] == 0} {
+        error "$path: no checker line"
+    }
+    set ports [concat {*}[dict values [dict get $list channels]] [dict get $list reset]]
+    set nodes [concat {*}[dict get $list checkers]]
+    foreach names [list $ports $nodes] {
+        foreach name $names {
+            if {[llength [lsearch -all -exact $names $name]] > 1} {
+                error "$path: $name is named twice"
+            }
+        }
+    }
+    return channel
+}
+
 # Runs at one corner. Strikes, sweeps and windows run in both input orders,
 # each order with its own reference. A pair runs once against its own
 # reference.
@@ -180,6 +279,9 @@ proc strike::count {list} {
     variable sweep_steps
     set rows [llength [dict get $list rows]]
     set orders [dict size [dict get $list inputs]]
+    if {[dict get $list environment] eq "channel"} {
+        return [expr {$rows + 1}]
+    }
     switch -- [dict get $list kind] {
         strike {return [expr {$rows * $orders + $orders}]}
         sweep {return [expr {$rows * $orders * $sweep_steps + $orders}]}
@@ -310,7 +412,13 @@ proc strike::check_list {list view} {
             error "[dict get $list path]: $port is not a port of [dict get $list cell]"
         }
     }
-    set driven [concat {*}[dict values [dict get $list inputs]] [dict get $list outputs]]
+    set channels [concat {*}[dict values [dict get $list channels]] [dict get $list reset]]
+    foreach port $channels {
+        if {$port ni $ports} {
+            error "[dict get $list path]: $port is not a port of [dict get $list cell]"
+        }
+    }
+    set driven [concat {*}[dict values [dict get $list inputs]] [dict get $list outputs] $channels]
     foreach port $ports {
         if {![strike::is_supply $port] && $port ni $driven} {
             error "[dict get $list path]: port $port of [dict get $list cell] is left open"
@@ -321,10 +429,20 @@ proc strike::check_list {list view} {
             error "[dict get $list path]: $message"
         }
     }
+    foreach checker [dict get $list checkers] {
+        foreach node [lrange $checker 2 3] {
+            if {[catch {strike::net_name $view $node} message]} {
+                error "[dict get $list path]: $message"
+            }
+        }
+    }
     set struck {}
     foreach row [dict get $list rows] {
         foreach node [dict get $row nodes] {
-            if {[dict exists $row direction]} {
+            if {$node in [dict get $list reset]} {
+                # a reset copy is struck at the output of its driver
+                lappend struck $node
+            } elseif {[dict exists $row direction]} {
                 lappend struck [strike::check_junction $view $node [dict get $row direction] \
                     [dict get $row where]]
             } else {

@@ -280,7 +280,7 @@ proc strike::channel_wiring {list view} {
 # Probes of a channel run: the environment's view first, then every net of
 # the cell
 proc strike::channel_probes {view top} {
-    set probes {v(in_l0) v(in_l1) v(in_re) v(token) v(enable) v(got0) v(got1)}
+    set probes {v(in_l0) v(in_l1) v(in_re) v(token) v(enable) v(got0) v(got1) v(done)}
     foreach net [dict get $view nets] {
         set probe v([dict get $top $net])
         if {$probe ni $probes} {
@@ -360,7 +360,7 @@ proc strike::channel_deck {setup list view runs} {
         set next [expr {$index + 1 < $count ? "d_value[expr {$index + 1}]" : "d_low"}]
         set more [expr {$index + 1 < $count ? "d_more[expr {$index + 1}]" : "d_low"}]
         lappend lines "avalue$index $next d_shift null null d_value$index d_nvalue$index strike_register[lindex $tokens $index]"
-        lappend lines "amore$index $more d_shift null null d_more$index null strike_register1"
+        lappend lines "amore$index $more d_shift null null d_more$index [expr {$index ? "null" : "d_empty"}] strike_register1"
     }
     lappend lines "asend \[d_req d_run d_more0\] d_send strike_and"
     lappend lines "arail0 \[d_send d_nvalue0\] d_l0 strike_answer"
@@ -378,6 +378,13 @@ proc strike::channel_deck {setup list view runs} {
     lappend lines "agot0 \[d_ack d_equal0\] d_got0 strike_and"
     lappend lines "agot1 \[d_ack d_equal1\] d_got1 strike_and"
     lappend lines "adac \[d_l0 d_l1 d_re d_ack d_req d_got0 d_got1\] \[in_l0 in_l1 in_re token enable got0 got1\] strike_dac"
+
+    # Done when the last token is acknowledged and the enables are back, two
+    # answer delays later, so that the idle phase of the last handshake is
+    # there to sample
+    lappend lines "adone \[d_empty d_req d_run\] d_done strike_done"
+    lappend lines "adac_done \[d_done\] \[done\] strike_dac"
+    lappend lines [format ".model strike_done d_and(rise_delay=%.6g fall_delay=1e-15)" [expr {2 * $early}]]
 
     lappend lines [format ".model strike_adc adc_bridge(in_low=%.6g in_high=%.6g rise_delay=1e-15 fall_delay=1e-15)" $half $half]
     lappend lines ".model strike_and d_and(rise_delay=1e-15 fall_delay=1e-15)"
@@ -412,10 +419,12 @@ proc strike::channel_deck {setup list view runs} {
             set pwl [strike::fine_pwl $fine $channel_fine_step $channel_fine_window]
             lappend lines "alter @vfine\[pwl\] = \[ [string range $pwl 4 end-1] \]"
         }
+        lappend lines [format "stop when v(done) > %.6g" $half]
         lappend lines [format "tran %.6g %.9g 0 %.6g" $step [dict get $run stop] $step]
+        lappend lines "delete all"
         lappend lines "wrdata [dict get $run wave] [join $probes]"
         foreach source $used {
-            lappend lines "alter @$source\[exp\] = \[ 0 0 1e-9 $rise 1e-9 $fall \]"
+            lappend lines [format "alter @%s\[exp\] = \[ 0 0 1e-9 %.9g 1e-9 %.9g \]" $source $rise $fall]
         }
         if {[llength $fine] > 0} {
             lappend lines "alter @vfine\[pwl\] = \[ 0 0 1e-9 0 \]"

@@ -208,12 +208,17 @@ proc strike::compare_crossings {reference reference_window run run_window probe}
     return {}
 }
 
+# A channel run labels a crossing by the cell's inputs alone, because the
+# sink's token moves within a few gate delays of the validity nodes.
 proc strike::labelled_crossings {record window probe} {
     return [lmap event [strike::between [dict get $record crossings $probe] {*}$window] {
         lassign $event time direction
         set inputs [lmap input [dict get $record inputs] {strike::level_at $record $input $time}]
-        string cat $direction " with inputs " [join $inputs {}] " token " \
-            [strike::level_at $record v(token) $time]
+        set text "$direction with inputs [join $inputs {}]"
+        if {![dict exists $record environment]} {
+            append text " token " [strike::level_at $record v(token) $time]
+        }
+        set text
     }]
 }
 
@@ -277,8 +282,11 @@ proc strike::judge {reference run number first checked_in probes copies {checks 
 # their values.
 proc strike::analyse_channel {waves half} {
     set times [spice::column $waves time]
+    foreach probe {v(in_l0) v(in_l1) v(in_re) v(token) v(enable) v(got0) v(got1) v(done)} {
+        spice::column $waves $probe
+    }
     set record [dict create times $times values [dict remove $waves time] half $half \
-        inputs {v(in_l0) v(in_l1) v(in_re)}]
+        inputs {v(in_l0) v(in_l1) v(in_re)} environment channel]
     set crossings [dict create]
     dict for {probe values} [dict get $record values] {
         dict set crossings $probe [spice::crossings $times $values $half]

@@ -25,7 +25,7 @@ namespace eval strike {
     variable edges {leading_rise trailing_rise outputs_rise leading_fall trailing_fall outputs_fall}   ;# each starts the phase of the same place
     variable channel_phases {evaluate valid acknowledged neutral idle}
     variable channel_struck 1        ;# handshake of a channel list that takes the strike
-    variable channel_spare 0.3e-9    ;# struck runs go on this long past the reference's last handshake
+    variable channel_spare 2         ;# handshakes that a struck run may fall behind the reference
     variable channel_bound 2.5e-9    ;# simulated time per token in a channel reference run
     variable driver {0.74e-6 1.12e-6}   ;# nMOS and pMOS width of each reset copy's driver
     # A channel run steps 2 ps over the first 50 ps of a pulse, past its peak
@@ -448,8 +448,9 @@ proc strike::sweep_list {list setup} {
 
 # CHANNEL STRIKES
 # Every row of a channel list is struck in the same handshake, in one deck
-# after the reference run. Returns the reference and the stop time of the
-# struck runs.
+# after the reference run. Each run stops once the environment is done, or
+# at the returned time, which leaves it channel_spare handshakes behind the
+# reference.
 proc strike::channel_reference {setupName list} {
     upvar 1 $setupName setup
     variable go
@@ -472,7 +473,8 @@ proc strike::channel_reference {setupName list} {
         error "the reference sink took \"[join $received { }]\", the source sent \"[join $tokens { }]\""
     }
     set last [strike::channel_end $reference $count]
-    return [list $reference [expr {$last + $channel_spare}]]
+    set length [expr {[lindex [dict get $reference boundaries] 1] - [lindex [dict get $reference boundaries] 0]}]
+    return [list $reference [expr {$last + $channel_spare * $length}]]
 }
 
 # Runs one deck and reads every run's waves, counting the runs
@@ -484,12 +486,17 @@ proc strike::channel_runs {setupName list runs name} {
     }
     set deck [strike::channel_deck $setup $list $view $runs]
     dict incr setup runs [llength $runs]
-    spice::simulate [file join [dict get $setup dir] $name.cir] [dict get $deck text]
+    spice::simulate [file join [dict get $setup dir] $name.cir] [dict get $deck text] [llength $runs]
     set half [expr {[dict get $setup vdd] / 2.0}]
     set records {}
     foreach run $runs {
-        set waves [spice::read_waves [dict get $run wave] [dict get $deck probes] [dict get $run stop]]
+        set waves [spice::read_waves [dict get $run wave] [dict get $deck probes]]
         set record [strike::analyse_channel $waves $half]
+        if {[dict get $record stop] < [dict get $run stop] * (1 - 1e-6)
+                && ![strike::level_at $record v(done) [dict get $record stop]]} {
+            error "[dict get $run wave]: the run ends at [dict get $record stop] s, before it is done\
+                or reaches [dict get $run stop] s"
+        }
         dict set record top [dict get $deck top]
         lappend records $record
     }

@@ -225,7 +225,7 @@ proc spice::net_name {cell nets node {ports {}}} {
 
 # RUNNING NGSPICE
 # Writes the deck, runs it in its own folder and leaves the log beside it
-proc spice::simulate {path text} {
+proc spice::simulate {path text {stops 0}} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -242,24 +242,44 @@ proc spice::simulate {path text} {
         if {![file isfile $log]} {
             error "ngspice did not run on $path: $message"
         }
-        set problem [spice::log_problem $log]
+        set problem [spice::log_problem $log $stops]
         error "ngspice failed on $path: [expr {$problem eq "" ? $message : $problem}]"
     }
-    set problem [spice::log_problem $log]
+    set problem [spice::log_problem $log $stops]
     if {$problem ne ""} {
         error "ngspice reported on $path: $problem"
     }
 }
 
-# First line of a log that reports an error or a run stopped early
-proc spice::log_problem {path} {
+# First line of a log that reports an error or a run stopped early. With
+# stops, a deck that ends its runs with "stop when" may be interrupted that
+# many times: ngspice reports each such stop as a failed convergence and an
+# interrupted run, so exactly those two lines after each "condition met" are
+# passed over.
+proc spice::log_problem {path {stops 0}} {
     variable log_pattern
     if {[catch {spice::read_file $path "no ngspice log"} text]} {
         return $text
     }
+    set expected {}
     foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[llength $expected] > 0 && $line eq [lindex $expected 0]} {
+            set expected [lrange $expected 1 end]
+            continue
+        }
+        if {$line ne ""} {
+            set expected {}
+        }
+        if {[regexp {condition met: stop} $line]} {
+            if {[incr stops -1] < 0} {
+                return $line
+            }
+            set expected {{doAnalyses: Too many iterations without convergence} {tran simulation interrupted}}
+            continue
+        }
         if {[regexp $log_pattern $line]} {
-            return [string trim $line]
+            return $line
         }
     }
     return ""

@@ -256,6 +256,39 @@ test spice_header_of_the_kit {
     assert_equal [file tail [dict get $header osdi]] osdi
 }
 
+# A deck that ends its runs with "stop when"
+proc stopped_log {name stop_lines} {
+    global work cases
+    set clean [read_text $cases/clean_log.txt]
+    set path $work/$name.log
+    write_text $path [string map [list "No. of Data Rows" "[join $stop_lines \n]\nNo. of Data Rows"] $clean]
+    return $path
+}
+
+set stop_lines {"Reference value :  3.33583e-091 : condition met: stop  when v(done) > 0.6"
+    "doAnalyses: Too many iterations without convergence" "" "tran simulation interrupted"}
+
+test spice_log_stops_allowed {
+    assert_equal [spice::log_problem [stopped_log stopped_once $stop_lines] 1] ""
+    assert_equal [spice::log_problem [stopped_log stopped_twice [concat $stop_lines $stop_lines]] 2] ""
+}
+
+test spice_log_stop_not_allowed {
+    assert_equal [spice::log_problem [stopped_log stopped_unasked $stop_lines]] \
+        "Reference value :  3.33583e-091 : condition met: stop  when v(done) > 0.6"
+    assert_equal [spice::log_problem [stopped_log stopped_one_too_many [concat $stop_lines $stop_lines]] 1] \
+        "Reference value :  3.33583e-091 : condition met: stop  when v(done) > 0.6"
+}
+
+# Only the two lines right after a stop are passed over.
+test spice_log_stop_then_failure {
+    set lines [list [lindex $stop_lines 0] "doAnalyses: TRAN:  Timestep too small; time = 1e-09"]
+    assert_equal [spice::log_problem [stopped_log stopped_failure $lines] 1] \
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-09"
+    set lines [concat $stop_lines [list "Reference value :  4.1e-09" "tran simulation interrupted"]]
+    assert_equal [spice::log_problem [stopped_log stopped_later $lines] 1] "tran simulation interrupted"
+}
+
 file delete -force $work
 
 # NET NAMES AFTER EXTRACTION
@@ -286,3 +319,4 @@ expect_error spice_net_name_not_a_port {
 test spice_net_name_bare_inner {
     assert_equal [spice::net_name cell {Le en} _en {Le}] en
 }
+

@@ -576,3 +576,334 @@ test strike_one_row_schematic {
 expect_error strike_direction_against_level {
     strike::strike_list [strike::read_list $cases/wrong_level.txt] [setup wrong_level $schematic]
 } {*wrong_level.txt:7: _Ya is low during outputs_high, so it cannot be struck down*}
+
+# CHANNEL LISTS
+set pchb_schematic cells/rodup_ddpchb_1/rodup_ddpchb_1.spice
+
+test strike_channel_list {
+    set list [strike::read_list seu/lists/ddpchb.txt]
+    assert_equal [dict get $list environment] channel
+    assert_equal [dict get $list tokens] {0 1}
+    assert_equal [llength [dict get $list rows]] 76
+    assert_equal [strike::count $list] 77
+    assert_equal [dict get $list checked_in] {_lvia _lvib _rvia _rvib _enia _enib _R0ia _R0ib _R1ia _R1ib}
+    assert_equal [dict get [strike::read_list seu/lists/ddc2.txt] environment] inputs
+}
+
+# Every checked-in and checked-out node, and both reset copies, in each
+# phase where it holds its value in the first handshake at tt and ss, in the
+# direction that flips it
+test strike_channel_list_covers_holding_phases {
+    set list [strike::read_list seu/lists/ddpchb.txt]
+    set rows [lmap row [dict get $list rows] {
+        list [dict get $row nodes] [dict get $row phase] [dict get $row direction]
+    }]
+    set holds {
+        _lvi {valid up neutral down idle down}
+        _lv {valid up idle down}
+        _rvi {evaluate down acknowledged up idle down}
+        _rv {evaluate down acknowledged up idle down}
+        _eni {evaluate up acknowledged down idle up}
+        Le {evaluate down acknowledged up idle down}
+        _R0i {valid up neutral down idle down}
+        R0 {valid down neutral up idle up}
+        _R1i {evaluate down valid down acknowledged down neutral down idle down}
+        R1 {evaluate up valid up acknowledged up neutral up idle up}
+        RN {evaluate down valid down acknowledged down neutral down idle down}
+    }
+    set expected {}
+    dict for {stem phases} $holds {
+        foreach copy {a b} {
+            foreach {phase direction} $phases {
+                lappend expected [list $stem$copy $phase $direction]
+            }
+        }
+    }
+    assert_equal [lsort $rows] [lsort $expected]
+}
+
+expect_error strike_channel_count_one_under {
+    strike::read_list [list_variant seu/lists/ddpchb.txt channel_under "runs 77" "runs 76"]
+} {*the rows make 77 runs, the list states 76*}
+
+expect_error strike_channel_count_one_over {
+    strike::read_list [list_variant seu/lists/ddpchb.txt channel_over "runs 77" "runs 78"]
+} {*the rows make 77 runs, the list states 78*}
+
+expect_error strike_channel_unknown_phase {
+    strike::read_list [list_variant seu/lists/ddpchb.txt channel_phase "_lva  idle" "_lva  idling"]
+} {*unknown phase "idling"*}
+
+expect_error strike_channel_phase_of_inputs {
+    strike::read_list [list_variant seu/lists/ddpchb.txt channel_input_phase "_lva  idle" "_lva  outputs_low"]
+} {*outputs_low is not a phase of the channel handshake*}
+
+expect_error strike_input_list_channel_phase {
+    strike::read_list [list_variant seu/lists/ddc2.txt input_channel_phase "_Ya outputs_low" "_Ya idle"]
+} {*idle is not a phase of the input handshake*}
+
+expect_error strike_channel_token_garbled {
+    strike::read_list [list_variant seu/lists/ddpchb.txt token_garbled "tokens 0 1" "tokens 0 2"]
+} {*token "2" is neither 0 nor 1*}
+
+expect_error strike_channel_tokens_one_value {
+    strike::read_list [list_variant seu/lists/ddpchb.txt token_one_value "tokens 0 1" "tokens 0 0"]
+} {*the tokens must hold both values*}
+
+expect_error strike_channel_tokens_missing {
+    strike::read_list [list_variant seu/lists/ddpchb.txt token_missing "tokens 0 1" ""]
+} {*the tokens must cover the struck handshake and the one after it*}
+
+expect_error strike_channel_source_short {
+    strike::read_list [list_variant seu/lists/ddpchb.txt source_short "source L0a L1a L0b L1b Lea Leb" "source L0a L1a L0b L1b Lea"]
+} {*source takes rails 0 and 1 of copy a, of copy b, and the enables a and b*}
+
+expect_error strike_channel_no_sink {
+    strike::read_list [list_variant seu/lists/ddpchb.txt no_sink "sink R0a R1a R0b R1b Rea Reb" ""]
+} {*no sink line*}
+
+expect_error strike_channel_no_reset {
+    strike::read_list [list_variant seu/lists/ddpchb.txt no_reset "reset RNa RNb" ""]
+} {*no reset line*}
+
+expect_error strike_channel_checker_short {
+    strike::read_list [list_variant seu/lists/ddpchb.txt checker_short "checker _rvia _rvib _rva _rvb" "checker _rvia _rvib _rva"]
+} {*checker takes two checked-in and two checked-out nodes*}
+
+expect_error strike_channel_with_input_line {
+    strike::read_list [list_variant seu/lists/ddpchb.txt channel_input "tokens 0 1" "tokens 0 1\ninput A L0a L0b"]
+} {*input and output lines do not go with a channel environment*}
+
+expect_error strike_channel_pair_row {
+    strike::read_list tests/cases/strike/ddpchb_pair.txt
+} {*a channel environment runs strike rows only*}
+
+expect_error strike_channel_reset_twice {
+    strike::read_list tests/cases/strike/ddpchb_reset_twice.txt
+} {*RNa is named twice*}
+
+expect_error strike_channel_node_not_in_netlist {
+    set list [strike::read_list tests/cases/strike/ddpchb_unknown_node.txt]
+    set view [strike::cell_view [spice::read_netlist $pchb_schematic] rodup_ddpchb_1]
+    strike::check_list $list $view
+} {*rodup_ddpchb_1 has no net _R2ia*}
+
+expect_error strike_channel_port_not_in_cell {
+    set path [list_variant seu/lists/ddpchb.txt port_not_in_cell "sink R0a R1a R0b R1b Rea Reb" "sink R0a R1a R0b R1b Rea Rex"]
+    set view [strike::cell_view [spice::read_netlist $pchb_schematic] rodup_ddpchb_1]
+    strike::check_list [strike::read_list $path] $view
+} {*Rex is not a port of rodup_ddpchb_1*}
+
+test strike_channel_list_in_netlist {
+    set view [strike::cell_view [spice::read_netlist $pchb_schematic] rodup_ddpchb_1]
+    set struck [strike::check_list [strike::read_list seu/lists/ddpchb.txt] $view]
+    assert_equal [llength $struck] 22
+}
+
+# CHANNEL WAVEFORMS
+# Made-up runs with one handshake a nanosecond from 0.1 ns: data at 0, the
+# token at 0.2, the request falling at 0.3 and the enable at 0.4, data
+# falling at 0.5, the token at 0.6, the request rising at 0.7 and the
+# enable at 0.8 ns. Output copies c1 and c2 follow rail 0, n1 holds.
+proc channel_changes {tokens {edits {}}} {
+    set changes [dict create v(in_l0) {0} v(in_l1) {0} v(in_re) {1.2} v(token) {0} v(enable) {1.2} \
+        v(got0) {0} v(got1) {0} v(done) {0} v(c1) {0} v(c2) {0} v(n1) {1.2}]
+    set base 0.1e-9
+    foreach value $tokens {
+        set at [lmap offset {0 0.2 0.3 0.4 0.5 0.6 0.7 0.8} {expr {$base + $offset * 1e-9}}]
+        lassign $at a b d c e f h g
+        dict lappend changes v(in_l$value) $a 1.2 $e 0
+        dict lappend changes v(token) $b 1.2 $f 0
+        dict lappend changes v(got$value) $b 1.2 $f 0
+        dict lappend changes v(in_re) $d 0 $h 1.2
+        dict lappend changes v(enable) $c 0 $g 1.2
+        if {$value == 0} {
+            foreach copy {c1 c2} {
+                dict lappend changes v($copy) [expr {$b - 0.05e-9}] 1.2 [expr {$f - 0.05e-9}] 0
+            }
+        }
+        set base [expr {$base + 1e-9}]
+    }
+    foreach {probe steps} $edits {
+        dict set changes $probe $steps
+    }
+    return $changes
+}
+
+proc channel_record {changes {stop 3e-9}} {
+    set edges {}
+    dict for {probe steps} $changes {
+        foreach {time level} [lrange $steps 1 end] {
+            lappend edges [format %.6e $time]
+        }
+    }
+    set times {0}
+    foreach edge [lsort -real -unique $edges] {
+        lappend times $edge [expr {$edge + 1e-12}]
+    }
+    lappend times $stop
+    set waves [dict create time $times]
+    dict for {probe steps} $changes {
+        set values {}
+        foreach moment $times {
+            set level [lindex $steps 0]
+            foreach {time next} [lrange $steps 1 end] {
+                if {$time < $moment} {
+                    set level $next
+                }
+            }
+            lappend values $level
+        }
+        dict set waves $probe $values
+    }
+    return [strike::analyse_channel $waves 0.6]
+}
+
+proc window_text {windows} {
+    return [lmap {phase window} $windows {
+        format "%s %.2f %.2f" $phase {*}[lmap time $window {expr {$time * 1e9}}]
+    }]
+}
+
+test strike_channel_windows {
+    set record [channel_record [channel_changes {0 1}]]
+    assert_equal [window_text [strike::channel_windows $record 1]] \
+        {{evaluate 0.10 0.30} {valid 0.30 0.50} {acknowledged 0.50 0.70} {neutral 0.70 0.90} {idle 0.90 1.10}}
+    assert_equal [window_text [strike::channel_windows $record 2]] \
+        {{evaluate 1.10 1.30} {valid 1.30 1.50} {acknowledged 1.50 1.70} {neutral 1.70 1.90} {idle 1.90 2.00}}
+    assert_near [strike::channel_sample_time $record 2] 1.95e-9 1e-3
+    assert_equal [lmap token [dict get $record tokens] {lindex $token 2}] {0 1}
+}
+
+# The later move of each pair ends the phase, whichever it is.
+test strike_channel_windows_either_order {
+    set edits {v(in_re) {1.2 0.5e-9 0 0.95e-9 1.2 1.3e-9 0 1.8e-9 1.2}
+        v(enable) {1.2 0.42e-9 0 0.85e-9 1.2 1.42e-9 0 1.9e-9 1.2}}
+    set record [channel_record [channel_changes {0 1} $edits]]
+    assert_equal [window_text [strike::channel_windows $record 1]] \
+        {{evaluate 0.10 0.30} {valid 0.30 0.50} {acknowledged 0.50 0.70} {neutral 0.70 0.95} {idle 0.95 1.10}}
+    assert_equal [window_text [strike::channel_windows $record 2]] \
+        {{evaluate 1.10 1.30} {valid 1.30 1.42} {acknowledged 1.42 1.70} {neutral 1.70 1.90} {idle 1.90 2.00}}
+}
+
+expect_error strike_channel_enable_before_outputs {
+    set edits {v(enable) {1.2 0.25e-9 0 0.9e-9 1.2 1.5e-9 0 1.9e-9 1.2}}
+    strike::channel_windows [channel_record [channel_changes {0 1} $edits]] 1
+} {*handshake 1 moves as "data_rise, enable_fall, token_rise,*}
+
+expect_error strike_channel_no_such_handshake {
+    strike::channel_windows [channel_record [channel_changes {0 1}]] 3
+} {*the run has no handshake 3*}
+
+expect_error strike_channel_stops_early {
+    strike::channel_windows [channel_record [channel_changes {0 1}] 1.95e-9] 2
+} {*the run stops before handshake 2 ends*}
+
+expect_error strike_channel_wave_missing_column {
+    set changes [channel_changes {0 1}]
+    dict unset changes v(got1)
+    channel_record $changes
+} {*no vector v(got1)*}
+
+test strike_channel_tokens_compared {
+    set zero {{1e-9 rise 0}}
+    set one {{2e-9 rise 1}}
+    assert_equal [strike::compare_channel_tokens [concat $zero $one] [concat $zero $one]] {}
+    assert_equal [strike::compare_channel_tokens [concat $zero $one] [concat $one $zero]] "token 1 is 1, expected 0"
+    assert_equal [strike::compare_channel_tokens [concat $one $zero] [concat $zero $one]] "token 1 is 0, expected 1"
+    assert_equal [strike::compare_channel_tokens [concat $zero $one] $zero] "received 1 tokens (0), expected 2 (0 1)"
+    assert_equal [strike::compare_channel_tokens $zero [concat $zero $one]] "received 2 tokens (0 1), expected 1 (0)"
+}
+
+# JUDGE ON CHANNEL WAVEFORMS
+set channel_probes {n1 v(n1) c1 v(c1) c2 v(c2)}
+set channel_copies {c1 v(c1) c2 v(c2)}
+
+test strike_channel_judge_pass {
+    set reference [channel_record [channel_changes {0 1}]]
+    set late [channel_record [channel_changes {0 1} {v(c2) {0 0.27e-9 1.2 0.67e-9 0}}]]
+    assert_equal [strike::judge_channel $reference $reference 1 0.2e-9 $channel_probes $channel_copies] {}
+    assert_equal [strike::judge_channel $reference $late 1 0.2e-9 $channel_probes $channel_copies] {}
+}
+
+test strike_channel_judge_token_dropped {
+    set reference [channel_record [channel_changes {0 1}]]
+    set changes [channel_changes {0}]
+    dict lappend changes v(in_l1) 1.1e-9 1.2
+    set reasons [strike::judge_channel $reference [channel_record $changes] 1 0.2e-9 $channel_probes $channel_copies]
+    if {![string match "the environment finished 1 of 2 handshakes: handshake 2 moves as \"data_rise\"" [lindex $reasons 0]]} {
+        error "unexpected reasons: $reasons"
+    }
+    assert_equal [lindex $reasons 1] "received 1 tokens (0), expected 2 (0 1)"
+}
+
+test strike_channel_judge_token_doubled {
+    set reference [channel_record [channel_changes {0 1}]]
+    set changes [channel_changes {0 1}]
+    dict lappend changes v(got0) 2.2e-9 1.2
+    set reasons [strike::judge_channel $reference [channel_record $changes] 1 0.2e-9 $channel_probes $channel_copies]
+    assert_equal $reasons [list "received 3 tokens (0 1 0), expected 2 (0 1)"]
+}
+
+test strike_channel_judge_copy_moved {
+    set reference [channel_record [channel_changes {0 1}]]
+    set run [channel_record [channel_changes {0 1} {v(c2) {0 0.22e-9 1.2 0.23e-9 0 0.25e-9 1.2 0.65e-9 0}}]]
+    set reasons [strike::judge_channel $reference $run 1 0.2e-9 $channel_probes $channel_copies]
+    assert_equal [llength $reasons] 1
+    if {[lindex $reasons 0] ne "checked-out c2 crosses VDD/2 as \"rise with inputs 101, fall with inputs 101,\
+rise with inputs 101, fall with inputs 000\", expected \"rise with inputs 101, fall with inputs 000\""} {
+        error "unexpected reasons: $reasons"
+    }
+    # a checked-out node has no copies to hold
+    assert_equal [strike::judge_channel $reference $run 1 0.2e-9 {n1 v(n1)} {}] {}
+}
+
+test strike_channel_judge_off_trajectory {
+    set reference [channel_record [channel_changes {0 1}]]
+    set run [channel_record [channel_changes {0 1} {v(n1) {1.2 0.6e-9 0}}]]
+    set reasons [strike::judge_channel $reference $run 1 0.2e-9 $channel_probes {}]
+    assert_equal $reasons [list "n1 off the reference after handshake 2"]
+}
+
+# CHANNEL DECK
+test strike_channel_deck_contents {
+    set list [strike::read_list seu/lists/ddpchb.txt]
+    set view [strike::cell_view [spice::read_netlist $pchb_schematic] rodup_ddpchb_1]
+    dict set view struck [strike::check_list $list $view]
+    set setup [dict create header /h.spice header_seed 1 vdd 1.2 osdi /osdi]
+    set runs [list [dict create strikes {} stop 4e-9 wave /w0.txt] \
+        [dict create strikes [list [list RNb down 1e-3 2e-9]] stop 4e-9 wave /w1.txt]]
+    set deck [strike::channel_deck $setup $list $view $runs]
+    set text [dict get $deck text]
+    set index [expr {[lsearch -exact [dict get $view struck] RNb] + 1}]
+    foreach line [list "xcell in_l0 in_l1 in_l0 in_l1 out1 out2 out3 out4 out5 out6 in_re in_re rn_a rn_b vdd 0" \
+            "avalue0 d_value1 d_shift null null d_value0 d_nvalue0 strike_register0" \
+            "avalue1 d_low d_shift null null d_value1 d_nvalue1 strike_register1" \
+            ".model strike_answer d_and(rise_delay=1e-10 fall_delay=1e-10)" \
+            "istrike$index 0 rn_b EXP(0 0 1e-09 1e-11 1e-09 2.5e-10)" \
+            "alter @istrike$index\[exp\] = \[ 0 -0.001 2e-09 1e-11 2e-09 2.5e-10 \]" \
+            "alter @istrike$index\[exp\] = \[ 0 0 1e-9 1e-11 1e-9 2.5e-10 \]" \
+            "alter @vfine\[pwl\] = \[ 0 0 2e-09 1 2.002e-09 0" \
+            "set num_threads=1" "stop when v(done) > 0.6\ntran 1e-11 4e-09 0 1e-11\ndelete all"] {
+        if {[string first $line $text] < 0} {
+            error "no \"$line\" in the deck"
+        }
+    }
+    assert_equal [regexp -all -line {^tran } $text] 2
+    assert_equal [lrange [dict get $deck probes] 0 7] {v(in_l0) v(in_l1) v(in_re) v(token) v(enable) v(got0) v(got1) v(done)}
+}
+
+# SHORT CHANNEL RUN ON THE SCHEMATIC
+test strike_channel_short_schematic {
+    set list [strike::read_list tests/cases/strike/ddpchb_short.txt]
+    set lines [strike::channel_list $list [setup ddpchb_short $pchb_schematic]]
+    assert_equal [figure_value $lines misses] 0
+    assert_equal [figure_value $lines runs] 4
+    assert_equal [figure_value $lines strikes] 3
+    assert_equal [llength [lsearch -all $lines "# pass *"]] 3
+}
+
+expect_error strike_channel_direction_against_level {
+    strike::channel_list [strike::read_list tests/cases/strike/ddpchb_wrong_level.txt] \
+        [setup ddpchb_wrong_level $pchb_schematic]
+} {*ddpchb_wrong_level.txt:8: _R0ia is low during valid, so it cannot be struck down*}

@@ -81,6 +81,8 @@ proc study {path output} {
 
     set command "tclsh seu/strike.tcl study $path $output"
     set text [strike::study_document $list $corners $results $command]
+    set channel [strike::read_list [file join $here lists ddpchb.txt]]
+    append text \n [join [strike::channel_section $channel] \n] \n
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel

@@ -129,3 +129,101 @@ proc strike::rst_table {header rows} {
     lappend lines $rule
     return $lines
 }
+
+# CI BENCH OF THE DD PCHB BUFFER
+# Text of the study document that describes the channel bench. The holding
+# phases come from its list.
+proc strike::channel_section {list} {
+    variable early
+    variable go
+    variable load
+    variable rise
+    variable fall
+    variable step
+    variable charge
+    variable channel_struck
+    variable channel_spare
+    variable channel_fine_step
+    variable channel_fine_window
+    variable driver
+    set cell [dict get $list cell]
+    set tokens [dict get $list tokens]
+    set answer [strike::picoseconds $early]
+
+    set lines [list "CI strike bench of $cell" [string repeat - [string length "CI strike bench of $cell"]] ""]
+    lappend lines "The CI bench seu_ddpchb runs $cell between a DD source on its L channel and a\
+        DD sink on its R channel, both built from XSPICE gates. The source raises a token on both\
+        copies of one rail together, takes it away only when Lea and Leb are both low, and sends\
+        the next one only when both are high. The sink lowers Rea and Reb together only when both\
+        copies of the output are valid and equal, and raises them only when all four output rails\
+        are neutral. Both answer after $answer ps. Each reset copy comes from its own inverter\
+        ([format %g [expr {[lindex $driver 0] * 1e6}]]/[format %g [expr {[lindex $driver 1] * 1e6}]] um),\
+        and both are released at [strike::picoseconds $go] ps. The source sends the tokens\
+        [join $tokens { then }], and each output copy and enable copy carries\
+        [format %g [expr {$load * 1e15}]] fF." ""
+    lappend lines "Every strike lands in handshake $channel_struck, which carries a [lindex $tokens 0]. We\
+        use the shortest sequence that judges the criterion: the struck handshake and the next\
+        one, whose end is sampled. A dropped or doubled token shows as a wrong count, and a\
+        flipped one as a wrong value. Once every net matches the reference in the idle phase of\
+        the last handshake, both channels are empty and nothing is left to happen." ""
+
+    lappend lines "Phases" "~~~~~~" ""
+    lappend lines "A handshake starts when the data rise. The outputs rise next, then the enable and\
+        the sink's request fall in either order, then the data and the outputs fall in either\
+        order, then the enable and the request rise in either order. Each phase ends with the last\
+        move of its group, so the phases do not depend on the order within a group. The bench\
+        stops when a reference handshake moves in any other way." ""
+    set rows {
+        {evaluate {data valid} {both output copies valid}}
+        {valid {both output copies valid} {both enable copies and the request low}}
+        {acknowledged {both enable copies and the request low} {data and all output rails neutral}}
+        {neutral {data and all output rails neutral} {both enable copies and the request high}}
+        {idle {both enable copies and the request high} {next data valid, or 100 ps later in the last handshake}}
+    }
+    lappend lines {*}[strike::rst_table {phase {starts with} {ends with}} $rows] ""
+    lappend lines "A node holds its value in a phase when it does not cross VDD/2 there in the\
+        reference run at tt or at ss. It is struck in the middle of each such phase of handshake\
+        $channel_struck, down when it is high and up when it is low. Both reset copies are high\
+        in every phase and are struck down at the output of their inverters. The validity\
+        nodes \\_lva and \\_lvb rise after the data fall, within a few tens of picoseconds of the\
+        outputs' fall, so they move in the acknowledged phase at one corner and in the neutral\
+        phase at the other, and are struck in neither." ""
+
+    set phases [dict create]
+    set order {}
+    foreach row [dict get $list rows] {
+        set node [lindex [dict get $row nodes] 0]
+        if {$node ni $order} {
+            lappend order $node
+        }
+        dict lappend phases $node "[dict get $row phase] [dict get $row direction]"
+    }
+    set rows {}
+    foreach node $order {
+        lappend rows [list $node [join [dict get $phases $node] {, }]]
+    }
+    lappend lines {*}[strike::rst_table {node {phases and directions}} $rows] ""
+    lappend lines "Rail 0 carries the token, so its nodes are struck where the token holds them. Rail 1\
+        stays idle and holds in every phase. A handshake that carries a 1 repeats these cases with\
+        the rails exchanged, and we do not strike it." ""
+
+    lappend lines "Criterion" "~~~~~~~~~" ""
+    lappend lines "Each strike carries [format %g [expr {$charge * 1e12}]] pC with tr =\
+        [strike::picoseconds $rise] ps and tf = [strike::picoseconds $fall] ps. Transients use a\
+        [strike::picoseconds $step] ps maximum step, and [strike::picoseconds $channel_fine_step] ps\
+        over the first [strike::picoseconds $channel_fine_window] ps of each pulse. A strike passes\
+        when" ""
+    lappend lines "- every handshake of the sequence makes its moves in order,"
+    lappend lines "- the sink takes exactly the tokens [join $tokens { then }],"
+    lappend lines "- every net is on the reference's side of VDD/2 in the middle of the idle phase of\
+        handshake [expr {$channel_struck + 1}], each run sampled at its own time, and"
+    lappend lines "- after a strike on a checked-in node, both checked-out copies of its gate make the\
+        reference's crossings of VDD/2, each at the same levels of the cell's inputs (data rails\
+        and request), from the strike to the end of handshake $channel_struck." ""
+    lappend lines "A run stops [format %g [expr {2 * $early * 1e12}]] ps after the last enable rise\
+        of the sequence, or $channel_spare reference handshakes after the end of the reference,\
+        whichever comes first. The bench prints each miss with its node, phase, direction, charge\
+        and corner, then the misses and the run count, and fails when the run count differs from\
+        the list's."
+    return $lines
+}

@@ -907,3 +907,13 @@ expect_error strike_channel_direction_against_level {
     strike::channel_list [strike::read_list tests/cases/strike/ddpchb_wrong_level.txt] \
         [setup ddpchb_wrong_level $pchb_schematic]
 } {*ddpchb_wrong_level.txt:8: _R0ia is low during valid, so it cannot be struck down*}
+
+# The study document carries the channel bench's section as its generator
+# writes it.
+test strike_channel_section_in_study_document {
+    set section [join [strike::channel_section [strike::read_list seu/lists/ddpchb.txt]] \n]
+    set text [read_text doc/seu_study.rst]
+    if {[string first "\n\n$section\n" $text] < 0} {
+        error "doc/seu_study.rst does not end with the channel section that seu/strike_study.tcl writes"
+    }
+}

@@ -379,12 +379,12 @@ proc strike::channel_deck {setup list view runs} {
     lappend lines "agot1 \[d_ack d_equal1\] d_got1 strike_and"
     lappend lines "adac \[d_l0 d_l1 d_re d_ack d_req d_got0 d_got1\] \[in_l0 in_l1 in_re token enable got0 got1\] strike_dac"
 
-    # Done when the last token is acknowledged and the enables are back, two
-    # answer delays later, so that the idle phase of the last handshake is
-    # there to sample
+    # Done when the last token is acknowledged and the enables are back, one
+    # answer delay and one ramp later, so that the idle phase of the last
+    # handshake is there to sample
     lappend lines "adone \[d_empty d_req d_run\] d_done strike_done"
     lappend lines "adac_done \[d_done\] \[done\] strike_dac"
-    lappend lines [format ".model strike_done d_and(rise_delay=%.6g fall_delay=1e-15)" [expr {2 * $early}]]
+    lappend lines [format ".model strike_done d_and(rise_delay=%.6g fall_delay=1e-15)" [expr {$early + $edge}]]
 
     lappend lines [format ".model strike_adc adc_bridge(in_low=%.6g in_high=%.6g rise_delay=1e-15 fall_delay=1e-15)" $half $half]
     lappend lines ".model strike_and d_and(rise_delay=1e-15 fall_delay=1e-15)"

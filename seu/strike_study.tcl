@@ -135,6 +135,7 @@ proc strike::rst_table {header rows} {
 # phases come from its list.
 proc strike::channel_section {list} {
     variable early
+    variable edge
     variable go
     variable load
     variable rise
@@ -220,7 +221,7 @@ proc strike::channel_section {list} {
     lappend lines "- after a strike on a checked-in node, both checked-out copies of its gate make the\
         reference's crossings of VDD/2, each at the same levels of the cell's inputs (data rails\
         and request), from the strike to the end of handshake $channel_struck." ""
-    lappend lines "A run stops [format %g [expr {2 * $early * 1e12}]] ps after the last enable rise\
+    lappend lines "A run stops [format %g [expr {($early + $edge) * 1e12}]] ps after the last enable rise\
         of the sequence, or $channel_spare reference handshakes after the end of the reference,\
         whichever comes first. The bench prints each miss with its node, phase, direction, charge\
         and corner, then the misses and the run count, and fails when the run count differs from\

@@ -23,6 +23,9 @@ proc bench {path} {
     if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
         dict set setup vdd $::env(SIGNOFF_VDD)
     }
+    if {[dict get $list environment] eq "channel"} {
+        return [strike::channel_list $list $setup]
+    }
     switch -- [dict get $list kind] {
         strike {return [strike::strike_list $list $setup]}
         pair {return [strike::pair_list $list $setup]}
@@ -78,6 +81,8 @@ proc study {path output} {
 
     set command "tclsh seu/strike.tcl study $path $output"
     set text [strike::study_document $list $corners $results $command]
+    set channel [strike::read_list [file join $here lists ddpchb.txt]]
+    append text \n [join [strike::channel_section $channel] \n] \n
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel

@@ -201,6 +201,8 @@ cell               nets joining the  Metal1 crossings  Metal2 crossings
 =================  ================  ================  ======================
 rodup_ddc2_1       4                 0                 4 (y = 1.92, 2.43,
                                                        2.94 and 3.45 um)
+rodup_ddpchb_1     18                6 (tracks 2, 4,   12 (rows 2 to 13
+                                     6, 8, 10, 12)     but 12)
 =================  ================  ================  ======================
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
@@ -211,6 +213,34 @@ between them let a 1 pC strike on Yb lift Ya past VDD/2 at ss while Ya was
 still settling, and the strike bench counted four misses.
 Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
 from above or below.
+
+rodup_ddpchb_1 is planned as below, y being 0.42 um times the track or row.
+
+===========  ======  =====  ===========  ======  =====
+net          layer   row    net          layer   row
+===========  ======  =====  ===========  ======  =====
+_lvia        Metal1  2      _R1ia        Metal2  2
+_lvib        Metal1  4      _R0ia        Metal2  3
+_rvia        Metal1  6      _R1ib        Metal2  4
+_rvib        Metal1  8      _R0ib        Metal2  5
+_enia        Metal1  10     Lea          Metal2  6
+_enib        Metal1  12     RNa          Metal2  7
+\                            Leb          Metal2  8
+\                            RNb          Metal2  9
+\                            R0a          Metal2  10
+\                            R1a          Metal2  11
+\                            R0b          Metal2  12
+\                            R1b          Metal2  13
+===========  ======  =====  ===========  ======  =====
+
+Each pair takes two rows of one layer with a row of another pair between them,
+so no copy runs beside its partner or above it in the other layer. The three
+pairs of the validity and acknowledge gates, which sit next to the middle
+column, cross in Metal1. The other six reach the stacks and output stages at
+the far side of each half, so they take Metal2, whose rows pass over the Metal1
+of the halves. Metal1 keeps off tracks 1 and 13, where a 0.16 um wire would lie
+0.12 um from the rail against M1.b (0.18 um). Row 13 takes no Via1 for the same
+reason, so R1b joins it through Metal2 alone.
 
 Departures from the architecture
 --------------------------------

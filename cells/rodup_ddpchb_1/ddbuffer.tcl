@@ -1,0 +1,92 @@
+namespace eval ddbuffer {
+    variable placed    ;# placement of every chain, by section and row
+}
+
+# CHAINS
+# Half a in its own terms: X is the half's own copy and Y the other's. Each
+# section is an n chain and a p chain that start together.
+namespace eval ddbuffer {
+    variable sections {
+        r1 {
+            n {R1Xi:1r -R1X- VSS:1 -R1Xi-R1Xi-R1Xi- R1X:1r -_R1iX-_R1iY- VSS:1 -R1Y-R1X-R1X- _R1iX:1r
+               -L1X-ReX- r1nX2:1r -RNX- r1nX3:1r -LeX- VSS:1 | r1nX3:1r -RNY- r1nX2:1r}
+            p {R1Xi:1r -R1X- VDD:1 -R1Xi-R1Xi- R1X:1r -_R1iX-_R1iY- VDD:1 -R1Y-R1X- _R1iX:1r
+               -RNX-RNY- VDD:1 -RNY-RNX- _R0iX:1r -LeX-ReX- VDD:1 -ReX-LeX- _R1iX:1r}
+        }
+        r0 {
+            n {r0nX2:1r -RNY- r0nX3:1r | VSS:1 -LeX- r0nX3:1r -RNX- r0nX2:1r -ReX-L0X- _R0iX:1r
+               -R0X-R0X-R0Y- VSS:1 -_R0iY-_R0iX- R0X:1r -R0Xi-R0Xi-R0Xi- VSS:1 -R0X- R0Xi:1r}
+            p {_R0iX:1r -R0X-R0Y- VDD:1 -_R0iY-_R0iX- R0X:1r -R0Xi-R0Xi- VDD:1 -R0X- R0Xi:1r}
+        }
+        valid {
+            n {_lvX:1r -lvcX- VSS:1 -_lvX-_lvX-_lvX- lvcX:1r -_lviX-_lviY- VSS:1 -L1X- _lviX:1r -L0X- VSS:1
+               -R0X- _rviX:1r -R1X- VSS:1 -_rviY-_rviX- rvcX:1r -_rvX-_rvX-_rvX- VSS:1 -rvcX- _rvX:1r}
+            p {_lvX:1r -lvcX- VDD:1 -_lvX-_lvX- lvcX:1r -_lviX-_lviY- VDD:1 -L1X-L0X- _lviX:1r |
+               _rviX:1r -R1X-R0X- VDD:1 -_rviY-_rviX- rvcX:1r -_rvX-_rvX- VDD:1 -rvcX- _rvX:1r}
+        }
+        enable {
+            n {VSS:1 -_rvX-_lvX- _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r -RNX- VSS:1 |
+               lnX2:1r -_eniY-_eniX- LeX:1r -LeXi-LeXi-LeXi- VSS:1 -LeX- LeXi:1r}
+            p {LeXi:1r -LeX- VDD:1 -_rvX-_lvX- _eniX:1r -LeX-LeY- VDD:1 -_eniY-_eniX- LeX:1r -RNX-RNY- VDD:1
+               -LeXi-LeXi- LeX:1r}
+        }
+    }
+}
+
+proc ddbuffer::names {text own} {
+    set other [expr {$own eq "a" ? "b" : "a"}]
+    return [string map [list X $own Y $other] $text]
+}
+
+# Placement without painting
+proc ddbuffer::dry {cell row text x} {
+    set elements [rodup::chain_parse $cell $row $text]
+    set widths [rodup::chain_widths $cell $row $elements [file join $rodup::cells_dir $cell $cell.spice]]
+    return [rodup::chain_place $cell $row $x $elements $widths]
+}
+
+# x where the active of half a ends, for the cell width
+proc ddbuffer::length {cell} {
+    variable sections
+    set x [expr {[lindex $rodup::column 1] + $rodup::active_space}]
+    dict for {section rows} $sections {
+        set ends {}
+        foreach row {n p} {
+            lappend ends [dict get [dry $cell $row [names [dict get $rows $row] a] $x] end]
+        }
+        set x [expr {[::tcl::mathfunc::max {*}$ends] + $rodup::active_space}]
+    }
+    return [expr {$x - $rodup::active_space}]
+}
+
+# SUPPLIES
+proc ddbuffer::supplies {placement} {
+    set row [dict get $placement row]
+    set net [expr {$row eq "n" ? "VSS" : "VDD"}]
+    set rail [expr {$row eq "n" ? 0 : $rodup::height}]
+    foreach diffusion [dict get $placement diffusions] {
+        if {[dict get $diffusion net] eq $net} {
+            lassign [dict get $diffusion span] y1 y2
+            rodup::wire [dict get $diffusion cut] [expr {min($y1, $rail)}] [expr {max($y2, $rail)}]
+        }
+    }
+}
+
+# ONE HALF
+# Drawn in the coordinates of half a; the caller sets rodup::mirror for
+# half b.
+proc ddbuffer::half {cell own} {
+    variable sections
+    variable placed
+    set x [expr {[lindex $rodup::column 1] + $rodup::active_space}]
+    dict for {section rows} $sections {
+        set ends {}
+        foreach row {n p} {
+            set placement [rodup::chain $cell $row $x [names [dict get $rows $row] $own]]
+            dict set placed $own $section $row $placement
+            lappend ends [dict get $placement end]
+            supplies $placement
+        }
+        set x [expr {[::tcl::mathfunc::max {*}$ends] + $rodup::active_space}]
+    }
+}

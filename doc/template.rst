@@ -214,33 +214,48 @@ still settling, and the strike bench counted four misses.
 Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
 from above or below.
 
-rodup_ddpchb_1 is planned as below, y being 0.42 um times the track or row.
+rodup_ddpchb_1 is planned as below.
 
-===========  ======  =====  ===========  ======  =====
-net          layer   row    net          layer   row
-===========  ======  =====  ===========  ======  =====
-_lvia        Metal1  2      _R1ia        Metal2  2
-_lvib        Metal1  4      _R0ia        Metal2  3
-_rvia        Metal1  6      _R1ib        Metal2  4
-_rvib        Metal1  8      _R0ib        Metal2  5
-_enia        Metal1  10     Lea          Metal2  6
-_enib        Metal1  12     RNa          Metal2  7
-\                            Leb          Metal2  8
-\                            RNb          Metal2  9
-\                            R0a          Metal2  10
-\                            R1a          Metal2  11
-\                            R0b          Metal2  12
-\                            R1b          Metal2  13
-===========  ======  =====  ===========  ======  =====
+======  ======  ============  ========
+net     layer   track or row  y (um)
+======  ======  ============  ========
+_lvia   Metal1  2             0.84
+_lvib   Metal1  4             1.68
+_rvia   Metal1  6             2.52
+_rvib   Metal1  8             3.36
+_enia   Metal1  10            4.20
+_enib   Metal1  12            5.04
+_R1ia   Metal2  2             0.84
+_R0ia   Metal2  3             1.26
+_R1ib   Metal2  4             1.68
+_R0ib   Metal2  5             2.10
+Lea     Metal2  6             2.52
+RNa     Metal2  7             2.94
+Leb     Metal2  8             3.36
+RNb     Metal2  9             3.78
+R0a     Metal2  10            4.20
+R1a     Metal2  11            4.62
+R0b     Metal2  12            5.04
+R1b     Metal2  13            5.46
+======  ======  ============  ========
 
 Each pair takes two rows of one layer with a row of another pair between them,
 so no copy runs beside its partner or above it in the other layer. The three
-pairs of the validity and acknowledge gates, which sit next to the middle
-column, cross in Metal1. The other six reach the stacks and output stages at
-the far side of each half, so they take Metal2, whose rows pass over the Metal1
-of the halves. Metal1 keeps off tracks 1 and 13, where a 0.16 um wire would lie
-0.12 um from the rail against M1.b (0.18 um). Row 13 takes no Via1 for the same
-reason, so R1b joins it through Metal2 alone.
+pairs of the validity and acknowledge gates cross in Metal1 and the six pairs
+that reach the stacks and output stages cross in Metal2. Metal1 keeps off tracks
+1 and 13, where a 0.16 um wire would lie 0.12 um from the rail against M1.b
+(0.18 um). For the same reason row 13 takes no Via1, so R1b reaches it through
+Metal2 alone.
+
+The layout of rodup_ddpchb_1 is held at its device placement, because the routes
+into the middle column do not fit the template. Every one of the 18 nets has
+terminals in both halves, so each runs over the device columns next to the
+middle column unless its only terminals in that half lie in the column itself.
+A gate column there, its n and p pads joined in Metal1, lets only the five lanes
+over the bands (n1, n2, p1, p2 and p3) pass in Metal1, and Metal2 adds the
+eleven rows that can take Via1, 16 routes in all. Where a column joins its
+drains in Metal1, the band lanes are cut as well. The placement of half a, in
+each of the 24 orders of its four sections, puts at least 20 nets over one x.
 
 Departures from the architecture
 --------------------------------

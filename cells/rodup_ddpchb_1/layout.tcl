@@ -15,4 +15,9 @@ set rodup::mirror $width
 ddbuffer::half $name b
 set rodup::mirror ""
 
+# SIGNAL ROUTING
+# Not drawn. The 18 nets that join the halves need more horizontal routes
+# beside the middle column than the template offers (Row template, section
+# "Crossings between halves"), so only the devices and supplies are placed.
+
 rodup::finish $name $sites $outdir

@@ -27,6 +27,11 @@ namespace eval rodup {
     variable via1       0.20
     variable via1_side  0.005   ;# Metal1 past Via1 across a vertical wire
     variable via1_end   0.045   ;# Metal1 and Metal2 past Via1 along a wire
+    variable via2       0.20
+    variable via2_end   0.045   ;# Metal2 and Metal3 past Via2 along a wire
+    variable metal3_offset 0.0
+    variable metal3_pitch  0.42
+    variable metal3_width  0.20
     variable pin_height 0.26
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 
@@ -58,6 +63,8 @@ namespace eval rodup {
     variable metal1_area    0.09   ;# M1.d
     variable wide_space     0.22   ;# M1.e, Metal1 to a rail
     variable metal2_space   0.21   ;# M2.b
+    variable metal3_space   0.21   ;# M3.b
+    variable metal3_area    0.144  ;# M3.d
     variable max_width      {n 1.20 p 1.68}
 }
 
@@ -300,6 +307,55 @@ proc rodup::metal2_row {x1 x2 y} {
     set end [expr {$via1 / 2.0 + $via1_end}]
     set half [expr {$metal2_width / 2.0}]
     metal2 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
+    set mirror $saved
+}
+
+# METAL3 ROWS
+# A DD cell may join its halves on horizontal Metal3 tracks, reached from
+# Metal2 through Via2. Tracks 0 and 14 lie on the cell edges, where a flipped
+# neighbour draws its own.
+proc rodup::metal3_y {index} {
+    variable tracks
+    variable metal3_offset
+    variable metal3_pitch
+    if {![string is integer -strict $index] || $index < 1 || $index > $tracks - 1} {
+        error "no Metal3 track $index; tracks 1 to [expr {$tracks - 1}] lie inside a cell"
+    }
+    return [snap [expr {$metal3_offset + $index * $metal3_pitch}]]
+}
+
+# Via2 centred on (x, y) where a Metal2 riser meets a Metal3 row, with the
+# end caps along the riser in Metal2 and along the row in Metal3
+proc rodup::via2 {x y} {
+    variable via2
+    variable via2_end
+    set half [expr {$via2 / 2.0}]
+    set along [expr {$half + $via2_end}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $along}] [expr {$x + $half}] [expr {$y + $along}]
+    rect metal3 [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
+}
+
+# Horizontal Metal3 on track index between the Via2 centres x1 and x2
+# (x1 < x2), with the end caps past each via. Coordinates are taken as
+# drawn, not mirrored. The LEF covers it with OBS, as every wire that is no
+# pin bar.
+proc rodup::metal3_row {x1 x2 index} {
+    variable via2
+    variable via2_end
+    variable metal3_width
+    variable metal3_area
+    variable mirror
+    set y [metal3_y $index]
+    set end [expr {$via2 / 2.0 + $via2_end}]
+    set length [expr {$x2 - $x1 + 2 * $end}]
+    if {$x2 <= $x1 || $length * $metal3_width < $metal3_area - 1e-9} {
+        error "Metal3 row on track $index from $x1 to $x2 is shorter than M3.d allows"
+    }
+    set saved $mirror
+    set mirror ""
+    set half [expr {$metal3_width / 2.0}]
+    rect metal3 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
     set mirror $saved
 }
 

@@ -498,3 +498,74 @@ test template_riser {
         assert_near $value $expected
     }
 }
+
+# METAL3 ROWS
+test template_metal3_tracks {
+    assert_near [rodup::metal3_y 1] 0.42
+    assert_near [rodup::metal3_y 13] 5.46
+}
+
+expect_error template_metal3_track_on_rail {
+    rodup::metal3_y 0
+} {no Metal3 track 0; tracks 1 to 13 lie inside a cell}
+
+expect_error template_metal3_track_past_top {
+    rodup::metal3_y 14
+} {no Metal3 track 14*}
+
+expect_error template_metal3_track_garbled {
+    rodup::metal3_y 2.5
+} {no Metal3 track 2.5*}
+
+# M3.c1 and M2.c1 need 0.05 um past the 0.19 um cut along each wire
+test template_via2 {
+    set ::painted {}
+    rodup::via2 1.20 2.52
+    foreach {layer expected} {
+        via2 {1.10 2.42 1.30 2.62}
+        metal2 {1.10 2.375 1.30 2.665}
+        metal3 {1.055 2.42 1.345 2.62}
+    } {
+        foreach value [lindex [painted_layer $layer] 0] bound $expected {
+            assert_near $value $bound
+        }
+    }
+}
+
+test template_via2_mirrored {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::via2 1.20 2.52
+    set rodup::mirror ""
+    assert_near [lindex [painted_layer via2] 0 0] 8.70
+}
+
+test template_metal3_row {
+    set ::painted {}
+    rodup::metal3_row 1.20 3.60 6
+    foreach value [lindex [painted_layer metal3] 0] expected {1.055 2.42 3.745 2.62} {
+        assert_near $value $expected
+    }
+}
+
+# A row is drawn as given, also while half b is mirrored
+test template_metal3_row_not_mirrored {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::metal3_row 1.20 3.60 6
+    set rodup::mirror ""
+    assert_near [lindex [painted_layer metal3] 0 0] 1.055
+}
+
+# 0.72 um of 0.20 um wire is M3.d's 0.144 um2: vias 0.43 apart pass, 0.42 fail
+test template_metal3_row_least_area {
+    rodup::metal3_row 1.00 1.43 6
+}
+
+expect_error template_metal3_row_too_short {
+    rodup::metal3_row 1.00 1.42 6
+} {Metal3 row on track 6 from 1.00 to 1.42 is shorter than M3.d allows}
+
+expect_error template_metal3_row_reversed {
+    rodup::metal3_row 3.60 1.20 6
+} {Metal3 row on track 6 from 3.60 to 1.20*}

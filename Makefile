@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1
+CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1 rodup_ddpchb_1
 # no logic: Liberty gives their area alone
 TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 
@@ -32,6 +32,7 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 build/gds/rodup_pchb_1.gds build/gds/rodup_pchbt_1.gds: cells/rodup_pchb_1/buffer.tcl
 build/gds/rodup_pchb_1.gds: cells/rodup_pchb_1/rodup_pchb_1.spice
 build/gds/rodup_pchbt_1.gds: cells/rodup_pchbt_1/rodup_pchbt_1.spice
+build/gds/rodup_ddpchb_1.gds: cells/rodup_ddpchb_1/ddbuffer.tcl cells/rodup_ddpchb_1/rodup_ddpchb_1.spice
 
 # Liberty at every corner that names one, and the Verilog specify blocks
 characterise: build/char/done

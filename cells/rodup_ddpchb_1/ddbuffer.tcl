@@ -90,3 +90,67 @@ proc ddbuffer::half {cell own} {
         set x [expr {[::tcl::mathfunc::max {*}$ends] + $rodup::active_space}]
     }
 }
+
+# LOOK-UPS ACROSS BOTH HALVES
+# x of every gate contact and diffusion cut on a net, from the left edge,
+# centred on the cut
+proc ddbuffer::terminals {net width} {
+    variable placed
+    set xs {}
+    foreach own {a b} {
+        dict for {section rows} [dict get $placed $own] {
+            dict for {row placement} $rows {
+                foreach kind {gates diffusions} key {pad cut} {
+                    foreach element [dict get $placement $kind] {
+                        if {[dict get $element net] ne $net || [dict get $element $key] eq ""} {
+                            continue
+                        }
+                        set x [expr {[dict get $element $key] + $rodup::cut / 2.0}]
+                        lappend xs [rodup::snap [expr {$own eq "a" ? $x : $width - $x}]]
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $xs] == 0} {
+        error "no terminal on $net"
+    }
+    return [lsort -unique -real $xs]
+}
+
+# CROSSINGS
+# The two copies of a pair never run on neighbouring Metal3 tracks, because
+# their coupling lets a strike on one copy move the other.
+proc ddbuffer::check_pairs {rows} {
+    dict for {net track} $rows {
+        if {![regexp {^(.*)a$} $net -> stem] || ![dict exists $rows ${stem}b]} {
+            continue
+        }
+        set other [dict get $rows ${stem}b]
+        if {abs($other - $track) < 2} {
+            error "${stem}a and ${stem}b on Metal3 tracks $track and $other"
+        }
+    }
+}
+
+# Metal3 row on its track from the first terminal of a net to its last, each
+# end on the Metal2 track nearest the terminal
+proc ddbuffer::crossings {rows width} {
+    check_pairs $rows
+    set used {}
+    dict for {net track} $rows {
+        set xs [terminals $net $width]
+        set x1 [rodup::track [lindex $xs 0]]
+        set x2 [rodup::track [lindex $xs end]]
+        if {[dict exists $used $track]} {
+            foreach {other low high} [dict get $used $track] {
+                if {$x1 < $high + $rodup::metal2_pitch && $x2 > $low - $rodup::metal2_pitch} {
+                    error "Metal3 track $track: $net from $x1 to $x2 meets $other"
+                }
+            }
+        }
+        dict lappend used $track $net $x1 $x2
+        rodup::metal3_row $x1 $x2 $track
+    }
+    return $used
+}

@@ -15,9 +15,12 @@ set rodup::mirror $width
 ddbuffer::half $name b
 set rodup::mirror ""
 
-# SIGNAL ROUTING
-# Not drawn. The 18 nets that join the halves need more horizontal routes
-# beside the middle column than the template offers (Row template, section
-# "Crossings between halves"), so only the devices and supplies are placed.
+# CROSSINGS
+# Nets that join the halves run on Metal3 over the device columns, where
+# gate columns cut the middle Metal1 lanes and risers leave no Metal2 row.
+ddbuffer::crossings {
+    R1a 1 _R1ia 2 R1b 3 _R1ib 4 R0a 5 _R0ia 6 R0b 7 _R0ib 8
+    _lvia 9 _rvia 10 _lvib 11 _rvib 12 RNa 13
+} $width
 
 rodup::finish $name $sites $outdir

@@ -134,9 +134,11 @@ proc ddbuffer::check_pairs {rows} {
 }
 
 # Metal3 row on its track from the first terminal of a net to its last, each
-# end on the Metal2 track nearest the terminal
+# end on the Metal2 track nearest the terminal. Rows that share a track keep
+# M3.b between their end caps.
 proc ddbuffer::crossings {rows width} {
     check_pairs $rows
+    set end [expr {$rodup::via2 / 2.0 + $rodup::via2_end}]
     set used {}
     dict for {net track} $rows {
         set xs [terminals $net $width]
@@ -144,7 +146,8 @@ proc ddbuffer::crossings {rows width} {
         set x2 [rodup::track [lindex $xs end]]
         if {[dict exists $used $track]} {
             foreach {other low high} [dict get $used $track] {
-                if {$x1 < $high + $rodup::metal2_pitch && $x2 > $low - $rodup::metal2_pitch} {
+                if {$x1 - $end < $high + $end + $rodup::metal3_space - 1e-9
+                        && $x2 + $end + $rodup::metal3_space > $low - $end + 1e-9} {
                     error "Metal3 track $track: $net from $x1 to $x2 meets $other"
                 }
             }

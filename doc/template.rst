@@ -33,6 +33,10 @@ Metal1 rails                   0.44 um wide, centred on the bottom (VSS)
 Metal1 tracks                  horizontal, pitch 0.42 um, offset 0;
                                tracks 0 and 14 are the rails
 Metal2 tracks                  vertical, pitch 0.48 um, offset 0.24 um
+Metal3 tracks (DD cells)       horizontal, pitch 0.42 um, offset 0,
+                               0.20 um wide; tracks 1 to 13
+Via2                           0.20 um drawn, with 0.045 um of Metal2
+                               and of Metal3 past it along each wire
 pins                           Metal1 bars at least 0.26 um tall, each
                                crossed by two Metal2 tracks with 0.145 um
                                of Metal1 on either side of the track centre
@@ -191,71 +195,78 @@ Crossings between halves
 
 The middle column of a DD cell is centred on the cell's middle, 0.25 um of
 active in each strip and no contact outside the rail strips, so wires can cross
-it anywhere between the rails. On the 0.42 um track grid it offers 13 Metal1
-crossings (tracks 1 to 13) and, at the same pitch, 13 horizontal Metal2 rows.
-Each Metal2 row is covered by OBS in the LEF, and no pin lies under one.
+it anywhere between the rails. On the 0.42 um track grid it offers 11 Metal1
+crossings (tracks 2 to 12). Tracks 1 and 13 are not used, because a 0.16 um
+wire there lies 0.12 um from the rail, short of M1.b (0.18 um). At the same
+pitch it offers 13 horizontal Metal2 rows, 11 of which take Via1. Each Metal2
+row is covered by OBS in the LEF, and no pin lies under one.
 
-=================  ================  ================  ======================
-cell               nets joining the  Metal1 crossings  Metal2 crossings
-                   halves            used              used
-=================  ================  ================  ======================
-rodup_ddc2_1       4                 0                 4 (y = 1.92, 2.43,
-                                                       2.94 and 3.45 um)
-rodup_ddpchb_1     18                6 (tracks 2, 4,   12 (rows 2 to 13
-                                     6, 8, 10, 12)     but 12)
-=================  ================  ================  ======================
+Where these are used up, a DD cell may join its halves on horizontal Metal3,
+on Metal3 tracks 1 to 13, reached from Metal2 through Via2. Tracks 0 and 14
+lie on the cell edges, where a flipped neighbour has its own. Every Metal3
+wire is covered by OBS on Metal3 in the LEF, so the block's router loses the
+track over the wire's length. We therefore use Metal3 only for nets that Metal1
+lanes and Metal2 rows cannot carry. Pins stay on Metal1.
+
+The two copies of a pair never run in neighbouring tracks or rows of one
+layer, nor directly above each other in the next layer. With Ya and Yb of
+rodup_ddc2_1 in neighbouring rows, 1.9 fF between them let a 1 pC strike on
+Yb lift Ya past VDD/2 at ss while Ya was still settling, and the strike bench
+counted four misses.
+
+=================  ==========  ==============  ==============  ==============
+cell               nets        Metal1          Metal2          Metal3
+                   joining     crossings       crossings       crossings
+                   the halves  used            used            used
+=================  ==========  ==============  ==============  ==============
+rodup_ddc2_1       4           0               4 (y = 1.92,    0
+                                               2.43, 2.94 and
+                                               3.45 um)
+rodup_ddpchb_1     18          0               0               13 (tracks 1
+                                                               to 13)
+=================  ==========  ==============  ==============  ==============
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
 both halves that span the middle region, where a Metal1 row would cut them.
-The rows carry _Ya, Ya, _Yb and Yb from bottom to top, so the two copies of a
-pair never run side by side. With Ya and Yb in neighbouring rows, 1.9 fF
-between them let a 1 pC strike on Yb lift Ya past VDD/2 at ss while Ya was
-still settling, and the strike bench counted four misses.
-Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
-from above or below.
+The rows carry _Ya, Ya, _Yb and Yb from bottom to top. Its pins lie outside
+the rows' span or above them, so Metal2 reaches every pin from above or below.
 
-rodup_ddpchb_1 is planned as below.
+rodup_ddpchb_1 needs Metal3 because every one of its 18 nets has terminals in
+both halves, so each runs over the device columns next to the middle column
+unless its only terminals in that half lie in the column itself. A gate column
+there, its n and p pads joined in Metal1, lets only the five lanes over the
+bands (n1, n2, p1, p2 and p3) pass in Metal1, and Metal2 rows cannot pass the
+risers. The placement of half a, in each of the 24 orders of its four
+sections, puts at least 20 nets over one x. At x = 27.15 um, in the enable
+section of half a, all 18 nets that join the halves pass.
 
-======  ======  ============  ========
-net     layer   track or row  y (um)
-======  ======  ============  ========
-_lvia   Metal1  2             0.84
-_lvib   Metal1  4             1.68
-_rvia   Metal1  6             2.52
-_rvib   Metal1  8             3.36
-_enia   Metal1  10            4.20
-_enib   Metal1  12            5.04
-_R1ia   Metal2  2             0.84
-_R0ia   Metal2  3             1.26
-_R1ib   Metal2  4             1.68
-_R0ib   Metal2  5             2.10
-Lea     Metal2  6             2.52
-RNa     Metal2  7             2.94
-Leb     Metal2  8             3.36
-RNb     Metal2  9             3.78
-R0a     Metal2  10            4.20
-R1a     Metal2  11            4.62
-R0b     Metal2  12            5.04
-R1b     Metal2  13            5.46
-======  ======  ============  ========
+Its Metal3 rows are drawn from the first terminal of each net to its last, on
+the Metal2 tracks nearest those terminals, as below.
 
-Each pair takes two rows of one layer with a row of another pair between them,
-so no copy runs beside its partner or above it in the other layer. The three
-pairs of the validity and acknowledge gates cross in Metal1 and the six pairs
-that reach the stacks and output stages cross in Metal2. Metal1 keeps off tracks
-1 and 13, where a 0.16 um wire would lie 0.12 um from the rail against M1.b
-(0.18 um). For the same reason row 13 takes no Via1, so R1b reaches it through
-Metal2 alone.
+======  ======  =====  ======  ===============
+net     layer   track  y (um)  x (um)
+======  ======  =====  ======  ===============
+R1a     Metal3  1      0.42    1.20 to 59.28
+_R1ia   Metal3  2      0.84    2.64 to 59.76
+R1b     Metal3  3      1.26    3.60 to 61.68
+_R1ib   Metal3  4      1.68    3.12 to 60.24
+R0a     Metal3  5      2.10    8.88 to 53.52
+_R0ia   Metal3  6      2.52    6.48 to 53.04
+R0b     Metal3  7      2.94    9.36 to 54.00
+_R0ib   Metal3  8      3.36    9.84 to 56.88
+_lvia   Metal3  9      3.78    18.00 to 44.40
+_rvia   Metal3  10     4.20    20.40 to 41.52
+_lvib   Metal3  11     4.62    18.48 to 44.88
+_rvib   Metal3  12     5.04    21.36 to 42.48
+RNa     Metal3  13     5.46    4.56 to 57.84
+======  ======  =====  ======  ===============
 
-The layout of rodup_ddpchb_1 is held at its device placement, because the routes
-into the middle column do not fit the template. Every one of the 18 nets has
-terminals in both halves, so each runs over the device columns next to the
-middle column unless its only terminals in that half lie in the column itself.
-A gate column there, its n and p pads joined in Metal1, lets only the five lanes
-over the bands (n1, n2, p1, p2 and p3) pass in Metal1, and Metal2 adds the
-eleven rows that can take Via1, 16 routes in all. Where a column joins its
-drains in Metal1, the band lanes are cut as well. The placement of half a, in
-each of the 24 orders of its four sections, puts at least 20 nets over one x.
+The copies of each pair lie two tracks apart. Every track is taken at the
+middle column, so RNb, Lea, Leb, _enia and _enib must cross in Metal1 or
+Metal2, and RNb, Lea and Leb must also pass over a validity section in a
+Metal1 lane. These five routes, the risers from the terminals to the Metal3
+rows and the routing within each section are not drawn yet, so the cell has no
+pins and does not pass LVS.
 
 Departures from the architecture
 --------------------------------
@@ -266,6 +277,9 @@ Departures from the architecture
   device bands are as corrected by the design review (finding R3).
 - A p+ tap stays at least 0.185 um from the right edge rather than 0.18 um, for
   the flipped neighbour given under the edge rules.
+- DD cells may cross between their halves on Metal3 as well as on Metal1 and
+  Metal2, where the architecture allows Metal2 only. rodup_ddpchb_1 has more
+  nets over one x than Metal1 and Metal2 can carry beside its middle column.
 - The lanes of the chain-drawn cells are off the 0.42 um Metal1 grid. They are
   set by the cuts and the gate-contact rows instead, and a router reaches the
   pin bars on them from the Metal2 tracks, which they keep.

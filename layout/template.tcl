@@ -32,6 +32,11 @@ namespace eval rodup {
     variable metal3_offset 0.0
     variable metal3_pitch  0.42
     variable metal3_width  0.20
+    variable row_tracks    {2 12}   ;# Metal1 tracks that take Metal2 rows, Metal3 wires and their vias
+    variable metal2_rail   0.355    ;# least distance from a rail centre to Metal2
+    variable metal3_rail   0.31     ;# least distance from a rail centre to Metal3
+    variable side_clearance 0.105   ;# Metal2 and Metal3 from a side edge
+    variable band_gap      3        ;# track pitches between the a and b bands of one layer
     variable pin_height 0.26
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 
@@ -145,6 +150,7 @@ proc rodup::wire {x y1 y2} {
 proc rodup::frame {sites {left_column 1}} {
     variable height
     variable site
+    variable cell_width
     variable rail
     variable strip
     variable pstrip
@@ -156,6 +162,7 @@ proc rodup::frame {sites {left_column 1}} {
     variable cut
 
     set width [expr {$sites * $site}]
+    set cell_width $width
     set half [expr {$strip / 2.0}]
 
     rect nwell -$nwell_side $nwell_bottom [expr {$width + $nwell_side}] [expr {$height + $nwell_top}]
@@ -312,16 +319,34 @@ proc rodup::metal2_row {x1 x2 y} {
 
 # METAL3 ROWS
 # A DD cell may join its halves on horizontal Metal3 tracks, reached from
-# Metal2 through Via2. Tracks 0 and 14 lie on the cell edges, where a flipped
-# neighbour draws its own.
+# Metal2 through Via2. The block's power grid puts via stacks on the rails
+# inside cells, so rows keep to row_tracks and away from the rails.
 proc rodup::metal3_y {index} {
-    variable tracks
+    variable row_tracks
     variable metal3_offset
     variable metal3_pitch
-    if {![string is integer -strict $index] || $index < 1 || $index > $tracks - 1} {
-        error "no Metal3 track $index; tracks 1 to [expr {$tracks - 1}] lie inside a cell"
+    lassign $row_tracks first last
+    if {![string is integer -strict $index] || $index < $first || $index > $last} {
+        error "no Metal3 track $index; rows take tracks $first to $last"
     }
     return [snap [expr {$metal3_offset + $index * $metal3_pitch}]]
+}
+
+# Metal2 or Metal3 rectangle, as drawn, against the rails and the side edges
+proc rodup::upper_clear {layer x1 y1 x2 y2} {
+    variable height
+    variable cell_width
+    variable side_clearance
+    variable metal2_rail
+    variable metal3_rail
+    set rail [expr {$layer eq "metal2" ? $metal2_rail : $metal3_rail}]
+    set where "$layer from ($x1, $y1) to ($x2, $y2)"
+    if {$y1 < $rail - 1e-9 || $y2 > $height - $rail + 1e-9} {
+        error "$where lies closer than $rail um to a rail centre"
+    }
+    if {[info exists cell_width] && ($x1 < $side_clearance - 1e-9 || $x2 > $cell_width - $side_clearance + 1e-9)} {
+        error "$where lies closer than $side_clearance um to a side edge"
+    }
 }
 
 # Via2 centred on (x, y) where a Metal2 riser meets a Metal3 row, with the
@@ -331,6 +356,9 @@ proc rodup::via2 {x y} {
     variable via2_end
     set half [expr {$via2 / 2.0}]
     set along [expr {$half + $via2_end}]
+    lassign [mirrored [expr {$x - $along}] [expr {$x + $along}]] x1 x2
+    upper_clear metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    upper_clear metal2 $x1 [expr {$y - $along}] $x2 [expr {$y + $along}]
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect metal2 [expr {$x - $half}] [expr {$y - $along}] [expr {$x + $half}] [expr {$y + $along}]
     rect metal3 [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
@@ -338,8 +366,7 @@ proc rodup::via2 {x y} {
 
 # Horizontal Metal3 on track index between the Via2 centres x1 and x2
 # (x1 < x2), with the end caps past each via. Coordinates are taken as
-# drawn, not mirrored. The LEF covers it with OBS, as every wire that is no
-# pin bar.
+# drawn, not mirrored.
 proc rodup::metal3_row {x1 x2 index} {
     variable via2
     variable via2_end
@@ -352,10 +379,25 @@ proc rodup::metal3_row {x1 x2 index} {
     if {$x2 <= $x1 || $length * $metal3_width < $metal3_area - 1e-9} {
         error "Metal3 row on track $index from $x1 to $x2 is shorter than M3.d allows"
     }
+    set half [expr {$metal3_width / 2.0}]
+    set box [list [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]]
+    upper_clear metal3 {*}$box
     set saved $mirror
     set mirror ""
-    set half [expr {$metal3_width / 2.0}]
-    rect metal3 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
+    rect metal3 {*}$box
+    set mirror $saved
+}
+
+# One Metal3 obstruction over a band of rows, from x1 to x2 and y1 to y2 as
+# drawn. The kit's tech file locks obsm3, and a paint of a locked type is
+# dropped without a word, so it is unlocked here.
+proc rodup::band_obs {x1 y1 x2 y2} {
+    variable mirror
+    upper_clear metal3 $x1 $y1 $x2 $y2
+    tech unlock obsm3
+    set saved $mirror
+    set mirror ""
+    rect obsm3 $x1 $y1 $x2 $y2
     set mirror $saved
 }
 
@@ -393,8 +435,10 @@ proc rodup::pin {name class use x1 y1 x2 y2} {
 proc rodup::start {name} {
     variable pin_index
     variable mirror
+    variable cell_width
     set pin_index 0
     set mirror ""
+    unset -nocomplain cell_width
     drc off
     load $name -force
 }

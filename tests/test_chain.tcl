@@ -500,22 +500,69 @@ test template_riser {
 }
 
 # METAL3 ROWS
+proc tech {args} {}
+
 test template_metal3_tracks {
-    assert_near [rodup::metal3_y 1] 0.42
-    assert_near [rodup::metal3_y 13] 5.46
+    assert_near [rodup::metal3_y 2] 0.84
+    assert_near [rodup::metal3_y 12] 5.04
 }
 
-expect_error template_metal3_track_on_rail {
-    rodup::metal3_y 0
-} {no Metal3 track 0; tracks 1 to 13 lie inside a cell}
+expect_error template_metal3_track_next_to_rail {
+    rodup::metal3_y 1
+} {no Metal3 track 1; rows take tracks 2 to 12}
 
-expect_error template_metal3_track_past_top {
-    rodup::metal3_y 14
-} {no Metal3 track 14*}
+expect_error template_metal3_track_next_to_top_rail {
+    rodup::metal3_y 13
+} {no Metal3 track 13*}
 
 expect_error template_metal3_track_garbled {
     rodup::metal3_y 2.5
 } {no Metal3 track 2.5*}
+
+# Metal2 keeps 0.355 um from a rail centre and Metal3 0.31 um
+test template_upper_clear_rails {
+    rodup::upper_clear metal2 1.0 0.355 1.2 1.0
+    rodup::upper_clear metal2 1.0 5.0 1.2 5.525
+    rodup::upper_clear metal3 1.0 0.31 1.2 1.0
+    rodup::upper_clear metal3 1.0 5.0 1.2 5.57
+}
+
+expect_error template_upper_clear_metal2_bottom {
+    rodup::upper_clear metal2 1.0 0.35 1.2 1.0
+} {metal2 from (1.0, 0.35) to (1.2, 1.0) lies closer than 0.355 um to a rail centre}
+
+expect_error template_upper_clear_metal2_top {
+    rodup::upper_clear metal2 1.0 5.0 1.2 5.53
+} {*closer than 0.355 um to a rail centre}
+
+expect_error template_upper_clear_metal3_bottom {
+    rodup::upper_clear metal3 1.0 0.305 1.2 1.0
+} {*closer than 0.31 um to a rail centre}
+
+expect_error template_upper_clear_metal3_top {
+    rodup::upper_clear metal3 1.0 5.0 1.2 5.575
+} {*closer than 0.31 um to a rail centre}
+
+# 0.105 um from either side edge, once the cell width is known
+test template_upper_clear_sides {
+    set rodup::cell_width 10.0
+    rodup::upper_clear metal3 0.105 1.0 9.895 1.2
+    unset rodup::cell_width
+}
+
+expect_error template_upper_clear_left {
+    set rodup::cell_width 10.0
+    catch {rodup::upper_clear metal3 0.10 1.0 5.0 1.2} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
+
+expect_error template_upper_clear_right {
+    set rodup::cell_width 10.0
+    catch {rodup::upper_clear metal2 5.0 1.0 9.90 1.2} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
 
 # M3.c1 and M2.c1 need 0.05 um past the 0.19 um cut along each wire
 test template_via2 {
@@ -539,6 +586,10 @@ test template_via2_mirrored {
     set rodup::mirror ""
     assert_near [lindex [painted_layer via2] 0 0] 8.70
 }
+
+expect_error template_via2_at_rail {
+    rodup::via2 1.20 0.42
+} {*closer than 0.355 um to a rail centre}
 
 test template_metal3_row {
     set ::painted {}
@@ -569,3 +620,18 @@ expect_error template_metal3_row_too_short {
 expect_error template_metal3_row_reversed {
     rodup::metal3_row 3.60 1.20 6
 } {Metal3 row on track 6 from 3.60 to 1.20*}
+
+expect_error template_metal3_row_past_side {
+    set rodup::cell_width 10.0
+    catch {rodup::metal3_row 1.20 9.80 6} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
+
+test template_band_obs {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::band_obs 1.0 0.74 3.0 2.73
+    set rodup::mirror ""
+    assert_equal [lindex [painted_layer obsm3] 0] {1.0 0.74 3.0 2.73}
+}

@@ -10,6 +10,8 @@ proc paint {layer} {
     lappend painted [list $layer {*}$current]
 }
 
+proc tech {args} {}
+
 source layout/template.tcl
 source cells/rodup_ddpchb_1/ddbuffer.tcl
 
@@ -51,55 +53,87 @@ expect_error ddbuffer_terminals_none {
     ddbuffer::terminals Xb 20.0
 } {no terminal on Xb}
 
-# PAIR RULE
-# Copies two tracks apart pass, neighbours fail, in either order
-test ddbuffer_pairs_two_apart {
-    ddbuffer::check_pairs {Ra 3 Sa 4 Rb 5}
+# BANDS
+# a copies on 2 to 5 and b copies on 8 to 12 are three pitches apart
+test ddbuffer_bands_three_apart {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 2 Sa 5 Rb 8 Sb 12}
 }
 
-expect_error ddbuffer_pairs_neighbours {
-    ddbuffer::check_pairs {Ra 3 Rb 4}
-} {Ra and Rb on Metal3 tracks 3 and 4}
-
-expect_error ddbuffer_pairs_neighbours_other_order {
-    ddbuffer::check_pairs {Ra 5 Rb 4}
-} {Ra and Rb on Metal3 tracks 5 and 4}
-
-expect_error ddbuffer_pairs_same_track {
-    ddbuffer::check_pairs {Ra 4 Rb 4}
-} {Ra and Rb on Metal3 tracks 4 and 4}
-
-test ddbuffer_pairs_single_copy {
-    ddbuffer::check_pairs {Ra 4 Sb 5}
+test ddbuffer_bands_b_below {
+    ddbuffer::check_bands {a {8 12} b {2 5}} {Ra 8 Rb 5}
 }
+
+expect_error ddbuffer_bands_two_apart {
+    ddbuffer::check_bands {a {2 5} b {7 12}} {Ra 2 Rb 7}
+} {bands a (2 to 5) and b (7 to 12) are 2 pitches apart, less than 3}
+
+expect_error ddbuffer_bands_two_apart_b_below {
+    ddbuffer::check_bands {a {7 12} b {2 5}} {Ra 7 Rb 2}
+} {bands a (7 to 12) and b (2 to 5) are 2 pitches apart, less than 3}
+
+expect_error ddbuffer_bands_overlap {
+    ddbuffer::check_bands {a {2 6} b {5 12}} {}
+} {bands a (2 to 6) and b (5 to 12) are -1 pitches apart*}
+
+expect_error ddbuffer_bands_copy_outside {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 2 Rb 6}
+} {Rb on track 6, outside band b (8 to 12)}
+
+expect_error ddbuffer_bands_copy_in_other_band {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 9}
+} {Ra on track 9, outside band a (2 to 5)}
+
+expect_error ddbuffer_bands_no_copy {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {Rea 2 Lx 3}
+} {Lx is no copy of a pair and has no band}
+
+expect_error ddbuffer_bands_past_rail {
+    ddbuffer::check_bands {a {1 4} b {8 12}} {}
+} {no Metal3 track 1*}
+
+expect_error ddbuffer_bands_empty {
+    ddbuffer::check_bands {a {5 2} b {8 12}} {}
+} {band from track 5 to 2 is empty}
 
 # CROSSINGS
+set bands {a {2 5} b {8 12}}
+
 test ddbuffer_crossing_row {
     set ::painted {}
     placed {Xa 1.00} {} {} {Xa 1.00}
-    ddbuffer::crossings {Xa 2} 20.0
+    ddbuffer::crossings $bands {Xa 2} 20.0
     set rows [lmap rect $::painted {expr {[lindex $rect 0] eq "metal3" ? [lrange $rect 1 end] : [continue]}}]
     assert_equal $rows {{1.055 0.74 19.105 0.94}}
+}
+
+# One obstruction a band, from its outer wire edge to the middle of the gap
+test ddbuffer_crossing_band_obs {
+    set ::painted {}
+    placed {Xa 1.00 Ya 3.00 Xb 2.00} {} {} {Xa 1.00 Ya 1.00 Xb 9.00}
+    ddbuffer::crossings $bands {Xa 2 Ya 3 Xb 9} 20.0
+    set obs [lmap rect $::painted {expr {[lindex $rect 0] eq "obsm3" ? [lrange $rect 1 end] : [continue]}}]
+    assert_equal [llength $obs] 2
+    foreach value [lindex $obs 0] expected {1.055 0.74 19.105 2.73} {
+        assert_near $value $expected 0 1e-6
+    }
+    foreach value [lindex $obs 1] expected {2.015 2.73 10.945 5.14} {
+        assert_near $value $expected 0 1e-6
+    }
 }
 
 # Rows that share a track: via centres two Metal2 pitches apart pass, one
 # pitch leaves 0.19 um of Metal3 between the end caps and fails M3.b
 test ddbuffer_crossing_shared_track {
     placed {Xa 1.00 Xa 4.96 Ya 5.92} {} {} {Ya 10.00}
-    ddbuffer::crossings {Xa 2 Ya 2} 20.0
+    ddbuffer::crossings $bands {Xa 2 Ya 2} 20.0
 }
 
 expect_error ddbuffer_crossing_shared_track_too_close {
     placed {Xa 1.00 Xa 4.96 Ya 5.44} {} {} {Ya 10.00}
-    ddbuffer::crossings {Xa 2 Ya 2} 20.0
+    ddbuffer::crossings $bands {Xa 2 Ya 2} 20.0
 } {Metal3 track 2: Ya from 5.520 to 9.840 meets Xa}
 
 expect_error ddbuffer_crossing_shared_track_too_close_other_order {
     placed {Xa 1.00 Xa 4.96 Ya 5.44} {} {} {Ya 10.00}
-    ddbuffer::crossings {Ya 2 Xa 2} 20.0
+    ddbuffer::crossings $bands {Ya 2 Xa 2} 20.0
 } {Metal3 track 2: Xa from 1.200 to 5.040 meets Ya}
-
-expect_error ddbuffer_crossing_unknown_track {
-    placed {Xa 1.00} {} {} {Xa 1.00}
-    ddbuffer::crossings {Xa 14} 20.0
-} {no Metal3 track 14*}

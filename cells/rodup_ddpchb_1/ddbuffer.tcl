@@ -119,16 +119,34 @@ proc ddbuffer::terminals {net width} {
 }
 
 # CROSSINGS
-# The two copies of a pair never run on neighbouring Metal3 tracks, because
-# their coupling lets a strike on one copy move the other.
-proc ddbuffer::check_pairs {rows} {
-    dict for {net track} $rows {
-        if {![regexp {^(.*)a$} $net -> stem] || ![dict exists $rows ${stem}b]} {
-            continue
+# The a copies run in one band of Metal3 tracks and the b copies in another,
+# with band_gap pitches and no wire between the bands, because a wire
+# between two copies couples into both. Each band is covered by one
+# obstruction that reaches to the middle of the gap, so the block's router
+# puts nothing beside or between the copies either.
+proc ddbuffer::check_bands {bands rows} {
+    lassign [dict get $bands a] a_first a_last
+    lassign [dict get $bands b] b_first b_last
+    foreach {first last} [list $a_first $a_last $b_first $b_last] {
+        rodup::metal3_y $first
+        rodup::metal3_y $last
+        if {$first > $last} {
+            error "band from track $first to $last is empty"
         }
-        set other [dict get $rows ${stem}b]
-        if {abs($other - $track) < 2} {
-            error "${stem}a and ${stem}b on Metal3 tracks $track and $other"
+    }
+    set gap [expr {max($b_first - $a_last, $a_first - $b_last)}]
+    if {$gap < $rodup::band_gap} {
+        error "bands a ($a_first to $a_last) and b ($b_first to $b_last) are $gap pitches apart,\
+            less than $rodup::band_gap"
+    }
+    dict for {net track} $rows {
+        set copy [string index $net end]
+        if {$copy ni {a b}} {
+            error "$net is no copy of a pair and has no band"
+        }
+        lassign [dict get $bands $copy] first last
+        if {$track < $first || $track > $last} {
+            error "$net on track $track, outside band $copy ($first to $last)"
         }
     }
 }
@@ -136,10 +154,11 @@ proc ddbuffer::check_pairs {rows} {
 # Metal3 row on its track from the first terminal of a net to its last, each
 # end on the Metal2 track nearest the terminal. Rows that share a track keep
 # M3.b between their end caps.
-proc ddbuffer::crossings {rows width} {
-    check_pairs $rows
+proc ddbuffer::crossings {bands rows width} {
+    check_bands $bands $rows
     set end [expr {$rodup::via2 / 2.0 + $rodup::via2_end}]
     set used {}
+    set extent {}
     dict for {net track} $rows {
         set xs [terminals $net $width]
         set x1 [rodup::track [lindex $xs 0]]
@@ -154,6 +173,37 @@ proc ddbuffer::crossings {rows width} {
         }
         dict lappend used $track $net $x1 $x2
         rodup::metal3_row $x1 $x2 $track
+        set copy [string index $net end]
+        if {[dict exists $extent $copy]} {
+            lassign [dict get $extent $copy] low high
+            set x1 [expr {min($x1, $low)}]
+            set x2 [expr {max($x2, $high)}]
+        }
+        dict set extent $copy [list $x1 $x2]
+    }
+
+    # one obstruction a band, to the middle of the gap
+    lassign [dict get $bands a] a_first a_last
+    lassign [dict get $bands b] b_first b_last
+    set low_band [expr {$a_first < $b_first ? "a" : "b"}]
+    set high_band [expr {$low_band eq "a" ? "b" : "a"}]
+    set gap_middle [expr {([rodup::metal3_y [lindex [dict get $bands $low_band] 1]] \
+        + [rodup::metal3_y [lindex [dict get $bands $high_band] 0]]) / 2.0}]
+    set half [expr {$rodup::metal3_width / 2.0}]
+    foreach copy [list $low_band $high_band] {
+        if {![dict exists $extent $copy]} {
+            continue
+        }
+        lassign [dict get $extent $copy] x1 x2
+        lassign [dict get $bands $copy] first last
+        if {$copy eq $low_band} {
+            set y1 [expr {[rodup::metal3_y $first] - $half}]
+            set y2 $gap_middle
+        } else {
+            set y1 $gap_middle
+            set y2 [expr {[rodup::metal3_y $last] + $half}]
+        }
+        rodup::band_obs [expr {$x1 - $end}] $y1 [expr {$x2 + $end}] $y2
     }
     return $used
 }

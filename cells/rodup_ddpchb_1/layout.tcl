@@ -18,9 +18,9 @@ set rodup::mirror ""
 # CROSSINGS
 # Nets that join the halves run on Metal3 over the device columns, where
 # gate columns cut the middle Metal1 lanes and risers leave no Metal2 row.
-ddbuffer::crossings {
-    R1a 1 _R1ia 2 R1b 3 _R1ib 4 R0a 5 _R0ia 6 R0b 7 _R0ib 8
-    _lvia 9 _rvia 10 _lvib 11 _rvib 12 RNa 13
+ddbuffer::crossings {a {2 5} b {8 12}} {
+    R1a 2 _R1ia 3 R0a 4 _R0ia 5
+    R1b 8 _R1ib 9 R0b 10 _R0ib 11 RNb 12
 } $width
 
 rodup::finish $name $sites $outdir

@@ -34,9 +34,14 @@ Metal1 tracks                  horizontal, pitch 0.42 um, offset 0;
                                tracks 0 and 14 are the rails
 Metal2 tracks                  vertical, pitch 0.48 um, offset 0.24 um
 Metal3 tracks (DD cells)       horizontal, pitch 0.42 um, offset 0,
-                               0.20 um wide; tracks 1 to 13
+                               0.20 um wide
 Via2                           0.20 um drawn, with 0.045 um of Metal2
                                and of Metal3 past it along each wire
+rows inside a cell             horizontal Metal2 and Metal3, and their
+                               vias, on tracks 2 to 12 only; Metal2 at
+                               least 0.355 um and Metal3 at least
+                               0.31 um from a rail centre
+Metal2 and Metal3 at the sides at least 0.105 um from the cell edge
 pins                           Metal1 bars at least 0.26 um tall, each
                                crossed by two Metal2 tracks with 0.145 um
                                of Metal1 on either side of the track centre
@@ -196,23 +201,32 @@ Crossings between halves
 The middle column of a DD cell is centred on the cell's middle, 0.25 um of
 active in each strip and no contact outside the rail strips, so wires can cross
 it anywhere between the rails. On the 0.42 um track grid it offers 11 Metal1
-crossings (tracks 2 to 12). Tracks 1 and 13 are not used, because a 0.16 um
-wire there lies 0.12 um from the rail, short of M1.b (0.18 um). At the same
-pitch it offers 13 horizontal Metal2 rows, 11 of which take Via1. Each Metal2
-row is covered by OBS in the LEF, and no pin lies under one.
+crossings and 11 horizontal Metal2 rows, on tracks 2 to 12. A 0.16 um Metal1
+wire on track 1 or 13 lies 0.12 um from the rail, short of M1.b (0.18 um). The
+block's power grid puts via stacks on the rails inside cells, which Metal2 on
+track 1 or 13 would meet closer than M2.b (0.21 um). Each Metal2 row is covered
+by OBS in the LEF, and no pin lies under one.
 
 Where these are used up, a DD cell may join its halves on horizontal Metal3,
-on Metal3 tracks 1 to 13, reached from Metal2 through Via2. Tracks 0 and 14
-lie on the cell edges, where a flipped neighbour has its own. Every Metal3
-wire is covered by OBS on Metal3 in the LEF, so the block's router loses the
-track over the wire's length. We therefore use Metal3 only for nets that Metal1
-lanes and Metal2 rows cannot carry. Pins stay on Metal1.
+on tracks 2 to 12, reached from Metal2 through Via2. Pins stay on Metal1. The
+block's router loses every Metal3 track that a cell covers, so we use Metal3
+only for nets that Metal1 lanes and Metal2 rows cannot carry.
 
-The two copies of a pair never run in neighbouring tracks or rows of one
-layer, nor directly above each other in the next layer. With Ya and Yb of
-rodup_ddc2_1 in neighbouring rows, 1.9 fF between them let a 1 pC strike on
-Yb lift Ya past VDD/2 at ss while Ya was still settling, and the strike bench
-counted four misses.
+The two copies of a pair are kept apart in every layer that crosses. The a
+copies run in one band of tracks and the b copies in another, with at least
+three track pitches (or a supply wire) between the bands and no wire of any
+kind in that gap, so no net runs between two copies of one pair. A net between
+two copies couples into both: 6.3 fF over 30 um on the next track in Metal2 or
+Metal3, and still 1.9 fF two tracks away. With Ya and Yb of rodup_ddc2_1 in
+neighbouring rows, 1.9 fF between them let a 1 pC strike on Yb lift Ya past
+VDD/2 at ss while Ya was still settling, and the strike bench counted four
+misses. Each Metal3 band is covered by one obstruction, which reaches to the
+middle of the gap, so that the router puts no wire beside or between the
+copies either.
+
+Every pin keeps two Metal2 tracks that reach either a free Metal3 track or the
+cell's top or bottom edge without crossing a Metal2 row or the obstruction of a
+Metal3 band.
 
 =================  ==========  ==============  ==============  ==============
 cell               nets        Metal1          Metal2          Metal3
@@ -222,51 +236,50 @@ cell               nets        Metal1          Metal2          Metal3
 rodup_ddc2_1       4           0               4 (y = 1.92,    0
                                                2.43, 2.94 and
                                                3.45 um)
-rodup_ddpchb_1     18          0               0               13 (tracks 1
-                                                               to 13)
+rodup_ddpchb_1     18          0               0               9 (tracks 2
+                                                               to 5 and 8 to
+                                                               12)
 =================  ==========  ==============  ==============  ==============
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
 both halves that span the middle region, where a Metal1 row would cut them.
-The rows carry _Ya, Ya, _Yb and Yb from bottom to top. Its pins lie outside
-the rows' span or above them, so Metal2 reaches every pin from above or below.
+The rows carry _Ya, Ya, _Yb and Yb from bottom to top, off the track grid, and
+predate the band rule. Its pins lie outside the rows' span or above them, so
+Metal2 reaches every pin from above or below.
 
-rodup_ddpchb_1 needs Metal3 because every one of its 18 nets has terminals in
-both halves, so each runs over the device columns next to the middle column
-unless its only terminals in that half lie in the column itself. A gate column
-there, its n and p pads joined in Metal1, lets only the five lanes over the
-bands (n1, n2, p1, p2 and p3) pass in Metal1, and Metal2 rows cannot pass the
-risers. The placement of half a, in each of the 24 orders of its four
-sections, puts at least 20 nets over one x. At x = 27.15 um, in the enable
-section of half a, all 18 nets that join the halves pass.
+Every one of the 18 nets of rodup_ddpchb_1 has terminals in both halves, so
+each runs over the device columns next to the middle column unless its only
+terminals in that half lie in the column itself. The placement of half a, in
+each of the 24 orders of its four sections, puts at least 20 nets over one x.
+At x = 27.15 um, in the enable section of half a, all 18 nets that join the
+halves pass. Metal3 takes at most nine of them, on tracks 2 to 12 less the
+gap between the bands. The other nine must pass that section in Metal1 or
+Metal2, where a gate column with its n and p pads joined in Metal1 leaves only
+the five lanes over the bands (n1, n2, p1, p2 and p3) and a Metal2 row leaves
+no room for a riser along its length.
 
 Its Metal3 rows are drawn from the first terminal of each net to its last, on
-the Metal2 tracks nearest those terminals, as below.
+the Metal2 tracks nearest those terminals, as below. Band a takes tracks 2 to
+5 and band b tracks 8 to 12.
 
 ======  ======  =====  ======  ===============
 net     layer   track  y (um)  x (um)
 ======  ======  =====  ======  ===============
-R1a     Metal3  1      0.42    1.20 to 59.28
-_R1ia   Metal3  2      0.84    2.64 to 59.76
-R1b     Metal3  3      1.26    3.60 to 61.68
-_R1ib   Metal3  4      1.68    3.12 to 60.24
-R0a     Metal3  5      2.10    8.88 to 53.52
-_R0ia   Metal3  6      2.52    6.48 to 53.04
-R0b     Metal3  7      2.94    9.36 to 54.00
-_R0ib   Metal3  8      3.36    9.84 to 56.88
-_lvia   Metal3  9      3.78    18.00 to 44.40
-_rvia   Metal3  10     4.20    20.40 to 41.52
-_lvib   Metal3  11     4.62    18.48 to 44.88
-_rvib   Metal3  12     5.04    21.36 to 42.48
-RNa     Metal3  13     5.46    4.56 to 57.84
+R1a     Metal3  2      0.84    1.20 to 59.28
+_R1ia   Metal3  3      1.26    2.64 to 59.76
+R0a     Metal3  4      1.68    8.88 to 53.52
+_R0ia   Metal3  5      2.10    6.48 to 53.04
+R1b     Metal3  8      3.36    3.60 to 61.68
+_R1ib   Metal3  9      3.78    3.12 to 60.24
+R0b     Metal3  10     4.20    9.36 to 54.00
+_R0ib   Metal3  11     4.62    9.84 to 56.88
+RNb     Metal3  12     5.04    5.04 to 58.32
 ======  ======  =====  ======  ===============
 
-The copies of each pair lie two tracks apart. Every track is taken at the
-middle column, so RNb, Lea, Leb, _enia and _enib must cross in Metal1 or
-Metal2, and RNb, Lea and Leb must also pass over a validity section in a
-Metal1 lane. These five routes, the risers from the terminals to the Metal3
-rows and the routing within each section are not drawn yet, so the cell has no
-pins and does not pass LVS.
+RNa, Lea, Leb, _enia, _enib, _lvia, _lvib, _rvia and _rvib have no route
+yet. These nine routes, the risers from the terminals to the Metal3 rows and
+the routing within each section are not drawn, so the cell has no pins and
+does not pass DRC or LVS.
 
 Departures from the architecture
 --------------------------------
@@ -280,6 +293,8 @@ Departures from the architecture
 - DD cells may cross between their halves on Metal3 as well as on Metal1 and
   Metal2, where the architecture allows Metal2 only. rodup_ddpchb_1 has more
   nets over one x than Metal1 and Metal2 can carry beside its middle column.
+- rodup_ddpchb_1 has 18 nets joining its halves, not 16: the 16 of the
+  architecture and the two reset copies.
 - The lanes of the chain-drawn cells are off the 0.42 um Metal1 grid. They are
   set by the cuts and the gate-contact rows instead, and a router reaches the
   pin bars on them from the Metal2 tracks, which they keep.

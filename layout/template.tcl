@@ -380,7 +380,9 @@ proc rodup::metal3_row {x1 x2 index} {
         error "Metal3 row on track $index from $x1 to $x2 is shorter than M3.d allows"
     }
     set half [expr {$metal3_width / 2.0}]
-    set box [list [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]]
+    set box [lmap value [list [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]] {
+        snap $value
+    }]
     upper_clear metal3 {*}$box
     set saved $mirror
     set mirror ""
@@ -397,7 +399,7 @@ proc rodup::band_obs {x1 y1 x2 y2} {
     tech unlock obsm3
     set saved $mirror
     set mirror ""
-    rect obsm3 $x1 $y1 $x2 $y2
+    rect obsm3 {*}[lmap value [list $x1 $y1 $x2 $y2] {snap $value}]
     set mirror $saved
 }
 

@@ -633,5 +633,5 @@ test template_band_obs {
     set rodup::mirror 10.0
     rodup::band_obs 1.0 0.74 3.0 2.73
     set rodup::mirror ""
-    assert_equal [lindex [painted_layer obsm3] 0] {1.0 0.74 3.0 2.73}
+    assert_equal [lindex [painted_layer obsm3] 0] {1.000 0.740 3.000 2.730}
 }

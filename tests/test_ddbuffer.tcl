@@ -103,7 +103,7 @@ test ddbuffer_crossing_row {
     placed {Xa 1.00} {} {} {Xa 1.00}
     ddbuffer::crossings $bands {Xa 2} 20.0
     set rows [lmap rect $::painted {expr {[lindex $rect 0] eq "metal3" ? [lrange $rect 1 end] : [continue]}}]
-    assert_equal $rows {{1.055 0.74 19.105 0.94}}
+    assert_equal $rows {{1.055 0.740 19.105 0.940}}
 }
 
 # One obstruction a band, from its outer wire edge to the middle of the gap

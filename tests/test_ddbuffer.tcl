@@ -54,38 +54,26 @@ expect_error ddbuffer_terminals_none {
 } {no terminal on Xb}
 
 # BANDS
-# a copies on 2 to 5 and b copies on 8 to 12 are three pitches apart
+# Rows are {net track x1 x2}. Ra and Rb both run from 4 to 6.
 test ddbuffer_bands_three_apart {
-    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 2 Sa 5 Rb 8 Sb 12}
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Sa 5 0 6} {Rb 8 4 10} {Sb 12 4 10}}
 }
 
 test ddbuffer_bands_b_below {
-    ddbuffer::check_bands {a {8 12} b {2 5}} {Ra 8 Rb 5}
+    ddbuffer::check_bands {a {8 12} b {2 5}} {{Ra 8 0 6} {Rb 5 4 10}}
 }
 
 expect_error ddbuffer_bands_two_apart {
-    ddbuffer::check_bands {a {2 5} b {7 12}} {Ra 2 Rb 7}
+    ddbuffer::check_bands {a {2 5} b {7 12}} {{Ra 2 0 6} {Rb 7 4 10}}
 } {bands a (2 to 5) and b (7 to 12) are 2 pitches apart, less than 3}
 
 expect_error ddbuffer_bands_two_apart_b_below {
-    ddbuffer::check_bands {a {7 12} b {2 5}} {Ra 7 Rb 2}
+    ddbuffer::check_bands {a {7 12} b {2 5}} {{Ra 7 0 6} {Rb 2 4 10}}
 } {bands a (7 to 12) and b (2 to 5) are 2 pitches apart, less than 3}
 
 expect_error ddbuffer_bands_overlap {
     ddbuffer::check_bands {a {2 6} b {5 12}} {}
 } {bands a (2 to 6) and b (5 to 12) are -1 pitches apart*}
-
-expect_error ddbuffer_bands_copy_outside {
-    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 2 Rb 6}
-} {Rb on track 6, outside band b (8 to 12)}
-
-expect_error ddbuffer_bands_copy_in_other_band {
-    ddbuffer::check_bands {a {2 5} b {8 12}} {Ra 9}
-} {Ra on track 9, outside band a (2 to 5)}
-
-expect_error ddbuffer_bands_no_copy {
-    ddbuffer::check_bands {a {2 5} b {8 12}} {Rea 2 Lx 3}
-} {Lx is no copy of a pair and has no band}
 
 expect_error ddbuffer_bands_past_rail {
     ddbuffer::check_bands {a {1 4} b {8 12}} {}
@@ -94,6 +82,62 @@ expect_error ddbuffer_bands_past_rail {
 expect_error ddbuffer_bands_empty {
     ddbuffer::check_bands {a {5 2} b {8 12}} {}
 } {band from track 5 to 2 is empty}
+
+# A copy outside its band fails only where both copies of some pair run
+expect_error ddbuffer_bands_copy_outside {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Rb 6 4 10}}
+} {Rb on track 6, outside band b (8 to 12) from 4.000 to 6.000, where both copies of R run}
+
+expect_error ddbuffer_bands_copy_outside_rows_swapped {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Rb 6 4 10} {Ra 2 0 6}}
+} {Rb on track 6, outside band b (8 to 12) from 4.000 to 6.000, where both copies of R run}
+
+expect_error ddbuffer_bands_copy_in_other_band {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 9 0 6} {Rb 10 4 10}}
+} {Ra on track 9, outside band a (2 to 5) from 4.000 to 6.000*}
+
+test ddbuffer_bands_copy_anywhere_alone {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 10 0 3.9} {Rb 8 4 10} {Sa 6 0 3} {Sb 2 7 10}}
+}
+
+# Rows that only touch end to end share no x
+test ddbuffer_bands_copies_touching {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 10 0 4} {Rb 8 4 10}}
+}
+
+# A net in the gap, over a span where both copies of another pair run and
+# just past it
+expect_error ddbuffer_bands_net_in_gap {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Rb 8 4 10} {Sa 6 5.9 12}}
+} {Sa on track 6, outside band a (2 to 5) from 5.900 to 6.000*}
+
+expect_error ddbuffer_bands_net_in_gap_b_below {
+    ddbuffer::check_bands {a {8 12} b {2 5}} {{Sb 7 5.9 12} {Ra 8 0 6} {Rb 2 4 10}}
+} {Sb on track 7, outside band b (2 to 5) from 5.900 to 6.000*}
+
+test ddbuffer_bands_net_in_gap_past_span {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Rb 8 4 10} {Sa 6 6.0 12}}
+}
+
+expect_error ddbuffer_bands_no_copy {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Rb 8 4 10} {lna2 3 5 7}}
+} {lna2 on track 3 is no copy of a pair and has no band from 5.000 to 6.000*}
+
+test ddbuffer_bands_no_copy_alone {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0 6} {Rb 8 4 10} {lna2 3 6 7}}
+}
+
+expect_error ddbuffer_bands_garbled_row {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0}}
+} {crossing row "Ra 2 0" is not {net track x1 x2}}
+
+expect_error ddbuffer_bands_no_span {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 6 6}}
+} {Ra on track 2: no span from "6" to "6"}
+
+expect_error ddbuffer_bands_row_past_rail {
+    ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 13 0 6}}
+} {no Metal3 track 13*}
 
 # CROSSINGS
 set bands {a {2 5} b {8 12}}

@@ -4,31 +4,40 @@ namespace eval ddbuffer {
 
 # CHAINS
 # Half a in its own terms: X is the half's own copy and Y the other's. Each
-# section is an n chain and a p chain that start together.
+# section is an n chain and a p chain that start together. Every device
+# with a gate on a Y net sits in the cross section, next to the middle
+# column, with the device it shares a diffusion with, so that the other
+# half's copies reach no further into a half than that section.
 namespace eval ddbuffer {
     variable sections {
         r1 {
-            n {R1Xi:1r -R1X- VSS:1 -R1Xi-R1Xi-R1Xi- R1X:1r -_R1iX-_R1iY- VSS:1 -R1Y-R1X-R1X- _R1iX:1r
-               -L1X-ReX- r1nX2:1r -RNX- r1nX3:1r -LeX- VSS:1 | r1nX3:1r -RNY- r1nX2:1r}
-            p {R1Xi:1r -R1X- VDD:1 -R1Xi-R1Xi- R1X:1r -_R1iX-_R1iY- VDD:1 -R1Y-R1X- _R1iX:1r
-               -RNX-RNY- VDD:1 -RNY-RNX- _R0iX:1r -LeX-ReX- VDD:1 -ReX-LeX- _R1iX:1r}
+            n {R1Xi:1r -R1X- VSS:1 -R1Xi-R1Xi-R1Xi- R1X:1r | _R1iX:1r -L1X-ReX- r1nX2:1r -RNX- r1nX3:1r
+               -LeX- VSS:1}
+            p {R1Xi:1r -R1X- VDD:1 -R1Xi-R1Xi- R1X:1r | _R0iX:1r -LeX-ReX- VDD:1 -ReX-LeX- _R1iX:1r}
         }
         r0 {
-            n {r0nX2:1r -RNY- r0nX3:1r | VSS:1 -LeX- r0nX3:1r -RNX- r0nX2:1r -ReX-L0X- _R0iX:1r
-               -R0X-R0X-R0Y- VSS:1 -_R0iY-_R0iX- R0X:1r -R0Xi-R0Xi-R0Xi- VSS:1 -R0X- R0Xi:1r}
-            p {_R0iX:1r -R0X-R0Y- VDD:1 -_R0iY-_R0iX- R0X:1r -R0Xi-R0Xi- VDD:1 -R0X- R0Xi:1r}
+            n {VSS:1 -LeX- r0nX3:1r -RNX- r0nX2:1r -ReX-L0X- _R0iX:1r | R0X:1r -R0Xi-R0Xi-R0Xi- VSS:1
+               -R0X- R0Xi:1r}
+            p {R0X:1r -R0Xi-R0Xi- VDD:1 -R0X- R0Xi:1r}
         }
         valid {
-            n {_lvX:1r -lvcX- VSS:1 -_lvX-_lvX-_lvX- lvcX:1r -_lviX-_lviY- VSS:1 -L1X- _lviX:1r -L0X- VSS:1
-               -R0X- _rviX:1r -R1X- VSS:1 -_rviY-_rviX- rvcX:1r -_rvX-_rvX-_rvX- VSS:1 -rvcX- _rvX:1r}
-            p {_lvX:1r -lvcX- VDD:1 -_lvX-_lvX- lvcX:1r -_lviX-_lviY- VDD:1 -L1X-L0X- _lviX:1r |
-               _rviX:1r -R1X-R0X- VDD:1 -_rviY-_rviX- rvcX:1r -_rvX-_rvX- VDD:1 -rvcX- _rvX:1r}
+            n {_lvX:1r -lvcX- VSS:1 -_lvX-_lvX-_lvX- lvcX:1r | VSS:1 -L1X- _lviX:1r -L0X- VSS:1 -R0X- _rviX:1r
+               -R1X- VSS:1 | rvcX:1r -_rvX-_rvX-_rvX- VSS:1 -rvcX- _rvX:1r}
+            p {_lvX:1r -lvcX- VDD:1 -_lvX-_lvX- lvcX:1r | VDD:1 -L1X-L0X- _lviX:1r | _rviX:1r -R1X-R0X- VDD:1
+               -rvcX- _rvX:1r | rvcX:1r -_rvX-_rvX- VDD:1}
         }
         enable {
-            n {VSS:1 -_rvX-_lvX- _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r -RNX- VSS:1 |
-               lnX2:1r -_eniY-_eniX- LeX:1r -LeXi-LeXi-LeXi- VSS:1 -LeX- LeXi:1r}
-            p {LeXi:1r -LeX- VDD:1 -_rvX-_lvX- _eniX:1r -LeX-LeY- VDD:1 -_eniY-_eniX- LeX:1r -RNX-RNY- VDD:1
-               -LeXi-LeXi- LeX:1r}
+            n {VSS:1 -_rvX-_lvX- _eniX:1r | LeX:1r -LeXi-LeXi-LeXi- VSS:1 -LeX- LeXi:1r}
+            p {LeXi:1r -LeX- VDD:1 -_rvX-_lvX- _eniX:1r | LeX:1r -LeXi-LeXi- VDD:1}
+        }
+        cross {
+            n {lvcX:1r -_lviX-_lviY- VSS:1 -_rviY-_rviX- rvcX:1r | _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r
+               -RNX- VSS:1 | lnX2:1r -_eniY-_eniX- LeX:1r | r1nX2:1r -RNY- r1nX3:1r | _R1iX:1r -R1X-R1X-R1Y-
+               VSS:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY- VSS:1 -R0Y-R0X-R0X- _R0iX:1r |
+               r0nX3:1r -RNY- r0nX2:1r}
+            p {lvcX:1r -_lviX-_lviY- VDD:1 -_rviY-_rviX- rvcX:1r | _eniX:1r -LeX-LeY- VDD:1 -_eniY-_eniX- LeX:1r
+               -RNX-RNY- VDD:1 -RNY-RNX- _R1iX:1r -R1X-R1Y- VDD:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY-
+               VDD:1 -R0Y-R0X- _R0iX:1r -RNX-RNY- VDD:1}
         }
     }
 }
@@ -119,11 +128,10 @@ proc ddbuffer::terminals {net width} {
 }
 
 # CROSSINGS
-# The a copies run in one band of Metal3 tracks and the b copies in another,
-# with band_gap pitches and no wire between the bands, because a wire
-# between two copies couples into both. Each band is covered by one
-# obstruction that reaches to the middle of the gap, so the block's router
-# puts nothing beside or between the copies either.
+# Where both copies of a pair run at one x, the a copies keep to one band of
+# tracks and the b copies to another, with band_gap pitches and no wire
+# between the bands, because a wire between two copies couples into both.
+# Elsewhere a half's own nets may take any track. Rows are {net track x1 x2}.
 proc ddbuffer::check_bands {bands rows} {
     lassign [dict get $bands a] a_first a_last
     lassign [dict get $bands b] b_first b_last
@@ -139,14 +147,51 @@ proc ddbuffer::check_bands {bands rows} {
         error "bands a ($a_first to $a_last) and b ($b_first to $b_last) are $gap pitches apart,\
             less than $rodup::band_gap"
     }
-    dict for {net track} $rows {
+
+    # spans where both copies of a pair are present
+    set spans {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "crossing row \"$row\" is not {net track x1 x2}"
+        }
+        lassign $row net track x1 x2
+        rodup::metal3_y $track
+        if {![string is double -strict $x1] || ![string is double -strict $x2] || $x1 >= $x2} {
+            error "$net on track $track: no span from \"$x1\" to \"$x2\""
+        }
         set copy [string index $net end]
         if {$copy ni {a b}} {
-            error "$net is no copy of a pair and has no band"
+            continue
         }
-        lassign [dict get $bands $copy] first last
-        if {$track < $first || $track > $last} {
-            error "$net on track $track, outside band $copy ($first to $last)"
+        set other [string range $net 0 end-1][expr {$copy eq "a" ? "b" : "a"}]
+        foreach partner $rows {
+            lassign $partner partner_net - low high
+            set low [expr {max($x1, $low)}]
+            set high [expr {min($x2, $high)}]
+            if {$partner_net eq $other && $high > $low + 1e-9} {
+                lappend spans [list [string range $net 0 end-1] $low $high]
+            }
+        }
+    }
+
+    # every wire over such a span keeps to its own band
+    foreach row $rows {
+        lassign $row net track x1 x2
+        foreach span $spans {
+            lassign $span pair low high
+            if {$x2 <= $low + 1e-9 || $x1 >= $high - 1e-9} {
+                continue
+            }
+            set where "from [rodup::snap [expr {max($x1, $low)}]] to [rodup::snap [expr {min($x2, $high)}]],\
+                where both copies of $pair run"
+            set copy [string index $net end]
+            if {$copy ni {a b}} {
+                error "$net on track $track is no copy of a pair and has no band $where"
+            }
+            lassign [dict get $bands $copy] first last
+            if {$track < $first || $track > $last} {
+                error "$net on track $track, outside band $copy ($first to $last) $where"
+            }
         }
     }
 }
@@ -155,7 +200,12 @@ proc ddbuffer::check_bands {bands rows} {
 # end on the Metal2 track nearest the terminal. Rows that share a track keep
 # M3.b between their end caps.
 proc ddbuffer::crossings {bands rows width} {
-    check_bands $bands $rows
+    set spans {}
+    dict for {net track} $rows {
+        set xs [terminals $net $width]
+        lappend spans [list $net $track [rodup::track [lindex $xs 0]] [rodup::track [lindex $xs end]]]
+    }
+    check_bands $bands $spans
     set end [expr {$rodup::via2 / 2.0 + $rodup::via2_end}]
     set used {}
     set extent {}

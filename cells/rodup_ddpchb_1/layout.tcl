@@ -18,9 +18,10 @@ set rodup::mirror ""
 # CROSSINGS
 # Nets that join the halves run on Metal3 over the device columns, where
 # gate columns cut the middle Metal1 lanes and risers leave no Metal2 row.
-ddbuffer::crossings {a {2 5} b {8 12}} {
-    R1a 2 _R1ia 3 R0a 4 _R0ia 5
-    R1b 8 _R1ib 9 R0b 10 _R0ib 11 RNb 12
+# RNa and RNb take the outermost tracks because both halves use both.
+ddbuffer::crossings {a {2 5} b {9 12}} {
+    RNa 2 _R1ia 3 _R0ia 4 Lea 5
+    Leb 9 _R0ib 10 _R1ib 11 RNb 12
 } $width
 
 rodup::finish $name $sites $outdir

@@ -10,16 +10,6 @@ namespace eval ddbuffer {
 # half's copies reach no further into a half than that section.
 namespace eval ddbuffer {
     variable sections {
-        r1 {
-            n {R1Xi:1r -R1X- VSS:1 -R1Xi-R1Xi-R1Xi- R1X:1r | _R1iX:1r -L1X-ReX- r1nX2:1r -RNX- r1nX3:1r
-               -LeX- VSS:1}
-            p {R1Xi:1r -R1X- VDD:1 -R1Xi-R1Xi- R1X:1r | _R0iX:1r -LeX-ReX- VDD:1 -ReX-LeX- _R1iX:1r}
-        }
-        r0 {
-            n {VSS:1 -LeX- r0nX3:1r -RNX- r0nX2:1r -ReX-L0X- _R0iX:1r | R0X:1r -R0Xi-R0Xi-R0Xi- VSS:1
-               -R0X- R0Xi:1r}
-            p {R0X:1r -R0Xi-R0Xi- VDD:1 -R0X- R0Xi:1r}
-        }
         valid {
             n {_lvX:1r -lvcX- VSS:1 -_lvX-_lvX-_lvX- lvcX:1r | VSS:1 -L1X- _lviX:1r -L0X- VSS:1 -R0X- _rviX:1r
                -R1X- VSS:1 | rvcX:1r -_rvX-_rvX-_rvX- VSS:1 -rvcX- _rvX:1r}
@@ -30,11 +20,21 @@ namespace eval ddbuffer {
             n {VSS:1 -_rvX-_lvX- _eniX:1r | LeX:1r -LeXi-LeXi-LeXi- VSS:1 -LeX- LeXi:1r}
             p {LeXi:1r -LeX- VDD:1 -_rvX-_lvX- _eniX:1r | LeX:1r -LeXi-LeXi- VDD:1}
         }
+        r0 {
+            n {VSS:1 -LeX- r0nX3:1r -RNX- r0nX2:1r -ReX-L0X- _R0iX:1r | R0X:1r -R0Xi-R0Xi-R0Xi- VSS:1
+               -R0X- R0Xi:1r}
+            p {R0X:1r -R0Xi-R0Xi- VDD:1 -R0X- R0Xi:1r}
+        }
+        r1 {
+            n {R1Xi:1r -R1X- VSS:1 -R1Xi-R1Xi-R1Xi- R1X:1r | _R1iX:1r -L1X-ReX- r1nX2:1r -RNX- r1nX3:1r
+               -LeX- VSS:1}
+            p {R1Xi:1r -R1X- VDD:1 -R1Xi-R1Xi- R1X:1r | _R0iX:1r -LeX-ReX- VDD:1 -ReX-LeX- _R1iX:1r}
+        }
         cross {
-            n {lvcX:1r -_lviX-_lviY- VSS:1 -_rviY-_rviX- rvcX:1r | _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r
-               -RNX- VSS:1 | lnX2:1r -_eniY-_eniX- LeX:1r | r1nX2:1r -RNY- r1nX3:1r | _R1iX:1r -R1X-R1X-R1Y-
-               VSS:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY- VSS:1 -R0Y-R0X-R0X- _R0iX:1r |
-               r0nX3:1r -RNY- r0nX2:1r}
+            n {r1nX2:1r -RNY- r1nX3:1r | r0nX3:1r -RNY- r0nX2:1r | lvcX:1r -_lviX-_lviY- VSS:1 -_rviY-_rviX-
+               rvcX:1r | _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r -RNX- VSS:1 | lnX2:1r -_eniY-_eniX- LeX:1r |
+               _R1iX:1r -R1X-R1X-R1Y- VSS:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY- VSS:1 -R0Y-R0X-R0X-
+               _R0iX:1r}
             p {lvcX:1r -_lviX-_lviY- VDD:1 -_rviY-_rviX- rvcX:1r | _eniX:1r -LeX-LeY- VDD:1 -_eniY-_eniX- LeX:1r
                -RNX-RNY- VDD:1 -RNY-RNX- _R1iX:1r -R1X-R1Y- VDD:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY-
                VDD:1 -R0Y-R0X- _R0iX:1r -RNX-RNY- VDD:1}

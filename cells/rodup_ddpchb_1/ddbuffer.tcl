@@ -32,9 +32,9 @@ namespace eval ddbuffer {
         }
         cross {
             n {r1nX2:1r -RNY- r1nX3:1r | r0nX3:1r -RNY- r0nX2:1r | lvcX:1r -_lviX-_lviY- VSS:1 -_rviY-_rviX-
-               rvcX:1r | _eniX:1r -LeX-LeX-LeY- VSS:1 -RNY- lnX2:1r -RNX- VSS:1 | lnX2:1r -_eniY-_eniX- LeX:1r |
-               _R1iX:1r -R1X-R1X-R1Y- VSS:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY- VSS:1 -R0Y-R0X-R0X-
-               _R0iX:1r}
+               rvcX:1r | _eniX:1r -LeX-LeX-LeY- VSS:1 | _R1iX:1r -R1X-R1X-R1Y- VSS:1 -_R1iY-_R1iX- R1X:1r |
+               R0X:1r -_R0iX-_R0iY- VSS:1 -R0Y-R0X-R0X- _R0iX:1r | LeX:1r -_eniX-_eniY- lnX2:1r -RNX- VSS:1
+               -RNY- lnX2:1r}
             p {lvcX:1r -_lviX-_lviY- VDD:1 -_rviY-_rviX- rvcX:1r | _eniX:1r -LeX-LeY- VDD:1 -_eniY-_eniX- LeX:1r
                -RNX-RNY- VDD:1 -RNY-RNX- _R1iX:1r -R1X-R1Y- VDD:1 -_R1iY-_R1iX- R1X:1r | R0X:1r -_R0iX-_R0iY-
                VDD:1 -R0Y-R0X- _R0iX:1r -RNX-RNY- VDD:1}

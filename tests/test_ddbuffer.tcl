@@ -181,3 +181,32 @@ expect_error ddbuffer_crossing_shared_track_too_close_other_order {
     placed {Xa 1.00 Xa 4.96 Ya 5.44} {} {} {Ya 10.00}
     ddbuffer::crossings $bands {Ya 2 Xa 2} 20.0
 } {Metal3 track 2: Xa from 1.200 to 5.040 meets Ya}
+
+# SECTIONS
+test ddbuffer_sections_as_drawn {
+    ddbuffer::check_sections $ddbuffer::sections
+}
+
+test ddbuffer_sections_other_half_in_cross {
+    ddbuffer::check_sections {own {n {A:1 -BX- C:1} p {A:1 -BX- C:1}} cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}}}
+}
+
+expect_error ddbuffer_sections_other_half_outside {
+    ddbuffer::check_sections {own {n {A:1 -BX-CY- C:1} p {A:1 -BX- C:1}} cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}}}
+} {section own, n chain: -BX-CY- gates on the other half outside the cross section}
+
+expect_error ddbuffer_sections_other_half_outside_p_first {
+    ddbuffer::check_sections {own {n {A:1 -BX- C:1} p {A:1 -CY@-BX- C:1}} cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}}}
+} {section own, p chain: -CY@-BX- gates on the other half outside the cross section}
+
+test ddbuffer_sections_other_half_diffusion {
+    ddbuffer::check_sections {own {n {AY:1 -BX- C:1} p {A:1 -BX- C:1}} cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}}}
+}
+
+expect_error ddbuffer_sections_cross_not_last {
+    ddbuffer::check_sections {cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}} own {n {A:1 -BX- C:1} p {A:1 -BX- C:1}}}
+} {sections cross own do not end with the cross section}
+
+expect_error ddbuffer_sections_missing_chain {
+    ddbuffer::check_sections {own {n {A:1 -BX- C:1}} cross {n {A:1 -BY- C:1} p {A:1 -BY- C:1}}}
+} {section own has no p chain}

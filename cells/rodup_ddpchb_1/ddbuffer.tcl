@@ -42,6 +42,29 @@ namespace eval ddbuffer {
     }
 }
 
+# Gates on the other half's copies only in the cross section, which must
+# come last
+proc ddbuffer::check_sections {sections} {
+    if {[lindex [dict keys $sections] end] ne "cross"} {
+        error "sections [dict keys $sections] do not end with the cross section"
+    }
+    dict for {section rows} $sections {
+        foreach row {n p} {
+            if {![dict exists $rows $row]} {
+                error "section $section has no $row chain"
+            }
+            if {$section eq "cross"} {
+                continue
+            }
+            foreach word [regexp -all -inline {\S+} [dict get $rows $row]] {
+                if {[string match -* $word] && [regexp {Y(@?)(-|$)} $word]} {
+                    error "section $section, $row chain: $word gates on the other half outside the cross section"
+                }
+            }
+        }
+    }
+}
+
 proc ddbuffer::names {text own} {
     set other [expr {$own eq "a" ? "b" : "a"}]
     return [string map [list X $own Y $other] $text]
@@ -87,6 +110,7 @@ proc ddbuffer::supplies {placement} {
 proc ddbuffer::half {cell own} {
     variable sections
     variable placed
+    check_sections $sections
     set x [expr {[lindex $rodup::column 1] + $rodup::active_space}]
     dict for {section rows} $sections {
         set ends {}

@@ -212,17 +212,24 @@ on tracks 2 to 12, reached from Metal2 through Via2. Pins stay on Metal1. The
 block's router loses every Metal3 track that a cell covers, so we use Metal3
 only for nets that Metal1 lanes and Metal2 rows cannot carry.
 
-The two copies of a pair are kept apart in every layer that crosses. The a
-copies run in one band of tracks and the b copies in another, with at least
-three track pitches (or a supply wire) between the bands and no wire of any
-kind in that gap, so no net runs between two copies of one pair. A net between
-two copies couples into both: 6.3 fF over 30 um on the next track in Metal2 or
-Metal3, and still 1.9 fF two tracks away. With Ya and Yb of rodup_ddc2_1 in
-neighbouring rows, 1.9 fF between them let a 1 pC strike on Yb lift Ya past
-VDD/2 at ss while Ya was still settling, and the strike bench counted four
-misses. Each Metal3 band is covered by one obstruction, which reaches to the
-middle of the gap, so that the router puts no wire beside or between the
-copies either.
+A net between two copies of a pair couples into both: 6.3 fF over 30 um on the
+next track in Metal2 or Metal3, and still 1.9 fF two tracks away. With Ya and
+Yb of rodup_ddc2_1 in neighbouring rows, 1.9 fF between them let a 1 pC strike
+on Yb lift Ya past VDD/2 at ss while Ya was still settling, and the strike
+bench counted four misses. Wherever both copies of a pair run at the same x,
+the following band rule therefore holds in every layer that crosses (Metal1,
+Metal2 and Metal3):
+
+- the a copies keep to one band of tracks and the b copies to another;
+- the bands are at least three track pitches apart (or have a supply wire
+  between them), and no wire of any kind lies in the gap, so no net runs
+  between the two copies of a pair;
+- every wire at that x is a copy and lies in its own band.
+
+Elsewhere a half's own nets may use every track from 2 to 12 of Metal3, the
+Metal2 rows over columns without risers, and the Metal1 lanes. Each Metal3
+band is covered by one obstruction, which reaches to the middle of the gap, so
+that the router puts no wire beside or between the copies either.
 
 Every pin keeps two Metal2 tracks that reach either a free Metal3 track or the
 cell's top or bottom edge without crossing a Metal2 row or the obstruction of a
@@ -236,8 +243,8 @@ cell               nets        Metal1          Metal2          Metal3
 rodup_ddc2_1       4           0               4 (y = 1.92,    0
                                                2.43, 2.94 and
                                                3.45 um)
-rodup_ddpchb_1     18          0               0               9 (tracks 2
-                                                               to 5 and 8 to
+rodup_ddpchb_1     18          0               0               8 (tracks 2
+                                                               to 5 and 9 to
                                                                12)
 =================  ==========  ==============  ==============  ==============
 
@@ -247,39 +254,80 @@ The rows carry _Ya, Ya, _Yb and Yb from bottom to top, off the track grid, and
 predate the band rule. Its pins lie outside the rows' span or above them, so
 Metal2 reaches every pin from above or below.
 
-Every one of the 18 nets of rodup_ddpchb_1 has terminals in both halves, so
-each runs over the device columns next to the middle column unless its only
-terminals in that half lie in the column itself. The placement of half a, in
-each of the 24 orders of its four sections, puts at least 20 nets over one x.
-At x = 27.15 um, in the enable section of half a, all 18 nets that join the
-halves pass. Metal3 takes at most nine of them, on tracks 2 to 12 less the
-gap between the bands. The other nine must pass that section in Metal1 or
-Metal2, where a gate column with its n and p pads joined in Metal1 leaves only
-the five lanes over the bands (n1, n2, p1, p2 and p3) and a Metal2 row leaves
-no room for a riser along its length.
+rodup_ddpchb_1
+~~~~~~~~~~~~~~
 
-Its Metal3 rows are drawn from the first terminal of each net to its last, on
-the Metal2 tracks nearest those terminals, as below. Band a takes tracks 2 to
-5 and band b tracks 8 to 12.
+Each half of rodup_ddpchb_1 is drawn from five sections of diffusion chains,
+from its outer column to the middle column: valid (input and output validity
+with their C-element inverters and keepers), enable (the NAND of _lv and _rv
+and Le's inverter and staticizer), r0 and r1 (the evaluation and precharge
+stacks of _R0 and _R1 with R0's and R1's inverters and staticizers), and the
+cross section. The cross section holds every device whose gate is a copy of
+the other half (the second device of each checker, the last device of each
+keeper, and every reset device on the other reset copy), together with the
+rest of its series stack. The reset devices in parallel with the evaluation
+stacks move alone, and their two inner nets run to the cross section. A copy
+of the other half therefore enters a half only as far as its cross section,
+and the band rule applies only over the two cross sections and the middle
+column between them.
+`ddbuffer::check_sections` fails a build that puts such a gate in another
+section.
+
+The cross section starts with the two reset devices of the evaluation stacks,
+so that their inner nets stop short of the middle column, and ends with Le's
+pull-down stack, so that lna2 in the nMOS row and VDD in the pMOS row face
+the middle column rather than the drain of a pair. The section order outside it was chosen from the 24
+orders for the fewest nets over one x.
+
+=============================  =========================================
+item                           value
+=============================  =========================================
+width                          149 sites, 71.52 um
+area                           420.54 um\ :sup:`2` (twice rodup_pchb_1
+                               is 186.28 um\ :sup:`2`)
+sections of half a, x (um)     valid 0.65 to 7.41, enable 7.62 to 11.12,
+                               r0 11.33 to 15.85, r1 16.06 to 20.58,
+                               cross 20.79 to 35.22
+middle column                  active x = 35.635 to 35.885 um
+nets over one x, half a        at most 15 outside the cross section, at
+                               most 19 in it (the 18 copies and lna2)
+=============================  =========================================
+
+A net is counted over every x from its first terminal to its last, and the
+pins are not counted. Outside the cross section the 15 nets meet 11 Metal3
+tracks and the five Metal1 lanes over the bands (n1, n2, p1, p2 and p3), where
+a gate column with its n and p pads joined in Metal1 cuts the middle lanes. From
+x = 31.5 um to the middle column the 18 copies and lna2 meet the two Metal3
+bands (8 tracks) and the same five lanes, which also carry the section's own
+wiring. The rest must use Metal2 rows between risers there.
+
+The least distance between drain diffusions of the two copies of a pair, taken
+from the placement, is 5.02 um (Lea and Leb, nMOS). It is 6.12 um for _R0ia and
+_R0ib and 10.74 um for R0a and R0b, and more for every other pair.
+
+The Metal3 rows are drawn from the first terminal of each net to its last, on
+the Metal2 tracks nearest those terminals. RNa and RNb take the outermost
+tracks because every reset pair of both halves uses both.
 
 ======  ======  =====  ======  ===============
 net     layer   track  y (um)  x (um)
 ======  ======  =====  ======  ===============
-R1a     Metal3  2      0.84    1.20 to 59.28
-_R1ia   Metal3  3      1.26    2.64 to 59.76
-R0a     Metal3  4      1.68    8.88 to 53.52
-_R0ia   Metal3  5      2.10    6.48 to 53.04
-R1b     Metal3  8      3.36    3.60 to 61.68
-_R1ib   Metal3  9      3.78    3.12 to 60.24
-R0b     Metal3  10     4.20    9.36 to 54.00
-_R0ib   Metal3  11     4.62    9.84 to 56.88
-RNb     Metal3  12     5.04    5.04 to 58.32
+RNa     Metal3  2      0.84    12.24 to 50.16
+_R1ia   Metal3  3      1.26    18.48 to 42.96
+_R0ia   Metal3  4      1.68    13.68 to 40.56
+Lea     Metal3  5      2.10    7.92 to 47.28
+Leb     Metal3  9      3.78    24.24 to 63.60
+_R0ib   Metal3  10     4.20    30.96 to 57.84
+_R1ib   Metal3  11     4.62    28.56 to 53.04
+RNb     Metal3  12     5.04    21.36 to 59.28
 ======  ======  =====  ======  ===============
 
-RNa, Lea, Leb, _enia, _enib, _lvia, _lvib, _rvia and _rvib have no route
-yet. These nine routes, the risers from the terminals to the Metal3 rows and
-the routing within each section are not drawn, so the cell has no pins and
-does not pass DRC or LVS.
+Not drawn yet: the other ten crossing nets (R0a, R0b, R1a, R1b, _enia, _enib,
+_lvia, _lvib, _rvia and _rvib), the risers and Via2 from the terminals to the
+Metal3 rows, the routing within each section, the pins, and the OBS over Metal2
+rows. The cell therefore has no pins, fails LVS, and fails DRC on M1.c1 and
+M1.d at the gate pads and one-cut contacts that the routing would land on. It
+is not in the library's sign-off list.
 
 Departures from the architecture
 --------------------------------

@@ -294,12 +294,11 @@ nets over one x, half a        at most 15 outside the cross section, at
 =============================  =========================================
 
 A net is counted over every x from its first terminal to its last, and the
-pins are not counted. Outside the cross section the 15 nets meet 11 Metal3
-tracks and the five Metal1 lanes over the bands (n1, n2, p1, p2 and p3), where
-a gate column with its n and p pads joined in Metal1 cuts the middle lanes. From
-x = 31.5 um to the middle column the 18 copies and lna2 meet the two Metal3
-bands (8 tracks) and the same five lanes, which also carry the section's own
-wiring. The rest must use Metal2 rows between risers there.
+pins are not counted. Outside the cross sections at most 15 nets pass one x,
+against 11 Metal3 tracks and the Metal1 lanes. All 18 copies pass every x from
+31.31 um (the first R0b gate in half a) to 40.21 um (the last R0a gate in half
+b). With lna2 and lnb2 there are 19 wires from 34.05 to 35.07 um and from 36.45
+to 37.47 um.
 
 The least distance between drain diffusions of the two copies of a pair, taken
 from the placement, is 5.02 um (Lea and Leb, nMOS). It is 6.12 um for _R0ia and
@@ -322,12 +321,77 @@ _R1ib   Metal3  11     4.62    28.56 to 53.04
 RNb     Metal3  12     5.04    21.36 to 59.28
 ======  ======  =====  ======  ===============
 
-Not drawn yet: the other ten crossing nets (R0a, R0b, R1a, R1b, _enia, _enib,
-_lvia, _lvib, _rvia and _rvib), the risers and Via2 from the terminals to the
-Metal3 rows, the routing within each section, the pins, and the OBS over Metal2
-rows. The cell therefore has no pins, fails LVS, and fails DRC on M1.c1 and
-M1.d at the gate pads and one-cut contacts that the routing would land on. It
-is not in the library's sign-off list.
+Routes beside the middle column
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The middle of rodup_ddpchb_1 does not fit the template under the band rule. We
+counted the routes that each layer offers where all 18 copies pass, with the a
+bands below the b bands in every layer, so that no a wire runs over or under a
+b wire.
+
+===========  ======================  ======================  ===============
+layer        a band                  b band                  routes
+===========  ======================  ======================  ===============
+Metal3       tracks 2 to k           tracks k + 3 to 12      9
+Metal1       n1, n2, m1 and m2       p1, p2 and p3           7
+             (or n1 and n2)          (or m3, p1, p2, p3)     (6)
+Metal2 rows  tracks 2 to 4           tracks 10 to 12         where no riser
+                                                             crosses
+===========  ======================  ======================  ===============
+
+The centres of m2 and p1 are 1.265 um apart, just over three pitches. A riser
+up from an n pad ends 1.755 um above the bottom edge, so it leaves Metal2 rows
+2 and 3 free, and a riser down from a p pad leaves rows 10 to 12 free. A riser
+from a one-cut contact at the rail crosses every row of the other band.
+
+At the fullest x, 34.05 to 35.07 um in half a, the 19 wires meet 9 Metal3
+tracks, 7 Metal1 lanes (lna2 on n1) and four Metal2 rows (2, 3, 11 and 12)
+beside the risers of the RNb and _enib pads, where these end on p1, so the
+count fits there. It fails at the keeper drain _R0ia, which has a one-cut
+contact in each row, at x = 32.07 um (p) and 32.55 um (n):
+
+- The p contact reaches the a band only by a riser from y = 5.25 um. The pad
+  contacts of R0a and RNa lie 0.125 and 0.095 um beside it, too close for
+  Metal1 to pass down between them (M1.b, 0.18 um), and p1 to p3 carry b
+  copies. The riser crosses every b row.
+- The nine b copies then need six Metal3 tracks besides three lanes (five
+  besides four), which leaves the a copies three (four) Metal3 tracks. They
+  need every a lane and two (three) Metal2 rows that the riser must not cross,
+  so the riser ends on the highest of those rows or above it.
+- The n contact, one Metal2 pitch away, must join _R0ia from y = 0.63 um.
+  Every way up crosses n1 or a Metal2 row that carries another a copy, or
+  gives _R0ia a second route. The Metal3 split cannot change between the
+  contacts either. A b copy would have to leave its Metal3 track and an a copy
+  take the track freed on the one Metal2 track between them, two pitches apart
+  at one x.
+
+At x = 32.55 um there are therefore 17 routes for 18 copies, whichever way the
+Metal1 lanes are split. Half b fails the same way at _R0ib, at x = 38.97 um (n)
+and 39.45 um (p), where the riser of the n contact crosses every a row. lnb2
+makes half b tighter still. It is a net of half b with both contacts in the n
+row, under the a band, so each contact needs a riser through the a band.
+
+The smallest change is a supply wire between the Metal3 bands, which the band
+rule allows in place of the gap. It frees one track, so the a band can have
+four tracks beside _R0ia and five beside _R0ib. The count at all four contacts
+then comes to 18 routes for 18 copies, with _R0ia on Metal2 row 2 and _R0ib on
+row 12. The supply wire must step by one track over the middle column and
+needs its own riser where the count has room. Nothing is spare at these
+contacts, so only a drawing can show that the rest of the middle fits.
+Leaving the two reset copies out of the crossing (16 nets, a change of the
+circuit) gives one spare route at each contact without the supply wire. Each
+track added to the row height adds one Metal3 track and one Metal2 row, but a
+taller row changes every cell.
+
+What is drawn is the placement of both halves and the eight Metal3 rows of the
+table above, which at the fullest x use 8 Metal3 tracks and no Metal1 lane or
+Metal2 row. No riser, Via1, Via2 or crossing is drawn in the middle, because
+the count above shows that they cannot all be completed. The other ten
+crossing nets, the routing within each section, the pins and the OBS over
+Metal2 rows are not drawn either. The cell therefore has no pins and fails LVS.
+Its DRC through the scratch configuration flags M1.c1 (172 markers) and M1.d
+(284 markers), all at the gate pads and one-cut contacts that the routing would
+land on, and no other rule. It is not in the library's sign-off list.
 
 Departures from the architecture
 --------------------------------

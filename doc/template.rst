@@ -296,8 +296,8 @@ nets over one x, half a        at most 15 outside the cross section, at
 A net is counted over every x from its first terminal to its last, and the
 pins are not counted. Outside the cross sections at most 15 nets pass one x,
 against 11 Metal3 tracks and the Metal1 lanes. All 18 copies pass every x from
-31.31 um (the first R0b gate in half a) to 40.21 um (the last R0a gate in half
-b). With lna2 and lnb2 there are 19 wires from 34.05 to 35.07 um and from 36.45
+31.305 um (the first R0b gate in half a) to 40.215 um (the last R0a gate in
+half b). With lna2 and lnb2 there are 19 wires from 34.05 to 35.07 um and from 36.45
 to 37.47 um.
 
 The least distance between drain diffusions of the two copies of a pair, taken
@@ -327,7 +327,7 @@ Routes beside the middle column
 The middle of rodup_ddpchb_1 does not fit the template under the band rule. We
 counted the routes that each layer offers where all 18 copies pass, with the a
 bands below the b bands in every layer, so that no a wire runs over or under a
-b wire.
+b wire. The other way round fails in the same way, with the halves exchanged.
 
 ===========  ======================  ======================  ===============
 layer        a band                  b band                  routes

@@ -342,7 +342,8 @@ Metal2 rows  tracks 2 to 4           tracks 10 to 12         where no riser
 The centres of m2 and p1 are 1.265 um apart, just over three pitches. A riser
 up from an n pad ends 1.755 um above the bottom edge, so it leaves Metal2 rows
 2 and 3 free, and a riser down from a p pad leaves rows 10 to 12 free. A riser
-from a one-cut contact at the rail crosses every row of the other band.
+from a one-cut contact by the rail to the far band crosses every Metal2 row of
+the near band.
 
 At the fullest x, 34.05 to 35.07 um in half a, the 19 wires meet 9 Metal3
 tracks, 7 Metal1 lanes (lna2 on n1) and four Metal2 rows (2, 3, 11 and 12)

@@ -33,6 +33,15 @@ Metal1 rails                   0.44 um wide, centred on the bottom (VSS)
 Metal1 tracks                  horizontal, pitch 0.42 um, offset 0;
                                tracks 0 and 14 are the rails
 Metal2 tracks                  vertical, pitch 0.48 um, offset 0.24 um
+Metal3 tracks (DD cells)       horizontal, pitch 0.42 um, offset 0,
+                               0.20 um wide
+Via2                           0.20 um drawn, with 0.045 um of Metal2
+                               and of Metal3 past it along each wire
+rows inside a cell             horizontal Metal2 and Metal3, and their
+                               vias, on tracks 2 to 12 only; Metal2 at
+                               least 0.355 um and Metal3 at least
+                               0.31 um from a rail centre
+Metal2 and Metal3 at the sides at least 0.105 um from the cell edge
 pins                           Metal1 bars at least 0.26 um tall, each
                                crossed by two Metal2 tracks with 0.145 um
                                of Metal1 on either side of the track centre
@@ -191,26 +200,199 @@ Crossings between halves
 
 The middle column of a DD cell is centred on the cell's middle, 0.25 um of
 active in each strip and no contact outside the rail strips, so wires can cross
-it anywhere between the rails. On the 0.42 um track grid it offers 13 Metal1
-crossings (tracks 1 to 13) and, at the same pitch, 13 horizontal Metal2 rows.
-Each Metal2 row is covered by OBS in the LEF, and no pin lies under one.
+it anywhere between the rails. On the 0.42 um track grid it offers 11 Metal1
+crossings and 11 horizontal Metal2 rows, on tracks 2 to 12. A 0.16 um Metal1
+wire on track 1 or 13 lies 0.12 um from the rail, short of M1.b (0.18 um). The
+block's power grid puts via stacks on the rails inside cells, which Metal2 on
+track 1 or 13 would meet closer than M2.b (0.21 um). Each Metal2 row is covered
+by OBS in the LEF, and no pin lies under one.
 
-=================  ================  ================  ======================
-cell               nets joining the  Metal1 crossings  Metal2 crossings
-                   halves            used              used
-=================  ================  ================  ======================
-rodup_ddc2_1       4                 0                 4 (y = 1.92, 2.43,
-                                                       2.94 and 3.45 um)
-=================  ================  ================  ======================
+Where these are used up, a DD cell may join its halves on horizontal Metal3,
+on tracks 2 to 12, reached from Metal2 through Via2. Pins stay on Metal1. The
+block's router loses every Metal3 track that a cell covers, so we use Metal3
+only for nets that Metal1 lanes and Metal2 rows cannot carry.
+
+A net between two copies of a pair couples into both: 6.3 fF over 30 um on the
+next track in Metal2 or Metal3, and still 1.9 fF two tracks away. With Ya and
+Yb of rodup_ddc2_1 in neighbouring rows, 1.9 fF between them let a 1 pC strike
+on Yb lift Ya past VDD/2 at ss while Ya was still settling, and the strike
+bench counted four misses. Wherever both copies of a pair run at the same x,
+the following band rule therefore holds in every layer that crosses (Metal1,
+Metal2 and Metal3):
+
+- the a copies keep to one band of tracks and the b copies to another;
+- the bands are at least three track pitches apart (or have a supply wire
+  between them), and no wire of any kind lies in the gap, so no net runs
+  between the two copies of a pair;
+- every wire at that x is a copy and lies in its own band.
+
+Elsewhere a half's own nets may use every track from 2 to 12 of Metal3, the
+Metal2 rows over columns without risers, and the Metal1 lanes. Each Metal3
+band is covered by one obstruction, which reaches to the middle of the gap, so
+that the router puts no wire beside or between the copies either.
+
+Every pin keeps two Metal2 tracks that reach either a free Metal3 track or the
+cell's top or bottom edge without crossing a Metal2 row or the obstruction of a
+Metal3 band.
+
+=================  ==========  ==============  ==============  ==============
+cell               nets        Metal1          Metal2          Metal3
+                   joining     crossings       crossings       crossings
+                   the halves  used            used            used
+=================  ==========  ==============  ==============  ==============
+rodup_ddc2_1       4           0               4 (y = 1.92,    0
+                                               2.43, 2.94 and
+                                               3.45 um)
+rodup_ddpchb_1     18          0               0               8 (tracks 2
+                                                               to 5 and 9 to
+                                                               12)
+=================  ==========  ==============  ==============  ==============
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
 both halves that span the middle region, where a Metal1 row would cut them.
-The rows carry _Ya, Ya, _Yb and Yb from bottom to top, so the two copies of a
-pair never run side by side. With Ya and Yb in neighbouring rows, 1.9 fF
-between them let a 1 pC strike on Yb lift Ya past VDD/2 at ss while Ya was
-still settling, and the strike bench counted four misses.
-Its pins lie outside the rows' span or above them, so Metal2 reaches every pin
-from above or below.
+The rows carry _Ya, Ya, _Yb and Yb from bottom to top, off the track grid, and
+predate the band rule. Its pins lie outside the rows' span or above them, so
+Metal2 reaches every pin from above or below.
+
+rodup_ddpchb_1
+~~~~~~~~~~~~~~
+
+Each half of rodup_ddpchb_1 is drawn from five sections of diffusion chains,
+from its outer column to the middle column: valid (input and output validity
+with their C-element inverters and keepers), enable (the NAND of _lv and _rv
+and Le's inverter and staticizer), r0 and r1 (the evaluation and precharge
+stacks of _R0 and _R1 with R0's and R1's inverters and staticizers), and the
+cross section. The cross section holds every device whose gate is a copy of
+the other half (the second device of each checker, the last device of each
+keeper, and every reset device on the other reset copy), together with the
+rest of its series stack. The reset devices in parallel with the evaluation
+stacks move alone, and their two inner nets run to the cross section. A copy
+of the other half therefore enters a half only as far as its cross section,
+and the band rule applies only over the two cross sections and the middle
+column between them.
+`ddbuffer::check_sections` fails a build that puts such a gate in another
+section.
+
+The cross section starts with the two reset devices of the evaluation stacks,
+so that their inner nets stop short of the middle column, and ends with Le's
+pull-down stack, so that lna2 in the nMOS row and VDD in the pMOS row face
+the middle column rather than the drain of a pair. The section order outside it was chosen from the 24
+orders for the fewest nets over one x.
+
+=============================  =========================================
+item                           value
+=============================  =========================================
+width                          149 sites, 71.52 um
+area                           420.54 um\ :sup:`2` (twice rodup_pchb_1
+                               is 186.28 um\ :sup:`2`)
+sections of half a, x (um)     valid 0.65 to 7.41, enable 7.62 to 11.12,
+                               r0 11.33 to 15.85, r1 16.06 to 20.58,
+                               cross 20.79 to 35.22
+middle column                  active x = 35.635 to 35.885 um
+nets over one x, half a        at most 15 outside the cross section, at
+                               most 19 in it (the 18 copies and lna2)
+=============================  =========================================
+
+A net is counted over every x from its first terminal to its last, and the
+pins are not counted. Outside the cross sections at most 15 nets pass one x,
+against 11 Metal3 tracks and the Metal1 lanes. All 18 copies pass every x from
+31.305 um (the first R0b gate in half a) to 40.215 um (the last R0a gate in
+half b). With lna2 and lnb2 there are 19 wires from 34.05 to 35.07 um and from 36.45
+to 37.47 um.
+
+The least distance between drain diffusions of the two copies of a pair, taken
+from the placement, is 5.02 um (Lea and Leb, nMOS). It is 6.12 um for _R0ia and
+_R0ib and 10.74 um for R0a and R0b, and more for every other pair.
+
+The Metal3 rows are drawn from the first terminal of each net to its last, on
+the Metal2 tracks nearest those terminals. RNa and RNb take the outermost
+tracks because every reset pair of both halves uses both.
+
+======  ======  =====  ======  ===============
+net     layer   track  y (um)  x (um)
+======  ======  =====  ======  ===============
+RNa     Metal3  2      0.84    12.24 to 50.16
+_R1ia   Metal3  3      1.26    18.48 to 42.96
+_R0ia   Metal3  4      1.68    13.68 to 40.56
+Lea     Metal3  5      2.10    7.92 to 47.28
+Leb     Metal3  9      3.78    24.24 to 63.60
+_R0ib   Metal3  10     4.20    30.96 to 57.84
+_R1ib   Metal3  11     4.62    28.56 to 53.04
+RNb     Metal3  12     5.04    21.36 to 59.28
+======  ======  =====  ======  ===============
+
+Routes beside the middle column
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The middle of rodup_ddpchb_1 does not fit the template under the band rule. We
+counted the routes that each layer offers where all 18 copies pass, with the a
+bands below the b bands in every layer, so that no a wire runs over or under a
+b wire. The other way round fails in the same way, with the halves exchanged.
+
+===========  ======================  ======================  ===============
+layer        a band                  b band                  routes
+===========  ======================  ======================  ===============
+Metal3       tracks 2 to k           tracks k + 3 to 12      9
+Metal1       n1, n2, m1 and m2       p1, p2 and p3           7
+             (or n1 and n2)          (or m3, p1, p2, p3)     (6)
+Metal2 rows  tracks 2 to 4           tracks 10 to 12         where no riser
+                                                             crosses
+===========  ======================  ======================  ===============
+
+The centres of m2 and p1 are 1.265 um apart, just over three pitches. A riser
+up from an n pad ends 1.755 um above the bottom edge, so it leaves Metal2 rows
+2 and 3 free, and a riser down from a p pad leaves rows 10 to 12 free. A riser
+from a one-cut contact by the rail to the far band crosses every Metal2 row of
+the near band.
+
+At the fullest x, 34.05 to 35.07 um in half a, the 19 wires meet 9 Metal3
+tracks, 7 Metal1 lanes (lna2 on n1) and four Metal2 rows (2, 3, 11 and 12)
+beside the risers of the RNb and _enib pads, where these end on p1, so the
+count fits there. It fails at the keeper drain _R0ia, which has a one-cut
+contact in each row, at x = 32.07 um (p) and 32.55 um (n):
+
+- The p contact reaches the a band only by a riser from y = 5.25 um. The pad
+  contacts of R0a and RNa lie 0.125 and 0.095 um beside it, too close for
+  Metal1 to pass down between them (M1.b, 0.18 um), and p1 to p3 carry b
+  copies. The riser crosses every b row.
+- The nine b copies then need six Metal3 tracks besides three lanes (five
+  besides four), which leaves the a copies three (four) Metal3 tracks. They
+  need every a lane and two (three) Metal2 rows that the riser must not cross,
+  so the riser ends on the highest of those rows or above it.
+- The n contact, one Metal2 pitch away, must join _R0ia from y = 0.63 um.
+  Every way up crosses n1 or a Metal2 row that carries another a copy, or
+  gives _R0ia a second route. The Metal3 split cannot change between the
+  contacts either. A b copy would have to leave its Metal3 track and an a copy
+  take the track freed on the one Metal2 track between them, two pitches apart
+  at one x.
+
+At x = 32.55 um there are therefore 17 routes for 18 copies, whichever way the
+Metal1 lanes are split. Half b fails the same way at _R0ib, at x = 38.97 um (n)
+and 39.45 um (p), where the riser of the n contact crosses every a row. lnb2
+makes half b tighter still. It is a net of half b with both contacts in the n
+row, under the a band, so each contact needs a riser through the a band.
+
+The smallest change is a supply wire between the Metal3 bands, which the band
+rule allows in place of the gap. It frees one track, so the a band can have
+four tracks beside _R0ia and five beside _R0ib. The count at all four contacts
+then comes to 18 routes for 18 copies, with _R0ia on Metal2 row 2 and _R0ib on
+row 12. The supply wire must step by one track over the middle column and
+needs its own riser where the count has room. Nothing is spare at these
+contacts, so only a drawing can show that the rest of the middle fits.
+Leaving the two reset copies out of the crossing (16 nets, a change of the
+circuit) gives one spare route at each contact without the supply wire. Each
+track added to the row height adds one Metal3 track and one Metal2 row, but a
+taller row changes every cell.
+
+What is drawn is the placement of both halves and the eight Metal3 rows of the
+table above, which at the fullest x use 8 Metal3 tracks and no Metal1 lane or
+Metal2 row. No riser, Via1, Via2 or crossing is drawn in the middle, because
+the count above shows that they cannot all be completed. The other ten
+crossing nets, the routing within each section, the pins and the OBS over
+Metal2 rows are not drawn either. The cell therefore has no pins and fails LVS.
+Its DRC through the scratch configuration flags M1.c1 (172 markers) and M1.d
+(284 markers), all at the gate pads and one-cut contacts that the routing would
+land on, and no other rule. It is not in the library's sign-off list.
 
 Departures from the architecture
 --------------------------------
@@ -221,6 +403,11 @@ Departures from the architecture
   device bands are as corrected by the design review (finding R3).
 - A p+ tap stays at least 0.185 um from the right edge rather than 0.18 um, for
   the flipped neighbour given under the edge rules.
+- DD cells may cross between their halves on Metal3 as well as on Metal1 and
+  Metal2, where the architecture allows Metal2 only. rodup_ddpchb_1 has more
+  nets over one x than Metal1 and Metal2 can carry beside its middle column.
+- rodup_ddpchb_1 has 18 nets joining its halves, not 16: the 16 of the
+  architecture and the two reset copies.
 - The lanes of the chain-drawn cells are off the 0.42 um Metal1 grid. They are
   set by the cuts and the gate-contact rows instead, and a router reaches the
   pin bars on them from the Metal2 tracks, which they keep.

@@ -498,3 +498,140 @@ test template_riser {
         assert_near $value $expected
     }
 }
+
+# METAL3 ROWS
+proc tech {args} {}
+
+test template_metal3_tracks {
+    assert_near [rodup::metal3_y 2] 0.84
+    assert_near [rodup::metal3_y 12] 5.04
+}
+
+expect_error template_metal3_track_next_to_rail {
+    rodup::metal3_y 1
+} {no Metal3 track 1; rows take tracks 2 to 12}
+
+expect_error template_metal3_track_next_to_top_rail {
+    rodup::metal3_y 13
+} {no Metal3 track 13*}
+
+expect_error template_metal3_track_garbled {
+    rodup::metal3_y 2.5
+} {no Metal3 track 2.5*}
+
+# Metal2 keeps 0.355 um from a rail centre and Metal3 0.31 um
+test template_upper_clear_rails {
+    rodup::upper_clear metal2 1.0 0.355 1.2 1.0
+    rodup::upper_clear metal2 1.0 5.0 1.2 5.525
+    rodup::upper_clear metal3 1.0 0.31 1.2 1.0
+    rodup::upper_clear metal3 1.0 5.0 1.2 5.57
+}
+
+expect_error template_upper_clear_metal2_bottom {
+    rodup::upper_clear metal2 1.0 0.35 1.2 1.0
+} {metal2 from (1.0, 0.35) to (1.2, 1.0) lies closer than 0.355 um to a rail centre}
+
+expect_error template_upper_clear_metal2_top {
+    rodup::upper_clear metal2 1.0 5.0 1.2 5.53
+} {*closer than 0.355 um to a rail centre}
+
+expect_error template_upper_clear_metal3_bottom {
+    rodup::upper_clear metal3 1.0 0.305 1.2 1.0
+} {*closer than 0.31 um to a rail centre}
+
+expect_error template_upper_clear_metal3_top {
+    rodup::upper_clear metal3 1.0 5.0 1.2 5.575
+} {*closer than 0.31 um to a rail centre}
+
+# 0.105 um from either side edge, once the cell width is known
+test template_upper_clear_sides {
+    set rodup::cell_width 10.0
+    rodup::upper_clear metal3 0.105 1.0 9.895 1.2
+    unset rodup::cell_width
+}
+
+expect_error template_upper_clear_left {
+    set rodup::cell_width 10.0
+    catch {rodup::upper_clear metal3 0.10 1.0 5.0 1.2} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
+
+expect_error template_upper_clear_right {
+    set rodup::cell_width 10.0
+    catch {rodup::upper_clear metal2 5.0 1.0 9.90 1.2} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
+
+# M3.c1 and M2.c1 need 0.05 um past the 0.19 um cut along each wire
+test template_via2 {
+    set ::painted {}
+    rodup::via2 1.20 2.52
+    foreach {layer expected} {
+        via2 {1.10 2.42 1.30 2.62}
+        metal2 {1.10 2.375 1.30 2.665}
+        metal3 {1.055 2.42 1.345 2.62}
+    } {
+        foreach value [lindex [painted_layer $layer] 0] bound $expected {
+            assert_near $value $bound
+        }
+    }
+}
+
+test template_via2_mirrored {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::via2 1.20 2.52
+    set rodup::mirror ""
+    assert_near [lindex [painted_layer via2] 0 0] 8.70
+}
+
+expect_error template_via2_at_rail {
+    rodup::via2 1.20 0.42
+} {*closer than 0.355 um to a rail centre}
+
+test template_metal3_row {
+    set ::painted {}
+    rodup::metal3_row 1.20 3.60 6
+    foreach value [lindex [painted_layer metal3] 0] expected {1.055 2.42 3.745 2.62} {
+        assert_near $value $expected
+    }
+}
+
+# A row is drawn as given, also while half b is mirrored
+test template_metal3_row_not_mirrored {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::metal3_row 1.20 3.60 6
+    set rodup::mirror ""
+    assert_near [lindex [painted_layer metal3] 0 0] 1.055
+}
+
+# 0.72 um of 0.20 um wire is M3.d's 0.144 um2: vias 0.43 apart pass, 0.42 fail
+test template_metal3_row_least_area {
+    rodup::metal3_row 1.00 1.43 6
+}
+
+expect_error template_metal3_row_too_short {
+    rodup::metal3_row 1.00 1.42 6
+} {Metal3 row on track 6 from 1.00 to 1.42 is shorter than M3.d allows}
+
+expect_error template_metal3_row_reversed {
+    rodup::metal3_row 3.60 1.20 6
+} {Metal3 row on track 6 from 3.60 to 1.20*}
+
+expect_error template_metal3_row_past_side {
+    set rodup::cell_width 10.0
+    catch {rodup::metal3_row 1.20 9.80 6} message
+    unset rodup::cell_width
+    error $message
+} {*closer than 0.105 um to a side edge}
+
+test template_band_obs {
+    set ::painted {}
+    set rodup::mirror 10.0
+    rodup::band_obs 1.0 0.74 3.0 2.73
+    set rodup::mirror ""
+    assert_equal [lindex [painted_layer obsm3] 0] {1.000 0.740 3.000 2.730}
+}

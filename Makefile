@@ -6,11 +6,15 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1 rodup_ddpchb_1
+CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1
 # no logic: Liberty gives their area alone
 TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 
 GDS := $(CELLS:%=build/gds/%.gds) $(TAP_FILL:%=build/gds/%.gds)
+# rodup_ddpchb_1 is placed but not routed, so its drawing goes to a folder of
+# its own and is no view of the library; drawing it runs its section and band
+# checks
+PLACEMENT := build/rodup_ddpchb_1_placement/gds/rodup_ddpchb_1.gds
 LEF := $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef)
 BLOCK := ddjoin
 CHAR_SOURCES := $(wildcard char/*.tcl spice/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
@@ -20,7 +24,7 @@ CHAR_SOURCES := $(wildcard char/*.tcl spice/*.tcl) $(CELLS:%=cells/%/arcs.tcl) s
 
 all: layouts characterise block
 
-layouts: $(GDS)
+layouts: $(GDS) $(PLACEMENT)
 
 # Magic writes build/mag, build/gds and build/lef together
 build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
@@ -32,7 +36,10 @@ build/gds/%.gds: cells/%/layout.tcl layout/template.tcl layout/build.tcl
 build/gds/rodup_pchb_1.gds build/gds/rodup_pchbt_1.gds: cells/rodup_pchb_1/buffer.tcl
 build/gds/rodup_pchb_1.gds: cells/rodup_pchb_1/rodup_pchb_1.spice
 build/gds/rodup_pchbt_1.gds: cells/rodup_pchbt_1/rodup_pchbt_1.spice
-build/gds/rodup_ddpchb_1.gds: cells/rodup_ddpchb_1/ddbuffer.tcl cells/rodup_ddpchb_1/rodup_ddpchb_1.spice
+
+$(PLACEMENT): cells/rodup_ddpchb_1/placement.tcl cells/rodup_ddpchb_1/ddbuffer.tcl cells/rodup_ddpchb_1/rodup_ddpchb_1.spice layout/template.tcl layout/build.tcl
+	@mkdir -p build/work/rodup_ddpchb_1_placement
+	cd build/work/rodup_ddpchb_1_placement && CELL=rodup_ddpchb_1 SCRIPT=placement.tcl magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 
 # Liberty at every corner that names one, and the Verilog specify blocks
 characterise: build/char/done

@@ -384,6 +384,8 @@ circuit) gives one spare route at each contact without the supply wire. Each
 track added to the row height adds one Metal3 track and one Metal2 row, but a
 taller row changes every cell.
 
+cells/rodup_ddpchb_1/placement.tcl draws what exists, and ``make layouts``
+writes it to build/rodup_ddpchb_1_placement, apart from the library's views.
 What is drawn is the placement of both halves and the eight Metal3 rows of the
 table above, which at the fullest x use 8 Metal3 tracks and no Metal1 lane or
 Metal2 row. No riser, Via1, Via2 or crossing is drawn in the middle, because
@@ -392,7 +394,8 @@ crossing nets, the routing within each section, the pins and the OBS over
 Metal2 rows are not drawn either. The cell therefore has no pins and fails LVS.
 Its DRC through the scratch configuration flags M1.c1 (172 markers) and M1.d
 (284 markers), all at the gate pads and one-cut contacts that the routing would
-land on, and no other rule. It is not in the library's sign-off list.
+land on, and no other rule. It is not in the library's sign-off list, and the cell has no layout.tcl, so
+the keeper bench measures it on its schematic.
 
 Departures from the architecture
 --------------------------------

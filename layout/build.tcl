@@ -7,7 +7,12 @@ if {![info exists env(CELL)] || $env(CELL) eq ""} {
 }
 set cell $env(CELL)
 set outdir [file join $root build]
-if {[catch {source [file join $root cells $cell layout.tcl]} message]} {
+set script layout.tcl
+if {[info exists env(SCRIPT)] && $env(SCRIPT) ne ""} {
+    set script $env(SCRIPT)
+    set outdir [file join $root build $env(CELL)_[file rootname $script]]
+}
+if {[catch {source [file join $root cells $cell $script]} message]} {
     puts stderr "layout of $cell failed: $message"
     exit 1
 }

@@ -19,7 +19,7 @@ LEF := $(CELLS:%=build/lef/%.lef) $(TAP_FILL:%=build/lef/%.lef)
 BLOCK := ddjoin
 CHAR_SOURCES := $(wildcard char/*.tcl spice/*.tcl) $(CELLS:%=cells/%/arcs.tcl) signoff/rodup.limits.toml
 
-.PHONY: all layouts characterise block views test check seu-study clean
+.PHONY: all layouts characterise block views test schematic-benches check seu-study clean
 .DELETE_ON_ERROR:
 
 all: layouts characterise block
@@ -80,6 +80,13 @@ seu-study: $(GDS)
 	signoff extract signoff/rodup.toml rodup_c2_1
 	tclsh seu/strike.tcl study seu/lists/c2_study.txt doc/seu_study.rst
 
+# A bench whose cell has no layout yet runs on the schematic through signoff
+# sim, which fails when a row is missed; signoff run holds the row open
+SCHEMATIC_BENCHES := seu_ddpchb
+
+schematic-benches:
+	for bench in $(SCHEMATIC_BENCHES); do signoff sim signoff/rodup.toml $$bench --schematic || exit 1; done
+
 # Some unit tests check figures against the extracted netlists, so the build
 # comes first.
 check:
@@ -87,6 +94,7 @@ check:
 	$(STAGE) "characterisation" $(MAKE) --no-print-directory characterise
 	$(STAGE) "block" $(MAKE) --no-print-directory block
 	$(STAGE) "unit tests" $(MAKE) --no-print-directory test
+	$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematic-benches
 	$(STAGE) "signoff" signoff run signoff/rodup.toml
 
 clean:

@@ -104,6 +104,12 @@ that the architecture leaves open are these.
 - One fill cell of each size is placed fixed at the right end of the top row
   before placement. filler_placement fills the rest, and the flow then stops
   when any fill size is missing from the placed design.
+- pdngen runs before placement and puts a Via1 to Via3 stack on the rail at
+  every crossing of a Metal4 strap, inside cells as well, where the
+  architecture asked for stacks only where no cell has Metal2 or Metal3. The
+  cells keep their Metal2 and Metal3 off the tracks next to the rails instead
+  (template note), and the block's DRC in signoff's routed check judges the
+  result.
 - The flow stops on any violation in the detailed router's report, and on a
   missing report.
 - Results are written to a work folder and moved into place only after every

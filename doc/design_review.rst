@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), and for two cases found by simulation while the plain buffers were built (P1 and P2). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), for two cases found by simulation while the plain buffers were built (P1 and P2), and for two cases found while rodup_ddpchb_1 was built (D1 and D2). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,16 @@ We keep this table for the findings of the design review of the rodup architectu
      - medium
      - _R0 has two such stacks in parallel. The ratio on the schematic is then 4.3 at fs.
      - The keeper bench rows of rodup_pchbt_1 at tt, ss, sf and fs, held by keeper_current_ratio and keeper_contention_pct.
+   * - D1
+     - The keeper of _R0ia and _R1ia (two 0.15 um pMOS in series, gated by both checked-out copies) beat the evaluation stack of four 0.80 um nMOS (with the reset pair) at sf: current ratio 2.90, in the keeper bench on the schematic.
+     - high
+     - The ten evaluation nMOS of each precharged node of rodup_ddpchb_1 are 1.00 um wide. The ratio is 3.74 there, and the least over the cell 3.28 (fs) and 3.53 (sf).
+     - The keeper bench rows of rodup_ddpchb_1 at tt, ss, sf and fs, held by keeper_current_ratio and keeper_contention_pct. The cell has no layout yet, so the bench measures its schematic.
+   * - D2
+     - rodup_ddpchb_1 could not be routed in the template. Its 18 nets that join the halves (the architecture's 16 and the two reset copies) cross the middle column in room enough, but beside it, over the device columns, a gate column joined in Metal1 leaves five Metal1 lanes and the risers few Metal2 rows. The best of 24 section orders put 20 nets over one x.
+     - high
+     - A review of its own (rows M1 to M8 below) let DD cells run horizontal Metal3 under OBS. With a cross section next to the middle column and the band rule of M1, the count still gives 17 routes for 18 copies at the keeper drain of _R0ia (and of _R0ib in half b). Not fixed: a supply wire between the Metal3 bands, two reset copies kept out of the crossing, or a taller row each need a review of their own.
+     - The count in the template note's section on rodup_ddpchb_1, made by hand from the placement. The placement is drawn by ``make layouts`` with its section and band checks, and stands in signoff/pending as the cell's row.
    * - B1
      - No step of the block flow placed rodup_tap_1, because every cell carries its own columns, and filler_placement fills gaps largest first, so a small fill size can drop out of the block after any placement change. signoff's routed check was planned to fail when a row cell is missing.
      - high
@@ -119,3 +129,67 @@ We keep this table for the findings of the design review of the rodup architectu
      - A two-core run of .ci/run on commit 892eb4c took 27.8 minutes in all, with at most 3.7 core-minutes for the drawn checks and the routed block. The CI budget note sets that line at 10 core-minutes from it, and CI prints every stage's core-minutes on each landing.
 
 No requirement of the specification was eased in answer to a finding.
+
+Review of Metal3 crossings in DD cells
+--------------------------------------
+
+Finding D2 proposed that DD cells may also run horizontal Metal3, on the kit's
+Metal3 tracks, for the nets that join their halves, each wire covered by OBS and
+the pins left on Metal1. One reviewer who had no part in the layout was given
+the requirements, the plan, the template note, the first cells' LEF and the
+failing case. The reviewer extracted wire pairs with Magic, ran slices through
+the kit's KLayout deck and ran the block flow on copies of the LEF with Metal3
+strips added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Finding and failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - M1
+     - A net on the track between the two copies of a pair couples into both, which no checker blocks. Over 30 um at the 0.42 um pitch Magic gives 6.28 fF to each neighbour in Metal3 (6.47 fF in Metal2). The router put a block net between two OBS strips of a DD cell.
+     - high
+     - Wherever both copies of a pair run at one x, the a copies and the b copies take separate bands of tracks in each layer, at least three pitches apart, with nothing in the gap. Each Metal3 band is covered by one OBS rectangle.
+     - ddbuffer::check_bands, run whenever the placement of rodup_ddpchb_1 is drawn, and its tests in tests/test_ddbuffer.tcl (two and three pitches apart, both band orders, a net in the gap, a copy outside its band). No coupling is measured from an extracted netlist yet, because the cell is not routed (listed with the pair spacing in signoff/pending).
+   * - M2
+     - Track adjacency alone does not bound the coupling. Two tracks apart, Metal3 still couples 1.88 fF over 30 um, and one track aside of the other layer nearly as much as directly over it (0.37 against 0.40 fF).
+     - high
+     - The band rule of M1, stated as a gap in pitches.
+     - As M1.
+   * - M3
+     - The block flow places via stacks at every crossing of a Metal4 strap with a rail, inside cells too. Metal2 on track 1 or 13 then lies 0.175 um from the stack's pad against M2.b (0.21 um), and the detailed router reports no violation, so only the routed DRC would see it.
+     - high
+     - Metal2 and Metal3 in cells, wires and via landings, keep to tracks 2 to 12, at least 0.355 um (Metal2) and 0.31 um (Metal3) from a rail centre, as template numbers. The block note states where the flow's stacks fall.
+     - rodup::upper_clear and rodup::metal3_y with their tests in tests/test_chain.tcl (each rail and side, each layer).
+   * - M4
+     - A Metal3 terminal needs a drop through Metal2, which cuts every Metal2 row between its Metal3 track and its pad, so Metal3 tracks do not simply add to the Metal2 rows.
+     - medium
+     - The count of routes per x takes the drops into account.
+     - The count in the template note's section on rodup_ddpchb_1 (by hand, not a tested check).
+   * - M5
+     - With Metal3 blocked over DD cells the router reaches a pin only through Metal2 jogs. A trapped pin still routed in the reviewer's run, after 100 s of repair.
+     - medium
+     - Every pin keeps two Metal2 tracks that reach a free Metal3 track or the cell's top or bottom edge without crossing a Metal2 row or a Metal3 band.
+     - Stated in the template note. Not checked yet, because no DD cell with Metal3 has pins.
+   * - M6
+     - The template note gave 13 Metal1 crossings and 13 Metal2 rows, where M1.b and M3 leave 11 of each, and the architecture counts 16 nets across rodup_ddpchb_1 without the two reset copies.
+     - medium
+     - The note gives 11 and 11, and lists 18 nets among its departures from the architecture.
+     - The template note.
+   * - M7
+     - Metal3 ending 0.09 um from a side edge is 0.18 um from a mirrored neighbour's, and the kit's deck flags M3.b.
+     - low
+     - Metal2 and Metal3 stay at least 0.105 um from the side edges, a template number.
+     - rodup::upper_clear and rodup::metal3_row with their tests (left and right edge, just inside and past).
+   * - M8
+     - Metal3 0.20 um wide needs 0.72 um of length (M3.d, 0.144 um2), and metal past a Via2 cut at a wire end.
+     - low
+     - Both are template numbers, used by rodup::metal3_row and rodup::via2.
+     - template_metal3_row_least_area, template_metal3_row_too_short and the Via2 tests in tests/test_chain.tcl.
+
+The reviewer found nothing wrong in signoff, and did not check antennas, the
+kit's metal fill or a congestion run at the size of the demonstrator.

@@ -107,9 +107,9 @@ that the architecture leaves open are these.
 - pdngen runs before placement and puts a Via1 to Via3 stack on the rail at
   every crossing of a Metal4 strap, inside cells as well, where the
   architecture asked for stacks only where no cell has Metal2 or Metal3. The
-  cells keep their Metal2 and Metal3 off the tracks next to the rails instead
-  (template note), and the block's DRC in signoff's routed check judges the
-  result.
+  template now keeps Metal2 rows and Metal3 off the tracks next to the rails,
+  and signoff's routed check judges every placed cell against the stacks in
+  the block's DRC.
 - The flow stops on any violation in the detailed router's report, and on a
   missing report.
 - Results are written to a work folder and moved into place only after every

@@ -384,13 +384,22 @@ proc char::arcs_arc {related pin type sense args} {
         sense $sense window $window edges $edges]
 }
 
-proc char::arcs_pin {name args} {
+# One input, or both copies of a legal pair that toggle together
+proc char::arcs_pin {names args} {
     variable spec
     set sequence [arcs_vectors $args]
-    if {[dict get [lindex $sequence end] $name] != 0} {
-        error "pin $name must start low"
+    if {[llength $names] == 0} {
+        error "pin names no input"
     }
-    dict lappend spec pins [dict create pin $name sequence $sequence]
+    if {[llength $names] > 1 && ![arcs_moves_only $names [lindex $names 0]]} {
+        error "pins \"$names\" are not a legal pair"
+    }
+    foreach name $names {
+        if {[dict get [lindex $sequence end] $name] != 0} {
+            error "pin $name must start low"
+        }
+    }
+    dict lappend spec pins [dict create pin $names sequence $sequence]
 }
 
 proc char::arcs_leakage {when args} {

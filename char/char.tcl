@@ -138,8 +138,14 @@ proc char::plan {spec corner netlist} {
     foreach pin [dict get $spec pins] {
         set sequence [dict get $pin sequence]
         set name [dict get $pin pin]
-        set rise [dict merge [lindex $sequence end] [list $name 1]]
-        set fall [dict merge $rise [list $name 0]]
+        set rise [lindex $sequence end]
+        foreach copy $name {
+            dict set rise $copy 1
+        }
+        set fall $rise
+        foreach copy $name {
+            dict set fall $copy 0
+        }
         set toggled [concat $sequence [list $rise $fall]]
         set first [expr {[llength $sequence] * $settle}]
         foreach slew [dict get $spec slews] {
@@ -441,15 +447,20 @@ proc char::measure_pins {job corner} {
                 error "$file (slew $slew ns): $message"
             }
         }
-        set current [spice::column $waves i(v[string tolower $name])]
         set stop [lindex $times end]
         set quiet [expr {[supply_energy $waves $vdd [expr {$rise - 0.5e-9}] [expr {$rise - 0.05e-9}]] / 0.45e-9}]
-        set charge_rise [expr {-[integrate $times $current $rise $fall]}]
-        set charge_fall [integrate $times $current $fall $stop]
         set energy_rise [expr {([supply_energy $waves $vdd $rise $fall] - $quiet * ($fall - $rise)) * 1e12}]
         set energy_fall [expr {([supply_energy $waves $vdd $fall $stop] - $quiet * ($stop - $fall)) * 1e12}]
-        dict lappend results $name [list $slew [expr {$charge_rise / $vdd * 1e12}] \
-            [expr {$charge_fall / $vdd * 1e12}] $energy_rise $energy_fall]
+
+        # copies that toggle together share the energy equally
+        set share [llength $name]
+        foreach copy $name {
+            set current [spice::column $waves i(v[string tolower $copy])]
+            set charge_rise [expr {-[integrate $times $current $rise $fall]}]
+            set charge_fall [integrate $times $current $fall $stop]
+            dict lappend results $copy [list $slew [expr {$charge_rise / $vdd * 1e12}] \
+                [expr {$charge_fall / $vdd * 1e12}] [expr {$energy_rise / $share}] [expr {$energy_fall / $share}]]
+        }
     }
     return $results
 }

@@ -930,6 +930,75 @@ expect_error char_statetable_pchb_wrong_reset {
     check_pchb_statetable cells/rodup_pchb_1/arcs.tcl {H L L}
 } {*gives L L H, the rules H L L*}
 
+# DD buffer: a reset acts while both copies are low, the copies of every
+# other pair agree and give the plain buffer's settled state, and every node
+# holds while the copies of L0, L1 or Re disagree out of reset
+proc ddpchb_settled {bits} {
+    lassign $bits L0a L0b L1a L1b Rea Reb RNa RNb R0 R1 Le
+    set RN [expr {$RNa || $RNb}]
+    if {$RN && ($L0a != $L0b || $L1a != $L1b || $Rea != $Reb)} {
+        return [lmap bit [list $R0 $R1 $Le] {expr {$bit ? "H" : "L"}}]
+    }
+    return [pchb_settled {L L H} [list $L0a $L1a $Rea $RN $R0 $R1 $Le]]
+}
+
+proc check_ddpchb_statetable {spec} {
+    lassign [dict get $spec liberty statetable] inputs nodes rows
+    assert_equal $inputs {L0a L0b L1a L1b Rea Reb RNa RNb}
+    assert_equal $nodes {IQ0 IQ1 IQE}
+    set parsed [lmap row $rows {lmap field [split $row :] {string trim $field}}]
+    for {set code 0} {$code < 2048} {incr code} {
+        set bits [lmap shift {10 9 8 7 6 5 4 3 2 1 0} {expr {($code >> $shift) & 1}}]
+        set levels [lmap bit $bits {expr {$bit ? "H" : "L"}}]
+        set wanted [ddpchb_settled $bits]
+        set matched 0
+        foreach row $parsed {
+            set hit 1
+            foreach symbol [concat [lindex $row 0] [lindex $row 1]] level $levels {
+                if {$symbol ne "-" && $symbol ne $level} {
+                    set hit 0
+                    break
+                }
+            }
+            if {!$hit} {
+                continue
+            }
+            incr matched
+            set next [lmap symbol [lindex $row 2] now [lrange $levels 8 10] {
+                expr {$symbol eq "N" ? $now : $symbol}
+            }]
+            if {$next ne $wanted} {
+                error "inputs and state $levels: row \"[join $row { : }]\" gives $next, the rules $wanted"
+            }
+        }
+        if {$matched == 0} {
+            error "no row for inputs and state $levels"
+        }
+    }
+}
+
+test char_ddpchb_settled_one_reset_copy {
+    assert_equal [ddpchb_settled {1 1 0 0 1 1 0 1 0 0 1}] {H L L}
+    assert_equal [ddpchb_settled {1 1 0 0 1 1 0 0 1 0 0}] {L L H}
+    assert_equal [ddpchb_settled {1 0 0 0 1 1 1 1 0 0 1}] {L L H}
+}
+
+test char_statetable_ddpchb {
+    check_ddpchb_statetable [char::read_arcs cells/rodup_ddpchb_1/arcs.tcl]
+}
+
+# A disagreeing Re pair with one reset copy high left out, and a reset that
+# needs only one copy low
+expect_error char_statetable_ddpchb_no_row {
+    check_ddpchb_statetable [arcs_variant cells/rodup_ddpchb_1/arcs.tcl no_row \
+        "    {- - - - H L L H : - - - : N N N}\n" ""]
+} {no row for inputs and state L L L L H L L H L L L}
+
+expect_error char_statetable_ddpchb_one_copy_resets {
+    check_ddpchb_statetable [arcs_variant cells/rodup_ddpchb_1/arcs.tcl one_copy \
+        "{- - - - - - L L : - - - : L L H}" "{- - - - - - L - : - - - : L L H}"]
+} {*gives L L H, the rules*}
+
 # STEP TIMES
 test char_step_times {
     set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10]

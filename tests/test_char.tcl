@@ -932,12 +932,12 @@ expect_error char_statetable_pchb_wrong_reset {
 
 # DD buffer: a reset acts while both copies are low, the copies of every
 # other pair agree and give the plain buffer's settled state, and every node
-# holds while the copies of L0, L1 or Re disagree out of reset
+# is unknown while the copies of L0, L1 or Re disagree out of reset
 proc ddpchb_settled {bits} {
     lassign $bits L0a L0b L1a L1b Rea Reb RNa RNb R0 R1 Le
     set RN [expr {$RNa || $RNb}]
     if {$RN && ($L0a != $L0b || $L1a != $L1b || $Rea != $Reb)} {
-        return [lmap bit [list $R0 $R1 $Le] {expr {$bit ? "H" : "L"}}]
+        return {X X X}
     }
     return [pchb_settled {L L H} [list $L0a $L1a $Rea $RN $R0 $R1 $Le]]
 }
@@ -980,7 +980,7 @@ proc check_ddpchb_statetable {spec} {
 test char_ddpchb_settled_one_reset_copy {
     assert_equal [ddpchb_settled {1 1 0 0 1 1 0 1 0 0 1}] {H L L}
     assert_equal [ddpchb_settled {1 1 0 0 1 1 0 0 1 0 0}] {L L H}
-    assert_equal [ddpchb_settled {1 0 0 0 1 1 1 1 0 0 1}] {L L H}
+    assert_equal [ddpchb_settled {1 0 0 0 1 1 1 1 0 0 1}] {X X X}
 }
 
 test char_statetable_ddpchb {
@@ -991,7 +991,7 @@ test char_statetable_ddpchb {
 # needs only one copy low
 expect_error char_statetable_ddpchb_no_row {
     check_ddpchb_statetable [arcs_variant cells/rodup_ddpchb_1/arcs.tcl no_row \
-        "    {- - - - H L L H : - - - : N N N}\n" ""]
+        "    {- - - - H L L H : - - - : X X X}\n" ""]
 } {no row for inputs and state L L L L H L L H L L L}
 
 expect_error char_statetable_ddpchb_one_copy_resets {
@@ -1644,6 +1644,18 @@ test char_pchb_models {
         set output [exec vvp -n $work/$name.vvp 2>@1]
         if {![regexp {models: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 50 || $failed != 0} {
             error "$name models:\n$output"
+        }
+    }
+}
+
+# The DD buffer's model through the same handshakes with both copies, reset
+# copies, copies that disagree and unknown inputs, as written and as built
+test char_ddpchb_model {
+    foreach file {cells/rodup_ddpchb_1/rodup_ddpchb_1.v verilog/rodup_ddpchb_1.v} {
+        exec iverilog -o $work/ddpchb.vvp $cases/ddpchb_model_tb.v $file 2>@1
+        set output [exec vvp -n $work/ddpchb.vvp 2>@1]
+        if {![regexp {model: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 45 || $failed != 0} {
+            error "$file:\n$output"
         }
     }
 }

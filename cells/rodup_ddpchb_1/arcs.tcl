@@ -15,7 +15,8 @@ pause ss {0.80 0.80 0.80 0.90 1.00}
 # R0, R1 and Le once the production rules have settled, as for
 # rodup_pchb_1 with both copies of every pair equal. A reset acts only while
 # both copies are low. While the copies of L0, L1 or Re disagree out of
-# reset, every node holds.
+# reset, the next state hangs on checked-in nodes that the table does not
+# hold, so every node is X.
 statetable {L0a L0b L1a L1b Rea Reb RNa RNb} {IQ0 IQ1 IQE} {
     {- - - - - - L L : - - - : L L H}
     {L L L L L L H - : H H H : H H H}
@@ -119,18 +120,18 @@ statetable {L0a L0b L1a L1b Rea Reb RNa RNb} {IQ0 IQ1 IQE} {
     {H H L L H H L H : L H H : X H L}
     {H H H H H H H - : L H H : X H L}
     {H H H H H H L H : L H H : X H L}
-    {H L - - - - H - : - - - : N N N}
-    {H L - - - - L H : - - - : N N N}
-    {L H - - - - H - : - - - : N N N}
-    {L H - - - - L H : - - - : N N N}
-    {- - H L - - H - : - - - : N N N}
-    {- - H L - - L H : - - - : N N N}
-    {- - L H - - H - : - - - : N N N}
-    {- - L H - - L H : - - - : N N N}
-    {- - - - H L H - : - - - : N N N}
-    {- - - - H L L H : - - - : N N N}
-    {- - - - L H H - : - - - : N N N}
-    {- - - - L H L H : - - - : N N N}
+    {H L - - - - H - : - - - : X X X}
+    {H L - - - - L H : - - - : X X X}
+    {L H - - - - H - : - - - : X X X}
+    {L H - - - - L H : - - - : X X X}
+    {- - H L - - H - : - - - : X X X}
+    {- - H L - - L H : - - - : X X X}
+    {- - L H - - H - : - - - : X X X}
+    {- - L H - - L H : - - - : X X X}
+    {- - - - H L H - : - - - : X X X}
+    {- - - - H L L H : - - - : X X X}
+    {- - - - L H H - : - - - : X X X}
+    {- - - - L H L H : - - - : X X X}
 }
 function R0a IQ0
 function R0b IQ0

@@ -5,19 +5,19 @@
 module rodup_ddpchb_1 (L0a, L1a, L0b, L1b, Lea, Leb, R0a, R1a, R0b, R1b, Rea, Reb, RNa, RNb);
     input L0a, L1a, L0b, L1b, Rea, Reb, RNa, RNb;
     output Lea, Leb, R0a, R1a, R0b, R1b;
-    wire run, split0, split1, splite, agree, enable, rail0, rail1;
+    wire L0, L1, Re, RN, enable, rail0, rail1;
 
-    // A reset acts only while both copies are low. Every output holds while
-    // the copies of L0, L1 or Re disagree out of reset.
-    or (run, RNa, RNb);
-    xor (split0, L0a, L0b);
-    xor (split1, L1a, L1b);
-    xor (splite, Rea, Reb);
-    nor (agree, split0, split1, splite);
+    // The plain buffer sees a pair move once both of its copies have moved,
+    // so every output holds while the copies of L0, L1 or Re disagree. A
+    // reset acts only while both of its copies are low.
+    rodup_ddpchb_1_pair agree0 (L0, L0a, L0b);
+    rodup_ddpchb_1_pair agree1 (L1, L1a, L1b);
+    rodup_ddpchb_1_pair agreee (Re, Rea, Reb);
+    or (RN, RNa, RNb);
 
-    rodup_ddpchb_1_rail evaluate0 (rail0, L0a, enable, Rea, run, agree);
-    rodup_ddpchb_1_rail evaluate1 (rail1, L1a, enable, Rea, run, agree);
-    rodup_ddpchb_1_enable acknowledge (enable, L0a, L1a, rail0, rail1, run, agree);
+    rodup_ddpchb_1_rail evaluate0 (rail0, L0, enable, Re, RN);
+    rodup_ddpchb_1_rail evaluate1 (rail1, L1, enable, Re, RN);
+    rodup_ddpchb_1_enable acknowledge (enable, L0, L1, rail0, rail1, RN);
     buf (R0a, rail0);
     buf (R0b, rail0);
     buf (R1a, rail1);
@@ -27,87 +27,89 @@ module rodup_ddpchb_1 (L0a, L1a, L0b, L1b, Lea, Leb, R0a, R1a, R0b, R1b, Rea, Re
 endmodule
 `endcelldefine
 
+// COPY PAIR
+primitive rodup_ddpchb_1_pair (V, a, b);
+    output V;
+    input a, b;
+    reg V;
+
+    table
+    //  a b : V : V+
+        0 0 : ? : 0;
+        1 1 : ? : 1;
+        0 1 : ? : -;
+        1 0 : ? : -;
+        x 0 : 0 : 0;
+        0 x : 0 : 0;
+        x 1 : 1 : 1;
+        1 x : 1 : 1;
+    endtable
+endprimitive
+
 // OUTPUT RAIL
-primitive rodup_ddpchb_1_rail (R, L, Le, Re, RN, agree);
+primitive rodup_ddpchb_1_rail (R, L, Le, Re, RN);
     output R;
-    input L, Le, Re, RN, agree;
+    input L, Le, Re, RN;
     reg R;
 
     table
-    //  L Le Re RN agree : R : R+
-        ? ?  ?  0  ?     : ? : 0;
-        ? ?  ?  1  0     : ? : -;
-        1 1  1  1  1     : ? : 1;
-        ? 0  0  1  1     : ? : 0;
-        0 1  ?  1  1     : ? : -;
-        ? 1  0  1  1     : ? : -;
-        ? 0  1  1  1     : ? : -;
+    //  L Le Re RN : R : R+
+        ? ?  ?  0  : ? : 0;
+        1 1  1  1  : ? : 1;
+        ? 0  0  1  : ? : 0;
+        0 1  ?  1  : ? : -;
+        ? 1  0  1  : ? : -;
+        ? 0  1  1  : ? : -;
 
         // An unknown input cannot move R when both of its values leave R
         // where it is.
-        0 ?  ?  x  ?     : 0 : 0;
-        ? 0  ?  x  ?     : 0 : 0;
-        ? ?  0  x  ?     : 0 : 0;
-        ? ?  ?  x  0     : 0 : 0;
-        x 1  1  1  1     : 1 : 1;
-        1 x  1  1  1     : 1 : 1;
-        1 1  x  1  1     : 1 : 1;
-        ? x  0  1  1     : 0 : 0;
-        ? 0  x  1  1     : 0 : 0;
-        0 x  1  1  1     : ? : -;
-        1 1  1  1  x     : 1 : 1;
-        ? 0  0  1  x     : 0 : 0;
-        0 1  ?  1  x     : ? : -;
-        ? 1  0  1  x     : ? : -;
-        ? 0  1  1  x     : ? : -;
+        0 ?  ?  x  : 0 : 0;
+        ? 0  ?  x  : 0 : 0;
+        ? ?  0  x  : 0 : 0;
+        x 1  1  1  : 1 : 1;
+        1 x  1  1  : 1 : 1;
+        1 1  x  1  : 1 : 1;
+        ? x  0  1  : 0 : 0;
+        ? 0  x  1  : 0 : 0;
+        0 x  1  1  : ? : -;
+        0 ?  ?  ?  : 0 : 0;
     endtable
 endprimitive
 
 // ACKNOWLEDGE
-primitive rodup_ddpchb_1_enable (Le, L0, L1, R0, R1, RN, agree);
+primitive rodup_ddpchb_1_enable (Le, L0, L1, R0, R1, RN);
     output Le;
-    input L0, L1, R0, R1, RN, agree;
+    input L0, L1, R0, R1, RN;
     reg Le;
 
     table
-    //  L0 L1 R0 R1 RN agree : Le : Le+
-        ?  ?  ?  ?  0  ?     : ?  : 1;
-        ?  ?  ?  ?  1  0     : ?  : -;
-        1  ?  1  ?  1  1     : ?  : 0;
-        1  ?  ?  1  1  1     : ?  : 0;
-        ?  1  1  ?  1  1     : ?  : 0;
-        ?  1  ?  1  1  1     : ?  : 0;
-        0  0  0  0  1  1     : ?  : 1;
-        0  0  1  ?  1  1     : ?  : -;
-        0  0  ?  1  1  1     : ?  : -;
-        1  ?  0  0  1  1     : ?  : -;
-        ?  1  0  0  1  1     : ?  : -;
+    //  L0 L1 R0 R1 RN : Le : Le+
+        ?  ?  ?  ?  0  : ?  : 1;
+        1  ?  1  ?  1  : ?  : 0;
+        1  ?  ?  1  1  : ?  : 0;
+        ?  1  1  ?  1  : ?  : 0;
+        ?  1  ?  1  1  : ?  : 0;
+        0  0  0  0  1  : ?  : 1;
+        0  0  1  ?  1  : ?  : -;
+        0  0  ?  1  1  : ?  : -;
+        1  ?  0  0  1  : ?  : -;
+        ?  1  0  0  1  : ?  : -;
 
         // An unknown input cannot move Le when both of its values leave Le
         // where it is.
-        0  0  ?  ?  x  ?     : 1  : 1;
-        ?  ?  0  0  x  ?     : 1  : 1;
-        ?  ?  ?  ?  x  0     : 1  : 1;
-        x  0  0  0  1  1     : 1  : 1;
-        0  x  0  0  1  1     : 1  : 1;
-        0  0  x  0  1  1     : 1  : 1;
-        0  0  0  x  1  1     : 1  : 1;
-        x  0  1  ?  1  1     : 0  : 0;
-        x  0  ?  1  1  1     : 0  : 0;
-        0  x  1  ?  1  1     : 0  : 0;
-        0  x  ?  1  1  1     : 0  : 0;
-        1  ?  x  0  1  1     : 0  : 0;
-        1  ?  0  x  1  1     : 0  : 0;
-        ?  1  x  0  1  1     : 0  : 0;
-        ?  1  0  x  1  1     : 0  : 0;
-        0  0  0  0  1  x     : 1  : 1;
-        1  ?  1  ?  1  x     : 0  : 0;
-        1  ?  ?  1  1  x     : 0  : 0;
-        ?  1  1  ?  1  x     : 0  : 0;
-        ?  1  ?  1  1  x     : 0  : 0;
-        0  0  1  ?  1  x     : ?  : -;
-        0  0  ?  1  1  x     : ?  : -;
-        1  ?  0  0  1  x     : ?  : -;
-        ?  1  0  0  1  x     : ?  : -;
+        0  0  ?  ?  x  : 1  : 1;
+        ?  ?  0  0  x  : 1  : 1;
+        x  0  0  0  1  : 1  : 1;
+        0  x  0  0  1  : 1  : 1;
+        0  0  x  0  1  : 1  : 1;
+        0  0  0  x  1  : 1  : 1;
+        x  0  1  ?  1  : 0  : 0;
+        x  0  ?  1  1  : 0  : 0;
+        0  x  1  ?  1  : 0  : 0;
+        0  x  ?  1  1  : 0  : 0;
+        1  ?  x  0  1  : 0  : 0;
+        1  ?  0  x  1  : 0  : 0;
+        ?  1  x  0  1  : 0  : 0;
+        ?  1  0  x  1  : 0  : 0;
     endtable
 endprimitive

@@ -162,6 +162,28 @@ test char_pin_charge {
     assert_rows [dict get $pins A] {{0.01 0.004 0.004 0.012 0}} 1e-9 1e-12
 }
 
+# Both copies of a pair toggle together, each charge from its own source,
+# and they share the energy from VDD equally
+test char_pin_pair_charge {
+    set job [dict create dir $cases points {{{Aa Ab} 0.01 2e-9 4e-9 pin_pair_wave.txt}}]
+    set pins [char::measure_pins $job $tt]
+    assert_equal [dict keys $pins] {Aa Ab}
+    assert_rows [dict get $pins Aa] {{0.01 0.004 0.004 0.006 0}} 1e-9 1e-12
+    assert_rows [dict get $pins Ab] {{0.01 0.002 0.002 0.006 0}} 1e-9 1e-12
+}
+
+expect_error char_pin_pair_stranger {
+    char::read_arcs $cases/pin_pair_stranger.tcl
+} {*pin_pair_stranger.tcl: pins "Aa B" are not a legal pair}
+
+expect_error char_pin_pair_starts_high {
+    char::read_arcs $cases/pin_pair_high.tcl
+} {*pin_pair_high.tcl: pin Ab must start low}
+
+expect_error char_pin_pair_empty {
+    char::read_arcs $cases/pin_pair_empty.tcl
+} {*pin_pair_empty.tcl: pin names no input}
+
 # The quiet supply is taken over the 0.5 ns before the rise
 expect_error char_pin_quiet_window_outside {
     char::measure_pins [dict create dir $cases points {{A 0.01 0.49e-9 4e-9 pin_wave.txt}}] $tt
@@ -1196,6 +1218,24 @@ test char_plan_pin_toggles_unpaused {
     assert_near $rise 2e-9 1e-9
     assert_near $fall 4e-9 1e-9
     assert_equal [dict get $job outputs] y
+}
+
+# A pin pair toggles both of its copies in one run a slew
+test char_pin_pair_plan {
+    set spec [char::read_arcs $cases/pin_pair.tcl]
+    set jobs [char::plan $spec $tt [file normalize $cases/pin_pair.spice]]
+    set job [lindex $jobs 1]
+    assert_equal [dict get $job kind] pins
+    assert_equal [lmap point [dict get $job points] {lrange $point 0 1}] {{{Aa Ab} 0.01} {{Aa Ab} 0.05} {{Aa Ab} 0.2} {{Aa Ab} 0.5} {{Aa Ab} 1.0}}
+    set deck [read_text [file join [dict get $job dir] deck.sp]]
+    if {![regexp -line {^vaa aa 0 pwl\((.*)\)$} $deck -> first] || ![regexp -line {^vab ab 0 pwl\((.*)\)$} $deck -> second]} {
+        error "no sources of Aa and Ab in\n$deck"
+    }
+    assert_equal $first $second
+    if {[llength $first] != 10} {
+        error "Aa does not rise and fall once: $first"
+    }
+    assert_equal [deck_runs $jobs] 31
 }
 
 # a three-state output floats while its inputs toggle, so it is left out

@@ -8,12 +8,13 @@ pairs {L0a L0b} {L1a L1b} {Rea Reb} {RNa RNb}
 runs 49
 
 # waits in ns at the table loads, from the longest that each step needed on
-# the schematic with 7 % to spare (at ss, 12 % at 5 fF and 50 fF, which were
-# not run); the pause at 1 fF also serves the pin toggles
-settle tt {1.72 1.82 2.14 2.93 4.44}
-settle ss {2.53 2.89 3.10 4.73 6.79}
-pause tt {0.57 0.57 0.56 0.56 0.55}
-pause ss {0.67 0.69 0.67 0.69 0.67}
+# the schematic with 7 % to spare; the pause at 1 fF also serves the pin
+# toggles, and at ss it has a little more because a step that nothing
+# measures needed more than 0.71 ns there
+settle tt {1.84 1.90 2.18 2.95 4.53}
+settle ss {2.59 2.69 3.15 4.40 6.82}
+pause tt {0.59 0.58 0.57 0.56 0.55}
+pause ss {0.80 0.73 0.72 0.71 0.68}
 
 # R0, R1 and Le once the production rules have settled, as for
 # rodup_pchb_1 with both copies of every pair equal. A reset acts only while
@@ -147,25 +148,25 @@ function Leb IQE
 # number after a step is its share of the wait, for a step that settles sooner
 # than the slowest (the resets).
 sequence handshake {L0a=1 L0b=1 L1a=0 L1b=0 Rea=1 Reb=1 RNa=0 RNb=0} {
-    release_0           RNa=1 RNb=1      0.79
-    precharge_0_early   Rea=0 Reb=0      0.58
-    neutral_0           L0a=0 L0b=0      0.65
+    release_0           RNa=1 RNb=1      0.76
+    precharge_0_early   Rea=0 Reb=0      0.57
+    neutral_0           L0a=0 L0b=0      0.64
     -                   Rea=1 Reb=1      0.34
-    token_1             L1a=1 L1b=1      0.75
-    -                   L1a=0 L1b=0      0.82
-    precharge_1         Rea=0 Reb=0      0.90
-    -                   L0a=1 L0b=1      0.95
-    enable_0            Rea=1 Reb=1      0.76
-    -                   L0a=0 L0b=0      0.80
-    precharge_0         Rea=0 Reb=0      0.90
+    token_1             L1a=1 L1b=1      0.74
+    -                   L1a=0 L1b=0      0.81
+    precharge_1         Rea=0 Reb=0      0.88
+    -                   L0a=1 L0b=1      0.96
+    enable_0            Rea=1 Reb=1      0.75
+    -                   L0a=0 L0b=0      0.78
+    precharge_0         Rea=0 Reb=0      0.88
     -                   L1a=1 L1b=1
-    enable_1            Rea=1 Reb=1      0.75
+    enable_1            Rea=1 Reb=1      0.74
     reset_1             RNa=0 RNb=0
-    release_1           RNa=1 RNb=1      0.76
-    precharge_1_early   Rea=0 Reb=0      0.58
-    neutral_1           L1a=0 L1b=0      0.65
+    release_1           RNa=1 RNb=1      0.74
+    precharge_1_early   Rea=0 Reb=0      0.57
+    neutral_1           L1a=0 L1b=0      0.64
     -                   Rea=1 Reb=1      0.34
-    token_0             L0a=1 L0b=1      0.76
+    token_0             L0a=1 L0b=1      0.74
     reset_0             RNa=0 RNb=0
 }
 

@@ -72,7 +72,15 @@ rodup_pchb_1    tt      0.79 ns         2.23 ns
 rodup_pchb_1    ss      1.04 ns         3.35 ns
 rodup_pchbt_1   tt      0.97 ns         2.96 ns
 rodup_pchbt_1   ss      1.39 ns         4.29 ns
+rodup_ddpchb_1  tt      1.57 ns         4.17 ns
+rodup_ddpchb_1  ss      2.30 ns         6.30 ns
 ==============  ======  ==============  ==============
+
+The rodup_ddpchb_1 figures come from its schematic, which stands in for the
+extracted netlist until the cell's layout is built. The slowest step of that
+cell is a reset at every load, because Le rises through the two series reset
+pMOS of its checker and the weak keeper on the checked-in node. Every other
+step waits its own share of the reset's wait, at most 0.96 of it.
 
 Input pins of a cell whose arcs file gives a pause toggle with their ramp and
 then wait the pause at 1 fF, because no output moves. The pin runs of every
@@ -132,6 +140,34 @@ These are left out, because no input edge of a legal handshake gives them:
 The characteriser states delays alone, so no recovery or removal of RN against
 L0, L1 and Re is in the Liberty. RN must rise while L0, L1 and Re are steady, and
 the environment must hold that.
+
+DD buffer
+---------
+
+rodup_ddpchb_1 is measured through the plain buffer's handshake sequence with
+both copies of every pair moving together, as signoff's legal pairs do. Each
+plain arc becomes four, from each copy of its related pair to each output copy
+(L0a and L0b to R0a and R0b, and so on), all measured in the same step of the
+same run. The energy of a step goes to the first of them in arcs.tcl, as for
+the plain buffers.
+
+The statetable is the plain buffer's with both copies of L0, L1 and Re equal,
+and with RN taken as RNa | RNb, because a reset acts only while both copies
+are low. While the copies of L0, L1 or Re disagree out of reset, the next
+state depends on checked-in nodes that the table does not hold, so the table
+gives X there. The Verilog model is more definite: the plain buffer inside it
+sees a pair move once both of its copies have moved (a C-element on each
+pair), so the checked-out outputs hold while a pair disagrees, as the checkers
+make them do. The circuit differs from this in a few illegal states. A
+precharge, for one, does not wait for the copies of L to agree, because no
+precharge stack reads L. tests/test_ddpchb.tcl compares the model with the
+extracted cell at tt and ss over handshakes of both values, one reset copy
+low with a token held, and a token on one copy of L0 only.
+
+Both copies of an input pair toggle together in one pin run, and each copy's
+charge is taken from its own source. They share the energy from VDD equally,
+since a legal input moves both, and the checker on that pair switches only
+when both have moved.
 
 Figures signoff does not simulate again
 ---------------------------------------

@@ -1439,6 +1439,34 @@ foreach cell {rodup_pchb_1 rodup_pchbt_1} {
     }]
 }
 
+# Every plain arc from each copy of its related pair to each output copy,
+# every labelled step measured, and 49 runs a corner
+test char_arcs_rodup_ddpchb_1 {
+    set spec [char::read_arcs cells/rodup_ddpchb_1/arcs.tcl]
+    assert_equal [llength [dict get $spec arcs]] 40
+    assert_equal [dict get $spec runs] 49
+    set plain [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+    foreach arc [dict get $plain arcs] {
+        foreach related {a b} {
+            foreach pin {a b} {
+                set found [lsearch -all -inline -regexp [lmap copy [dict get $spec arcs] {
+                    list [dict get $copy related] [dict get $copy pin] [dict get $copy sense] \
+                        [lmap edge [dict get $copy edges] {list [lindex $edge 0] [lindex $edge 3]}]
+                }] "^[dict get $arc related]$related [dict get $arc pin]$pin "]
+                set wanted [list [dict get $arc related]$related [dict get $arc pin]$pin [dict get $arc sense] \
+                    [lmap edge [dict get $arc edges] {list [lindex $edge 0] [lindex $edge 3]}]]
+                assert_equal $found [list $wanted]
+            }
+        }
+    }
+    assert_equal [dict get $spec sequences handshake labels] [dict get $plain sequences handshake labels]
+    foreach corner [lrange $corners 0 1] {
+        set jobs [char::plan $spec $corner [file normalize cells/rodup_ddpchb_1/rodup_ddpchb_1.spice]]
+        assert_equal [lmap job $jobs {dict get $job kind}] {steps pins leakage}
+        assert_equal [deck_runs $jobs] 49
+    }
+}
+
 test char_limits_locked {
     assert_equal [lmap corner $corners {dict get $corner name}] {tt ss sf fs}
     set libs {}

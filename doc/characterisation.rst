@@ -205,6 +205,12 @@ Other figures
   4.0 nW after 8 ns (the Liberty figure) and 3.2 nW after 60 ns, so that
   figure is still about a quarter above its value at 60 ns. A negative figure
   stops the run.
+- rodup_ddpchb_1 holding a token on R0 or R1 has a longer tail. On its
+  schematic at tt the R0 state read 450, 206, 137, 103 and 76 nW over the last
+  ns before 2, 4, 6, 8 and 10 ns after its last vector, while the empty and
+  reset states read about 2 nW throughout. Its Liberty figures for those two
+  states (the 10 ns ones) and its cell_leakage_power are therefore far above
+  the static leakage.
 - Internal energy is the energy from VDD over the edge, less the quiescent
   power over the same time and, for a rising output, the load's C x VDD^2.
 
@@ -226,12 +232,55 @@ Run count
 Each cells/NAME/arcs.tcl states its runs a corner, and the characteriser prints
 the whole plan as it starts (cells, corners, ngspice processes, transient runs
 and workers). CI's log gives that line and the stage's wall time and
-core-minutes on every landing. The library is 1296 transient runs in 66
+core-minutes on every landing. The library is 1394 transient runs in 72
 ngspice processes at tt and ss: 1100 in 54 for rodup_c2_1, rodup_wc2_1 and
-rodup_ddc2_1, and 49 a corner for each plain buffer.
+rodup_ddc2_1, and 49 a corner in 3 processes for each plain buffer and for
+rodup_ddpchb_1.
 
 On this machine, shared with other work (load average 1 to 4), with JOBS=2
 and the extracted netlists, ``make characterise`` took 769 s wall and 22.7
 core-minutes (user and system) for the whole library, and ``tclsh
 char/char.tcl -noextract rodup_pchb_1 rodup_pchbt_1`` took 472 s wall and 13.4
 core-minutes.
+
+With rodup_ddpchb_1 on its schematic, ``tclsh char/char.tcl -noextract`` on
+every cell took 2043 s wall and 59.8 core-minutes with JOBS=2 (load average
+2 to 6). It measured every cell and then stopped at the Liberty writer, because
+rodup_ddpchb_1 has no LEF yet to give its area.
+
+DD buffer cost
+--------------
+
+rodup_ddpchb_1 alone takes about 37 core-minutes at tt and ss, against a
+share of 10 that the library's 30 would allow, and we have not found a way to
+bring it under that within this method (5 by 5 tables from 0.01 to 1 ns and
+1 to 100 fF, a 10 ps maximum step, one thread a run and the settled check).
+On its schematic, with the waits of an earlier tuning, it took 1221 s wall and
+36.6 core-minutes with JOBS=2 (load average 5 to 7).
+
+The time goes into the transients of the handshake sequence, and each of them
+costs about four times what the plain buffer's does:
+
+- A run is 2621 ns of simulated time over both corners: 950 and 1303 ns for the
+  25 points of the sequence at tt and ss, 111 and 146 ns for the pin runs, and
+  53 and 58 ns for the leakage states. The plain buffer needs 1812 ns.
+- The 10 ps step gives about 100 time points to the ns, 270,000 in all.
+- ngspice spends about 90 % of a point in device evaluation. In a run at tt it
+  took 3.2 Newton iterations a point and about 2.2 ms an iteration for the 208
+  devices (775 equations). The KLU solver took as long as the default one.
+- Of the 950 ns of the sequence at tt, 154 ns are the ramps of the measured
+  steps and the rest are the waits.
+
+What has been done to shorten it:
+
+- Every arc of a table point is measured in one run of the handshake sequence.
+- Both copies of a pin pair toggle together in one run, so 20 pin runs a corner
+  serve 8 inputs.
+- Each step waits its own share of the slowest step's wait, from the longest
+  need of that step over both corners, the five slews and the five loads, with
+  7 % to spare. This took the sequence from 1032 to 950 ns at tt.
+
+Loads side by side in one deck would cost more here, because every instance
+is evaluated at every point for as long as the heaviest load needs. Chaining
+the four pin pairs into one run a slew would save about 50 ns a corner, and
+chaining the leakage states about 3 ns, which would not change the outcome.

@@ -1718,14 +1718,21 @@ test char_pchb_models {
 
 # The DD buffer's model through the same handshakes with both copies, reset
 # copies, copies that disagree and unknown inputs, as written and as built
-test char_ddpchb_model {
-    foreach file {cells/rodup_ddpchb_1/rodup_ddpchb_1.v verilog/rodup_ddpchb_1.v} {
-        exec iverilog -o $work/ddpchb.vvp $cases/ddpchb_model_tb.v $file 2>@1
-        set output [exec vvp -n $work/ddpchb.vvp 2>@1]
-        if {![regexp {model: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 45 || $failed != 0} {
-            error "$file:\n$output"
-        }
+proc ddpchb_model_bench {file} {
+    global work cases
+    exec iverilog -o $work/ddpchb.vvp $cases/ddpchb_model_tb.v $file 2>@1
+    set output [exec vvp -n $work/ddpchb.vvp 2>@1]
+    if {![regexp {model: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 45 || $failed != 0} {
+        error "$file:\n$output"
     }
+}
+
+test char_ddpchb_model {
+    ddpchb_model_bench cells/rodup_ddpchb_1/rodup_ddpchb_1.v
+}
+
+test char_ddpchb_model_written {
+    ddpchb_model_bench verilog/rodup_ddpchb_1.v
 }
 
 file delete -force $work

@@ -157,10 +157,10 @@ are low. While the copies of L0, L1 or Re disagree out of reset, the next
 state depends on checked-in nodes that the table does not hold, so the table
 gives X there. The Verilog model is more definite: the plain buffer inside it
 sees a pair move once both of its copies have moved (a C-element on each
-pair), so the checked-out outputs hold while a pair disagrees, as the checkers
-make them do. The circuit differs from this in a few illegal states. A
-precharge, for one, does not wait for the copies of L to agree, because no
-precharge stack reads L. tests/test_ddpchb.tcl compares the model with the
+pair), so a copy that moves alone changes no output, as the checkers make it.
+The circuit differs from this in some illegal states. Its validity checkers,
+for one, hold their own state while the copies of L disagree, and the model
+keeps only the last value on which both copies agreed. tests/test_ddpchb.tcl compares the model with the
 extracted cell at tt and ss over handshakes of both values, one reset copy
 low with a token held, and a token on one copy of L0 only.
 

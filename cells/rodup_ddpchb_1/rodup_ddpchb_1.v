@@ -8,8 +8,8 @@ module rodup_ddpchb_1 (L0a, L1a, L0b, L1b, Lea, Leb, R0a, R1a, R0b, R1b, Rea, Re
     wire L0, L1, Re, RN, enable, rail0, rail1;
 
     // The plain buffer sees a pair move once both of its copies have moved,
-    // so every output holds while the copies of L0, L1 or Re disagree. A
-    // reset acts only while both of its copies are low.
+    // so a copy of L0, L1 or Re that moves alone changes no output. A reset
+    // acts only while both of its copies are low.
     rodup_ddpchb_1_pair agree0 (L0, L0a, L0b);
     rodup_ddpchb_1_pair agree1 (L1, L1a, L1b);
     rodup_ddpchb_1_pair agreee (Re, Rea, Reb);

@@ -158,9 +158,9 @@ state depends on checked-in nodes that the table does not hold, so the table
 gives X there. The Verilog model is more definite: the plain buffer inside it
 sees a pair move once both of its copies have moved (a C-element on each
 pair), so a copy that moves alone changes no output, as the checkers make it.
-The circuit differs from this in some illegal states. Its validity checkers,
-for one, hold their own state while the copies of L disagree, and the model
-keeps only the last value on which both copies agreed. tests/test_ddpchb.tcl compares the model with the
+The circuit differs from this in some illegal states. When the two copies of
+L carry a token on different rails, for one, its input validity checker sees
+both copies valid, while the model sees neither rail move. tests/test_ddpchb.tcl compares the model with the
 extracted cell at tt and ss over handshakes of both values, one reset copy
 low with a token held, and a token on one copy of L0 only.
 

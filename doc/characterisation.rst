@@ -251,12 +251,14 @@ rodup_ddpchb_1 has no LEF yet to give its area.
 DD buffer cost
 --------------
 
-rodup_ddpchb_1 alone takes about 37 core-minutes at tt and ss, against a
+rodup_ddpchb_1 alone takes about 35 core-minutes at tt and ss, against a
 share of 10 that the library's 30 would allow, and we have not found a way to
 bring it under that within this method (5 by 5 tables from 0.01 to 1 ns and
 1 to 100 fF, a 10 ps maximum step, one thread a run and the settled check).
-On its schematic, with the waits of an earlier tuning, it took 1221 s wall and
-36.6 core-minutes with JOBS=2 (load average 5 to 7).
+On its schematic, ``tclsh char/char.tcl -noextract rodup_ddpchb_1`` took
+1179 s wall and 35.2 core-minutes with JOBS=2 (load average 1 to 2). It
+measured every point and then stopped at the Liberty writer for want of a LEF.
+Collecting the figures from the waveforms takes about one core-minute of that.
 
 The time goes into the transients of the handshake sequence, and each of them
 costs about four times what the plain buffer's does:

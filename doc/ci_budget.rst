@@ -67,7 +67,7 @@ and the run above took 37.6.
 
 With rodup_ddpchb_1 the characterisation stage no longer fits its line.
 Characterising every cell, rodup_ddpchb_1 on its schematic, took 59.8
-core-minutes with JOBS=2, of which the DD buffer alone takes about 37. Its
+core-minutes with JOBS=2, of which the DD buffer alone takes about 35. Its
 transients cost about four times the plain buffer's for the same handshakes,
 and the characterisation note gives where that time goes. The 30 core-minutes
 of the line are not met, and with that stage as measured the total above

@@ -162,6 +162,28 @@ test char_pin_charge {
     assert_rows [dict get $pins A] {{0.01 0.004 0.004 0.012 0}} 1e-9 1e-12
 }
 
+# Both copies of a pair toggle together, each charge from its own source,
+# and they share the energy from VDD equally
+test char_pin_pair_charge {
+    set job [dict create dir $cases points {{{Aa Ab} 0.01 2e-9 4e-9 pin_pair_wave.txt}}]
+    set pins [char::measure_pins $job $tt]
+    assert_equal [dict keys $pins] {Aa Ab}
+    assert_rows [dict get $pins Aa] {{0.01 0.004 0.004 0.006 0}} 1e-9 1e-12
+    assert_rows [dict get $pins Ab] {{0.01 0.002 0.002 0.006 0}} 1e-9 1e-12
+}
+
+expect_error char_pin_pair_stranger {
+    char::read_arcs $cases/pin_pair_stranger.tcl
+} {*pin_pair_stranger.tcl: pins "Aa B" are not a legal pair}
+
+expect_error char_pin_pair_starts_high {
+    char::read_arcs $cases/pin_pair_high.tcl
+} {*pin_pair_high.tcl: pin Ab must start low}
+
+expect_error char_pin_pair_empty {
+    char::read_arcs $cases/pin_pair_empty.tcl
+} {*pin_pair_empty.tcl: pin names no input}
+
 # The quiet supply is taken over the 0.5 ns before the rise
 expect_error char_pin_quiet_window_outside {
     char::measure_pins [dict create dir $cases points {{A 0.01 0.49e-9 4e-9 pin_wave.txt}}] $tt
@@ -930,6 +952,75 @@ expect_error char_statetable_pchb_wrong_reset {
     check_pchb_statetable cells/rodup_pchb_1/arcs.tcl {H L L}
 } {*gives L L H, the rules H L L*}
 
+# DD buffer: a reset acts while both copies are low, the copies of every
+# other pair agree and give the plain buffer's settled state, and every node
+# is unknown while the copies of L0, L1 or Re disagree out of reset
+proc ddpchb_settled {bits} {
+    lassign $bits L0a L0b L1a L1b Rea Reb RNa RNb R0 R1 Le
+    set RN [expr {$RNa || $RNb}]
+    if {$RN && ($L0a != $L0b || $L1a != $L1b || $Rea != $Reb)} {
+        return {X X X}
+    }
+    return [pchb_settled {L L H} [list $L0a $L1a $Rea $RN $R0 $R1 $Le]]
+}
+
+proc check_ddpchb_statetable {spec} {
+    lassign [dict get $spec liberty statetable] inputs nodes rows
+    assert_equal $inputs {L0a L0b L1a L1b Rea Reb RNa RNb}
+    assert_equal $nodes {IQ0 IQ1 IQE}
+    set parsed [lmap row $rows {lmap field [split $row :] {string trim $field}}]
+    for {set code 0} {$code < 2048} {incr code} {
+        set bits [lmap shift {10 9 8 7 6 5 4 3 2 1 0} {expr {($code >> $shift) & 1}}]
+        set levels [lmap bit $bits {expr {$bit ? "H" : "L"}}]
+        set wanted [ddpchb_settled $bits]
+        set matched 0
+        foreach row $parsed {
+            set hit 1
+            foreach symbol [concat [lindex $row 0] [lindex $row 1]] level $levels {
+                if {$symbol ne "-" && $symbol ne $level} {
+                    set hit 0
+                    break
+                }
+            }
+            if {!$hit} {
+                continue
+            }
+            incr matched
+            set next [lmap symbol [lindex $row 2] now [lrange $levels 8 10] {
+                expr {$symbol eq "N" ? $now : $symbol}
+            }]
+            if {$next ne $wanted} {
+                error "inputs and state $levels: row \"[join $row { : }]\" gives $next, the rules $wanted"
+            }
+        }
+        if {$matched == 0} {
+            error "no row for inputs and state $levels"
+        }
+    }
+}
+
+test char_ddpchb_settled_one_reset_copy {
+    assert_equal [ddpchb_settled {1 1 0 0 1 1 0 1 0 0 1}] {H L L}
+    assert_equal [ddpchb_settled {1 1 0 0 1 1 0 0 1 0 0}] {L L H}
+    assert_equal [ddpchb_settled {1 0 0 0 1 1 1 1 0 0 1}] {X X X}
+}
+
+test char_statetable_ddpchb {
+    check_ddpchb_statetable [char::read_arcs cells/rodup_ddpchb_1/arcs.tcl]
+}
+
+# A disagreeing Re pair with one reset copy high left out, and a reset that
+# needs only one copy low
+expect_error char_statetable_ddpchb_no_row {
+    check_ddpchb_statetable [arcs_variant cells/rodup_ddpchb_1/arcs.tcl no_row \
+        "    {- - - - H L L H : - - - : X X X}\n" ""]
+} {no row for inputs and state L L L L H L L H L L L}
+
+expect_error char_statetable_ddpchb_one_copy_resets {
+    check_ddpchb_statetable [arcs_variant cells/rodup_ddpchb_1/arcs.tcl one_copy \
+        "{- - - - - - L L : - - - : L L H}" "{- - - - - - L - : - - - : L L H}"]
+} {*gives L L H, the rules*}
+
 # STEP TIMES
 test char_step_times {
     set steps [char::step_times 4 {1 3} 1e-10 2e-9 5e-10]
@@ -1127,6 +1218,24 @@ test char_plan_pin_toggles_unpaused {
     assert_near $rise 2e-9 1e-9
     assert_near $fall 4e-9 1e-9
     assert_equal [dict get $job outputs] y
+}
+
+# A pin pair toggles both of its copies in one run a slew
+test char_pin_pair_plan {
+    set spec [char::read_arcs $cases/pin_pair.tcl]
+    set jobs [char::plan $spec $tt [file normalize $cases/pin_pair.spice]]
+    set job [lindex $jobs 1]
+    assert_equal [dict get $job kind] pins
+    assert_equal [lmap point [dict get $job points] {lrange $point 0 1}] {{{Aa Ab} 0.01} {{Aa Ab} 0.05} {{Aa Ab} 0.2} {{Aa Ab} 0.5} {{Aa Ab} 1.0}}
+    set deck [read_text [file join [dict get $job dir] deck.sp]]
+    if {![regexp -line {^vaa aa 0 pwl\((.*)\)$} $deck -> first] || ![regexp -line {^vab ab 0 pwl\((.*)\)$} $deck -> second]} {
+        error "no sources of Aa and Ab in\n$deck"
+    }
+    assert_equal $first $second
+    if {[llength $first] != 10} {
+        error "Aa does not rise and fall once: $first"
+    }
+    assert_equal [deck_runs $jobs] 31
 }
 
 # a three-state output floats while its inputs toggle, so it is left out
@@ -1328,6 +1437,34 @@ foreach cell {rodup_pchb_1 rodup_pchbt_1} {
             assert_equal [deck_runs $jobs] 49
         }
     }]
+}
+
+# Every plain arc from each copy of its related pair to each output copy,
+# every labelled step measured, and 49 runs a corner
+test char_arcs_rodup_ddpchb_1 {
+    set spec [char::read_arcs cells/rodup_ddpchb_1/arcs.tcl]
+    assert_equal [llength [dict get $spec arcs]] 40
+    assert_equal [dict get $spec runs] 49
+    set plain [char::read_arcs cells/rodup_pchb_1/arcs.tcl]
+    foreach arc [dict get $plain arcs] {
+        foreach related {a b} {
+            foreach pin {a b} {
+                set found [lsearch -all -inline -regexp [lmap copy [dict get $spec arcs] {
+                    list [dict get $copy related] [dict get $copy pin] [dict get $copy sense] \
+                        [lmap edge [dict get $copy edges] {list [lindex $edge 0] [lindex $edge 3]}]
+                }] "^[dict get $arc related]$related [dict get $arc pin]$pin "]
+                set wanted [list [dict get $arc related]$related [dict get $arc pin]$pin [dict get $arc sense] \
+                    [lmap edge [dict get $arc edges] {list [lindex $edge 0] [lindex $edge 3]}]]
+                assert_equal $found [list $wanted]
+            }
+        }
+    }
+    assert_equal [dict get $spec sequences handshake labels] [dict get $plain sequences handshake labels]
+    foreach corner [lrange $corners 0 1] {
+        set jobs [char::plan $spec $corner [file normalize cells/rodup_ddpchb_1/rodup_ddpchb_1.spice]]
+        assert_equal [lmap job $jobs {dict get $job kind}] {steps pins leakage}
+        assert_equal [deck_runs $jobs] 49
+    }
 }
 
 test char_limits_locked {
@@ -1577,6 +1714,25 @@ test char_pchb_models {
             error "$name models:\n$output"
         }
     }
+}
+
+# The DD buffer's model through the same handshakes with both copies, reset
+# copies, copies that disagree and unknown inputs, as written and as built
+proc ddpchb_model_bench {file} {
+    global work cases
+    exec iverilog -o $work/ddpchb.vvp $cases/ddpchb_model_tb.v $file 2>@1
+    set output [exec vvp -n $work/ddpchb.vvp 2>@1]
+    if {![regexp {model: (\d+) checks, (\d+) failed} $output -> checks failed] || $checks != 45 || $failed != 0} {
+        error "$file:\n$output"
+    }
+}
+
+test char_ddpchb_model {
+    ddpchb_model_bench cells/rodup_ddpchb_1/rodup_ddpchb_1.v
+}
+
+test char_ddpchb_model_written {
+    ddpchb_model_bench verilog/rodup_ddpchb_1.v
 }
 
 file delete -force $work

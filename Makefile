@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1 rodup_ddpchb_1
+CELLS := rodup_c2_1 rodup_wc2_1 rodup_ddc2_1 rodup_pchb_1 rodup_pchbt_1
 # no logic: Liberty gives their area alone
 TAP_FILL := rodup_tap_1 rodup_fill_1 rodup_fill_2 rodup_fill_4 rodup_fill_8
 

@@ -65,10 +65,12 @@ takes 23 to 25 core-minutes of its 30, of which the two plain buffers take
 about 13. The total stays at 85 core-minutes, about 53 minutes on two cores,
 and the run above took 37.6.
 
-With rodup_ddpchb_1 the characterisation stage no longer fits its line.
-Characterising every cell, rodup_ddpchb_1 on its schematic, took 59.8
-core-minutes with JOBS=2, of which the DD buffer alone takes about 35. Its
-transients cost about four times the plain buffer's for the same handshakes,
-and the characterisation note gives where that time goes. The 30 core-minutes
-of the line are not met, and with that stage as measured the total above
-becomes about 115 core-minutes, about 68 minutes on two cores, over CI's 60.
+rodup_ddpchb_1 is not characterised in CI yet, because it has no routed
+layout and so no extracted netlist or LEF. Characterising it on its schematic
+took about 35 core-minutes alone, and 59.8 with every other cell, with JOBS=2.
+Its transients cost about four times the plain buffer's for the same
+handshakes, and the characterisation note gives where that time goes. Once the
+cell is routed, the characterisation line of 30 core-minutes will not hold it:
+with that stage as measured, the total above would become about 115
+core-minutes, about 68 minutes on two cores, over CI's 60. The method or the
+budget must change before the cell joins the library's views.

@@ -5,9 +5,9 @@ set work [file normalize build/tests/ddpchb]
 file delete -force $work
 file mkdir $work
 
-# signoff's logic check needs the cell's layout, so these runs compare the
-# extracted rodup_ddpchb_1 with its Verilog model at the typical and slow
-# corners. Vectors give one bit for each pair, both copies alike, unless a
+# signoff's logic check needs the cell's layout, which is placed but not yet
+# routed, so these runs compare the schematic of rodup_ddpchb_1 with its
+# Verilog model at the typical and slow corners. Vectors give one bit for each pair, both copies alike, unless a
 # copy is named.
 set inputs {L0a L1a L0b L1b Rea Reb RNa RNb}
 set outputs {Lea Leb R0a R1a R0b R1b}
@@ -187,7 +187,7 @@ proc compare_levels {model transistors} {
 foreach name {tt ss} {
     test ddpchb_1_model_$name {
         set model [model_levels [file normalize cells/rodup_ddpchb_1/rodup_ddpchb_1.v] [vectors $steps] $work/model]
-        set measured [transistor_levels [file normalize build/extracted/rodup_ddpchb_1.spice] \
+        set measured [transistor_levels [file normalize cells/rodup_ddpchb_1/rodup_ddpchb_1.spice] \
             [corner_named $name] [vectors $steps] $work/$name]
         compare_levels $model $measured
     }

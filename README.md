@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine:
     make
     make check
 
-`make` builds every view of every cell into build/: GDS, .mag and LEF from the layout scripts, then Liberty and the Verilog models from our own characterisation (doc/characterisation.rst), and then places and routes the routed block (doc/block.rst) into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, and the routed block's figures into doc/, for committing, and signoff compares the committed files with the rebuilt ones. `make check` rebuilds everything from source, runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"; some of them read the extracted netlists, so they come after the build) then runs the strike bench of rodup_ddpchb_1, whose layout is not routed yet, on its schematic through `signoff sim` (`make schematic-benches`), and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
+`make` builds every view of every cell into build/: GDS, .mag and LEF from the layout scripts, then Liberty and the Verilog models from our own characterisation (doc/characterisation.rst), and then places and routes the routed block (doc/block.rst) into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, and the routed block's figures into doc/, for committing, and signoff compares the committed files with the rebuilt ones. `make check` rebuilds everything from source, runs the unit tests (tests/run.tcl, whose last line reads "N passed, N failed"; some of them read the extracted netlists, so they come after the build), then runs the strike bench of rodup_ddpchb_1, whose layout is not routed yet, on its schematic through `signoff sim` (`make schematic-benches`), and then runs `signoff run signoff/rodup.toml`. CI runs `bash .ci/run`, which installs whatever is missing and calls `make check`.
 
 `signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
 

@@ -16,12 +16,12 @@ We keep this table for the findings of the design review of the rodup architectu
      - The inverting checker replaced an output inverter even where the plain gate had none, so every DD gate added an inversion. In rodup_ddpchb_1 the validity NORs become non-inverting and the enable loop has an even count. After reset Lea and Leb are both low with the stage empty, and the first handshake deadlocks.
      - high
      - A DD gate keeps the polarity of its plain gate. The checker is an inverting stack where it replaces an output inverter, and a full C-element after a single inverting stage. The PRS checker also searches for deadlock.
-     - rodup_ddc2_1 follows the rule (its checkers replace the output inverter of the C-element, so Ya and Yb are non-inverting like Y of rodup_c2_1) and passes signoff's logic at four corners. Logic of rodup_ddpchb_1, the handshake count of its strike bench and a deadlock case for prs/check.tcl are not built yet, listed in signoff/pending.
+     - rodup_ddc2_1 follows the rule (its checkers replace the output inverter of the C-element, so Ya and Yb are non-inverting like Y of rodup_c2_1) and passes signoff's logic at four corners. rodup_ddpchb_1 follows it too. Its schematic matches its Verilog model through handshakes of both values and a reset at tt and ss (ddpchb_1_model_tt and ddpchb_1_model_ss in tests/test_ddpchb.tcl), and the reference runs of seu_ddpchb complete their handshakes at tt and ss. signoff's logic of rodup_ddpchb_1 waits for its layout, and the deadlock case for prs/check.tcl is not built yet, both listed in signoff/pending.
    * - R2
      - A middle tap column contacted along its length leaves room for 7 to 12 Metal1 wires. rodup_ddpchb_1 needs 16 nets across it, and the merge and split about 28.
      - high
      - Columns are contacted at their rail ends only. DD cells may cross the middle column on horizontal Metal2 under OBS. Each DD cell's crossing plan is drawn before its layout, and a change to the template goes through the design review.
-     - signoff drc, abutment and lef pass on rodup_ddc2_1, whose four crossings run in Metal2 under OBS; the template document gives the crossing count. The PCHB, merge and split cells are not built yet, listed in signoff/pending.
+     - signoff drc, abutment and lef pass on rodup_ddc2_1, whose four crossings run in Metal2 under OBS; the template document gives the crossing count. rodup_ddpchb_1 did not fit even with the column contacted at its ends only (rows D2 and M1 to M8), and is placed but not routed. The merge and split are not built yet. Both stand in signoff/pending.
    * - R3
      - The template as first planned broke the kit's rules in every cell. Both device bands sat 0.30 um from the rail tap strips where pSD.j (or pSD.i) plus the implant overhang needs 0.33 um, and NWell covered the VDD n+ strip by 0.16 um where NW.e needs 0.24 um.
      - high
@@ -41,17 +41,17 @@ We keep this table for the findings of the design review of the rodup architectu
      - With RNa and RNb on one net, a strike on its buffer (0.43 pC keeps it below VDD/2 for 0.28 ns at tt and 0.50 ns at ss) resets both halves of every DD cell. The ring reloads a token and ends with two tokens or deadlocks.
      - high
      - Each half has its own reset net and buffer. Every reset device is a series pair gated by both copies, so a reset acts only while both copies are asserted.
-     - Every DD strike bench strikes each reset copy in every phase, and the demonstrator netlist has two reset nets. Not built yet, listed in signoff/pending.
+     - Every reset device of rodup_ddpchb_1 is such a pair. seu_ddpchb strikes RNa and RNb in each of its five phases, and in CI it runs on the schematic at tt and ss with no miss, because the cell's layout is not routed yet. The routed block gives rodup_ddpchb_1's two resets separate pins once the cell is in it, and the demonstrator with two reset nets is not built yet, listed in signoff/pending.
    * - R7
      - A checker staticized from a checked-in node flips za when _za' is struck in the hold state. The keepers then disagree and never restore _za', so a clean cell behaves like the one-copy fault.
      - medium
      - Each checker is staticized from its own output through an inverter.
-     - rodup_ddc2_1 staticizes each checker from its own output (Ya to Yai and back). seu_ddc2 strikes _Ya and _Yb in the hold phases and passes at tt and ss; the planted fault checker_one_copy must fail it.
+     - rodup_ddc2_1 staticizes each checker from its own output (Ya to Yai and back). seu_ddc2 strikes _Ya and _Yb in the hold phases and passes at tt and ss; the planted fault checker_one_copy must fail it. rodup_ddpchb_1 staticizes its five checkers the same way, and seu_ddpchb strikes its ten checked-in nodes in their hold phases with no miss on the schematic at tt and ss.
    * - R8
      - A PRS checker with no notion of weak rules sees interference and instability between every plain gate and its keeper, and a one-gate cycle through the keeper. It would reject every DD cell, and the two-gate ring fault could not pass on a clean copy.
      - medium
      - Keepers are declared as weak rules and left out of the interference, stability and cycle tests. The keeper bench judges them instead.
-     - The rule files declare keepers and staticizers as weak (prs/read.tcl reads the flag), and the keeper bench checks that every weak rule of every cell has a row. The checker cases in tests/cases (a cell whose only short cycle is a keeper passes, the two-DD-gate ring fails) are not built yet, listed in signoff/pending.
+     - The rule files declare keepers and staticizers as weak (prs/read.tcl reads the flag), and the keeper bench checks that every weak rule of every cell has a row, the 32 of rodup_ddpchb_1 among them. The checker cases in tests/cases (a cell whose only short cycle is a keeper passes, the two-DD-gate ring fails) are not built yet, listed in signoff/pending.
    * - R9
      - The pair test struck the second copy 3 ns after the first. At ss a keeper needs about 2.6 to 3.2 ns to restore a node hit with 1 pC, so a clean cell could fail its own pair test.
      - medium

@@ -41,7 +41,7 @@ We keep this table for the findings of the design review of the rodup architectu
      - With RNa and RNb on one net, a strike on its buffer (0.43 pC keeps it below VDD/2 for 0.28 ns at tt and 0.50 ns at ss) resets both halves of every DD cell. The ring reloads a token and ends with two tokens or deadlocks.
      - high
      - Each half has its own reset net and buffer. Every reset device is a series pair gated by both copies, so a reset acts only while both copies are asserted.
-     - Every reset device of rodup_ddpchb_1 is such a pair. seu_ddpchb strikes RNa and RNb in each of its five phases, and in CI it runs on the schematic at tt and ss with no miss, because the cell's layout is not routed yet. The routed block gives rodup_ddpchb_1's two resets separate pins once the cell is in it, and the demonstrator with two reset nets is not built yet, listed in signoff/pending.
+     - Every reset device of rodup_ddpchb_1 is such a pair. seu_ddpchb strikes RNa and RNb in each of its five phases, and in CI it runs on the schematic at tt and ss with no miss, because the cell's layout is not routed yet. The routed block does not hold rodup_ddpchb_1 yet, and the demonstrator with two reset nets is not built yet, both listed in signoff/pending.
    * - R7
      - A checker staticized from a checked-in node flips za when _za' is struck in the hold state. The keepers then disagree and never restore _za', so a clean cell behaves like the one-copy fault.
      - medium

@@ -289,9 +289,10 @@ test keeper_extracted_name {
 }
 
 # SCHEMATIC-ONLY CELLS
+# rodup_ddpchb_1 is placed but not routed, so it has no layout.tcl yet
 test keeper_schematic_only {
     assert_equal [keeper::schematic_only [lsort [glob cells/*/*.prs]]] \
-        {cells/rodup_pchb4/rodup_pchb4.spice cells/rodup_pchb4/rodup_pchb4t.spice}
+        {cells/rodup_ddpchb_1/rodup_ddpchb_1.spice cells/rodup_pchb4/rodup_pchb4.spice cells/rodup_pchb4/rodup_pchb4t.spice}
 }
 
 expect_error keeper_schematic_only_missing {

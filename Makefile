@@ -80,12 +80,13 @@ seu-study: $(GDS)
 	signoff extract signoff/rodup.toml rodup_c2_1
 	tclsh seu/strike.tcl study seu/lists/c2_study.txt doc/seu_study.rst
 
-# A bench whose cell has no layout yet runs on the schematic through signoff
-# sim, which fails when a row is missed; signoff run holds the row open
+# Benches of cells that have no routed layout yet stand in
+# signoff/schematic.toml and run on the schematic through signoff sim, which
+# fails when a row is missed; signoff run holds those rows open
 SCHEMATIC_BENCHES := seu_ddpchb
 
 schematic-benches:
-	for bench in $(SCHEMATIC_BENCHES); do signoff sim signoff/rodup.toml $$bench --schematic || exit 1; done
+	for bench in $(SCHEMATIC_BENCHES); do signoff sim signoff/schematic.toml $$bench --schematic || exit 1; done
 
 # Some unit tests check figures against the extracted netlists, so the build
 # comes first.

@@ -42,7 +42,7 @@ The kit is IHP SG13G2, found under PDK_ROOT ($PDK_ROOT/ihp-sg13g2).
 | spice/ | ngspice.tcl, the deck runner and the log, netlist and waveform readers that char/, seu/ and the node counter share |
 | seu/ | the keeper bench, the strike benches and their fixed strike lists, the ring bench (doc/ring.rst) |
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and picture, and the figures writer |
-| signoff/ | rodup.toml, the locked rodup.limits.toml, pending |
+| signoff/ | rodup.toml, the locked rodup.limits.toml, pending, schematic.toml (cells not routed yet, for `signoff sim --schematic`) |
 | doc/ | template.rst, design_review.rst, characterisation.rst (method of char/), keeper.rst (the keeper bench), seu_study.rst (written by `make seu-study`), block.rst and block_figures.rst (the routed block; the figures are written by block/figures.tcl), ring.rst (the ring bench), node_counts.rst, ci_budget.rst |
 | tests/ | run.tcl, the test files, cases/ (inputs that we write), faults/ (planted test bugs), misses (known misses: a test named there is printed as MISS and does not fail the run) |
 | build/ | all output, ignored by git |

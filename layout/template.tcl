@@ -37,6 +37,7 @@ namespace eval rodup {
     variable metal3_rail   0.31     ;# least distance from a rail centre to Metal3
     variable side_clearance 0.105   ;# Metal2 and Metal3 from a side edge
     variable band_gap      3        ;# track pitches between the a and b bands of one layer
+    variable shield_gap    2        ;# the same with a supply wire on the track between
     variable pin_height 0.26
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 
@@ -383,6 +384,22 @@ proc rodup::metal3_row {x1 x2 index} {
     set box [lmap value [list [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]] {
         snap $value
     }]
+    upper_clear metal3 {*}$box
+    set saved $mirror
+    set mirror ""
+    rect metal3 {*}$box
+    set mirror $saved
+}
+
+# Vertical Metal3 at x from the row on track index1 to the row on index2,
+# where a wire steps by a track. Coordinates are taken as drawn.
+proc rodup::metal3_jog {x index1 index2} {
+    variable metal3_width
+    variable mirror
+    set half [expr {$metal3_width / 2.0}]
+    set y1 [expr {min([metal3_y $index1], [metal3_y $index2]) - $half}]
+    set y2 [expr {max([metal3_y $index1], [metal3_y $index2]) + $half}]
+    set box [lmap value [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2] {snap $value}]
     upper_clear metal3 {*}$box
     set saved $mirror
     set mirror ""

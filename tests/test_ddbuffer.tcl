@@ -129,7 +129,7 @@ test ddbuffer_bands_no_copy_alone {
 
 expect_error ddbuffer_bands_garbled_row {
     ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 0}}
-} {crossing row "Ra 2 0" is not {net track x1 x2}}
+} {crossing row "Ra 2 0" is not {net track x1 x2} or {net layer track x1 x2}}
 
 expect_error ddbuffer_bands_no_span {
     ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 2 6 6}}

@@ -153,43 +153,131 @@ proc ddbuffer::terminals {net width} {
 
 # CROSSINGS
 # Where both copies of a pair run at one x, the a copies keep to one band of
-# tracks and the b copies to another, with band_gap pitches and no wire
-# between the bands, because a wire between two copies couples into both.
-# Elsewhere a half's own nets may take any track. Rows are {net track x1 x2}.
-proc ddbuffer::check_bands {bands rows} {
-    lassign [dict get $bands a] a_first a_last
-    lassign [dict get $bands b] b_first b_last
-    foreach {first last} [list $a_first $a_last $b_first $b_last] {
-        rodup::metal3_y $first
-        rodup::metal3_y $last
-        if {$first > $last} {
+# tracks and the b copies to another in every layer, because a wire between
+# two copies couples into both. The bands stay band_gap pitches apart with
+# nothing between them, or shield_gap pitches with a supply wire on the
+# track between. Elsewhere a half's own nets may take any track.
+#
+# Bands are given by layer as stretches along x, each a dict of from, to, a,
+# b and an optional supply track. Metal1 tracks are lane names. A dict of a
+# and b alone is Metal3 at every x. Rows are {net track x1 x2} in Metal3 or
+# {net layer track x1 x2}.
+proc ddbuffer::track_y {layer track} {
+    switch $layer {
+        metal1 {return [rodup::lane_y $track]}
+        metal2 - metal3 {return [rodup::metal3_y $track]}
+    }
+    error "no crossing layer $layer; layers are metal1, metal2 and metal3"
+}
+
+proc ddbuffer::stretches {bands} {
+    if {[dict exists $bands a] || [dict exists $bands b]} {
+        set bands [list metal3 [list [dict create from -1e9 to 1e9 {*}$bands]]]
+    }
+    dict for {layer list} $bands {
+        set previous ""
+        foreach stretch $list {
+            foreach key {from to a b} {
+                if {![dict exists $stretch $key]} {
+                    error "$layer stretch \"$stretch\" has no $key"
+                }
+            }
+            if {$previous ne "" && abs([dict get $stretch from] - $previous) > 1e-9} {
+                error "$layer stretches leave a gap or overlap at [dict get $stretch from]"
+            }
+            set previous [dict get $stretch to]
+            check_stretch $layer $stretch
+        }
+    }
+    return $bands
+}
+
+proc ddbuffer::check_stretch {layer stretch} {
+    set pitch $rodup::track
+    foreach copy {a b} {
+        lassign [dict get $stretch $copy] first last
+        if {[track_y $layer $first] > [track_y $layer $last] + 1e-9} {
             error "band from track $first to $last is empty"
         }
     }
-    set gap [expr {max($b_first - $a_last, $a_first - $b_last)}]
-    if {$gap < $rodup::band_gap} {
-        error "bands a ($a_first to $a_last) and b ($b_first to $b_last) are $gap pitches apart,\
-            less than $rodup::band_gap"
+    lassign [dict get $stretch a] a_first a_last
+    lassign [dict get $stretch b] b_first b_last
+    if {[track_y $layer $a_first] < [track_y $layer $b_first]} {
+        set low $a_last
+        set high $b_first
+    } else {
+        set low $b_last
+        set high $a_first
     }
+    set gap [expr {[track_y $layer $high] - [track_y $layer $low]}]
+    set pitches [format %.3g [expr {$gap / $pitch}]]
+    set bands "bands a ($a_first to $a_last) and b ($b_first to $b_last)"
+    if {![dict exists $stretch supply]} {
+        if {$gap < $rodup::band_gap * $pitch - 1e-9} {
+            error "$bands are $pitches pitches apart, less than $rodup::band_gap"
+        }
+        return
+    }
+    set supply [dict get $stretch supply]
+    set y [track_y $layer $supply]
+    if {$y <= [track_y $layer $low] + 1e-9 || $y >= [track_y $layer $high] - 1e-9} {
+        error "supply track $supply is not between $bands"
+    }
+    if {$gap < $rodup::shield_gap * $pitch - 1e-9} {
+        error "$bands are $pitches pitches apart with a supply wire between, less than $rodup::shield_gap"
+    }
+}
 
-    # spans where both copies of a pair are present
+# Union of the rows of one net on one layer and track, as sorted spans
+proc ddbuffer::covered {rows layer track} {
     set spans {}
     foreach row $rows {
-        if {[llength $row] != 4} {
-            error "crossing row \"$row\" is not {net track x1 x2}"
+        lassign $row net row_layer row_track x1 x2
+        if {$net in {VDD VSS} && $row_layer eq $layer && $row_track eq $track} {
+            lappend spans [list $x1 $x2]
         }
-        lassign $row net track x1 x2
-        rodup::metal3_y $track
+    }
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2
+        if {[llength $merged] && $x1 <= [lindex $merged end 1] + 1e-9} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $x2)}]
+        } else {
+            lappend merged $span
+        }
+    }
+    return $merged
+}
+
+proc ddbuffer::check_bands {bands rows} {
+    set bands [stretches $bands]
+
+    # rows in one form
+    set normal {}
+    foreach row $rows {
+        switch [llength $row] {
+            4 {lassign $row net track x1 x2; set layer metal3}
+            5 {lassign $row net layer track x1 x2}
+            default {error "crossing row \"$row\" is not {net track x1 x2} or {net layer track x1 x2}"}
+        }
+        track_y $layer $track
         if {![string is double -strict $x1] || ![string is double -strict $x2] || $x1 >= $x2} {
             error "$net on track $track: no span from \"$x1\" to \"$x2\""
         }
+        lappend normal [list $net $layer $track $x1 $x2]
+    }
+
+    # spans where both copies of a pair are present, in any layer
+    set spans {}
+    foreach row $normal {
+        lassign $row net - - x1 x2
         set copy [string index $net end]
-        if {$copy ni {a b}} {
+        if {$copy ni {a b} || $net in {VDD VSS}} {
             continue
         }
         set other [string range $net 0 end-1][expr {$copy eq "a" ? "b" : "a"}]
-        foreach partner $rows {
-            lassign $partner partner_net - low high
+        foreach partner $normal {
+            lassign $partner partner_net - - low high
             set low [expr {max($x1, $low)}]
             set high [expr {min($x2, $high)}]
             if {$partner_net eq $other && $high > $low + 1e-9} {
@@ -198,38 +286,166 @@ proc ddbuffer::check_bands {bands rows} {
         }
     }
 
-    # every wire over such a span keeps to its own band
-    foreach row $rows {
-        lassign $row net track x1 x2
+    # every wire over such a span keeps to its own band, and a supply wire
+    # to its own track
+    foreach row $normal {
+        lassign $row net layer track x1 x2
+        set y [track_y $layer $track]
         foreach span $spans {
             lassign $span pair low high
-            if {$x2 <= $low + 1e-9 || $x1 >= $high - 1e-9} {
+            set low [expr {max($x1, $low)}]
+            set high [expr {min($x2, $high)}]
+            if {$high <= $low + 1e-9} {
                 continue
             }
-            set where "from [rodup::snap [expr {max($x1, $low)}]] to [rodup::snap [expr {min($x2, $high)}]],\
-                where both copies of $pair run"
-            set copy [string index $net end]
-            if {$copy ni {a b}} {
-                error "$net on track $track is no copy of a pair and has no band $where"
+            set where "from [rodup::snap $low] to [rodup::snap $high], where both copies of $pair run"
+            if {![dict exists $bands $layer]} {
+                error "$net on $layer track $track has no bands $where"
             }
-            lassign [dict get $bands $copy] first last
-            if {$track < $first || $track > $last} {
-                error "$net on track $track, outside band $copy ($first to $last) $where"
+            set list [dict get $bands $layer]
+            if {$low < [dict get [lindex $list 0] from] - 1e-9 || $high > [dict get [lindex $list end] to] + 1e-9} {
+                error "$net on $layer track $track has no bands $where"
+            }
+            foreach stretch $list {
+                set from [expr {max($low, [dict get $stretch from])}]
+                set to [expr {min($high, [dict get $stretch to])}]
+                if {$to <= $from + 1e-9} {
+                    continue
+                }
+                set where "from [rodup::snap $from] to [rodup::snap $to], where both copies of $pair run"
+                set supply [expr {[dict exists $stretch supply] ? [dict get $stretch supply] : ""}]
+                if {$net in {VDD VSS}} {
+                    if {$track ne $supply} {
+                        error "$net on track $track, not the supply track \"$supply\", $where"
+                    }
+                    continue
+                }
+                set copy [string index $net end]
+                if {$copy ni {a b}} {
+                    error "$net on track $track is no copy of a pair and has no band $where"
+                }
+                lassign [dict get $stretch $copy] first last
+                if {$y < [track_y $layer $first] - 1e-9 || $y > [track_y $layer $last] + 1e-9} {
+                    error "$net on track $track, outside band $copy ($first to $last) $where"
+                }
             }
         }
     }
+
+    # a supply wire over every span where the bands stand closer than band_gap
+    dict for {layer list} $bands {
+        foreach stretch $list {
+            if {![dict exists $stretch supply]} {
+                continue
+            }
+            set supply [dict get $stretch supply]
+            set covered [covered $normal $layer $supply]
+            foreach span $spans {
+                lassign $span pair low high
+                set low [expr {max($low, [dict get $stretch from])}]
+                set high [expr {min($high, [dict get $stretch to])}]
+                if {$high <= $low + 1e-9} {
+                    continue
+                }
+                set whole 0
+                foreach part $covered {
+                    lassign $part x1 x2
+                    if {$x1 <= $low + 1e-9 && $x2 >= $high - 1e-9} {
+                        set whole 1
+                    }
+                }
+                if {!$whole} {
+                    error "no supply wire on $layer track $supply covers [rodup::snap $low] to [rodup::snap $high],\
+                        where both copies of $pair run"
+                }
+            }
+        }
+    }
+    return $bands
+}
+
+# Least and greatest x where both copies of some pair have terminals
+proc ddbuffer::pair_span {width} {
+    variable placed
+    set nets {}
+    dict for {section rows} [dict get $placed a] {
+        dict for {row placement} $rows {
+            foreach kind {gates diffusions} {
+                foreach element [dict get $placement $kind] {
+                    lappend nets [dict get $element net]
+                }
+            }
+        }
+    }
+    set low ""
+    set high ""
+    foreach net [lsort -unique $nets] {
+        if {[string index $net end] ne "a" || [catch {terminals $net $width} own]
+                || [catch {terminals [string range $net 0 end-1]b $width} other]} {
+            continue
+        }
+        set from [expr {max([lindex $own 0], [lindex $other 0])}]
+        set to [expr {min([lindex $own end], [lindex $other end])}]
+        if {$to > $from} {
+            set low [expr {$low eq "" ? $from : min($low, $from)}]
+            set high [expr {$high eq "" ? $to : max($high, $to)}]
+        }
+    }
+    if {$low eq ""} {
+        error "no pair has terminals in both halves at one x"
+    }
+    return [list $low $high]
+}
+
+# Centre of the VSS contact in half a's nMOS row nearest below x
+proc ddbuffer::supply_contact {x} {
+    variable placed
+    set best ""
+    dict for {section rows} [dict get $placed a] {
+        foreach element [dict get [dict get $rows n] diffusions] {
+            if {[dict get $element net] ne "VSS" || [dict get $element cut] eq ""} {
+                continue
+            }
+            set centre [rodup::snap [expr {[dict get $element cut] + $rodup::cut / 2.0}]]
+            if {$centre < $x && ($best eq "" || $centre > $best)} {
+                set best $centre
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "no VSS contact in the nMOS row of half a below $x"
+    }
+    return $best
 }
 
 # Metal3 row on its track from the first terminal of a net to its last, each
 # end on the Metal2 track nearest the terminal. Rows that share a track keep
-# M3.b between their end caps.
+# M3.b between their end caps. Where a stretch of Metal3 bands has a supply
+# track, a VSS wire runs on it from a riser on the VSS contact next outside
+# the pairs' span in half a to its mirror in half b, stepping between
+# stretches.
 proc ddbuffer::crossings {bands rows width} {
+    set bands [stretches $bands]
     set spans {}
     dict for {net track} $rows {
         set xs [terminals $net $width]
         lappend spans [list $net $track [rodup::track [lindex $xs 0]] [rodup::track [lindex $xs end]]]
     }
-    check_bands $bands $spans
+    set supply_rows {}
+    set shielded [expr {[dict exists $bands metal3]
+        && [llength [lsearch -all -inline -glob [dict get $bands metal3] *supply*]] > 0}]
+    if {$shielded} {
+        set left [supply_contact [lindex [pair_span $width] 0]]
+        set right [rodup::snap [expr {$width - $left}]]
+        foreach stretch [dict get $bands metal3] {
+            set from [expr {max($left, [dict get $stretch from])}]
+            set to [expr {min($right, [dict get $stretch to])}]
+            if {[dict exists $stretch supply] && $to > $from + 1e-9} {
+                lappend supply_rows [list VSS metal3 [dict get $stretch supply] $from $to]
+            }
+        }
+    }
+    check_bands $bands [concat $spans $supply_rows]
     set end [expr {$rodup::via2 / 2.0 + $rodup::via2_end}]
     set used {}
     set extent {}
@@ -256,26 +472,65 @@ proc ddbuffer::crossings {bands rows width} {
         dict set extent $copy [list $x1 $x2]
     }
 
-    # one obstruction a band, to the middle of the gap
-    lassign [dict get $bands a] a_first a_last
-    lassign [dict get $bands b] b_first b_last
+    # supply wire, its steps and a riser at each end
+    set previous ""
+    foreach row $supply_rows {
+        lassign $row net - track x1 x2
+        if {[dict exists $used $track]} {
+            foreach {other low high} [dict get $used $track] {
+                if {$x1 - $end < $high + $end + $rodup::metal3_space - 1e-9
+                        && $x2 + $end + $rodup::metal3_space > $low - $end + 1e-9} {
+                    error "Metal3 track $track: supply wire from $x1 to $x2 meets $other"
+                }
+            }
+        }
+        rodup::metal3_row $x1 $x2 $track
+        if {$previous ne ""} {
+            lassign $previous - - previous_track - previous_x2
+            if {abs($previous_x2 - $x1) > 1e-9} {
+                error "supply wire breaks from $previous_x2 to $x1"
+            }
+            if {$previous_track != $track} {
+                rodup::metal3_jog $x1 $previous_track $track
+            }
+        }
+        set previous $row
+    }
+    if {[llength $supply_rows]} {
+        set landing [rodup::metal3_y [lindex $rodup::row_tracks 0]]
+        foreach x [list $left $right] row [list [lindex $supply_rows 0] [lindex $supply_rows end]] {
+            set y [rodup::metal3_y [lindex $row 2]]
+            rodup::via1 $x $landing
+            rodup::riser $x $landing $y
+            rodup::via2 $x $y
+        }
+    }
+
+    # one obstruction a band, to the middle between the bands
+    set list [dict get $bands metal3]
+    lassign [dict get [lindex $list 0] a] a_first
+    lassign [dict get [lindex $list 0] b] b_first
     set low_band [expr {$a_first < $b_first ? "a" : "b"}]
     set high_band [expr {$low_band eq "a" ? "b" : "a"}]
-    set gap_middle [expr {([rodup::metal3_y [lindex [dict get $bands $low_band] 1]] \
-        + [rodup::metal3_y [lindex [dict get $bands $high_band] 0]]) / 2.0}]
+    set low_top [::tcl::mathfunc::max {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $low_band] 1]}]]
+    set high_bottom [::tcl::mathfunc::min {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $high_band] 0]}]]
+    if {$low_top >= $high_bottom} {
+        error "band $low_band reaches track [lindex [dict get [lindex $list 0] $low_band] 1] where band\
+            $high_band starts, so no one obstruction a band can cover them"
+    }
+    set gap_middle [expr {($low_top + $high_bottom) / 2.0}]
     set half [expr {$rodup::metal3_width / 2.0}]
     foreach copy [list $low_band $high_band] {
         if {![dict exists $extent $copy]} {
             continue
         }
         lassign [dict get $extent $copy] x1 x2
-        lassign [dict get $bands $copy] first last
         if {$copy eq $low_band} {
-            set y1 [expr {[rodup::metal3_y $first] - $half}]
+            set y1 [expr {[::tcl::mathfunc::min {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $copy] 0]}]] - $half}]
             set y2 $gap_middle
         } else {
             set y1 $gap_middle
-            set y2 [expr {[rodup::metal3_y $last] + $half}]
+            set y2 [expr {[::tcl::mathfunc::max {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $copy] 1]}]] + $half}]
         }
         rodup::band_obs [expr {$x1 - $end}] $y1 [expr {$x2 + $end}] $y2
     }

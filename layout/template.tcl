@@ -37,7 +37,6 @@ namespace eval rodup {
     variable metal3_rail   0.31     ;# least distance from a rail centre to Metal3
     variable side_clearance 0.105   ;# Metal2 and Metal3 from a side edge
     variable band_gap      3        ;# track pitches between the a and b bands of one layer
-    variable shield_gap    2        ;# the same with a supply wire on the track between
     variable pin_height 0.26
     variable mirror     ""     ;# cell width while half b of a DD cell is drawn
 

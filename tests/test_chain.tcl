@@ -608,6 +608,19 @@ test template_metal3_row_not_mirrored {
     assert_near [lindex [painted_layer metal3] 0 0] 1.055
 }
 
+# A step between two tracks overlaps both rows by half a width
+test template_metal3_jog {
+    set ::painted {}
+    rodup::metal3_jog 1.20 7 6
+    foreach value [lindex [painted_layer metal3] 0] expected {1.10 2.42 1.30 3.04} {
+        assert_near $value $expected
+    }
+}
+
+expect_error template_metal3_jog_past_rail {
+    rodup::metal3_jog 1.20 12 13
+} {no Metal3 track 13*}
+
 # 0.72 um of 0.20 um wire is M3.d's 0.144 um2: vias 0.43 apart pass, 0.42 fail
 test template_metal3_row_least_area {
     rodup::metal3_row 1.00 1.43 6

@@ -139,6 +139,129 @@ expect_error ddbuffer_bands_row_past_rail {
     ddbuffer::check_bands {a {2 5} b {8 12}} {{Ra 13 0 6}}
 } {no Metal3 track 13*}
 
+# Bands by layer and stretch; a supply wire may stand in for the gap
+set shield {metal3 {{from 0 to 10 a {2 5} supply 6 b {7 12}}}}
+
+test ddbuffer_bands_supply_between {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 0 10}}
+}
+
+test ddbuffer_bands_supply_exactly_over_span {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 4 6}}
+}
+
+expect_error ddbuffer_bands_supply_missing {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10}}
+} {no supply wire on metal3 track 6 covers 4.000 to 6.000, where both copies of R run}
+
+expect_error ddbuffer_bands_supply_short {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 4.1 10}}
+} {no supply wire on metal3 track 6 covers 4.000 to 6.000*}
+
+test ddbuffer_bands_supply_in_two_rows {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 5 10} {VSS metal3 6 0 5}}
+}
+
+expect_error ddbuffer_bands_supply_rows_apart {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 0 4.9} {VSS metal3 6 5 10}}
+} {no supply wire on metal3 track 6 covers*}
+
+expect_error ddbuffer_bands_supply_rows_apart_other_order {
+    ddbuffer::check_bands $shield {{VSS metal3 6 5 10} {Rb 7 4 10} {VSS metal3 6 0 4.9} {Ra 5 0 6}}
+} {no supply wire on metal3 track 6 covers*}
+
+expect_error ddbuffer_bands_supply_not_between {
+    ddbuffer::check_bands {metal3 {{from 0 to 10 a {2 5} supply 9 b {7 12}}}} {}
+} {supply track 9 is not between bands a (2 to 5) and b (7 to 12)}
+
+expect_error ddbuffer_bands_supply_on_band_edge {
+    ddbuffer::check_bands {metal3 {{from 0 to 10 a {2 5} supply 7 b {7 12}}}} {}
+} {supply track 7 is not between*}
+
+expect_error ddbuffer_bands_supply_off_its_track {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 0 10} {VDD metal3 9 3 8}}
+} {VDD on track 9, not the supply track "6", from 4.000 to 6.000*}
+
+expect_error ddbuffer_bands_signal_on_supply_track {
+    ddbuffer::check_bands $shield {{Ra 5 0 6} {Rb 7 4 10} {VSS metal3 6 0 4} {Sa 6 4 8}}
+} {Sa on track 6, outside band a (2 to 5) from 4.000 to 6.000*}
+
+# Stretches: the bands step at 5
+set stepped {metal3 {{from 0 to 5 a {2 5} supply 6 b {7 12}} {from 5 to 10 a {2 6} supply 7 b {8 12}}}}
+
+test ddbuffer_bands_stepped {
+    ddbuffer::check_bands $stepped {{Ra 6 5 10} {Rb 9 0 8} {VSS metal3 6 0 5} {VSS metal3 7 5 10}}
+}
+
+expect_error ddbuffer_bands_stepped_just_past {
+    ddbuffer::check_bands $stepped {{Ra 6 4.9 10} {Rb 9 0 8} {VSS metal3 6 0 5} {VSS metal3 7 5 10}}
+} {Ra on track 6, outside band a (2 to 5) from 4.900 to 5.000*}
+
+expect_error ddbuffer_bands_stepped_b_just_past {
+    ddbuffer::check_bands $stepped {{Rb 7 0 5.1} {Ra 2 0 8} {VSS metal3 6 0 5} {VSS metal3 7 5 10}}
+} {Rb on track 7, outside band b (8 to 12) from 5.000 to 5.100*}
+
+expect_error ddbuffer_bands_stretches_apart {
+    ddbuffer::check_bands {metal3 {{from 0 to 5 a {2 5} b {8 12}} {from 5.1 to 10 a {2 5} b {8 12}}}} {}
+} {metal3 stretches leave a gap or overlap at 5.1}
+
+expect_error ddbuffer_bands_stretch_without_b {
+    ddbuffer::check_bands {metal3 {{from 0 to 5 a {2 5}}}} {}
+} {metal3 stretch "from 0 to 5 a {2 5}" has no b}
+
+expect_error ddbuffer_bands_past_stretches {
+    ddbuffer::check_bands {metal3 {{from 0 to 5 a {2 5} b {8 12}}}} {{Ra 2 0 6} {Rb 8 4 10}}
+} {Ra on metal3 track 2 has no bands from 4.000 to 6.000*}
+
+# Metal1 lanes: m2 to p1 is 1.265 um, just over three pitches; m3 to p1 is not
+test ddbuffer_bands_metal1 {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} b {p1 p3}}}} {{Ra metal1 n2 0 6} {Rb metal1 p1 4 10}}
+}
+
+expect_error ddbuffer_bands_metal1_close {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m3} b {p1 p3}}}} {}
+} {bands a (n1 to m3) and b (p1 to p3) are 2.14 pitches apart, less than 3}
+
+test ddbuffer_bands_metal1_supply {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} supply m3 b {p1 p3}}}} \
+        {{Ra metal1 m2 0 6} {Rb metal1 p1 4 10} {VSS metal1 m3 0 10}}
+}
+
+expect_error ddbuffer_bands_metal1_outside {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} b {p1 p3}}}} {{Ra metal1 n2 0 6} {Rb metal1 m3 4 10}}
+} {Rb on track m3, outside band b (p1 to p3) from 4.000 to 6.000*}
+
+expect_error ddbuffer_bands_metal1_unknown_lane {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} b {p1 p3}}}} {{Ra metal1 m4 0 6}}
+} {no lane m4*}
+
+# Metal2 rows, and pairs that cross on two layers
+test ddbuffer_bands_metal2 {
+    ddbuffer::check_bands {metal2 {{from 0 to 10 a {2 4} b {10 12}}}} {{Ra metal2 3 0 6} {Rb metal2 11 4 10}}
+}
+
+expect_error ddbuffer_bands_metal2_outside {
+    ddbuffer::check_bands {metal2 {{from 0 to 10 a {2 4} b {10 12}}}} {{Ra metal2 5 0 6} {Rb metal2 11 4 10}}
+} {Ra on track 5, outside band a (2 to 4)*}
+
+expect_error ddbuffer_bands_metal2_without_bands {
+    ddbuffer::check_bands {metal3 {{from 0 to 10 a {2 5} b {8 12}}}} {{Ra 2 0 6} {Rb metal2 11 4 10}}
+} {Rb on metal2 track 11 has no bands from 4.000 to 6.000*}
+
+test ddbuffer_bands_two_layers {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} b {p1 p3}}} metal3 {{from 0 to 10 a {2 5} b {8 12}}}} \
+        {{Ra 2 0 6} {Rb metal1 p2 4 10}}
+}
+
+expect_error ddbuffer_bands_two_layers_wrong_lane {
+    ddbuffer::check_bands {metal1 {{from 0 to 10 a {n1 m2} b {p1 p3}}} metal3 {{from 0 to 10 a {2 5} b {8 12}}}} \
+        {{Ra 2 0 6} {Rb metal1 n2 4 10}}
+} {Rb on track n2, outside band b (p1 to p3)*}
+
+expect_error ddbuffer_bands_unknown_layer {
+    ddbuffer::check_bands {metal3 {{from 0 to 10 a {2 5} b {8 12}}}} {{Ra metal4 2 0 6}}
+} {no crossing layer metal4*}
+
 # CROSSINGS
 set bands {a {2 5} b {8 12}}
 
@@ -181,6 +304,60 @@ expect_error ddbuffer_crossing_shared_track_too_close_other_order {
     placed {Xa 1.00 Xa 4.96 Ya 5.44} {} {} {Ya 10.00}
     ddbuffer::crossings $bands {Ya 2 Xa 2} 20.0
 } {Metal3 track 2: Xa from 1.200 to 5.040 meets Ya}
+
+# Supply wire from the VSS contact next outside the pair's span to its
+# mirror, stepping a track at 10, with a riser at each end
+test ddbuffer_crossing_supply {
+    set ::painted {}
+    placed {Xa 2.00 Xb 8.00} {VSS 1.00} {Xb 2.00 Xa 8.00} {VSS 1.00}
+    ddbuffer::crossings {metal3 {{from 0 to 10 a {2 5} supply 6 b {7 12}}
+        {from 10 to 20 a {2 6} supply 7 b {8 12}}}} {Xa 2 Xb 9} 20.0
+    set expected {
+        metal3 {2.015 0.740 11.905 0.940}
+        metal3 {7.775 3.680 18.145 3.880}
+        metal3 {0.935 2.420 10.145 2.620}
+        metal3 {9.855 2.840 19.065 3.040}
+        metal3 {9.900 2.420 10.100 3.040}
+        via1 {0.98 0.74 1.18 0.94}
+        via1 {18.82 0.74 19.02 0.94}
+        via2 {0.98 2.42 1.18 2.62}
+        via2 {18.82 2.84 19.02 3.04}
+    }
+    foreach {layer box} $expected {
+        set found 0
+        foreach rect $::painted {
+            if {[lindex $rect 0] ne $layer} {
+                continue
+            }
+            set same 1
+            foreach value [lrange $rect 1 end] bound $box {
+                if {abs($value - $bound) > 1e-6} {
+                    set same 0
+                }
+            }
+            incr found $same
+        }
+        if {!$found} {
+            error "no $layer $box"
+        }
+    }
+}
+
+expect_error ddbuffer_crossing_supply_no_contact {
+    placed {Xa 2.00 Xb 8.00} {VSS 9.00} {Xb 2.00 Xa 8.00} {VSS 9.00}
+    ddbuffer::crossings {metal3 {{from 0 to 20 a {2 5} supply 6 b {7 12}}}} {Xa 2 Xb 9} 20.0
+} {no VSS contact in the nMOS row of half a below 8.08}
+
+expect_error ddbuffer_crossing_supply_meets_row {
+    placed {Xa 2.00 Xb 8.00 Ya 3.00} {VSS 1.00} {Xb 2.00 Xa 8.00 Ya 19.00} {VSS 1.00}
+    ddbuffer::crossings {metal3 {{from 0 to 10 a {2 5} supply 6 b {7 12}}
+        {from 10 to 20 a {2 6} supply 7 b {8 12}}}} {Xa 2 Xb 9 Ya 6} 20.0
+} {Metal3 track 6: supply wire from 1.08 to 10 meets Ya}
+
+expect_error ddbuffer_crossing_supply_no_pair {
+    placed {Xa 2.00} {VSS 1.00} {Xa 8.00} {VSS 1.00}
+    ddbuffer::crossings {metal3 {{from 0 to 20 a {2 5} supply 6 b {7 12}}}} {Xa 2} 20.0
+} {no pair has terminals in both halves at one x}
 
 # SECTIONS
 test ddbuffer_sections_as_drawn {

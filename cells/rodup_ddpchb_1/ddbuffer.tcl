@@ -155,8 +155,8 @@ proc ddbuffer::terminals {net width} {
 # Where both copies of a pair run at one x, the a copies keep to one band of
 # tracks and the b copies to another in every layer, because a wire between
 # two copies couples into both. The bands stay band_gap pitches apart with
-# nothing between them, or shield_gap pitches with a supply wire on the
-# track between. Elsewhere a half's own nets may take any track.
+# nothing between them, or closer with a supply wire on a track between.
+# Elsewhere a half's own nets may take any track.
 #
 # Bands are given by layer as stretches along x, each a dict of from, to, a,
 # b and an optional supply track. Metal1 tracks are lane names. A dict of a
@@ -222,9 +222,6 @@ proc ddbuffer::check_stretch {layer stretch} {
     set y [track_y $layer $supply]
     if {$y <= [track_y $layer $low] + 1e-9 || $y >= [track_y $layer $high] - 1e-9} {
         error "supply track $supply is not between $bands"
-    }
-    if {$gap < $rodup::shield_gap * $pitch - 1e-9} {
-        error "$bands are $pitches pitches apart with a supply wire between, less than $rodup::shield_gap"
     }
 }
 
@@ -515,8 +512,8 @@ proc ddbuffer::crossings {bands rows width} {
     set low_top [::tcl::mathfunc::max {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $low_band] 1]}]]
     set high_bottom [::tcl::mathfunc::min {*}[lmap stretch $list {rodup::metal3_y [lindex [dict get $stretch $high_band] 0]}]]
     if {$low_top >= $high_bottom} {
-        error "band $low_band reaches track [lindex [dict get [lindex $list 0] $low_band] 1] where band\
-            $high_band starts, so no one obstruction a band can cover them"
+        error "band $low_band in one stretch reaches band $high_band in another, so no one obstruction\
+            a band can cover them"
     }
     set gap_middle [expr {($low_top + $high_bottom) / 2.0}]
     set half [expr {$rodup::metal3_width / 2.0}]

@@ -221,15 +221,19 @@ the following band rule therefore holds in every layer that crosses (Metal1,
 Metal2 and Metal3):
 
 - the a copies keep to one band of tracks and the b copies to another;
-- the bands are at least three track pitches apart (or have a supply wire
-  between them), and no wire of any kind lies in the gap, so no net runs
-  between the two copies of a pair;
+- the bands are at least three track pitches apart, and no wire of any kind
+  lies in the gap, so no net runs between the two copies of a pair;
+- a supply wire on a track between the bands may stand in for the gap, and
+  then it is the only wire between them;
 - every wire at that x is a copy and lies in its own band.
 
-Elsewhere a half's own nets may use every track from 2 to 12 of Metal3, the
-Metal2 rows over columns without risers, and the Metal1 lanes. Each Metal3
-band is covered by one obstruction, which reaches to the middle of the gap, so
-that the router puts no wire beside or between the copies either.
+The bands of a layer may change along the cell in stretches, so that a band
+can take a track more beside a crowded contact. Elsewhere a half's own nets
+may use every track from 2 to 12 of Metal3, the Metal2 rows over columns
+without risers, and the Metal1 lanes. Each Metal3 band is covered by one
+obstruction, which reaches halfway from the highest track of the lower band
+in any stretch to the lowest track of the upper band, so that the router puts
+no wire beside or between the copies either.
 
 Every pin keeps two Metal2 tracks that reach either a free Metal3 track or the
 cell's top or bottom edge without crossing a Metal2 row or the obstruction of a
@@ -245,7 +249,8 @@ rodup_ddc2_1       4           0               4 (y = 1.92,    0
                                                3.45 um)
 rodup_ddpchb_1     18          0               0               8 (tracks 2
                                                                to 5 and 9 to
-                                                               12)
+                                                               12) and a VSS
+                                                               wire (6, 7)
 =================  ==========  ==============  ==============  ==============
 
 rodup_ddc2_1 crosses in Metal2 because its four nets run between verticals of
@@ -315,11 +320,34 @@ RNa     Metal3  2      0.84    12.24 to 50.16
 _R1ia   Metal3  3      1.26    18.48 to 42.96
 _R0ia   Metal3  4      1.68    13.68 to 40.56
 Lea     Metal3  5      2.10    7.92 to 47.28
+VSS     Metal3  6      2.52    20.43 to 35.76
+VSS     Metal3  7      2.94    35.76 to 51.09
 Leb     Metal3  9      3.78    24.24 to 63.60
 _R0ib   Metal3  10     4.20    30.96 to 57.84
 _R1ib   Metal3  11     4.62    28.56 to 53.04
 RNb     Metal3  12     5.04    21.36 to 59.28
 ======  ======  =====  ======  ===============
+
+The x values are via centres, and each row ends 0.145 um past them.
+
+A VSS wire runs between the Metal3 bands in place of the empty gap. Its bands
+are drawn in two stretches that meet at the middle of the cell:
+
+==============  ========  ==========  ========
+x (um)          a band    VSS track   b band
+==============  ========  ==========  ========
+0 to 35.76      2 to 5    6           7 to 12
+35.76 to 71.52  2 to 6    7           8 to 12
+==============  ========  ==========  ========
+
+The wire steps from track 6 to 7 by a 0.20 um Metal3 jog at x = 35.76 um, over
+the middle column. It reaches from the last VSS contact of the r1 section's
+nMOS row in half a (x = 20.43 um), the nearest one outside the span where both
+copies of a pair have terminals (21.195 to 50.325 um), to its mirror in half b
+(x = 51.09 um). At each end a riser joins it to that contact: Via1 on track 2
+(y = 0.84 um) on the contact's Metal1, Metal2 up to the VSS track, and Via2.
+The two risers take the Metal2 column at their x from track 2 to the VSS
+track, outside the cross sections.
 
 Routes beside the middle column
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -384,15 +412,39 @@ circuit) gives one spare route at each contact without the supply wire. Each
 track added to the row height adds one Metal3 track and one Metal2 row, but a
 taller row changes every cell.
 
-What is drawn is the placement of both halves and the eight Metal3 rows of the
-table above, which at the fullest x use 8 Metal3 tracks and no Metal1 lane or
-Metal2 row. No riser, Via1, Via2 or crossing is drawn in the middle, because
-the count above shows that they cannot all be completed. The other ten
-crossing nets, the routing within each section, the pins and the OBS over
-Metal2 rows are not drawn either. The cell therefore has no pins and fails LVS.
-Its DRC through the scratch configuration flags M1.c1 (172 markers) and M1.d
-(284 markers), all at the gate pads and one-cut contacts that the routing would
-land on, and no other rule. It is not in the library's sign-off list.
+What is drawn is the placement of both halves, the eight Metal3 rows and the
+VSS wire of the tables above, with the wire's jog and its two risers.
+`ddbuffer::check_bands` checks the bands of every layer by stretch, the VSS
+wire over every span where the bands are closer than three pitches, and that
+no other wire lies on its track there.
+
+As drawn, the four contacts at the _R0 keeper drains carry 8 of the 18 copies
+on Metal3 and the VSS wire between the bands:
+
+=============  ===========  ===============  ===================
+contact        x (um)       copies routed    Metal3 tracks free
+=============  ===========  ===============  ===================
+_R0ia, p       32.07        8 of 18          7 and 8 (b band)
+_R0ia, n       32.55        8 of 18          7 and 8 (b band)
+_R0ib, n       38.97        8 of 18          6 (a), 8 (b)
+_R0ib, p       39.45        8 of 18          6 (a), 8 (b)
+=============  ===========  ===============  ===================
+
+The other ten copies (R0, R1, _lvi, _rvi and _eni of each half) have no route
+at these contacts. Beside the two free Metal3 tracks, the seven Metal1 lanes
+and the Metal2 rows are still unused there. The count above, 18 routes for
+18 copies, assumes _R0ia on Metal2 row 2 and _R0ib on row 12, whereas the
+drawn rows put them on Metal3 tracks 4 and 10, so the Metal3 rows may have to
+change when the middle is drawn.
+
+No riser, Via1 or Via2 of a crossing net is drawn, nor any Metal1 lane or
+Metal2 row in the middle, nor the stubs at the outer edges of the cross
+sections. The other ten crossing nets, the routing within each section, the
+pins and the OBS over Metal2 rows are not drawn either. The cell therefore has
+no pins and fails LVS. Its DRC through the scratch configuration
+(`signoff run --only drc`) flags M1.c1 (172 markers) and M1.d (284 markers),
+all at the gate pads and one-cut contacts that the routing would land on, and
+no other rule, so the VSS wire, its jog and its risers add none. It is not in the library's sign-off list.
 
 Departures from the architecture
 --------------------------------

@@ -390,6 +390,22 @@ proc rodup::metal3_row {x1 x2 index} {
     set mirror $saved
 }
 
+# Vertical Metal3 at x from the row on track index1 to the row on index2,
+# where a wire steps by a track. Coordinates are taken as drawn.
+proc rodup::metal3_jog {x index1 index2} {
+    variable metal3_width
+    variable mirror
+    set half [expr {$metal3_width / 2.0}]
+    set y1 [expr {min([metal3_y $index1], [metal3_y $index2]) - $half}]
+    set y2 [expr {max([metal3_y $index1], [metal3_y $index2]) + $half}]
+    set box [lmap value [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2] {snap $value}]
+    upper_clear metal3 {*}$box
+    set saved $mirror
+    set mirror ""
+    rect metal3 {*}$box
+    set mirror $saved
+}
+
 # One Metal3 obstruction over a band of rows, from x1 to x2 and y1 to y2 as
 # drawn. The kit's tech file locks obsm3, and a paint of a locked type is
 # dropped without a word, so it is unlocked here.

@@ -50,7 +50,8 @@ signoff run: drawn checks and routing                       10 core-min
 signoff run: logic at four corners, liberty, arcs           15 core-min
 signoff run: strike, keeper and ring benches                20 core-min
 signoff run: faults                                         10 core-min
-total                                                       10 min serial + 85 core-min
+schematic benches (signoff sim on unrouted cells)           15 core-min
+total                                                       10 min serial + 100 core-min
 ==========================================================  ===============
 
 The line for drawn checks and routing was set from the build-step-4 run, where
@@ -74,3 +75,15 @@ cell is routed, the characterisation line of 30 core-minutes will not hold it:
 with that stage as measured, the total above would become about 115
 core-minutes, about 68 minutes on two cores, over CI's 60. The method or the
 budget must change before the cell joins the library's views.
+
+The strike bench of rodup_ddpchb_1 runs on the cell's schematic through
+``signoff sim`` in a stage of its own (``make schematic-benches``), because the
+cell has no routed layout. Its 76 strikes and one reference run took 13.9
+core-minutes at tt and ss together, on commit e88599d with a load average of
+3.5 to 6 on this machine, which is the reason for its 15 core-minutes. The
+keeper bench now measures the static fights on the devices that reach each
+held node (keeper note) and gives its restore strikes 8 ns, which keeps the 32
+rows of rodup_ddpchb_1 within the benches' line. By the lines the total is
+100 core-minutes, about 60 minutes on two cores. The measured stages stay well
+under their lines, and the closing note of each landing gives the two-core
+run.

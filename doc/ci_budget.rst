@@ -82,8 +82,7 @@ cell has no routed layout. Its 76 strikes and one reference run took 13.9
 core-minutes at tt and ss together, on commit e88599d with a load average of
 3.5 to 6 on this machine, which is the reason for its 15 core-minutes. The
 keeper bench now measures the static fights on the devices that reach each
-held node (keeper note) and gives its restore strikes 8 ns, which keeps the 32
-rows of rodup_ddpchb_1 within the benches' line. By the lines the total is
-100 core-minutes, about 60 minutes on two cores. The measured stages stay well
-under their lines, and the closing note of each landing gives the two-core
-run.
+held node (keeper note) and runs its restore strikes for 8 ns rather than 20,
+because three full copies of rodup_ddpchb_1 for each of its 32 rows made one
+operating point run for minutes. By the lines the total is 100 core-minutes,
+about 60 minutes on two cores, and CI prints what each stage takes.

@@ -106,7 +106,7 @@ We keep this table for the findings of the design review of the rodup architectu
      - rodup_ddpchb_1 could not be routed in the template. Its 18 nets that join the halves (the architecture's 16 and the two reset copies) cross the middle column in room enough, but beside it, over the device columns, a gate column joined in Metal1 leaves five Metal1 lanes and the risers few Metal2 rows. The best of 24 section orders put 20 nets over one x.
      - high
      - A review of its own (rows M1 to M8 below) let DD cells run horizontal Metal3 under OBS. With a cross section next to the middle column and the band rule of M1, the count still gives 17 routes for 18 copies at the keeper drain of _R0ia (and of _R0ib in half b). Not fixed: a supply wire between the Metal3 bands, two reset copies kept out of the crossing, or a taller row each need a review of their own.
-     - The count in the template note's section on rodup_ddpchb_1, made by hand from the placement. The placement is drawn by ``make layouts`` with its section and band checks, and stands in signoff/pending as the cell's row.
+     - The count in the template note's section on rodup_ddpchb_1, worked from the placement's coordinates and not a tested check. The placement is drawn by ``make layouts`` with its section and band checks, and stands in signoff/pending as the cell's row.
    * - B1
      - No step of the block flow placed rodup_tap_1, because every cell carries its own columns, and filler_placement fills gaps largest first, so a small fill size can drop out of the block after any placement change. signoff's routed check was planned to fail when a row cell is missing.
      - high
@@ -136,7 +136,7 @@ Review of Metal3 crossings in DD cells
 Finding D2 proposed that DD cells may also run horizontal Metal3, on the kit's
 Metal3 tracks, for the nets that join their halves, each wire covered by OBS and
 the pins left on Metal1. One reviewer who had no part in the layout was given
-the requirements, the plan, the template note, the first cells' LEF and the
+the requirements, the rodup architecture, the template note, the first cells' LEF and the
 failing case. The reviewer extracted wire pairs with Magic, ran slices through
 the kit's KLayout deck and ran the block flow on copies of the LEF with Metal3
 strips added.
@@ -169,7 +169,7 @@ strips added.
      - A Metal3 terminal needs a drop through Metal2, which cuts every Metal2 row between its Metal3 track and its pad, so Metal3 tracks do not simply add to the Metal2 rows.
      - medium
      - The count of routes per x takes the drops into account.
-     - The count in the template note's section on rodup_ddpchb_1 (by hand, not a tested check).
+     - The count in the template note's section on rodup_ddpchb_1, worked from the placement's coordinates and not a tested check.
    * - M5
      - With Metal3 blocked over DD cells the router reaches a pin only through Metal2 jogs. A trapped pin still routed in the reviewer's run, after 100 s of repair.
      - medium

@@ -10,29 +10,38 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` on two clean clones of commit
-fde1709 (build step 5 in part: the build-step-4 library, the plain buffers
-rodup_pchb_1 and rodup_pchbt_1, and the routed block with the plain ring), with
-an empty HOME and CI=true, run at the same time. The two-core run was held to
-two cores with ``taskset -c 0,1`` and JOBS=2, and the other run to six cores
-with ``taskset -c 2-7``. Other work ran on the same machine at the time, so both
-are upper figures. The stage lines now print the cores that the run may use.
+f45ea4f (build step 5 in part: the plain buffers, and rodup_ddpchb_1 with its
+keeper rows and strike bench on the schematic, its layout placed but not
+routed), with an empty HOME and CI=true, run at the same time. The two-core run
+was held to two cores with ``taskset -c 0,1`` and JOBS=2, and the other run to
+six cores with ``taskset -c 2-7``. The two runs shared the machine, so both are
+upper figures.
 
-=================  =====================  =====================  ==============
-stage              two cores, wall        six cores, wall        core-minutes
-=================  =====================  =====================  ==============
-layouts            6 s                    6 s                    0.1
-characterisation   814 s                  500 s                  22.9 to 24.5
-block              131 s                  81 s                   1.3 to 2.2
-unit tests         220 s                  236 s                  3.7 to 3.9
-signoff            1084 s                 742 s                  33.5 to 43.2
-total              2255 s (37.6 min)      1565 s (26.1 min)
-=================  =====================  =====================  ==============
+==================  ===================  ===================  ==============
+stage               two cores, wall      six cores, wall      core-minutes
+==================  ===================  ===================  ==============
+layouts             9 s                  8 s                  0.1
+characterisation    948 s                539 s                26.8 to 28.1
+block               132 s                106 s                1.8 to 2.2
+unit tests          277 s                289 s                4.6 to 4.8
+schematic benches   410 s                437 s                12.5 to 13.5
+signoff             1484 s               754 s                45.8 to 47.1
+total               3260 s (54.3 min)    2133 s (35.6 min)
+==================  ===================  ===================  ==============
 
-Within signoff on two cores, drc, routed and abutment took 45, 90 and 148 s of
-check time, and the spec check, with the keeper, strike and ring benches, took
-779 s. The logic and arcs checks (899 and 922 s) include the decks on the two
-plain buffers that fail at once, because signoff probes their port Le as
-v(le); those stand in the pending list. The faults took 162 s.
+Within signoff on two cores the spec check, with the keeper, strike and ring
+benches, took 1174 s. The keeper bench took about 11 core-minutes over its four
+corners, most of it in the restore strikes on the full instances of
+rodup_ddpchb_1, and seu_ddc2_window about 17. The logic and arcs checks (1225
+and 1258 s) include the decks on the two plain buffers that fail at once,
+because signoff probes their port Le as v(le); those stand in the pending list.
+The faults took 223 s. The two-core run leaves less than six minutes of CI's 60,
+so the next cell needs a cheaper bench or characterisation method, or a budget
+that moves work out of CI, before it lands.
+
+The run before, on commit fde1709 with the plain buffers and without
+rodup_ddpchb_1, took 37.6 minutes on two cores (signoff 1084 s, of which the
+spec check 779 s) and 26.1 on six.
 
 The earlier two-core run, on commit 892eb4c at build step 4, took 27.8 minutes:
 characterisation 472 s (11.9 core-minutes) and signoff 1081 s.

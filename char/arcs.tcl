@@ -9,14 +9,14 @@ proc char::read_arcs {path} {
     variable spec
     set spec [dict create path $path arcs {} pins {} leakage {} liberty {} sequences {} \
         slews {0.01 0.05 0.2 0.5 1.0} loads {0.001 0.005 0.02 0.05 0.1} \
-        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} window 4.0 pull 100e3 \
-        leakage_wait 2.0]
+        settle 2.0 settle_per_pf 0 settle_by_corner {} pause_by_corner {} max_step_by_corner {} \
+        window 4.0 pull 100e3 leakage_wait 2.0]
 
     set child [interp create -safe]
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
-    foreach command {cell inputs output outputs pairs settle pause window slews loads runs
+    foreach command {cell inputs output outputs pairs settle pause max_step window slews loads runs
                      pull statetable function three_state sequence arc pin leakage leakage_wait
                      off_state} {
         $child alias $command char::arcs_$command
@@ -31,7 +31,7 @@ proc char::read_arcs {path} {
             error "$path: no $key given"
         }
     }
-    foreach key {settle pause} {
+    foreach key {settle pause max_step} {
         set lists [expr {[dict exists $spec ${key}_by_corner] ? [dict get $spec ${key}_by_corner] : {}}]
         dict for {corner values} $lists {
             if {[llength $values] != [llength [dict get $spec loads]]} {
@@ -124,6 +124,30 @@ foreach key {settle pause} {
         dict set spec KEY $first
         dict set spec KEY_per_pf $second
     }]
+}
+
+# Maximum time step of the runs that measure arcs, in ps: a corner's name and
+# one step for each table load. A corner or a cell that gives none runs at
+# char::max_step, which is also the largest step allowed.
+proc char::arcs_max_step {corner values} {
+    variable spec
+    variable max_step
+    if {![regexp {^[a-z][a-z0-9_]*$} $corner]} {
+        error "\"$corner\" is not a corner name"
+    }
+    if {[llength $values] == 0} {
+        error "max_step at $corner gives no steps"
+    }
+    foreach value $values {
+        arcs_number max_step $value
+        if {$value * 1e-12 > $max_step * (1 + 1e-9)} {
+            error "max_step $value ps at $corner is over the largest, [format %g [expr {$max_step * 1e12}]] ps"
+        }
+    }
+    if {[dict exists $spec max_step_by_corner $corner]} {
+        error "max_step at $corner given twice"
+    }
+    dict set spec max_step_by_corner $corner $values
 }
 
 proc char::arcs_slews {values} {

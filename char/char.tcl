@@ -63,10 +63,11 @@ proc char::plan {spec corner netlist} {
                     set wait [settle_time $spec $load $corner_name]
                     set start [expr {([llength $sequence] - 1) * $wait}]
                     set ramp [expr {$slew * 1e-9 / 0.6}]
+                    set step [step_time $spec $load $corner_name]
                     set file p[llength $points].txt
-                    lappend points [list $slew $load $file $start]
+                    lappend points [list $slew $load $file $start $step]
                     lappend deck_runs [dict create sequence $sequence settle $wait ramp $ramp \
-                        stop [expr {$start + $ramp + $window}] load [expr {$load * 1e-12}] file $file]
+                        stop [expr {$start + $ramp + $window}] load [expr {$load * 1e-12}] file $file step $step]
                 }
             }
             set options [dict create load [dict get $arc pin]]
@@ -113,10 +114,11 @@ proc char::plan {spec corner netlist} {
                 set ramp [expr {$slew * 1e-9 / 0.6}]
                 set steps [step_times [llength $states] $measured $ramp [settle_time $spec $load $corner_name] \
                     [pause_time $spec $load $corner_name] $factors]
+                set step [step_time $spec $load $corner_name]
                 set file p[llength $points].txt
-                lappend points [list $slew $load $file $steps]
+                lappend points [list $slew $load $file $steps $step]
                 lappend deck_runs [dict create sequence $states steps $steps \
-                    stop [lindex $steps end 2] load [expr {$load * 1e-12}] file $file]
+                    stop [lindex $steps end 2] load [expr {$load * 1e-12}] file $file step $step]
             }
         }
         write_deck [file join $dir deck.sp] "$cell sequence $name at [dict get $corner name]" \
@@ -259,8 +261,8 @@ proc char::measure_arc {job arc edge sequence corner} {
     set output v([string tolower [dict get $arc pin]])
     set results {}
     foreach point [dict get $job points] {
-        lassign $point slew load file start
-        if {[catch {measure_arc_point $job $arc $edge $related $input_sense $output $start $vdd $slew $load $file} row]} {
+        lassign $point slew load file start step
+        if {[catch {measure_arc_point $job $arc $edge $related $input_sense $output $start $vdd $slew $load $file $step} row]} {
             error "$file (slew $slew ns, load $load pF): $row"
         }
         lappend results $row
@@ -268,7 +270,7 @@ proc char::measure_arc {job arc edge sequence corner} {
     return $results
 }
 
-proc char::measure_arc_point {job arc edge related input_sense output start vdd slew load file} {
+proc char::measure_arc_point {job arc edge related input_sense output start vdd slew load file step} {
     set waves [spice::read_waves [file join [dict get $job dir] $file]]
     set times [spice::column $waves time]
     set in [spice::column $waves [input_vector $related]]
@@ -288,6 +290,7 @@ proc char::measure_arc_point {job arc edge related input_sense output start vdd 
     } else {
         set delay [char::delay $times $in $input_sense $out $edge $vdd $start]
         set transition [slew $times $out $edge $vdd $start]
+        check_edge_steps $transition $step
         set quiet [expr {[supply_energy $waves $vdd [expr {$start - 0.5e-9}] [expr {$start - 0.05e-9}]] / 0.45e-9}]
         set energy [expr {[supply_energy $waves $vdd $start $stop] - $quiet * ($stop - $start)}]
         if {$edge eq "rise"} {
@@ -353,8 +356,8 @@ proc char::measure_steps {job corner} {
     set served [dict get $job served]
     set tables [lrepeat [llength $served] {}]
     foreach point [dict get $job points] {
-        lassign $point slew load file steps
-        if {[catch {measure_steps_point $job $vdd $load $file $steps} rows]} {
+        lassign $point slew load file steps step
+        if {[catch {measure_steps_point $job $vdd $load $file $steps $step} rows]} {
             error "$file (slew $slew ns, load $load pF): $rows"
         }
         set index 0
@@ -385,7 +388,7 @@ proc char::quiet_power {waves vdd start end} {
 
 # Delay, transition and energy (or "" where another arc takes the step's
 # energy) of every measure that the job serves, at one table point
-proc char::measure_steps_point {job vdd load file steps} {
+proc char::measure_steps_point {job vdd load file steps run_step} {
     set waves [spice::read_waves [file join [dict get $job dir] $file]]
     set times [spice::column $waves time]
     set states [dict get $job states]
@@ -417,6 +420,9 @@ proc char::measure_steps_point {job vdd load file steps} {
         }
         set delay [char::delay $times $in $input_sense $out $edge $vdd $start]
         set transition [slew $times $out $edge $vdd $start]
+        if {[catch {check_edge_steps $transition $run_step} message]} {
+            error "step [lindex $labels $index]: [dict get $arc pin] $edge: $message"
+        }
         set energy ""
         if {$energy_taken} {
             set energy [expr {[supply_energy $waves $vdd $start $end] - [quiet_power $waves $vdd $start $end] * ($end - $start)}]

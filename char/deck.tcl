@@ -1,6 +1,8 @@
 namespace eval char {
     variable fast_edge 50e-12   ;# full ramp of the vectors that lead up to the measured edge
     variable wait_from 0.75     ;# share of a measured step's ramp after which its wait starts
+    variable max_step 10e-12    ;# maximum time step of a run, unless arcs.tcl gives a smaller one
+    variable steps_per_edge 8   ;# least count of maximum steps in a measured 20 % to 80 % edge
 }
 
 # CORNERS
@@ -182,6 +184,34 @@ proc char::pause_time {spec load {corner ""}} {
     return [settle_time $spec $load $corner]
 }
 
+# Maximum time step in seconds of a run at a table load in pF and a corner
+proc char::step_time {spec load corner} {
+    variable max_step
+    if {![dict exists $spec max_step_by_corner $corner]} {
+        return $max_step
+    }
+    set index [lsearch -real [dict get $spec loads] $load]
+    if {$index < 0} {
+        error "$load pF is not a table load, so it has no max_step at $corner"
+    }
+    return [expr {[lindex [dict get $spec max_step_by_corner $corner] $index] * 1e-12}]
+}
+
+# A measured output edge must span steps_per_edge maximum steps of its run
+# from 20 % to 80 %, so that the step does not lengthen it
+proc char::check_edge_steps {transition step} {
+    variable steps_per_edge
+    foreach value [list $transition $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "\"$value\" is not a positive time"
+        }
+    }
+    if {$transition < $steps_per_edge * $step * (1 - 1e-9)} {
+        error [format "the output's 20 %% to 80 %% edge takes %.2f ps, under %d steps of %g ps; give a max_step of at most %.2f ps at this load in arcs.tcl" \
+            [expr {$transition * 1e12}] $steps_per_edge [expr {$step * 1e12}] [expr {$transition / $steps_per_edge * 1e12}]]
+    }
+}
+
 proc char::format_points {points} {
     set words {}
     foreach value $points {
@@ -211,13 +241,15 @@ proc char::run_points {run name vdd} {
 
 # One deck, many runs. Each run is a dict of: sequence, settle, ramp, stop,
 # load, file (and ramp_from), or of sequence, steps, stop, load and file for
-# a run through a named sequence. The sources are set for every run with
+# a run through a named sequence, and may give its maximum time step as step
+# (max_step if not). The sources are set for every run with
 # alter. Options: pull {ohms rail} puts a resistor from the output to a rail;
 # hold {rail release} holds the output at a rail through 1 mS until release;
 # drive {rise fall} drives the output from a source instead of a load;
 # load names the output that these apply to (the first by default);
 # every_output loads each output with the run's load.
 proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
+    variable max_step
     set vdd [dict get $corner vdd]
     set ports [subckt_ports $netlist $cell]
     set outputs [lmap name [dict get $spec outputs] {string tolower $name}]
@@ -281,7 +313,8 @@ proc char::write_deck {path title corner netlist cell spec runs {options {}}} {
         } elseif {![dict exists $options drive]} {
             lappend lines "alter cload = [dict get $run load]"
         }
-        lappend lines "tran 10p [format %.9g [dict get $run stop]] 0 10p"
+        set step [expr {[dict exists $run step] ? [dict get $run step] : $max_step}]
+        lappend lines "tran 10p [format %.9g [dict get $run stop]] 0 [format %.9g $step]"
         lappend lines "wrdata [dict get $run file] [join $probes " "]"
         lappend lines "destroy all"
     }

@@ -26,9 +26,17 @@ Method
   s is the 20 % to 80 % time. Delays are taken at 50 %, transitions from 20 % to
   80 %.
 - One ngspice process runs every table point of one arc edge at one corner,
-  setting the sources with ``alter``. Each deck has ``set num_threads=1``, loads
-  the kit's OSDI modules itself with ``pre_osdi`` and has a 10 ps maximum
-  step. The number of parallel processes is JOBS, or else ``nproc --all``.
+  setting the sources with ``alter``. Each deck has ``set num_threads=1`` and
+  loads the kit's OSDI modules itself with ``pre_osdi``. The number of
+  parallel processes is JOBS, or else ``nproc --all``.
+- A run's maximum time step is 10 ps, or the smaller step that the cell's
+  arcs.tcl gives for the run's table load at that corner (``max_step tt {3.5 5
+  10 10 10}``, in ps). Every output edge that an arc measures must span at least
+  eight maximum steps from 20 % to 80 %, or the characteriser stops and names
+  the point and the step it needs. Three-state disable edges, which the pull
+  resistor sets, are not held to this. rodup_c2_1, rodup_wc2_1 and both plain
+  buffers give smaller steps at 1 fF and 5 fF; rodup_ddc2_1, whose fastest edge
+  takes 123 ps, keeps 10 ps.
 - Where several starting states lead to the same edge, the slowest is kept,
   point by point.
 - The output of a three-state enable arc is held at the other rail through
@@ -37,6 +45,24 @@ Method
 - Every voltage probe in a deck is quoted (``v("le")``), because the control
   language reads some bare names as operators and ``v(le)`` is a syntax error.
   A log line with a syntax error fails the run.
+
+Time step
+---------
+
+The steps in the arcs files were checked against a characterisation of the
+whole library with a 1 ps maximum step in every run (``tclsh char/char.tcl
+-noextract`` on a copy of char/ whose decks carry that step, on commit 16e6d11,
+2026-12-21). Over the 3150 delay and transition points of each corner, the
+Liberty written with these steps is within 1.58 ps of it at tt and 1.64 ps at
+ss, at most 0.30 (tt) and 0.54 (ss) of the specification's 5 % or 2 ps. The
+largest gaps are three-state disable delays of rodup_wc2_1 at 1 fF. The
+driven output transitions are within 1.07 % at tt and 0.97 % at ss.
+
+``char_c2_fastest_rise_converged`` in tests/test_char.tcl holds the fastest
+edge of the library to the bar in a deck of its own: rodup_c2_1 with A held
+high, B rising at the 0.01 ns slew and Y at 1 fF, at tt, simulated at a 1 ps
+and a 0.5 ps step, which must agree within 0.1 ps, and the typical Liberty's
+B to Y delay and rise transition at that point against the 0.5 ps figures.
 
 Handshake sequences
 -------------------
@@ -243,6 +269,11 @@ core-minutes (user and system) for the whole library, and ``tclsh
 char/char.tcl -noextract rodup_pchb_1 rodup_pchbt_1`` took 472 s wall and 13.4
 core-minutes.
 
+With the steps of the arcs files, ``tclsh char/char.tcl -noextract`` on the
+library took 667 s wall and 25.1 core-minutes with JOBS=3. The same command on
+commit 16e6d11, with a 10 ps step in every run, took 635 s and 23.7
+core-minutes. The two ran at the same time on this machine (2026-12-21).
+
 With rodup_ddpchb_1 on its schematic, ``tclsh char/char.tcl -noextract`` on
 every cell took 2043 s wall and 59.8 core-minutes with JOBS=2 (load average
 2 to 6). It measured every cell and then stopped at the Liberty writer, because
@@ -254,7 +285,8 @@ DD buffer cost
 rodup_ddpchb_1 alone takes about 35 core-minutes at tt and ss, against a
 share of 10 that the library's 30 would allow, and we have not found a way to
 bring it under that within this method (5 by 5 tables from 0.01 to 1 ns and
-1 to 100 fF, a 10 ps maximum step, one thread a run and the settled check).
+1 to 100 fF, a 10 ps maximum step at every load, one thread a run and the
+settled check).
 On its schematic, ``tclsh char/char.tcl -noextract rodup_ddpchb_1`` took
 1179 s wall and 35.2 core-minutes with JOBS=2 (load average 1 to 2). It
 measured every point and then stopped at the Liberty writer for want of a LEF.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), for two cases found by simulation while the plain buffers were built (P1 and P2), and for two cases found while rodup_ddpchb_1 was built (D1 and D2). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), for two cases found by simulation while the plain buffers were built (P1 and P2), for two cases found while rodup_ddpchb_1 was built (D1 and D2), and for a fault found in the characterisation after it landed (C1). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ We keep this table for the findings of the design review of the rodup architectu
    * - R11
      - Characterising every arc on 7 by 7 points takes about 11,200 transients, about 6,000 core-seconds for the central cells alone at a 10 ps step. That is more than the 12 minutes on eight cores set aside for it.
      - high
-     - Tables are 5 by 5 with a 10 ps maximum step, small cells share one deck across several loads, counts are written per cell and the budget is in core-minutes.
+     - Tables are 5 by 5 with a 10 ps maximum step (smaller at light loads, row C1), small cells share one deck across several loads, counts are written per cell and the budget is in core-minutes.
      - Each cells/NAME/arcs.tcl states its run count, and char/char.tcl stops when its plan differs. CI prints the characterisation stage's wall time and core-minutes, and the characteriser prints its run count, whose figure for the library is given in the characterisation note.
    * - R12
      - The budget table added up to 58 minutes on eight cores and about 172 on two. OMP_NUM_THREADS=1 also makes ``nproc`` print 1, while this ngspice ignores the variable and runs two threads.
@@ -127,6 +127,11 @@ We keep this table for the findings of the design review of the rodup architectu
      - medium
      - The line is set from a two-core measurement of the whole CI run at build step 4.
      - A two-core run of .ci/run on commit 892eb4c took 27.8 minutes in all, with at most 3.7 core-minutes for the drawn checks and the routed block. The CI budget note sets that line at 10 core-minutes from it, and CI prints every stage's core-minutes on each landing.
+   * - C1
+     - At 1 fF the 10 ps step lengthened rodup_c2_1's fastest edges by up to 1.8 ps, 0.88 of the bar.
+     - low
+     - Steps by load in arcs.tcl; edges under eight steps stop characterisation.
+     - char_c2_fastest_rise_converged, char_edge_steps tests.
 
 No requirement of the specification was eased in answer to a finding.
 

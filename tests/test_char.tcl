@@ -137,21 +137,21 @@ expect_error char_source_power_missing_input {
 test char_arc_combinational {
     set arc [dict create related A pin Y type combinational sense positive_unate window 4]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
-        points {{0.01 0.001 arc_rise.txt 2e-9}}]
+        points {{0.01 0.001 arc_rise.txt 2e-9 1e-11}}]
     assert_rows [char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt] {{0.01 0.001 0.25 0.12 0.00096}} 1e-9
 }
 
 test char_arc_disable {
     set arc [dict create related A pin Y type three_state_disable sense non_unate window 30]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 1 B 1} {A 0 B 1}} \
-        points {{0.01 0.001 arc_disable.txt 2e-9}}]
+        points {{0.01 0.001 arc_disable.txt 2e-9 1e-11}}]
     assert_rows [char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt] {{0.01 0.001 0.25 0.6 {}}} 1e-9
 }
 
 expect_error char_arc_missing_wave {
     set arc [dict create related A pin Y type combinational sense positive_unate window 4]
     set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
-        points {{0.01 0.001 arc_rise.txt 2e-9} {0.05 0.001 absent.txt 2e-9}}]
+        points {{0.01 0.001 arc_rise.txt 2e-9 1e-11} {0.05 0.001 absent.txt 2e-9 1e-11}}]
     char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt
 } {*absent.txt (slew 0.05 ns, load 0.001 pF): no waveform file*}
 
@@ -743,6 +743,91 @@ expect_error char_waits_by_corner_not_a_load {
     char::settle_time $spec 0.03 ss
 } {*0.03 pF is not a table load, so it has no settle at ss*}
 
+# MAXIMUM STEP
+test char_step_by_corner {
+    set spec [arcs_variant $cases/sequence.tcl step_tt "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10 10}"]
+    assert_near [char::step_time $spec 0.001 tt] 3e-12 1e-9
+    assert_near [char::step_time $spec 0.005 tt] 5e-12 1e-9
+    assert_near [char::step_time $spec 0.1 tt] 10e-12 1e-9
+    assert_near [char::step_time $spec 0.001 ss] 10e-12 1e-9
+}
+
+test char_step_default {
+    set spec [char::read_arcs $cases/sequence.tcl]
+    assert_near [char::step_time $spec 0.001 tt] 10e-12 1e-9
+}
+
+test char_step_at_largest {
+    set spec [arcs_variant $cases/sequence.tcl step_largest "pause 0.5" "pause 0.5\nmax_step tt {10 10 10 10 10}"]
+    assert_near [char::step_time $spec 0.02 tt] 10e-12 1e-9
+}
+
+expect_error char_step_over_largest {
+    arcs_variant $cases/sequence.tcl step_over "pause 0.5" "pause 0.5\nmax_step tt {3 5 10.01 10 10}"
+} {*max_step 10.01 ps at tt is over the largest, 10 ps*}
+
+expect_error char_step_short {
+    arcs_variant $cases/sequence.tcl step_count "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10}"
+} {*max_step at tt gives 4 values for 5 loads*}
+
+expect_error char_step_garbled {
+    arcs_variant $cases/sequence.tcl step_garbled "pause 0.5" "pause 0.5\nmax_step tt {3 x 10 10 10}"
+} {*max_step must be a positive number, not "x"*}
+
+expect_error char_step_twice {
+    arcs_variant $cases/sequence.tcl step_twice "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10 10}\nmax_step tt {3 5 10 10 10}"
+} {*max_step at tt given twice*}
+
+expect_error char_step_not_a_load {
+    set spec [arcs_variant $cases/sequence.tcl step_load "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10 10}"]
+    char::step_time $spec 0.03 tt
+} {*0.03 pF is not a table load, so it has no max_step at tt*}
+
+# Eight steps of 5 ps are 40 ps: an edge of 40 ps passes and one just
+# under it fails
+test char_edge_steps_enough {
+    char::check_edge_steps 40e-12 5e-12
+    char::check_edge_steps 80.1e-12 10e-12
+}
+
+expect_error char_edge_steps_just_under {
+    char::check_edge_steps 39.9e-12 5e-12
+} {*edge takes 39.90 ps, under 8 steps of 5 ps; give a max_step of at most 4.99 ps*}
+
+expect_error char_edge_steps_missing {
+    char::check_edge_steps 40e-12 ""
+} {*"" is not a positive time*}
+
+expect_error char_edge_steps_garbled {
+    char::check_edge_steps 4x0e-12 5e-12
+} {*"4x0e-12" is not a positive time*}
+
+# Each run's tran line carries its load's step, and the edge check names the
+# point
+test char_plan_steps_by_load {
+    set spec [arcs_variant $cases/sequence.tcl step_plan "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10 10}"]
+    set job [lindex [char::plan $spec $tt [file normalize $cases/seq_case.spice]] 0]
+    set deck [read_text [file join [dict get $job dir] [dict get $job deck]]]
+    set steps [lmap {-> step} [regexp -all -line -inline {^tran 10p \S+ 0 (\S+)$} $deck] {set step}]
+    assert_equal [llength $steps] 25
+    assert_equal [lrange $steps 0 4] {3e-12 5e-12 1e-11 1e-11 1e-11}
+    assert_equal [lmap point [lrange [dict get $job points] 0 1] {lindex $point 4}] {3e-12 5e-12}
+}
+
+expect_error char_arc_edge_too_fast {
+    set arc [dict create related A pin Y type combinational sense positive_unate window 4]
+    set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
+        points {{0.01 0.001 arc_rise.txt 2e-9 20e-12}}]
+    char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt
+} {*arc_rise.txt (slew 0.01 ns, load 0.001 pF): the output's 20 % to 80 % edge takes 120.00 ps, under 8 steps of 20 ps*}
+
+expect_error char_arc_point_without_step {
+    set arc [dict create related A pin Y type combinational sense positive_unate window 4]
+    set job [dict create dir $cases arc $arc edge rise sequence {{A 0 B 1} {A 1 B 1}} \
+        points {{0.01 0.001 arc_rise.txt 2e-9}}]
+    char::measure_arc $job $arc [dict get $job edge] [dict get $job sequence] $tt
+} {*"" is not a positive time*}
+
 # A cell that gives no pause waits its settle instead
 test char_pause_defaults_to_settle {
     set spec [char::read_arcs cells/rodup_c2_1/arcs.tcl]
@@ -1132,7 +1217,7 @@ set steps_times {{1e-9 1e-10 3e-9} {3e-9 5e-11 4e-9}}
 # and the 1 fF load that Y charges
 test char_steps_measure {
     set job [steps_job [list [list $steps_arc_y rise 1 1] [list $steps_arc_z fall 1 0]]]
-    set rows [char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times]
+    set rows [char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times 1e-11]
     set energy [expr {(1.2 * 3.0017e-14 - 2.4e-17 - 1e-15 * 1.44) * 1e12}]
     assert_rows $rows [list [list 0.25 0.12 $energy] {0.35 0.12 {}}] 1e-6
 }
@@ -1145,19 +1230,24 @@ test char_quiet_power {
     assert_near [char::quiet_power $waves 1.2 1e-9 2e-9] 1.2e-8 1e-9
 }
 
+expect_error char_steps_edge_too_fast {
+    set job [steps_job [list [list $steps_arc_y rise 1 1]]]
+    char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times 20e-12
+} {*step up: Y rise: the output's 20 % to 80 % edge takes 120.00 ps, under 8 steps of 20 ps*}
+
 expect_error char_steps_wrong_edge {
     set job [steps_job [list [list $steps_arc_y fall 1 1]]]
-    char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times
+    char::measure_steps_point $job 1.2 0.001 steps_wave.txt $steps_times 1e-11
 } {*step up: Y does not fall*}
 
 expect_error char_steps_step_short {
     set job [steps_job [list [list $steps_arc_y rise 1 1]]]
-    char::measure_steps_point $job 1.2 0.001 steps_wave.txt {{1e-9 1e-10 1.45e-9} {1.45e-9 5e-11 4e-9}}
+    char::measure_steps_point $job 1.2 0.001 steps_wave.txt {{1e-9 1e-10 1.45e-9} {1.45e-9 5e-11 4e-9}} 1e-11
 } {*step up: z is at 0.300 V when the step ends*}
 
 expect_error char_steps_missing_wave {
     set job [steps_job [list [list $steps_arc_y rise 1 1]]]
-    dict set job points [list [list 0.01 0.001 absent.txt $steps_times]]
+    dict set job points [list [list 0.01 0.001 absent.txt $steps_times 1e-11]]
     char::measure_steps $job $tt
 } {*absent.txt (slew 0.01 ns, load 0.001 pF): no waveform file*}
 
@@ -1736,3 +1826,106 @@ test char_ddpchb_model_written {
 }
 
 file delete -force $work
+
+# CONVERGED STEP AT THE FASTEST EDGE
+# The Liberty bar of the specification: a table value within 5 % or 2 ps of
+# ngspice, in ns
+proc within_liberty_bar {table simulated} {
+    foreach value [list $table $simulated] {
+        if {![string is double -strict $value]} {
+            error "\"$value\" is not a number"
+        }
+    }
+    return [expr {abs($table - $simulated) <= max(0.05 * abs($simulated), 0.002)}]
+}
+
+proc assert_liberty_bar {what table simulated} {
+    if {![within_liberty_bar $table $simulated]} {
+        error [format "%s: the table gives %.2f ps, ngspice %.2f ps, over 5 %% and over 2 ps" \
+            $what [expr {$table * 1e3}] [expr {$simulated * 1e3}]]
+    }
+}
+
+test char_liberty_bar_inside {
+    # 5 % of 0.1 ns is 5 ps; 2 ps rules below 0.04 ns
+    foreach {table simulated} {0.1049 0.1 0.0951 0.1 0.0219 0.02 0.0181 0.02} {
+        assert_equal [within_liberty_bar $table $simulated] 1
+    }
+}
+
+test char_liberty_bar_just_past {
+    foreach {table simulated} {0.10501 0.1 0.09499 0.1 0.02201 0.02 0.01799 0.02} {
+        assert_equal [within_liberty_bar $table $simulated] 0
+    }
+}
+
+expect_error char_liberty_bar_garbled {
+    within_liberty_bar 0.03x 0.03
+} {*is not a number*}
+
+expect_error char_liberty_bar_missing {
+    within_liberty_bar "" 0.03
+} {*is not a number*}
+
+# rodup_c2_1 with A held high and Y low; B rises with a straight ramp of the
+# table's fastest slew (0.01 ns, a full ramp of 0.01 / 0.6 ns), and Y carries
+# the lightest load, 1 fF. The deck is written here, with a maximum step of
+# max_step seconds; ngspice's meas takes the crossings.
+set c2_netlist [file normalize build/extracted/rodup_c2_1.spice]
+
+proc c2_fastest_rise {netlist max_step} {
+    global work
+    set dir $work/fastest
+    file mkdir $dir
+    set nodes [dict create A a B b Y y VDD vdd VSS vss]
+    set ports [dict get [spice::read_netlist $netlist] rodup_c2_1 ports]
+    set wiring [lmap port $ports {dict get $nodes [string toupper $port]}]
+    set ramp [expr {0.01 / 0.6}]
+    set name rise_[string map {. _} $max_step]
+    set lines [list "* rodup_c2_1 B to Y rise at 0.01 ns and 1 fF, maximum step $max_step" \
+        [string trim [read_text [tt_header $dir/header.sp]]] ".include $netlist" \
+        "xdut $wiring rodup_c2_1" "vdd vdd 0 1.2" "vss vss 0 0" "va a 0 1.2" \
+        "vb b 0 pwl(0 0 1n 0 [expr {1 + $ramp}]n 1.2)" "cy y 0 1f" \
+        ".option method=gear reltol=1e-4"]
+    lappend lines {*}[spice::control_head [spice::osdi_folder [char::kit_folder]]]
+    lappend lines "tran 0.1p 2.5n 0 $max_step" \
+        "meas tran t_in when v(b)=0.6 rise=1" \
+        "meas tran t_out when v(y)=0.6 rise=1" \
+        "meas tran y_low when v(y)=0.24 rise=1" \
+        "meas tran y_high when v(y)=0.96 rise=1" \
+        "quit" ".endc" ".end"
+    spice::simulate $dir/$name.sp [join $lines \n]\n
+    set figures [dict create]
+    foreach {-> key value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [read_text $dir/$name.log]] {
+        if {[spice::is_number $value]} {
+            dict set figures $key $value
+        }
+    }
+    foreach key {t_in t_out y_low y_high} {
+        if {![dict exists $figures $key]} {
+            error "no $key in $dir/$name.log"
+        }
+    }
+    dict with figures {}
+    return [list [expr {($t_out - $t_in) * 1e9}] [expr {($y_high - $y_low) * 1e9}]]
+}
+
+# The transition at 1 ps and at 0.5 ps agree within 0.1 ps, so the step has
+# converged, and the typical Liberty is held to the 0.5 ps figures
+test char_c2_fastest_rise_converged {
+    if {![file exists $c2_netlist]} {
+        error "no extracted netlist $c2_netlist; run make first"
+    }
+    lassign [c2_fastest_rise $c2_netlist 1p] coarse_delay coarse_transition
+    lassign [c2_fastest_rise $c2_netlist 0.5p] delay transition
+    assert_near $coarse_transition $transition 0 1e-4
+    assert_near $coarse_delay $delay 0 1e-4
+
+    set typical [liberty_cell lib/rodup_typ_1p20V_25C.lib rodup_c2_1]
+    set y [liberty_pin $typical Y]
+    foreach {kind figure} [list cell_rise $delay rise_transition $transition] {
+        lassign [lindex [liberty_tables $y B combinational $kind] 0] slews loads rows
+        assert_equal [list [lindex $slews 0] [lindex $loads 0]] {0.01 0.001}
+        assert_liberty_bar "B to Y $kind at 0.01 ns and 1 fF" [lindex $rows 0 0] $figure
+    }
+}

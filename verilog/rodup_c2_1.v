@@ -9,8 +9,8 @@ module rodup_c2_1 (A, B, Y);
 
     rodup_c2_1_state state (Y, A, B);
     specify
-        (A => Y) = (0.1305, 0.1197);
-        (B => Y) = (0.1217, 0.1164);
+        (A => Y) = (0.1306, 0.1199);
+        (B => Y) = (0.1217, 0.1166);
     endspecify
 endmodule
 `endcelldefine

@@ -7,6 +7,13 @@ runs 113
 settle 2
 window 4
 
+# maximum steps in ps at the table loads, so that every measured output edge
+# spans at least eight of them; in the characterisation at a 1 ps step Y's
+# fastest 20 % to 80 % edges took 29 ps at tt and 46 ps at ss at 1 fF, and 41
+# and 65 ps at 5 fF
+max_step tt {3.5 5 10 10 10}
+max_step ss {5.5 8 10 10 10}
+
 statetable {A B} IQ {
     {L L : - : L}
     {H H : - : H}

@@ -14,6 +14,13 @@ settle ss {1.20 1.25 1.55 2.35 3.60}
 pause tt {0.35 0.35 0.35 0.40 0.50}
 pause ss {0.45 0.45 0.45 0.50 0.55}
 
+# maximum steps in ps at the table loads, so that every measured output edge
+# spans at least eight of them; in the characterisation at a 1 ps step the
+# fastest edges took 52 ps at tt and 82 ps at ss at 1 fF, and 64 ps at tt at
+# 5 fF
+max_step tt {6 7.5 10 10 10}
+max_step ss {9.5 10 10 10 10}
+
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
 # first, that node is X.

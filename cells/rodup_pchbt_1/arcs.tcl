@@ -14,6 +14,13 @@ settle ss {1.55 1.60 2.00 3.00 4.65}
 pause tt {0.50 0.50 0.50 0.55 0.65}
 pause ss {0.55 0.55 0.55 0.65 0.75}
 
+# maximum steps in ps at the table loads, so that every measured output edge
+# spans at least eight of them; in the characterisation at a 1 ps step the
+# fastest edges took 51 ps at tt and 80 ps at ss at 1 fF, and 62 ps at tt at
+# 5 fF
+max_step tt {6 7.5 10 10 10}
+max_step ss {9.5 10 10 10 10}
+
 # R0, R1 and Le once the production rules have settled, for every input and
 # state. Where the result hangs on whether an output rail or Le switches
 # first, that node is X.

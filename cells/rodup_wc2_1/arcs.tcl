@@ -9,6 +9,12 @@ settle 2
 window 15
 pull 100e3
 
+# maximum steps in ps at the table loads, so that every measured output edge
+# spans at least eight of them; in the characterisation at a 1 ps step Y's
+# fastest driven edge took 59 ps at tt at 1 fF, and every other at least
+# 100 ps
+max_step tt {7 10 10 10 10}
+
 function Y {!A}
 three_state Y {(A & !B) | (!A & B)}
 

@@ -2,7 +2,10 @@ cell le_case
 inputs A
 outputs Le
 
-runs 25
+# the 100 fF load alone: at lighter loads Le follows A's ramp, faster than
+# eight of the characteriser's steps
+loads {0.1}
+runs 5
 settle 1
 pause 0.5
 

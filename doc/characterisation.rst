@@ -39,6 +39,14 @@ Method
   takes 123 ps, keeps 10 ps.
 - Where several starting states lead to the same edge, the slowest is kept,
   point by point.
+- An arc measured in a deck of its own has the table's load on the output that
+  it names and none on the cell's other outputs, so each copy of rodup_ddc2_1
+  is characterised with its twin unloaded. A DD consumer loads both copies
+  alike, and then the delays at the heavier loads are longer than the tables.
+  In a run of the tt decks for the falls from Aa and Ba to Ya with Yb loaded
+  like Ya (2026-12-21), they were 6 to 8 % longer than the tables at 100 fF,
+  over the 5 % bar, and under 1 % longer at 5 fF, the datasheet's load. The
+  arcs measured through a named sequence load every output (see below).
 - The output of a three-state enable arc is held at the other rail through
   1 mS until the measured edge starts, as signoff does when it simulates the
   arc again.

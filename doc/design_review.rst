@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), for two cases found by simulation while the plain buffers were built (P1 and P2), for two cases found while rodup_ddpchb_1 was built (D1 and D2), and for a fault found in the characterisation after it landed (C1). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
+We keep this table for the findings of the design review of the rodup architecture (R1 to R12), of a second review of the same document (S1 and S2), which was made by reading it with nothing simulated, of the review of its sections Routed block and Layout (B1 to B4), for a case found by a random strike run outside the project's lists (T1), for two cases found by simulation while the plain buffers were built (P1 and P2), for two cases found while rodup_ddpchb_1 was built (D1 and D2), and for a fault in the characterisation and two faults in its documents, found after they landed (C1 and C2). Each row gives a case that fails, its severity, the fix adopted in the architecture and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ We keep this table for the findings of the design review of the rodup architectu
      - low
      - Steps by load in arcs.tcl; edges under eight steps stop characterisation.
      - char_c2_fastest_rise_converged, char_edge_steps tests.
+   * - C2
+     - Documents omitted that a DD output's twin is unloaded in characterisation, and the ddc2 datasheet called one-copy strikes held off while outputs switch.
+     - low
+     - Both stated where readers look.
+     - Documents only.
 
 No requirement of the specification was eased in answer to a finding.
 

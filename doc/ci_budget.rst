@@ -70,10 +70,13 @@ seconds a cell and the abutment check is bounded at 500 junctions, so about
 twenty row cells and a larger block are expected to stay near 8 core-minutes.
 The benches' line is 20 core-minutes, not 15, because seu_ddc2_window alone
 takes about 10 core-minutes at tt and ss. The ring bench adds about one
-core-minute at each of the two corners. Characterisation of the library now
-takes 23 to 25 core-minutes of its 30, of which the two plain buffers take
-about 13. The total stays at 85 core-minutes, about 53 minutes on two cores,
-and the run above took 37.6.
+core-minute at each of the two corners. Characterisation of the library took
+25.2 to 28.1 core-minutes of its 30 in the CI runs of commits f45ea4f and
+16e6d11, of which the two plain buffers take about 13. The smaller time steps
+at light loads that the arcs files now give (characterisation note, Method)
+add about 6 %: 25.1 against 23.7 core-minutes in two runs side by side with
+JOBS=3 (2026-12-21), which would leave this line 0.2 to 3.3 core-minutes. The
+total is 10 minutes serial and 100 core-minutes, 60 minutes on two cores.
 
 rodup_ddpchb_1 is not characterised in CI yet, because it has no routed
 layout and so no extracted netlist or LEF. Characterising it on its schematic

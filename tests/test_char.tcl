@@ -1721,6 +1721,22 @@ proc liberty_energy {text related kind} {
     error "no $kind related to $related"
 }
 
+# The figures that ngspice's meas lines print in a log; each name must be there
+proc meas_figures {log names} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [read_text $log]] {
+        if {[spice::is_number $value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no $name in $log"
+        }
+    }
+    return $figures
+}
+
 proc second_simulation {netlist} {
     global work
     set dir $work/second
@@ -1748,18 +1764,7 @@ proc second_simulation {netlist} {
         "meas tran charge integ i(vdd) from=3n to=7n" \
         "quit" ".endc" ".end"
     spice::simulate $dir/second.sp [join $lines \n]\n
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [read_text $dir/second.log]] {
-        if {[spice::is_number $value]} {
-            dict set figures $name $value
-        }
-    }
-    foreach name {t_in t_r0 r0_low r0_high t_ack ack_high ack_low quiet charge} {
-        if {![dict exists $figures $name]} {
-            error "no $name in $dir/second.log"
-        }
-    }
-    return $figures
+    return [meas_figures $dir/second.log {t_in t_r0 r0_low r0_high t_ack ack_high ack_low quiet charge}]
 }
 
 test char_pchb_second_simulation {
@@ -1895,17 +1900,7 @@ proc c2_fastest_rise {netlist max_step} {
         "meas tran y_high when v(y)=0.96 rise=1" \
         "quit" ".endc" ".end"
     spice::simulate $dir/$name.sp [join $lines \n]\n
-    set figures [dict create]
-    foreach {-> key value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [read_text $dir/$name.log]] {
-        if {[spice::is_number $value]} {
-            dict set figures $key $value
-        }
-    }
-    foreach key {t_in t_out y_low y_high} {
-        if {![dict exists $figures $key]} {
-            error "no $key in $dir/$name.log"
-        }
-    }
+    set figures [meas_figures $dir/$name.log {t_in t_out y_low y_high}]
     dict with figures {}
     return [list [expr {($t_out - $t_in) * 1e9}] [expr {($y_high - $y_low) * 1e9}]]
 }

@@ -774,6 +774,14 @@ expect_error char_step_garbled {
     arcs_variant $cases/sequence.tcl step_garbled "pause 0.5" "pause 0.5\nmax_step tt {3 x 10 10 10}"
 } {*max_step must be a positive number, not "x"*}
 
+expect_error char_step_corner_garbled {
+    arcs_variant $cases/sequence.tcl step_corner "pause 0.5" "pause 0.5\nmax_step 3.5 {3 5 10 10 10}"
+} {*"3.5" is not a corner name*}
+
+expect_error char_step_empty {
+    arcs_variant $cases/sequence.tcl step_empty "pause 0.5" "pause 0.5\nmax_step tt {}"
+} {*max_step at tt gives no steps*}
+
 expect_error char_step_twice {
     arcs_variant $cases/sequence.tcl step_twice "pause 0.5" "pause 0.5\nmax_step tt {3 5 10 10 10}\nmax_step tt {3 5 10 10 10}"
 } {*max_step at tt given twice*}

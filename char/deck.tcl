@@ -157,15 +157,20 @@ proc char::pwl_steps {sequence name vdd steps} {
     return $points
 }
 
+# The value that a corner's list of key gives for a table load in pF
+proc char::load_value {spec key load corner} {
+    set index [lsearch -real [dict get $spec loads] $load]
+    if {$index < 0} {
+        error "$load pF is not a table load, so it has no $key at $corner"
+    }
+    return [lindex [dict get $spec ${key}_by_corner $corner] $index]
+}
+
 # Settle and pause in seconds for a table load in pF at a corner. A pause
 # that the arcs file does not give is the settle.
 proc char::wait_time {spec key load corner} {
     if {[dict exists $spec ${key}_by_corner $corner]} {
-        set index [lsearch -real [dict get $spec loads] $load]
-        if {$index < 0} {
-            error "$load pF is not a table load, so it has no $key at $corner"
-        }
-        return [expr {[lindex [dict get $spec ${key}_by_corner $corner] $index] * 1e-9}]
+        return [expr {[load_value $spec $key $load $corner] * 1e-9}]
     }
     if {![dict exists $spec $key]} {
         error "no $key at $corner"
@@ -190,11 +195,7 @@ proc char::step_time {spec load corner} {
     if {![dict exists $spec max_step_by_corner $corner]} {
         return $max_step
     }
-    set index [lsearch -real [dict get $spec loads] $load]
-    if {$index < 0} {
-        error "$load pF is not a table load, so it has no max_step at $corner"
-    }
-    return [expr {[lindex [dict get $spec max_step_by_corner $corner] $index] * 1e-12}]
+    return [expr {[load_value $spec max_step $load $corner] * 1e-12}]
 }
 
 # A measured output edge must span steps_per_edge maximum steps of its run
